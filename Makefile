@@ -1,0 +1,31 @@
+PYTHON ?= python3
+DESCRIPTIONS := $(wildcard cells/*/*.toml)
+LAYOUTS := $(patsubst cells/%.toml,build/%.gds,$(DESCRIPTIONS))
+SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
+CONFIGS := signoff/qfg_ota_sky130.toml
+
+.PHONY: all cells views test pytest signoff
+
+all: cells
+
+cells: $(LAYOUTS)
+
+build/%.gds: cells/%.toml $(SOURCES)
+	$(PYTHON) -m baytiler build $< --out build
+
+# Copy the rebuilt SPICE and pin views over the committed ones.
+views: cells
+	for gds in $(LAYOUTS); do \
+		base=$${gds%.gds}; view=views/$${base#build/}; \
+		cp $$base.spice $$view.spice; cp $$base.json $$view.json; \
+	done
+
+pytest: cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff

@@ -1,0 +1,228 @@
+from dataclasses import dataclass, field
+
+from .description import DUMMY
+from .geometry import Box, bounding, cut_positions, snap
+
+
+@dataclass
+class Drawing:
+    name: str
+    shapes: list = field(default_factory=list)      # (layer, Box)
+    labels: list = field(default_factory=list)      # (layer, x, y, text)
+    pins: list = field(default_factory=list)        # (layer, Box, net)
+    units: list = field(default_factory=list)       # (letter, row, column, gate Box)
+    stubs: dict = field(default_factory=dict)       # letter -> summed stub length
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+
+    def boxes(self, layer):
+        return [box for name, box in self.shapes if name == layer]
+
+
+@dataclass
+class UnitPorts:
+    """Where a drawn unit's stubs may be continued to a track."""
+    source_x: int
+    drain_x: int
+    gate_x: int
+    sd_stub_top: int
+    gate_stub_bottom: int
+    gate: Box
+
+
+class MosArray:
+    """Places MOS units by pattern, adds dummies, routes each net on tracks and closes the guard ring."""
+
+    def __init__(self, description):
+        self.desc = description
+        self.kit = description.kit
+        self.rule = self.kit.rule
+        self.grid = self.kit.grid
+        self.drawing = Drawing(description.name)
+        self.rows = description.full_pattern()
+        self.nets = description.ports()
+
+    # UNIT
+    def unit_nets(self, letter):
+        if letter == DUMMY:
+            bulk = self.desc.bulk
+            return bulk, bulk, bulk
+        terminals = self.desc.devices[letter]
+        return terminals.d, terminals.g, terminals.s
+
+    def unit_width(self):
+        return 2 * self.rule("sd_length") + self.desc.l
+
+    def gate_top(self):
+        r = self.rule
+        return self.desc.w + r("poly_contact_to_diff") + r("contact") + r("poly_contact_enclosure")
+
+    def draw_unit(self, x, y):
+        r = self.rule
+        add = self.drawing.add
+        w, l, sd = self.desc.w, self.desc.l, r("sd_length")
+        contact, mcon = r("contact"), r("mcon")
+
+        add("diff", Box(x, y, x + self.unit_width(), y + w))
+
+        gate_left = x + sd
+        pad_width = max(l, contact + 2 * r("poly_contact_enclosure"))
+        pad_left = gate_left + snap((l - pad_width) // 2, self.grid)
+        contact_bottom = y + w + r("poly_contact_to_diff")
+        add("poly", Box(gate_left, y - r("poly_endcap"), gate_left + l, contact_bottom))
+        add("poly", Box(pad_left, contact_bottom - r("poly_contact_enclosure"), pad_left + pad_width, y + self.gate_top()))
+        gate_x = pad_left + snap((pad_width - contact) // 2, self.grid) + contact // 2
+        gate_contact = Box(gate_x - contact // 2, contact_bottom, gate_x + contact // 2, contact_bottom + contact)
+        add("licon", gate_contact)
+        add("npc", gate_contact.grown(r("npc_contact_enclosure")))
+        add("li", gate_contact.grown(r("li_contact_enclosure")))
+        add("mcon", Box.centred(gate_x, gate_contact.bottom + contact // 2, mcon, mcon))
+
+        # source and drain columns
+        column_offset = sd // 2
+        source_x, drain_x = x + column_offset, x + self.unit_width() - column_offset
+        enclosure = r("diff_contact_enclosure")
+        stub_top = None
+        for column_x in (source_x, drain_x):
+            for bottom in cut_positions(y + enclosure, y + w - enclosure, contact, r("contact_space"), self.grid):
+                add("licon", Box(column_x - contact // 2, bottom, column_x + contact // 2, bottom + contact))
+            li_half = contact // 2 + r("li_contact_enclosure")
+            add("li", Box(column_x - li_half, y, column_x + li_half, y + w))
+            cuts = cut_positions(y + enclosure, y + w - enclosure, mcon, r("mcon_space"), self.grid)
+            for bottom in cuts:
+                add("mcon", Box(column_x - mcon // 2, bottom, column_x + mcon // 2, bottom + mcon))
+            stub_top = cuts[-1] + mcon + r("met1_mcon_enclosure")
+
+        return UnitPorts(source_x, drain_x, gate_x, stub_top,
+                         gate_contact.bottom + (contact - mcon) // 2 - r("met1_mcon_enclosure"),
+                         Box(gate_left, y, gate_left + l, y + w))
+
+    # ARRAY
+    def track_pitch(self):
+        return self.rule("track_width") + self.rule("track_space")
+
+    def ordered(self, nets, row):
+        """Track order of a row's nets, mirrored on odd rows so that mirrored units get equal stubs."""
+        order = [net for net in self.nets if net in nets]
+        return order[::-1] if row % 2 else order
+
+    def build(self):
+        r = self.rule
+        rows = self.rows
+        pitch_x = self.unit_width() + r("unit_gap")
+        pitch = self.track_pitch()
+        half_track = r("track_width") // 2
+
+        gate_nets = [self.ordered({self.unit_nets(c)[1] for c in row}, k) for k, row in enumerate(rows)]
+        sd_nets = [self.ordered({n for c in row for n in (self.unit_nets(c)[0], self.unit_nets(c)[2])}, k)
+                   for k, row in enumerate(rows)]
+
+        # rows and channels, bottom up; channel k lies below row k
+        tracks = {}                                   # (channel, net, kind) -> y
+        row_y = []
+        y = 0
+        for k in range(len(rows) + 1):
+            lower = [(net, "g") for net in gate_nets[k - 1]] if k > 0 else []
+            upper = [(net, "sd") for net in sd_nets[k]] if k < len(rows) else []
+            y += r("track_space")
+            for net, kind in lower + upper:
+                tracks[(k, net, kind)] = y + half_track
+                y += pitch
+            if k < len(rows):
+                y += r("poly_endcap")
+                row_y.append(y)
+                y += self.gate_top()
+        # units and their stubs
+        vias = {}                                     # (channel, net, kind) -> list of x
+        stub = r("stub_width")
+        for k, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                drain, gate, source = self.unit_nets(letter)
+                ports = self.draw_unit(column * pitch_x, row_y[k])
+                self.drawing.units.append((letter, k, column, ports.gate))
+                stubs = []
+                for net, x in ((source, ports.source_x), (drain, ports.drain_x)):
+                    track_y = tracks[(k, net, "sd")]
+                    stubs.append(Box(x - stub // 2, track_y - half_track, x + stub // 2, ports.sd_stub_top))
+                    self.drawing.add("met1", stubs[-1])
+                    self.via(x, track_y)
+                    vias.setdefault((k, net, "sd"), []).append(x)
+                track_y = tracks[(k + 1, gate, "g")]
+                stubs.append(Box(ports.gate_x - stub // 2, ports.gate_stub_bottom, ports.gate_x + stub // 2, track_y + half_track))
+                self.drawing.add("met1", stubs[-1])
+                self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + sum(box.height for box in stubs)
+                self.via(ports.gate_x, track_y)
+                vias.setdefault((k + 1, gate, "g"), []).append(ports.gate_x)
+
+        array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
+        strap_nets = [net for net in self.nets if net != self.desc.bulk]
+        first_strap = array_right + r("unit_gap") + pitch
+        strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
+
+        # guard ring, placed round everything drawn so far and the straps
+        inner = bounding([box for _, box in self.drawing.shapes])
+        if strap_nets:
+            inner = inner.union(Box(inner.left, inner.bottom, strap_x[strap_nets[-1]] + half_track, inner.top))
+        inner = inner.grown(r("ring_gap"))
+        ring_sides = self.ring(inner)
+        ring_x = ring_sides[1].left + r("tap_width") // 2
+
+        # tracks and straps
+        for (k, net, kind), track_y in tracks.items():
+            xs = vias.get((k, net, kind))
+            if not xs:
+                continue
+            end = ring_x if net == self.desc.bulk else strap_x[net]
+            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, end + half_track, track_y + half_track))
+            self.via(end, track_y)
+        for net in strap_nets:
+            ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
+            box = Box(strap_x[net] - stub // 2, min(ys) - half_track, strap_x[net] + stub // 2, max(ys) + half_track)
+            self.drawing.add("met1", box)
+            self.drawing.pins.append(("met1", box, net))
+
+        # implants over the units
+        diffs = bounding(self.drawing.boxes("diff"))
+        implant = self.desc.device.implant
+        self.drawing.add(implant, diffs.grown(r("implant_enclosure")))
+        if self.desc.device.threshold:
+            self.drawing.add(self.desc.device.threshold, diffs.grown(r("threshold_enclosure")))
+
+        self.drawing.pins.append(("met1", ring_sides[3], self.desc.bulk))
+        self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
+        return self.drawing
+
+    def via(self, x, y):
+        size = self.rule("via1")
+        self.drawing.add("via1", Box.centred(x, y, size, size))
+
+    # GUARD RING
+    def ring(self, inner):
+        r = self.rule
+        width = r("tap_width")
+        outer = inner.grown(width)
+        bottom = Box(outer.left, outer.bottom, outer.right, inner.bottom)
+        top = Box(outer.left, inner.top, outer.right, outer.top)
+        left = Box(outer.left, inner.bottom, inner.left, inner.top)
+        right = Box(inner.right, inner.bottom, outer.right, inner.top)
+        implant = "psdm" if self.desc.guard_ring == self.kit.substrate_tap else "nsdm"
+        for side in (bottom, top, left, right):
+            for layer in ("tap", "li", "met1"):
+                self.drawing.add(layer, side)
+        for side in (bottom, top, left, right):
+            self.drawing.add(implant, side.grown(r("implant_enclosure")))
+        contact, space = r("contact"), r("contact_space")
+        mcon, mcon_space = r("mcon"), r("mcon_space")
+        end_room = (width - contact) // 2
+        for side, along in ((bottom, "x"), (top, "x"), (left, "y"), (right, "y")):
+            for size, gap, layer in ((contact, space, "licon"), (mcon, mcon_space, "mcon")):
+                if along == "x":
+                    middle = side.bottom + width // 2
+                    for start in cut_positions(side.left + end_room, side.right - end_room, size, gap, self.grid):
+                        self.drawing.add(layer, Box(start, middle - size // 2, start + size, middle + size // 2))
+                else:
+                    middle = side.left + width // 2
+                    for start in cut_positions(side.bottom + gap, side.top - gap, size, gap, self.grid):
+                        self.drawing.add(layer, Box(middle - size // 2, start, middle + size // 2, start + size))
+        return bottom, right, top, left

@@ -1,0 +1,170 @@
+import tomllib
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import BaytilerError
+from .kit import load_kit
+
+TOP_FIELDS = {"kit", "device", "unit", "pattern", "dummy_ring", "guard_ring", "bulk", "matched", "devices", "about"}
+TERMINALS = ("d", "g", "s")
+RINGS = {"nmos": ("ptap", "none"), "pmos": ("ntap", "none")}
+DUMMY = "D"
+
+
+@dataclass
+class Terminals:
+    d: str
+    g: str
+    s: str
+
+
+@dataclass
+class Description:
+    name: str
+    source: str
+    kit: object
+    device: object
+    w: int                      # nm
+    l: int                      # nm
+    pattern: list
+    dummy_ring: int
+    guard_ring: str
+    bulk: str
+    matched: bool
+    devices: dict               # letter -> Terminals
+
+    def full_pattern(self):
+        """The pattern with the dummy ring added, bottom row first."""
+        ring = self.dummy_ring
+        width = len(self.pattern[0]) + 2 * ring
+        rows = [DUMMY * width for _ in range(ring)]
+        rows += [DUMMY * ring + row + DUMMY * ring for row in reversed(self.pattern)]
+        rows += [DUMMY * width for _ in range(ring)]
+        return rows
+
+    def unit_counts(self):
+        return Counter(letter for row in self.pattern for letter in row if letter != DUMMY)
+
+    def ports(self):
+        order = []
+        for letter in sorted(self.devices):
+            terminals = self.devices[letter]
+            for net in (terminals.d, terminals.g, terminals.s):
+                if net not in order:
+                    order.append(net)
+        if self.bulk not in order:
+            order.append(self.bulk)
+        return order
+
+
+def _fail(source, field, message):
+    raise BaytilerError(source, field, message)
+
+
+def _length(source, field, value, kit):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        _fail(source, field, f"{value!r} is not a length; give a positive number in um")
+    nm = value * 1000
+    grid = kit.grid
+    if abs(nm - round(nm / grid) * grid) > 1e-6:
+        _fail(source, field, f"{value} um is off the {grid} nm grid of {kit.name}")
+    return round(nm)
+
+
+def _require(source, table, field, prefix=""):
+    if field not in table:
+        _fail(source, prefix + field, "missing")
+    return table[field]
+
+
+def read_description(path):
+    path = Path(path)
+    source = path.name
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        _fail(source, "file", "not found")
+    except tomllib.TOMLDecodeError as error:
+        _fail(source, "toml", f"not readable as TOML ({error})")
+    return parse_description(table, path.stem, source)
+
+
+def parse_description(table, name, source):
+    unknown = sorted(set(table) - TOP_FIELDS)
+    if unknown:
+        _fail(source, unknown[0], f"unknown field; accepted: {', '.join(sorted(TOP_FIELDS))}")
+
+    kit = load_kit(_require(source, table, "kit"), source)
+
+    device_name = _require(source, table, "device")
+    if device_name not in kit.devices or kit.devices[device_name].kind not in RINGS:
+        accepted = [n for n, d in kit.devices.items() if d.kind in RINGS]
+        _fail(source, "device", f"'{device_name}' is not a MOS device of {kit.name}; accepted: {', '.join(accepted)}")
+    device = kit.devices[device_name]
+
+    unit = _require(source, table, "unit")
+    if not isinstance(unit, dict):
+        _fail(source, "unit", "must be a table with w and l in um")
+    w = _length(source, "unit.w", _require(source, unit, "w", "unit."), kit)
+    l = _length(source, "unit.l", _require(source, unit, "l", "unit."), kit)
+    if w < device.min_w:
+        _fail(source, "unit.w", f"{w / 1000} um is below the least {device.min_w / 1000} um of {device_name}")
+    if l < device.min_l:
+        _fail(source, "unit.l", f"{l / 1000} um is below the least {device.min_l / 1000} um of {device_name}")
+
+    devices_table = _require(source, table, "devices")
+    if not isinstance(devices_table, dict) or not devices_table:
+        _fail(source, "devices", "must name at least one device, each with d, g and s nets")
+    devices = {}
+    for letter, terminals in devices_table.items():
+        if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
+            _fail(source, f"devices.{letter}", f"a device is one letter other than '{DUMMY}'")
+        if not isinstance(terminals, dict):
+            _fail(source, f"devices.{letter}", "must be a table of d, g and s nets")
+        extra = sorted(set(terminals) - set(TERMINALS))
+        if extra:
+            _fail(source, f"devices.{letter}.{extra[0]}", "unknown terminal; accepted: d, g, s")
+        nets = [_require(source, terminals, t, f"devices.{letter}.") for t in TERMINALS]
+        for terminal, net in zip(TERMINALS, nets):
+            if not isinstance(net, str) or not net.isidentifier():
+                _fail(source, f"devices.{letter}.{terminal}", f"{net!r} is not a net name")
+        devices[letter] = Terminals(*nets)
+
+    pattern = _require(source, table, "pattern")
+    if not isinstance(pattern, list) or not pattern or not all(isinstance(row, str) and row for row in pattern):
+        _fail(source, "pattern", "must be a list of rows of letters, such as [\"ABBA\", \"BAAB\"]")
+    if len({len(row) for row in pattern}) != 1:
+        _fail(source, "pattern", f"rows have unequal lengths {[len(row) for row in pattern]}; every row must be as long")
+    for row in pattern:
+        for letter in row:
+            if letter != DUMMY and letter not in devices:
+                _fail(source, "pattern", f"'{letter}' names no device; accepted: {', '.join(sorted(devices))} and {DUMMY}")
+    counts = Counter(letter for row in pattern for letter in row if letter != DUMMY)
+    for letter in devices:
+        if counts[letter] == 0:
+            _fail(source, "pattern", f"device {letter} has no unit in the pattern")
+
+    matched = _require(source, table, "matched")
+    if not isinstance(matched, bool):
+        _fail(source, "matched", "must be true or false")
+    if matched and len(set(counts.values())) != 1:
+        listed = ", ".join(f"{letter}: {counts[letter]}" for letter in sorted(counts))
+        _fail(source, "pattern", f"a matched array needs equal unit counts per device, this one has {listed}")
+
+    ring = _require(source, table, "dummy_ring")
+    if not isinstance(ring, int) or isinstance(ring, bool) or ring < 0:
+        _fail(source, "dummy_ring", f"{ring!r} is not a count of units; give 0, 1, 2 ...")
+
+    guard = _require(source, table, "guard_ring")
+    accepted = RINGS[device.kind]
+    if guard not in accepted:
+        _fail(source, "guard_ring", f"'{guard}' does not fit a {device.kind} array; accepted: {', '.join(accepted)}")
+
+    bulk = _require(source, table, "bulk")
+    if not isinstance(bulk, str) or not bulk.isidentifier():
+        _fail(source, "bulk", f"{bulk!r} is not a net name")
+
+    return Description(name=name, source=source, kit=kit, device=device, w=w, l=l, pattern=list(pattern),
+                       dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices)

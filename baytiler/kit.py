@@ -1,0 +1,51 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import BaytilerError
+
+TABLES = Path(__file__).parent / "kits"
+
+
+def kit_names():
+    return sorted(path.stem for path in TABLES.glob("*.toml"))
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    model: str
+    min_w: int = 0
+    min_l: int = 0
+    implant: str = ""
+    threshold: str = ""
+
+
+class Kit:
+    def __init__(self, table):
+        self.name = table["kit"]
+        self.grid = table["grid"]
+        self.dbu_um = table["dbu_um"]
+        self.substrate_tap = table["substrate_tap"]
+        self.well_tap = table["well_tap"]
+        self.layers = {name: tuple(pair) for name, pair in table["layers"].items()}
+        self.labels = {name: tuple(pair) for name, pair in table["labels"].items()}
+        self.pins = {name: tuple(pair) for name, pair in table["pins"].items()}
+        self.rules = dict(table["rules"])
+        self.devices = {name: Device(name=name, **fields) for name, fields in table["devices"].items()}
+
+    def rule(self, name):
+        return self.rules[name]
+
+    def nm(self, um):
+        """Microns to whole nanometres."""
+        return round(um * 1000)
+
+
+def load_kit(name, source="kit"):
+    names = kit_names()
+    if name not in names:
+        raise BaytilerError(source, "kit", f"'{name}' is not a kit; accepted: {', '.join(names)}")
+    with open(TABLES / f"{name}.toml", "rb") as handle:
+        return Kit(tomllib.load(handle))

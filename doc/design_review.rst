@@ -1,0 +1,155 @@
+Design review table
+===================
+
+This table follows every finding on the architecture to its fix and to the test or run that covers it. The first three groups come from the review held before any cell was drawn ("Design review of the architecture", sections Budgets, Ordinary operation and Limits, errors and mode changes). The last group holds the cases of a second reading of the plan, which we checked with the unit-device runs of ``sizing/review/run.sh`` (figures in ``sizing/review/results.md``).
+
+A finding whose part is not built yet says "not yet" and names the step that will cover it. Each such finding also stands in ``signoff/pending``.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Input floating gates at VDD put M1 in triode (VDS of VGS1 - VSG5, negative at most corners).
+     - high
+     - Floating gates on VB1 from a replica, M1 keeps 0.12 V and the tail 0.1 V at every corner. See S4 for the replica itself.
+     - not yet, the sizing step (headroom test at ss_cold and sf_cold) and the op bench
+   * - B2
+     - 55 dB is not reached within the positive-feedback bound at L = 1 um.
+     - high
+     - Stage-by-stage gain budget at ff_hot, long output devices.
+     - not yet, the sizing step and loop_dm at ff_hot
+   * - B3
+     - A gate-driven CMFB error pair has no bias point at VDD/2.
+     - high
+     - Bulk-driven pMOS error pair with wells of their own. See S2 for the sensing of its well.
+     - not yet, the primitive step of the bulk-driven pair, the op bench and loop_cm
+   * - B4
+     - The offset bench reads the floating gates, 12% low.
+     - medium
+     - offset_mv referred to the input by C_T/C_G from the same deck, sizing aims under 3 mV.
+     - not yet, the offset bench
+   * - B5
+     - MIM area ignores pitch and dummy rings.
+     - medium
+     - Area as sites times pitch, capacitors in one or two common arrays.
+     - not yet, the capacitor array step
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - The differential output has no DC feedback, so mismatch times the DC gain leaves the swing.
+     - high
+     - A DC path for the output stage, or a slow differential servo. S1 shows that the diode return cannot share the output common mode with the CMFB on sky130A.
+     - not yet, the OTA step (output operating point per Monte Carlo sample)
+   * - O2
+     - The loop benches break the wrong loops.
+     - high
+     - Balanced two-wire probe in loop_dm, loop_cm probed between the sense node and the error pair.
+     - not yet, the OTA step (loop_dm against the open-loop bench)
+   * - O3
+     - One sample without a crossing voids the yield row.
+     - medium
+     - Crossing measures in may_fail, pass = 0 for such a sample.
+     - not yet, the OTA step (bench test with a sample that has no crossing)
+   * - O4
+     - The input common-mode bench cannot sweep the input.
+     - medium
+     - Settled DC levels in a capacitive inverting configuration, step response apart.
+     - not yet, the icmr bench
+   * - O5
+     - The latch bound is set on I3, but M5 also carries the CMFB current.
+     - medium
+     - Bound on the ratio at the smallest I11, floor current in M11/M12.
+     - not yet, the sizing step and fs_loop in loop_dm
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Doubling C_F1/C_F2 raises the gain, and the gain figure hides a latch.
+     - high
+     - gain_db at one fixed frequency, failed on the positive-feedback sign, fault computed first.
+     - not yet, the C_F fault of the OTA step
+   * - L2
+     - Mirror mismatch latches Monte Carlo tails at -40 C.
+     - high
+     - Mirrors sized from the -40 C tables, pass requires fs_loop below 1.
+     - not yet, mc_yield at ss_cold and ss_hot
+   * - L3
+     - Later blocks in the pending list block a release.
+     - medium
+     - None. The pending list keeps every unbuilt part so that nothing is skipped.
+     - ``signoff/pending`` rows under ``baytiler:later``
+   * - L4
+     - Resistance extraction can fail on cells with no MOS.
+     - medium
+     - R and C on the OTA and MOS primitives, C only on the others.
+     - the input pair is extracted for C only today, R and C waits for the OTA step
+   * - L5
+     - A fast common-mode ramp tests the floating gates, not the input range.
+     - medium
+     - As O4, recovery time in the datasheet.
+     - not yet, the icmr bench and the datasheet
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan. We ran the shortest unit-device simulation for each (one device or one branch, at the corners named). Every one of them concerns a part of the OTA that is not built yet, so the fix below is the rule that the OTA's block description and sizing code must follow, and the case stands in ``signoff/pending`` until the OTA step covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The M7/M8 diode return and the CMFB both set the output common mode. A diode M7 that carries 12 uA at 0.40 V at tt carries 0.60 uA at 0.38 V at ss_cold and 64.7 uA at 0.42 V at ff_hot on sky130A (deck ``case1_output_diode``), so the output stage spans 1.2 to 129 uA. On ihp-sg13g2 the span is 10.5 to 37 uA. The case holds on sky130A and in part on ihp-sg13g2.
+     - high
+     - The differential servo is the DC path from the start, the M7/M8 gates return to a replica bias mirrored from IBIAS, and the op bench fails when an output common mode is off VCM by more than a limit that the bench states.
+     - not yet, the OTA step (op bench)
+   * - S2
+     - The forward-biased source-well junction of the bulk-driven error pair feeds the pseudo-resistors that sense the common mode. At 0.25 V forward bias a 4 um by 1 um pMOS gives 0.57 pA at 27 C and 87 pA at 85 C on sky130A (deck ``case2_bulk_pair_well``), which drops 0.28 V and 43 V on 5e11 ohm. ihp-sg13g2 gives 0.66 pA and 95 pA. The case holds on both kits.
+     - high
+     - The sense network must be low impedance at DC against the well current (drawn resistors of a few megohms, bypass capacitors kept, their load counted in the gain budget), and the op bench checks the output common mode against VCM at every corner.
+     - not yet, the primitive step of the bulk-driven pair and the OTA step
+   * - S3
+     - A diode-returned output stage has a low-frequency corner of (1 + gm7/gds)/(2 pi R C_T), not 1/(2 pi R C_T). With the S1 device at tt on sky130A the factor is 52.8, and the corner is 7.4 Hz at 27 C for R = 1e12 ohm and C_T = 1.13 pF (deck ``case3_output_corner``). Scaled tenfold every 30 C it is near 640 Hz at 85 C (scaled, not simulated). The arithmetic of the case holds.
+     - medium
+     - The sizing code budgets and reports the corner of the whole amplifier at 85 C with the factor included, and loop_dm reads gain_db above it. Note that the S1 fix (servo, gate on a replica bias) removes the diode return and with it this factor, so the corner is then set by the servo.
+     - not yet, the sizing step and loop_dm
+   * - S4
+     - The VB1 replica stacks a tail copy, an M1 diode copy and an M5 diode copy. On sky130A it needs 1.32 V at ss_cold and sf_cold (VGS1 604 mV and VSG5 618 mV at 6 uA), so the branch carries about 10 nA with the tail in triode (deck ``case4_vb1_replica``). On ihp-sg13g2 it needs 0.79 to 0.94 V at the cold corners. The case holds on sky130A and in part on ihp-sg13g2.
+     - high
+     - The M5 copy leaves the stack, and the M1 diode copy and tail copy are fed from a pMOS mirror of IBIAS. On sky130A at ss_cold VGS1 + 0.1 V is already 0.70 V at 6 uA on 8 um by 1 um, so the input pair must also run at a lower current density (wider) before that mirror has room. The same run shows VSG5 of 618 mV at ss_cold, so the rule VSG5 + 0.2 V at or below 0.76 V fails for a 1 um lvt pMOS on its own.
+     - not yet, the sizing step (headroom test) and the op bench

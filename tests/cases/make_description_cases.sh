@@ -1,0 +1,49 @@
+#!/bin/sh
+# Writes the bad-description cases, each a one-line edit of good_pair.toml.
+set -eu
+cd "$(dirname "$0")"
+
+good='kit = "sky130A"
+device = "nfet_01v8_lvt"
+matched = true
+pattern = ["ABBA", "BAAB"]
+dummy_ring = 1
+guard_ring = "ptap"
+bulk = "VSS"
+
+[unit]
+w = 2.0
+l = 1.0
+
+[devices.A]
+d = "DA"
+g = "GA"
+s = "S"
+
+[devices.B]
+d = "DB"
+g = "GB"
+s = "S"'
+
+write_case() {
+    name=$1
+    shift
+    { echo "# Written by make_description_cases.sh"; printf '%s\n' "$good" | sed "$@"; } > "$name.toml"
+}
+
+write_case good_pair -e ''
+write_case bad_kit -e 's/kit = "sky130A"/kit = "nokit"/'
+write_case missing_l -e '/^l = 1.0$/d'
+write_case unknown_device -e 's/nfet_01v8_lvt/nfet_03v3_nvt/'
+write_case pfet_short -e 's/nfet_01v8_lvt/pfet_01v8_lvt/' -e 's/ptap/ntap/' -e 's/^l = 1.0$/l = 0.34/'
+write_case pfet_least -e 's/nfet_01v8_lvt/pfet_01v8_lvt/' -e 's/ptap/ntap/' -e 's/^l = 1.0$/l = 0.35/'
+write_case unequal_rows -e 's/\["ABBA", "BAAB"\]/["ABBA", "BAA"]/'
+write_case unequal_counts -e 's/\["ABBA", "BAAB"\]/["ABBA", "BAAA"]/'
+write_case ratio_unmatched -e 's/matched = true/matched = false/' -e 's/\["ABBA", "BAAB"\]/["ABBB", "BBBB"]/'
+write_case off_grid_w -e 's/^w = 2.0$/w = 2.003/'
+write_case off_grid_l -e 's/^l = 1.0$/l = 1.002/'
+write_case on_grid_l -e 's/^l = 1.0$/l = 1.005/'
+write_case unknown_letter -e 's/\["ABBA", "BAAB"\]/["ABBA", "BACB"]/'
+write_case wrong_ring -e 's/guard_ring = "ptap"/guard_ring = "ntap"/'
+write_case unknown_field -e 's/^bulk = "VSS"$/bulk = "VSS"\nrotation = 90/'
+{ echo "# Written by make_description_cases.sh"; printf 'kit = "sky130A"\ndevice = "nfet_01v8_lvt\npattern = [ABBA\n'; } > garbled.toml

@@ -1,0 +1,58 @@
+import pytest
+
+from baytiler.description import read_description
+from baytiler.errors import BaytilerError
+from conftest import CASES
+
+# BAD INPUT
+# Each case exits non-zero, names the field and what it accepts, and writes nothing.
+REFUSED = [
+    ("bad_kit", "kit", "accepted: sky130A"),
+    ("garbled", "toml", "not readable as TOML"),
+    ("missing_l", "unit.l", "missing"),
+    ("unknown_device", "device", "accepted: nfet_01v8_lvt, pfet_01v8_lvt"),
+    ("pfet_short", "unit.l", "0.34 um is below the least 0.35 um of pfet_01v8_lvt"),
+    ("unequal_rows", "pattern", "unequal lengths [4, 3]"),
+    ("unequal_counts", "pattern", "equal unit counts per device, this one has A: 5, B: 3"),
+    ("off_grid_w", "unit.w", "2.003 um is off the 5 nm grid"),
+    ("off_grid_l", "unit.l", "1.002 um is off the 5 nm grid"),
+    ("unknown_letter", "pattern", "'C' names no device; accepted: A, B and D"),
+    ("wrong_ring", "guard_ring", "accepted: ptap, none"),
+    ("unknown_field", "rotation", "unknown field; accepted:"),
+]
+
+
+@pytest.mark.parametrize("case, field, words", REFUSED)
+def test_refused(build_cell, case, field, words):
+    result, out = build_cell(CASES / f"{case}.toml")
+    assert result.returncode != 0
+    assert f": {field}: " in result.stderr
+    assert words in result.stderr
+    assert not out.exists() or not any(out.rglob("*"))
+
+
+def test_missing_file(build_cell):
+    result, out = build_cell(CASES / "no_such_cell.toml")
+    assert result.returncode != 0
+    assert ": file: not found" in result.stderr
+    assert not out.exists()
+
+
+# JUST INSIDE THE LIMITS
+def test_least_pfet_length_accepted():
+    assert read_description(CASES / "pfet_least.toml").l == 350
+
+
+def test_on_grid_length_accepted():
+    assert read_description(CASES / "on_grid_l.toml").l == 1005
+
+
+def test_unmatched_ratio_accepted():
+    description = read_description(CASES / "ratio_unmatched.toml")
+    assert description.unit_counts() == {"A": 1, "B": 7}
+
+
+def test_error_carries_field():
+    with pytest.raises(BaytilerError) as error:
+        read_description(CASES / "bad_kit.toml")
+    assert error.value.field == "kit"

@@ -1,0 +1,45 @@
+# baytiler
+
+baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
+
+Today the library draws MOS arrays on sky130A. The first cell is the OTA's input pair (`cells/sky130A/input_pair.toml`). Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell under `cells/` into `build/<kit>/` (GDS, SPICE subcircuit, pin data in JSON) |
+| `make test` | builds, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration under `signoff/` |
+
+`make views` copies the rebuilt SPICE and JSON views over the committed ones under `views/<kit>/`. The sign-off compares the two, so a change that moves a view must commit it.
+
+One cell can be built alone with `python3 -m baytiler build cells/sky130A/input_pair.toml --out build`.
+
+## Sign-off
+
+`signoff` is the project's sign-off. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS against our netlister's SPICE, extraction, the committed views, the planted faults and the rows of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is the state of the project until every row is met.
+
+The configuration `signoff/qfg_ota_sky130.toml` includes the locked limits `signoff/qfg_ota_sky130.limits.toml`. The limits files are copies of the shared lock, made with the rsync line that `signoff help project` gives, and never edited. `signoff lock` compares them.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with `klayout` and `pytest` from PyPI (`requirements.txt`) | the package, GDS writing and the tests |
+| GNU make | the two commands |
+| `signoff`, with the KLayout, Magic, Netgen and ngspice that it calls | sign-off |
+| the process kits under `PDK_ROOT` | rules and models, read in place |
+
+`.ci/run` installs the Python packages and the Debian packages it needs, then calls `make test`.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `baytiler/` | the package: kit tables under `kits/`, description reader, array compiler, netlister, command line |
+| `cells/<kit>/` | one description per cell |
+| `views/<kit>/` | committed SPICE and pin views |
+| `signoff/` | configuration, locked limits copies, pending list |
+| `sizing/` | simulation studies for the sizing |
+| `tests/` | pytest, `cases/` for inputs we write, `faults/` for planted faults |
+| `doc/` | design review table and short reports |
