@@ -1,0 +1,33 @@
+# Input pair on sky130A
+
+The input pair M1/M2 of the OTA is the first cell that baytiler draws. Its description is `cells/sky130A/input_pair.toml`.
+
+## Design
+
+- Two nfet_01v8_lvt devices (A is M1, B is M2) of four units each, unit W/L = 2/1 um, so each device is 8/1 um. At 6 uA a side this is weak to moderate inversion. It is a first cut from the budget of the architecture, and the sizing code will replace it.
+- Pattern ABBA over BAAB (common centroid), one ring of dummy units round it, so the array is 4 rows of 6 units with 16 dummies. Every dummy has gate, drain and source on VSS.
+- Each unit is one finger with its own diffusion. Source and drain contacts run in columns beside the gate, and the gate contact sits above the diffusion.
+- Source and drain stubs (Metal1) drop to Metal2 tracks in the channel below their row, and gate stubs rise to the channel above. The track order is mirrored on every other row, so A and B get the same summed stub length (34.34 um each, from the pin view).
+- The tracks end on Metal1 straps at the right side, which carry the pins DA, GA, S, DB and GB. VSS tracks end on the ptap guard ring, which carries the VSS pin.
+
+| port | net |
+|---|---|
+| DA, DB | drains of M1 and M2 |
+| GA, GB | gates of M1 and M2 (the floating gates in the OTA) |
+| S | common source (the tail) |
+| VSS | substrate, guard ring and dummies |
+
+## Sign-off figures
+
+From `signoff run signoff/qfg_ota_sky130.toml` (signoff 1.6c), run by `.ci/run` on a clean clone:
+
+| figure | value |
+|---|---|
+| area (input_pair.area_um2) | 499.86 um2 (19.61 by 25.49 um) |
+| units | 8 active, 16 dummies |
+| wiring capacitance (input_pair.wiring_fF) | 29.8 fF, capacitance-only extraction |
+| drc | no violation, KLayout deck and Magic full rules |
+| lvs | 24 devices and 6 ports match |
+| spacing-cut fault | caught by drc (difftap.3) |
+
+The stub lengths are equal per device, but the Metal2 track lengths are shared by all units of a net and are not balanced. The matching of the wiring is not simulated yet.
