@@ -4,7 +4,7 @@ LAYOUTS := $(patsubst cells/%.toml,build/%.gds,$(DESCRIPTIONS))
 SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
 CONFIGS := signoff/qfg_ota_sky130.toml
 
-.PHONY: all cells views test pytest signoff
+.PHONY: all cells views test pytest check-layout signoff
 
 all: cells
 
@@ -23,9 +23,16 @@ views: cells
 pytest: cells
 	$(PYTHON) -m pytest -q tests
 
+# Our centroid, edge-dummy and guard-ring checks on every drawn array.
+check-layout: cells
+	for gds in $(LAYOUTS); do \
+		kit=$${gds#build/}; kit=$${kit%%/*}; \
+		$(PYTHON) -m baytiler check $$gds --kit $$kit || exit 1; \
+	done
+
 signoff: cells
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest check-layout signoff

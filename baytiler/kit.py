@@ -34,6 +34,7 @@ class Kit:
         self.pins = {name: tuple(pair) for name, pair in table["pins"].items()}
         self.rules = dict(table["rules"])
         self.devices = {name: Device(name=name, **fields) for name, fields in table["devices"].items()}
+        self.extraction = table["extraction"]
 
     def rule(self, name):
         return self.rules[name]

@@ -1,0 +1,85 @@
+"""Writes the GDS cases of our layout checks into a folder: python3 make_layout_cases.py OUT."""
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+
+from baytiler.array import MosArray  # noqa: E402
+from baytiler.description import read_description  # noqa: E402
+from baytiler.gds import write_gds  # noqa: E402
+from baytiler.geometry import Box  # noqa: E402
+
+
+class ShiftedUnit(MosArray):
+    """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes."""
+
+    def __init__(self, description, index, dx):
+        super().__init__(description)
+        self.index, self.dx, self.calls = index, dx, 0
+
+    def draw_unit(self, x, y):
+        self.calls += 1
+        return super().draw_unit(x + (self.dx if self.calls - 1 == self.index else 0), y)
+
+
+def unit_index(description, letter, nth=0):
+    """Index in drawing order of the nth unit of a device."""
+    found = [i for i, letter_at in enumerate(c for row in description.full_pattern() for c in row) if letter_at == letter]
+    return found[nth]
+
+
+def cut_ring(drawing, gap):
+    """Opens the top side of the guard ring with a gap of this many nm on every ring layer."""
+    top = max(drawing.boxes("tap"), key=lambda box: box.top)
+    middle = (top.left + top.right) // 2
+    left, right = middle - gap // 2, middle + gap - gap // 2
+    kept = []
+    for layer, box in drawing.shapes:
+        if box == top:
+            kept.append((layer, Box(box.left, box.bottom, left, box.top)))
+            kept.append((layer, Box(right, box.bottom, box.right, box.top)))
+        elif layer in ("licon", "mcon") and box.bottom >= top.bottom and box.right > left and box.left < right:
+            continue
+        else:
+            kept.append((layer, box))
+    drawing.shapes = kept
+    return drawing
+
+
+def write(drawing, description, out, name):
+    drawing.name = name
+    write_gds(drawing, description.kit, out / f"{name}.gds")
+
+
+def main(out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    pair = read_description(HERE / "good_pair.toml")
+    triple = read_description(HERE / "good_triple.toml")
+
+    write(MosArray(pair).build(), pair, out, "clean_pair")
+
+    # centroid: moving one A unit of 8 by d moves A and B each d/8 from the array centroid
+    write(ShiftedUnit(pair, unit_index(pair, "A"), 40).build(), pair, out, "centroid_one_step")
+    write(ShiftedUnit(pair, unit_index(pair, "A"), 80).build(), pair, out, "centroid_past_step")
+
+    # three devices of four units: moving one unit by 120 nm puts its device 20 nm and the others 10 nm off
+    write(ShiftedUnit(triple, unit_index(triple, "A"), 120).build(), triple, out, "worst_first")
+    write(ShiftedUnit(triple, unit_index(triple, "C"), 120).build(), triple, out, "worst_last")
+
+    write(cut_ring(MosArray(pair).build(), 5), pair, out, "ring_gap")
+
+    three_edges = read_description(HERE / "three_edge_dummies.toml")
+    write(MosArray(three_edges).build(), three_edges, out, "three_edge_dummies")
+
+    # metal only, no MOS layers
+    only_metal = MosArray(pair).build()
+    only_metal.shapes = [(layer, box) for layer, box in only_metal.shapes if layer in ("met1", "met2")]
+    write(only_metal, pair, out, "no_mos_layers")
+
+    (out / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream file")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

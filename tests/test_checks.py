@@ -1,0 +1,90 @@
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+
+
+@pytest.fixture(scope="session")
+def layouts(tmp_path_factory):
+    out = tmp_path_factory.mktemp("layout_cases")
+    subprocess.run([sys.executable, str(CASES / "make_layout_cases.py"), str(out)], check=True)
+    return out
+
+
+def check(path, *only):
+    options = [item for name in only for item in ("--only", name)]
+    result = subprocess.run([sys.executable, "-m", "baytiler", "check", str(path), "--kit", "sky130A", *options],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_clean_pair_passes_every_check(layouts):
+    status, output = check(layouts / "clean_pair.gds")
+    assert status == 0, output
+    assert output.count("PASS") == 3
+
+
+# CENTROID
+def test_centroid_one_grid_step_off_passes(layouts):
+    status, output = check(layouts / "centroid_one_step.gds", "centroid")
+    assert status == 0, output
+    assert "5.00 nm" in output
+
+
+def test_centroid_one_step_and_five_nm_fails(layouts):
+    status, output = check(layouts / "centroid_past_step.gds", "centroid")
+    assert status == 1
+    assert "FAIL centroid" in output and "10.00 nm" in output
+
+
+@pytest.mark.parametrize("case, worst", [("worst_first", "GA:DA/S"), ("worst_last", "GC:DC/S")])
+def test_centroid_names_the_worst_device_in_either_order(layouts, case, worst):
+    status, output = check(layouts / f"{case}.gds", "centroid")
+    assert status == 1
+    assert f"worst device {worst} is 20.00 nm" in output
+
+
+# EDGE DUMMIES
+def test_dummies_on_three_edges_fail(layouts):
+    status, output = check(layouts / "three_edge_dummies.gds", "edge_dummies")
+    assert status == 1
+    assert "bottom edge ends in" in output
+    assert "left edge" not in output and "top edge" not in output
+
+
+def test_moved_unit_keeps_its_column(layouts):
+    status, output = check(layouts / "centroid_past_step.gds", "edge_dummies")
+    assert status == 0, output
+
+
+# GUARD RING
+def test_ring_with_five_nm_gap_fails(layouts):
+    status, output = check(layouts / "ring_gap.gds", "guard_ring")
+    assert status == 1
+    assert "tap loop holds 0 of 24 gates" in output
+
+
+def test_ring_gap_leaves_other_checks(layouts):
+    status, output = check(layouts / "ring_gap.gds", "centroid", "edge_dummies")
+    assert status == 0, output
+
+
+# INPUTS THAT CANNOT BE CHECKED
+@pytest.mark.parametrize("name, words", [
+    ("missing.gds", "no such GDS"),
+    ("garbled.gds", "not readable as GDS"),
+    ("no_mos_layers.gds", "no MOS gate: layer poly 66/20 is empty"),
+])
+def test_unreadable_input_fails(layouts, name, words):
+    status, output = check(layouts / name)
+    assert status == 2
+    assert "FAIL" in output and words in output
+
+
+def test_unknown_kit_fails(layouts):
+    result = subprocess.run([sys.executable, "-m", "baytiler", "check", str(layouts / "clean_pair.gds"), "--kit", "nokit"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "accepted: sky130A" in result.stderr
