@@ -9,7 +9,9 @@ Today the library draws MOS arrays on sky130A. The first cell is the OTA's input
 | command | what it does |
 |---|---|
 | `make` | builds every cell under `cells/` into `build/<kit>/` (GDS, SPICE subcircuit, pin data in JSON) |
-| `make test` | builds, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration under `signoff/` |
+| `make test` | builds, runs pytest, runs our layout checks on every drawn array, prints `signoff/pending` and runs `signoff run` on every configuration under `signoff/` |
+
+`make check-layout` runs our own checks (centroid, edge dummies, guard ring) on every built GDS. They read the layout only, never the description, and each has a planted fault in the sign-off configuration.
 
 `make views` copies the rebuilt SPICE and JSON views over the committed ones under `views/<kit>/`. The sign-off compares the two, so a change that moves a view must commit it.
 
@@ -36,7 +38,7 @@ The configuration `signoff/qfg_ota_sky130.toml` includes the locked limits `sign
 
 | folder | contents |
 |---|---|
-| `baytiler/` | the package: kit tables under `kits/`, description reader, array compiler, netlister, command line |
+| `baytiler/` | the package: kit tables under `kits/`, description reader, array compiler, netlister, layout checks, command line |
 | `cells/<kit>/` | one description per cell |
 | `views/<kit>/` | committed SPICE and pin views |
 | `signoff/` | configuration, locked limits copies, pending list |
