@@ -66,6 +66,18 @@ def test_ring_with_five_nm_gap_fails(layouts):
     assert "tap loop holds 0 of 24 gates" in output
 
 
+@pytest.mark.parametrize("case", ["empty_loop_first", "empty_loop_last"])
+def test_ring_found_beside_an_empty_loop_in_either_order(layouts, case):
+    status, output = check(layouts / f"{case}.gds", "guard_ring")
+    assert status == 0, output
+
+
+def test_empty_loop_does_not_close_an_open_ring(layouts):
+    status, output = check(layouts / "ring_gap_empty_loop.gds", "guard_ring")
+    assert status == 1
+    assert "tap loop holds 0 of 24 gates" in output
+
+
 def test_ring_gap_leaves_other_checks(layouts):
     status, output = check(layouts / "ring_gap.gds", "centroid", "edge_dummies")
     assert status == 0, output

@@ -47,6 +47,16 @@ def cut_ring(drawing, gap):
     return drawing
 
 
+def add_loop(drawing, x, y):
+    """A small closed tap and met1 loop, 3 um square, with its lower left corner at (x, y)."""
+    for layer in ("tap", "met1"):
+        drawing.add(layer, Box(x, y, x + 3000, y + 500))
+        drawing.add(layer, Box(x, y + 2500, x + 3000, y + 3000))
+        drawing.add(layer, Box(x, y, x + 500, y + 3000))
+        drawing.add(layer, Box(x + 2500, y, x + 3000, y + 3000))
+    return drawing
+
+
 def write(drawing, description, out, name):
     drawing.name = name
     write_gds(drawing, description.kit, out / f"{name}.gds")
@@ -69,6 +79,11 @@ def main(out):
     write(ShiftedUnit(triple, unit_index(triple, "C"), 120).build(), triple, out, "worst_last")
 
     write(cut_ring(MosArray(pair).build(), 5), pair, out, "ring_gap")
+
+    # a second, empty loop before or after the ring in reading order, and beside an open ring
+    write(add_loop(MosArray(pair).build(), -10000, -10000), pair, out, "empty_loop_first")
+    write(add_loop(MosArray(pair).build(), 40000, 40000), pair, out, "empty_loop_last")
+    write(add_loop(cut_ring(MosArray(pair).build(), 5), 40000, 40000), pair, out, "ring_gap_empty_loop")
 
     three_edges = read_description(HERE / "three_edge_dummies.toml")
     write(MosArray(three_edges).build(), three_edges, out, "three_edge_dummies")
