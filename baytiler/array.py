@@ -56,46 +56,62 @@ class MosArray:
 
     def gate_top(self):
         r = self.rule
-        return self.desc.w + r("poly_contact_to_diff") + r("contact") + r("poly_contact_enclosure")
+        return self.desc.w + r("poly_contact_to_diff") + self.kit.contacts[0].size + r("poly_contact_enclosure")
+
+    def contact_stack(self, x, y):
+        """Cuts of every level centred on (x, y), with the landing pads below met1."""
+        levels = self.kit.contacts
+        cuts = [Box.centred(x, y, level.size, level.size) for level in levels]
+        for i, level in enumerate(levels):
+            self.drawing.add(level.cut, cuts[i])
+            if i + 1 < len(levels):
+                pad = cuts[i].grown(level.enclosure).union(cuts[i + 1].grown(level.enclosure))
+                self.drawing.add(level.landing, pad)
+        return cuts
+
+    def contact_column(self, x, bottom, top):
+        """Cuts of every level in a column over [bottom, top], landing strips below met1; returns the top cut."""
+        levels = self.kit.contacts
+        enclosure = self.rule("diff_contact_enclosure")
+        last = None
+        for i, level in enumerate(levels):
+            cuts = cut_positions(bottom + enclosure, top - enclosure, level.size, level.space, self.grid)
+            for start in cuts:
+                self.drawing.add(level.cut, Box(x - level.size // 2, start, x + level.size // 2, start + level.size))
+            if i + 1 < len(levels):
+                half = level.size // 2 + level.enclosure
+                self.drawing.add(level.landing, Box(x - half, bottom, x + half, top))
+            last = cuts[-1] + level.size
+        return last
 
     def draw_unit(self, x, y):
         r = self.rule
         add = self.drawing.add
         w, l, sd = self.desc.w, self.desc.l, r("sd_length")
-        contact, mcon = r("contact"), r("mcon")
+        first, last = self.kit.contacts[0], self.kit.contacts[-1]
 
         add("diff", Box(x, y, x + self.unit_width(), y + w))
 
+        # gate and its contact above the diffusion
         gate_left = x + sd
-        pad_width = max(l, contact + 2 * r("poly_contact_enclosure"))
+        pad_width = max(l, first.size + 2 * r("poly_contact_enclosure"))
         pad_left = gate_left + snap((l - pad_width) // 2, self.grid)
         contact_bottom = y + w + r("poly_contact_to_diff")
         add("poly", Box(gate_left, y - r("poly_endcap"), gate_left + l, contact_bottom))
         add("poly", Box(pad_left, contact_bottom - r("poly_contact_enclosure"), pad_left + pad_width, y + self.gate_top()))
-        gate_x = pad_left + snap((pad_width - contact) // 2, self.grid) + contact // 2
-        gate_contact = Box(gate_x - contact // 2, contact_bottom, gate_x + contact // 2, contact_bottom + contact)
-        add("licon", gate_contact)
-        add("npc", gate_contact.grown(r("npc_contact_enclosure")))
-        add("li", gate_contact.grown(r("li_contact_enclosure")))
-        add("mcon", Box.centred(gate_x, gate_contact.bottom + contact // 2, mcon, mcon))
+        gate_x = pad_left + snap((pad_width - first.size) // 2, self.grid) + first.size // 2
+        gate_y = contact_bottom + first.size // 2
+        cuts = self.contact_stack(gate_x, gate_y)
+        if self.kit.poly_contact_marker:
+            add(self.kit.poly_contact_marker, cuts[0].grown(r("marker_contact_enclosure")))
 
         # source and drain columns
         column_offset = sd // 2
         source_x, drain_x = x + column_offset, x + self.unit_width() - column_offset
-        enclosure = r("diff_contact_enclosure")
-        stub_top = None
         for column_x in (source_x, drain_x):
-            for bottom in cut_positions(y + enclosure, y + w - enclosure, contact, r("contact_space"), self.grid):
-                add("licon", Box(column_x - contact // 2, bottom, column_x + contact // 2, bottom + contact))
-            li_half = contact // 2 + r("li_contact_enclosure")
-            add("li", Box(column_x - li_half, y, column_x + li_half, y + w))
-            cuts = cut_positions(y + enclosure, y + w - enclosure, mcon, r("mcon_space"), self.grid)
-            for bottom in cuts:
-                add("mcon", Box(column_x - mcon // 2, bottom, column_x + mcon // 2, bottom + mcon))
-            stub_top = cuts[-1] + mcon + r("met1_mcon_enclosure")
+            stub_top = self.contact_column(column_x, y, y + w) + last.enclosure
 
-        return UnitPorts(source_x, drain_x, gate_x, stub_top,
-                         gate_contact.bottom + (contact - mcon) // 2 - r("met1_mcon_enclosure"),
+        return UnitPorts(source_x, drain_x, gate_x, stub_top, cuts[-1].bottom - last.enclosure,
                          Box(gate_left, y, gate_left + l, y + w))
 
     # ARRAY
@@ -156,26 +172,27 @@ class MosArray:
                 vias.setdefault((k + 1, gate, "g"), []).append(ports.gate_x)
 
         array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
-        strap_nets = [net for net in self.nets if net != self.desc.bulk]
+        ringed = self.desc.guard_ring != "none"
+        strap_nets = [net for net in self.nets if net != self.desc.bulk or not ringed]
         first_strap = array_right + r("unit_gap") + pitch
         strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
 
         # guard ring, placed round everything drawn so far and the straps
-        inner = bounding([box for _, box in self.drawing.shapes])
-        if strap_nets:
+        ends = dict(strap_x)
+        if ringed:
+            inner = bounding([box for _, box in self.drawing.shapes])
             inner = inner.union(Box(inner.left, inner.bottom, strap_x[strap_nets[-1]] + half_track, inner.top))
-        inner = inner.grown(r("ring_gap"))
-        ring_sides = self.ring(inner)
-        ring_x = ring_sides[1].left + r("tap_width") // 2
+            ring_sides = self.ring(inner.grown(r("ring_gap")))
+            ends[self.desc.bulk] = ring_sides[1].left + r("tap_width") // 2
+            self.drawing.pins.append(("met1", ring_sides[3], self.desc.bulk))
 
         # tracks and straps
         for (k, net, kind), track_y in tracks.items():
             xs = vias.get((k, net, kind))
             if not xs:
                 continue
-            end = ring_x if net == self.desc.bulk else strap_x[net]
-            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, end + half_track, track_y + half_track))
-            self.via(end, track_y)
+            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, ends[net] + half_track, track_y + half_track))
+            self.via(ends[net], track_y)
         for net in strap_nets:
             ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
             box = Box(strap_x[net] - stub // 2, min(ys) - half_track, strap_x[net] + stub // 2, max(ys) + half_track)
@@ -184,12 +201,11 @@ class MosArray:
 
         # implants over the units
         diffs = bounding(self.drawing.boxes("diff"))
-        implant = self.desc.device.implant
-        self.drawing.add(implant, diffs.grown(r("implant_enclosure")))
+        if self.desc.device.implant:
+            self.drawing.add(self.desc.device.implant, diffs.grown(r("implant_enclosure")))
         if self.desc.device.threshold:
             self.drawing.add(self.desc.device.threshold, diffs.grown(r("threshold_enclosure")))
 
-        self.drawing.pins.append(("met1", ring_sides[3], self.desc.bulk))
         self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
         return self.drawing
 
@@ -206,23 +222,22 @@ class MosArray:
         top = Box(outer.left, inner.top, outer.right, outer.top)
         left = Box(outer.left, inner.bottom, inner.left, inner.top)
         right = Box(inner.right, inner.bottom, outer.right, inner.top)
-        implant = "psdm" if self.desc.guard_ring == self.kit.substrate_tap else "nsdm"
+        implant = self.kit.tap_implants[self.desc.guard_ring]
         for side in (bottom, top, left, right):
-            for layer in ("tap", "li", "met1"):
+            for layer in ["tap"] + [level.landing for level in self.kit.contacts]:
                 self.drawing.add(layer, side)
-        for side in (bottom, top, left, right):
-            self.drawing.add(implant, side.grown(r("implant_enclosure")))
-        contact, space = r("contact"), r("contact_space")
-        mcon, mcon_space = r("mcon"), r("mcon_space")
-        end_room = (width - contact) // 2
-        for side, along in ((bottom, "x"), (top, "x"), (left, "y"), (right, "y")):
-            for size, gap, layer in ((contact, space, "licon"), (mcon, mcon_space, "mcon")):
+            if implant:
+                self.drawing.add(implant, side.grown(r("implant_enclosure")))
+        for level in self.kit.contacts:
+            size, gap = level.size, level.space
+            end_room = (width - size) // 2
+            for side, along in ((bottom, "x"), (top, "x"), (left, "y"), (right, "y")):
                 if along == "x":
                     middle = side.bottom + width // 2
                     for start in cut_positions(side.left + end_room, side.right - end_room, size, gap, self.grid):
-                        self.drawing.add(layer, Box(start, middle - size // 2, start + size, middle + size // 2))
+                        self.drawing.add(level.cut, Box(start, middle - size // 2, start + size, middle + size // 2))
                 else:
                     middle = side.left + width // 2
                     for start in cut_positions(side.bottom + gap, side.top - gap, size, gap, self.grid):
-                        self.drawing.add(layer, Box(middle - size // 2, start, middle + size // 2, start + size))
+                        self.drawing.add(level.cut, Box(middle - size // 2, start, middle + size // 2, start + size))
         return bottom, right, top, left

@@ -12,6 +12,15 @@ def kit_names():
 
 
 @dataclass(frozen=True)
+class ContactLevel:
+    cut: str
+    size: int
+    space: int
+    landing: str
+    enclosure: int
+
+
+@dataclass(frozen=True)
 class Device:
     name: str
     kind: str
@@ -29,6 +38,9 @@ class Kit:
         self.dbu_um = table["dbu_um"]
         self.substrate_tap = table["substrate_tap"]
         self.well_tap = table["well_tap"]
+        self.tap_implants = dict(table["tap_implants"])
+        self.poly_contact_marker = table["poly_contact_marker"]
+        self.contacts = [ContactLevel(**level) for level in table["contacts"]]
         self.layers = {name: tuple(pair) for name, pair in table["layers"].items()}
         self.labels = {name: tuple(pair) for name, pair in table["labels"].items()}
         self.pins = {name: tuple(pair) for name, pair in table["pins"].items()}
