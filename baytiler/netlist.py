@@ -36,7 +36,7 @@ def write_pins(description, drawing, path):
         "size_um": [round(boundary.width * um, 3), round(boundary.height * um, 3)],
         "pins": [{"net": net, "layer": metal,
                   "box_um": [round(v * um, 3) for v in (box.left, box.bottom, box.right, box.top)]}
-                 for metal, box, net in drawing.pins],
+                 for metal, box, net in sorted(drawing.pins, key=lambda pin: description.ports().index(pin[2]))],
         "units": {letter: count for letter, count in sorted(description.unit_counts().items())},
         "dummies": sum(1 for letter, *_ in drawing.units if letter == DUMMY),
         "stub_um": {letter: round(length * um, 3) for letter, length in sorted(drawing.stubs.items()) if letter != DUMMY},
