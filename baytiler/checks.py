@@ -194,21 +194,3 @@ def check_guard_ring(cell, layout, top, kit, units):
         return Result("guard_ring", cell, False, "; ".join(misses))
     return Result("guard_ring", cell, True,
                   f"{' and '.join(kit.extraction['ring'])} each close one loop round all {len(units)} gates")
-
-
-CHECKS = ("centroid", "edge_dummies", "guard_ring")
-
-
-def run_checks(path, kit, only=CHECKS):
-    layout, top = read_layout(path)
-    units = extract_units(layout, top, kit)
-    cell = top.name
-    results = []
-    for name in only:
-        if name == "centroid":
-            results.append(check_centroid(cell, units, kit.grid))
-        elif name == "edge_dummies":
-            results.append(check_edge_dummies(cell, units))
-        elif name == "guard_ring":
-            results.append(check_guard_ring(cell, layout, top, kit, units))
-    return results

@@ -3,12 +3,39 @@ import sys
 from pathlib import Path
 
 from .array import MosArray
-from .checks import CHECKS, CheckError, run_checks
+from .checks import (CheckError, check_centroid, check_edge_dummies, check_guard_ring, extract_units,
+                     read_layout)
 from .description import read_description
 from .errors import BaytilerError
 from .gds import write_gds
 from .kit import load_kit
 from .netlist import write_pins, write_spice
+from .rules import check_latchup, check_wide_metal
+
+
+CHECKS = ("centroid", "edge_dummies", "guard_ring", "latchup", "wide_metal")
+
+
+def run_checks(path, kit, only=None):
+    """Runs the named checks, or every check that the kit's table lists."""
+    layout, top = read_layout(path)
+    cell = top.name
+    units = None
+    results = []
+    for name in only or kit.checks:
+        if name in ("centroid", "edge_dummies", "guard_ring") and units is None:
+            units = extract_units(layout, top, kit)
+        if name == "centroid":
+            results.append(check_centroid(cell, units, kit.grid))
+        elif name == "edge_dummies":
+            results.append(check_edge_dummies(cell, units))
+        elif name == "guard_ring":
+            results.append(check_guard_ring(cell, layout, top, kit, units))
+        elif name == "latchup":
+            results.append(check_latchup(cell, layout, top, kit))
+        elif name == "wide_metal":
+            results.append(check_wide_metal(cell, layout, top, kit))
+    return results
 
 
 def build(description_path, out):
@@ -34,7 +61,7 @@ def main(argv=None):
     check_command.add_argument("--only", action="append", choices=CHECKS)
     args = parser.parse_args(argv)
     if args.command == "check":
-        return check(args.gds, args.kit, args.only or CHECKS)
+        return check(args.gds, args.kit, args.only)
     try:
         folder = build(args.description, args.out)
     except BaytilerError as error:
@@ -55,7 +82,7 @@ def check(paths, kit_name, only):
         try:
             results = run_checks(path, kit, only)
         except CheckError as error:
-            print(f"FAIL {' '.join(only)} {Path(path).stem}: cannot run: {error}")
+            print(f"FAIL {' '.join(only or kit.checks)} {Path(path).stem}: cannot run: {error}")
             status = max(status, 2)
             continue
         for result in results:

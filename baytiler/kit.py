@@ -47,6 +47,8 @@ class Kit:
         self.rules = dict(table["rules"])
         self.devices = {name: Device(name=name, **fields) for name, fields in table["devices"].items()}
         self.extraction = table["extraction"]
+        self.checks = list(table["checks"])
+        self.own_rules = dict(table.get("own_rules", {}))
 
     def rule(self, name):
         return self.rules[name]
