@@ -2,7 +2,7 @@ PYTHON ?= python3
 DESCRIPTIONS := $(wildcard cells/*/*.toml)
 LAYOUTS := $(patsubst cells/%.toml,build/%.gds,$(DESCRIPTIONS))
 SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
-CONFIGS := signoff/qfg_ota_sky130.toml
+CONFIGS := signoff/qfg_ota_sky130.toml signoff/qfg_ota_ihp.toml
 
 .PHONY: all cells views test pytest check-layout signoff
 

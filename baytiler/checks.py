@@ -31,9 +31,11 @@ class Result:
     cell: str
     passed: bool
     text: str
+    ran: bool = True
 
     def line(self):
-        return f"{'PASS' if self.passed else 'FAIL'} {self.check} {self.cell}: {self.text}"
+        text = self.text if self.ran else f"cannot run: {self.text}"
+        return f"{'PASS' if self.passed else 'FAIL'} {self.check} {self.cell}: {text}"
 
 
 # READING

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .array import MosArray
-from .checks import (CheckError, check_centroid, check_edge_dummies, check_guard_ring, extract_units,
+from .checks import (CheckError, Result, check_centroid, check_edge_dummies, check_guard_ring, extract_units,
                      read_layout)
 from .description import read_description
 from .errors import BaytilerError
@@ -17,24 +17,31 @@ CHECKS = ("centroid", "edge_dummies", "guard_ring", "latchup", "wide_metal")
 
 
 def run_checks(path, kit, only=None):
-    """Runs the named checks, or every check that the kit's table lists."""
-    layout, top = read_layout(path)
+    """Runs the named checks, or every check that the kit's table lists; one that cannot run fails alone."""
+    names = only or kit.checks
+    try:
+        layout, top = read_layout(path)
+    except CheckError as error:
+        return [Result(name, Path(path).stem, False, str(error), ran=False) for name in names]
     cell = top.name
-    units = None
+    units = []
     results = []
-    for name in only or kit.checks:
-        if name in ("centroid", "edge_dummies", "guard_ring") and units is None:
-            units = extract_units(layout, top, kit)
-        if name == "centroid":
-            results.append(check_centroid(cell, units, kit.grid))
-        elif name == "edge_dummies":
-            results.append(check_edge_dummies(cell, units))
-        elif name == "guard_ring":
-            results.append(check_guard_ring(cell, layout, top, kit, units))
-        elif name == "latchup":
-            results.append(check_latchup(cell, layout, top, kit))
-        elif name == "wide_metal":
-            results.append(check_wide_metal(cell, layout, top, kit))
+    for name in names:
+        try:
+            if name in ("centroid", "edge_dummies", "guard_ring") and not units:
+                units = extract_units(layout, top, kit)
+            if name == "centroid":
+                results.append(check_centroid(cell, units, kit.grid))
+            elif name == "edge_dummies":
+                results.append(check_edge_dummies(cell, units))
+            elif name == "guard_ring":
+                results.append(check_guard_ring(cell, layout, top, kit, units))
+            elif name == "latchup":
+                results.append(check_latchup(cell, layout, top, kit))
+            elif name == "wide_metal":
+                results.append(check_wide_metal(cell, layout, top, kit))
+        except CheckError as error:
+            results.append(Result(name, cell, False, str(error), ran=False))
     return results
 
 
@@ -79,14 +86,10 @@ def check(paths, kit_name, only):
         return 2
     status = 0
     for path in paths:
-        try:
-            results = run_checks(path, kit, only)
-        except CheckError as error:
-            print(f"FAIL {' '.join(only or kit.checks)} {Path(path).stem}: cannot run: {error}")
-            status = max(status, 2)
-            continue
-        for result in results:
+        for result in run_checks(path, kit, only):
             print(result.line())
-            if not result.passed:
+            if not result.ran:
+                status = 2
+            elif not result.passed:
                 status = max(status, 1)
     return status

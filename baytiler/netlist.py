@@ -11,6 +11,7 @@ def write_spice(description, drawing, path):
     kit, device = description.kit, description.device
     w, l = description.w / 1000, description.l / 1000
     ports = description.ports()
+    unit = kit.spice_length_unit
     lines = [f"* {description.name}: written by baytiler from {description.source}, not from the drawn shapes",
              f".subckt {description.name} {' '.join(ports)}"]
     for letter, row, column, _ in drawing.units:
@@ -20,7 +21,7 @@ def write_spice(description, drawing, path):
             terminals = description.devices[letter]
             drain, gate, source = terminals.d, terminals.g, terminals.s
         lines.append(f"{unit_name(letter, row, column)} {drain} {gate} {source} {description.bulk} "
-                     f"{device.model} w={w:g} l={l:g}")
+                     f"{device.model} w={w:g}{unit} l={l:g}{unit}")
     lines.append(f".ends {description.name}")
     path.write_text("\n".join(lines) + "\n")
 

@@ -52,8 +52,9 @@ def check_wide_metal(cell, layout, top, kit):
             judged += 1
             half = rule["width"] // 2
             wide = metal.sized(-half).sized(half)        # the parts wider than the rule's width
+            # Unshielded, because the wide part's own edges lie on the metal's and would shield the pair.
             pairs = wide.separation_check(metal, rule["space"], False, kdb.Metrics.Projection,
-                                          None, rule["run"] + 1, None)
+                                          None, rule["run"] + 1, None, False)
             if not pairs.is_empty():
                 first = pairs.bbox()
                 misses.append(f"{rule['name']} on {name}: {pairs.count()} places under {rule['space'] / 1000:g} um, "

@@ -99,4 +99,4 @@ def test_unknown_kit_fails(layouts):
     result = subprocess.run([sys.executable, "-m", "baytiler", "check", str(layouts / "clean_pair.gds"), "--kit", "nokit"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
-    assert "accepted: sky130A" in result.stderr
+    assert "accepted: ihp-sg13g2, sky130A" in result.stderr

@@ -7,7 +7,9 @@ from conftest import CASES
 # BAD INPUT
 # Each case exits non-zero, names the field and what it accepts, and writes nothing.
 REFUSED = [
-    ("bad_kit", "kit", "accepted: sky130A"),
+    ("bad_kit", "kit", "accepted: ihp-sg13g2, sky130A"),
+    ("ihp_device_on_sky130", "device", "'sg13_lv_nmos' is not a MOS device of sky130A; accepted: nfet_01v8_lvt, pfet_01v8_lvt"),
+    ("sky130_device_on_ihp", "device", "'nfet_01v8_lvt' is not a MOS device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos"),
     ("garbled", "toml", "not readable as TOML"),
     ("missing_l", "unit.l", "missing"),
     ("unknown_device", "device", "accepted: nfet_01v8_lvt, pfet_01v8_lvt"),

@@ -45,5 +45,7 @@ write_case off_grid_l -e 's/^l = 1.0$/l = 1.002/'
 write_case on_grid_l -e 's/^l = 1.0$/l = 1.005/'
 write_case unknown_letter -e 's/\["ABBA", "BAAB"\]/["ABBA", "BACB"]/'
 write_case wrong_ring -e 's/guard_ring = "ptap"/guard_ring = "ntap"/'
+write_case ihp_device_on_sky130 -e 's/nfet_01v8_lvt/sg13_lv_nmos/'
+write_case sky130_device_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
 write_case unknown_field -e 's/^bulk = "VSS"$/bulk = "VSS"\nrotation = 90/'
 { echo "# Written by make_description_cases.sh"; printf 'kit = "sky130A"\ndevice = "nfet_01v8_lvt\npattern = [ABBA\n'; } > garbled.toml

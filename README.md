@@ -2,7 +2,7 @@
 
 baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
 
-Today the library draws MOS arrays on sky130A. The first cell is the OTA's input pair (`cells/sky130A/input_pair.toml`). Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
+Today the library draws nMOS arrays on both kits. The first cell is the OTA's input pair, described once per kit (`cells/sky130A/input_pair.toml` and `cells/ihp-sg13g2/input_pair.toml`, which differ only in kit and device). Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
 ## Commands
 
@@ -11,7 +11,7 @@ Today the library draws MOS arrays on sky130A. The first cell is the OTA's input
 | `make` | builds every cell under `cells/` into `build/<kit>/` (GDS, SPICE subcircuit, pin data in JSON) |
 | `make test` | builds, runs pytest, runs our layout checks on every drawn array, prints `signoff/pending` and runs `signoff run` on every configuration under `signoff/` |
 
-`make check-layout` runs our own checks (centroid, edge dummies, guard ring) on every built GDS. They read the layout only, never the description, and each has a planted fault in the sign-off configuration.
+`make check-layout` runs our own checks on every built GDS: centroid, edge dummies and guard ring on both kits, and on ihp-sg13g2 also the latch-up tie distance (LU.b) and the wide-metal spacing rules. They read the layout only, never the description. The kit table lists which checks apply to its cells.
 
 `make views` copies the rebuilt SPICE and JSON views over the committed ones under `views/<kit>/`. The sign-off compares the two, so a change that moves a view must commit it.
 
@@ -21,7 +21,7 @@ One cell can be built alone with `python3 -m baytiler build cells/sky130A/input_
 
 `signoff` is the project's sign-off. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS against our netlister's SPICE, extraction, the committed views, the planted faults and the rows of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which is the state of the project until every row is met.
 
-The configuration `signoff/qfg_ota_sky130.toml` includes the locked limits `signoff/qfg_ota_sky130.limits.toml`. The limits files are copies of the shared lock, made with the rsync line that `signoff help project` gives, and never edited. `signoff lock` compares them.
+There is one configuration per kit, `signoff/qfg_ota_sky130.toml` and `signoff/qfg_ota_ihp.toml`, each including the locked limits file of its own name. The limits files are copies of the shared lock, made with the rsync line that `signoff help project` gives, and never edited. `signoff lock` compares them.
 
 ## Tools
 
