@@ -25,10 +25,10 @@ pytest: cells
 
 # Our centroid, edge-dummy and guard-ring checks on every drawn array.
 check-layout: cells
-	for gds in $(LAYOUTS); do \
+	status=0; for gds in $(LAYOUTS); do \
 		kit=$${gds#build/}; kit=$${kit%%/*}; \
-		$(PYTHON) -m baytiler check $$gds --kit $$kit || exit 1; \
-	done
+		$(PYTHON) -m baytiler check $$gds --kit $$kit || status=1; \
+	done; exit $$status
 
 signoff: cells
 	@echo "== signoff/pending"

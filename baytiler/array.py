@@ -26,6 +26,7 @@ class UnitPorts:
     source_x: int
     drain_x: int
     gate_x: int
+    bulk_x: object              # the unit's own well tap, or None
     sd_stub_top: int
     gate_stub_bottom: int
     gate: Box
@@ -45,11 +46,15 @@ class MosArray:
 
     # UNIT
     def unit_nets(self, letter):
-        if letter == DUMMY:
-            bulk = self.desc.bulk
-            return bulk, bulk, bulk
-        terminals = self.desc.devices[letter]
-        return terminals.d, terminals.g, terminals.s
+        terminals = self.desc.terminals(letter)
+        return terminals.d, terminals.g, terminals.s, terminals.b
+
+    def own_wells(self):
+        return self.desc.wells == "per_device"
+
+    def well_tap_offset(self):
+        """From a unit's diffusion back to the left edge of its own well tap."""
+        return self.rule("well_tap_gap") + self.rule("tap_width")
 
     def unit_width(self):
         return 2 * self.rule("sd_length") + self.desc.l
@@ -111,8 +116,30 @@ class MosArray:
         for column_x in (source_x, drain_x):
             stub_top = self.contact_column(column_x, y, y + w) + last.enclosure
 
-        return UnitPorts(source_x, drain_x, gate_x, stub_top, cuts[-1].bottom - last.enclosure,
+        # a well of its own, with its tap on the left
+        bulk_x = None
+        if self.own_wells():
+            diff = Box(x, y, x + self.unit_width(), y + w)
+            tap = Box(x - self.well_tap_offset(), y, x - r("well_tap_gap"), y + w)
+            add("tap", tap)
+            bulk_x = (tap.left + tap.right) // 2
+            self.contact_column(bulk_x, y, y + w)
+            implant = self.kit.tap_implants[self.kit.well_tap]
+            if implant:
+                add(implant, tap.grown(r("implant_enclosure")))
+            self.unit_layers(diff)
+            add(self.desc.device.well, tap.union(diff).grown(r("well_enclosure")))
+
+        return UnitPorts(source_x, drain_x, gate_x, bulk_x, stub_top, cuts[-1].bottom - last.enclosure,
                          Box(gate_left, y, gate_left + l, y + w))
+
+    def unit_layers(self, diffs):
+        """Implant and threshold layers over a box of diffusion."""
+        device = self.desc.device
+        if device.implant:
+            self.drawing.add(device.implant, diffs.grown(self.rule("implant_enclosure")))
+        if device.threshold:
+            self.drawing.add(device.threshold, diffs.grown(self.rule("threshold_enclosure")))
 
     # ARRAY
     def track_pitch(self):
@@ -127,11 +154,14 @@ class MosArray:
         r = self.rule
         rows = self.rows
         pitch_x = self.unit_width() + r("unit_gap")
+        if self.own_wells():
+            pitch_x = self.unit_width() + self.well_tap_offset() + 2 * r("well_enclosure") + r("well_space")
         pitch = self.track_pitch()
         half_track = r("track_width") // 2
 
         gate_nets = [self.ordered({self.unit_nets(c)[1] for c in row}, k) for k, row in enumerate(rows)]
-        sd_nets = [self.ordered({n for c in row for n in (self.unit_nets(c)[0], self.unit_nets(c)[2])}, k)
+        lower_terminals = (0, 2, 3) if self.own_wells() else (0, 2)
+        sd_nets = [self.ordered({self.unit_nets(c)[t] for c in row for t in lower_terminals}, k)
                    for k, row in enumerate(rows)]
 
         # rows and channels, bottom up; channel k lies below row k
@@ -147,6 +177,10 @@ class MosArray:
                 y += pitch
             if k < len(rows):
                 y += r("poly_endcap")
+                if self.own_wells() and row_y:
+                    # wells of two rows keep the well space
+                    y = max(y, row_y[-1] + self.desc.w + 2 * r("well_enclosure") + r("well_space"))
+                    y = snap(y + self.grid - 1, self.grid)
                 row_y.append(y)
                 y += self.gate_top()
         # units and their stubs
@@ -154,11 +188,14 @@ class MosArray:
         stub = r("stub_width")
         for k, row in enumerate(rows):
             for column, letter in enumerate(row):
-                drain, gate, source = self.unit_nets(letter)
+                drain, gate, source, bulk = self.unit_nets(letter)
                 ports = self.draw_unit(column * pitch_x, row_y[k])
                 self.drawing.units.append((letter, k, column, ports.gate))
                 stubs = []
-                for net, x in ((source, ports.source_x), (drain, ports.drain_x)):
+                lower = [(source, ports.source_x), (drain, ports.drain_x)]
+                if ports.bulk_x is not None:
+                    lower.append((bulk, ports.bulk_x))
+                for net, x in lower:
                     track_y = tracks[(k, net, "sd")]
                     stubs.append(Box(x - stub // 2, track_y - half_track, x + stub // 2, ports.sd_stub_top))
                     self.drawing.add("met1", stubs[-1])
@@ -199,12 +236,12 @@ class MosArray:
             self.drawing.add("met1", box)
             self.drawing.pins.append(("met1", box, net))
 
-        # implants over the units
-        diffs = bounding(self.drawing.boxes("diff"))
-        if self.desc.device.implant:
-            self.drawing.add(self.desc.device.implant, diffs.grown(r("implant_enclosure")))
-        if self.desc.device.threshold:
-            self.drawing.add(self.desc.device.threshold, diffs.grown(r("threshold_enclosure")))
+        # implants and the shared well over the units
+        if not self.own_wells():
+            self.unit_layers(bounding(self.drawing.boxes("diff")))
+            if self.desc.device.well:
+                covered = bounding(self.drawing.boxes("tap") or self.drawing.boxes("diff"))
+                self.drawing.add(self.desc.device.well, covered.grown(r("well_enclosure")))
 
         self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
         return self.drawing

@@ -6,8 +6,9 @@ from pathlib import Path
 from .errors import BaytilerError
 from .kit import load_kit
 
-TOP_FIELDS = {"kit", "device", "unit", "pattern", "dummy_ring", "guard_ring", "bulk", "matched", "devices", "about"}
+TOP_FIELDS = {"kit", "device", "unit", "pattern", "dummy_ring", "guard_ring", "bulk", "matched", "devices", "wells"}
 TERMINALS = ("d", "g", "s")
+WELLS = ("shared", "per_device")
 RINGS = {"nmos": ("ptap", "none"), "pmos": ("ntap", "none")}
 DUMMY = "D"
 
@@ -17,6 +18,7 @@ class Terminals:
     d: str
     g: str
     s: str
+    b: str                      # the device's own well, or the array's bulk
 
 
 @dataclass
@@ -33,6 +35,7 @@ class Description:
     bulk: str
     matched: bool
     devices: dict               # letter -> Terminals
+    wells: str = "shared"
 
     def full_pattern(self):
         """The pattern with the dummy ring added, bottom row first."""
@@ -50,12 +53,18 @@ class Description:
         order = []
         for letter in sorted(self.devices):
             terminals = self.devices[letter]
-            for net in (terminals.d, terminals.g, terminals.s):
-                if net not in order:
+            for net in (terminals.d, terminals.g, terminals.s, terminals.b):
+                if net not in order and net != self.bulk:
                     order.append(net)
         if self.bulk not in order:
             order.append(self.bulk)
         return order
+
+    def terminals(self, letter):
+        """Drain, gate, source and bulk nets of a unit; a dummy has all four on the bulk."""
+        if letter == DUMMY:
+            return Terminals(self.bulk, self.bulk, self.bulk, self.bulk)
+        return self.devices[letter]
 
 
 def _fail(source, field, message):
@@ -76,6 +85,24 @@ def _require(source, table, field, prefix=""):
     if field not in table:
         _fail(source, prefix + field, "missing")
     return table[field]
+
+
+def _check_centred(source, pattern, counts):
+    """Every device's units must average to the centre of all active units, so a ratio is common-centroid too."""
+    rows, columns = len(pattern), len(pattern[0])
+    active = [(x, y) for y, row in enumerate(pattern) for x, name in enumerate(row) if name != DUMMY]
+    centre = (sum(x for x, _ in active) / len(active), sum(y for _, y in active) / len(active))
+    for letter in sorted(counts):
+        places = [(x, y) for y, row in enumerate(pattern) for x, name in enumerate(row) if name == letter]
+        n = len(places)
+        mean = (sum(x for x, _ in places) / n, sum(y for _, y in places) / n)
+        if mean == centre:
+            continue
+        if len(active) == rows * columns and ((n * centre[0]) % 1 or (n * centre[1]) % 1):
+            _fail(source, "pattern", f"no pattern of {rows} rows by {columns} can centre the {n} units of device "
+                                     f"{letter}; give it an even count or the array an odd size")
+        _fail(source, "pattern", f"device {letter} is not centred: its units average column {mean[0]:g}, "
+                                 f"row {mean[1]:g} against the centre {centre[0]:g}, {centre[1]:g}")
 
 
 def read_description(path):
@@ -114,23 +141,34 @@ def parse_description(table, name, source):
     if l < device.min_l:
         _fail(source, "unit.l", f"{l / 1000} um is below the least {device.min_l / 1000} um of {device_name}")
 
+    bulk = _require(source, table, "bulk")
+    if not isinstance(bulk, str) or not bulk.isidentifier():
+        _fail(source, "bulk", f"{bulk!r} is not a net name")
+
+    wells = table.get("wells", "shared")
+    if wells not in WELLS:
+        _fail(source, "wells", f"'{wells}' is not a well plan; accepted: {', '.join(WELLS)}")
+    if wells == "per_device" and not device.well:
+        _fail(source, "wells", f"'per_device' needs a device in a well, and {device_name} has none; accepted: shared")
+
     devices_table = _require(source, table, "devices")
     if not isinstance(devices_table, dict) or not devices_table:
         _fail(source, "devices", "must name at least one device, each with d, g and s nets")
+    terminals_accepted = TERMINALS + (("b",) if wells == "per_device" else ())
     devices = {}
     for letter, terminals in devices_table.items():
         if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
             _fail(source, f"devices.{letter}", f"a device is one letter other than '{DUMMY}'")
         if not isinstance(terminals, dict):
             _fail(source, f"devices.{letter}", "must be a table of d, g and s nets")
-        extra = sorted(set(terminals) - set(TERMINALS))
+        extra = sorted(set(terminals) - set(terminals_accepted))
         if extra:
-            _fail(source, f"devices.{letter}.{extra[0]}", "unknown terminal; accepted: d, g, s")
-        nets = [_require(source, terminals, t, f"devices.{letter}.") for t in TERMINALS]
-        for terminal, net in zip(TERMINALS, nets):
+            _fail(source, f"devices.{letter}.{extra[0]}", f"unknown terminal; accepted: {', '.join(terminals_accepted)}")
+        nets = [_require(source, terminals, t, f"devices.{letter}.") for t in terminals_accepted]
+        for terminal, net in zip(terminals_accepted, nets):
             if not isinstance(net, str) or not net.isidentifier():
                 _fail(source, f"devices.{letter}.{terminal}", f"{net!r} is not a net name")
-        devices[letter] = Terminals(*nets)
+        devices[letter] = Terminals(*nets) if wells == "per_device" else Terminals(*nets, bulk)
 
     pattern = _require(source, table, "pattern")
     if not isinstance(pattern, list) or not pattern or not all(isinstance(row, str) and row for row in pattern):
@@ -152,19 +190,16 @@ def parse_description(table, name, source):
     if matched and len(set(counts.values())) != 1:
         listed = ", ".join(f"{letter}: {counts[letter]}" for letter in sorted(counts))
         _fail(source, "pattern", f"a matched array needs equal unit counts per device, this one has {listed}")
+    _check_centred(source, pattern, counts)
 
     ring = _require(source, table, "dummy_ring")
     if not isinstance(ring, int) or isinstance(ring, bool) or ring < 0:
         _fail(source, "dummy_ring", f"{ring!r} is not a count of units; give 0, 1, 2 ...")
 
     guard = _require(source, table, "guard_ring")
-    accepted = RINGS[device.kind]
+    accepted = RINGS[device.kind] if wells == "shared" else RINGS["nmos"]
     if guard not in accepted:
         _fail(source, "guard_ring", f"'{guard}' does not fit a {device.kind} array; accepted: {', '.join(accepted)}")
 
-    bulk = _require(source, table, "bulk")
-    if not isinstance(bulk, str) or not bulk.isidentifier():
-        _fail(source, "bulk", f"{bulk!r} is not a net name")
-
     return Description(name=name, source=source, kit=kit, device=device, w=w, l=l, pattern=list(pattern),
-                       dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices)
+                       dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices, wells=wells)

@@ -29,6 +29,7 @@ class Device:
     min_l: int = 0
     implant: str = ""
     threshold: str = ""
+    well: str = ""
 
 
 class Kit:

@@ -15,12 +15,8 @@ def write_spice(description, drawing, path):
     lines = [f"* {description.name}: written by baytiler from {description.source}, not from the drawn shapes",
              f".subckt {description.name} {' '.join(ports)}"]
     for letter, row, column, _ in drawing.units:
-        if letter == DUMMY:
-            drain = gate = source = description.bulk
-        else:
-            terminals = description.devices[letter]
-            drain, gate, source = terminals.d, terminals.g, terminals.s
-        lines.append(f"{unit_name(letter, row, column)} {drain} {gate} {source} {description.bulk} "
+        t = description.terminals(letter)
+        lines.append(f"{unit_name(letter, row, column)} {t.d} {t.g} {t.s} {t.b} "
                      f"{device.model} w={w:g}{unit} l={l:g}{unit}")
     lines.append(f".ends {description.name}")
     path.write_text("\n".join(lines) + "\n")

@@ -46,6 +46,25 @@ def test_centroid_names_the_worst_device_in_either_order(layouts, case, worst):
     assert f"worst device {worst} is 20.00 nm" in output
 
 
+@pytest.mark.parametrize("case, passes, words", [
+    ("ratio_clean", True, "0.00 nm"),
+    ("ratio_shifted", False, "6.67 nm"),
+    ("wells_clean", True, "0.00 nm"),
+    ("wells_shifted", False, "10.00 nm"),
+])
+def test_centroid_of_ratio_and_per_device_wells(layouts, case, passes, words):
+    status, output = check(layouts / f"{case}.gds", "centroid")
+    assert status == (0 if passes else 1), output
+    assert words in output
+
+
+@pytest.mark.parametrize("case", ["ratio_clean", "wells_clean"])
+def test_ratio_and_per_device_wells_pass_every_check(layouts, case):
+    status, output = check(layouts / f"{case}.gds")
+    assert status == 0, output
+    assert output.count("PASS") == 3
+
+
 # EDGE DUMMIES
 def test_dummies_on_three_edges_fail(layouts):
     status, output = check(layouts / "three_edge_dummies.gds", "edge_dummies")

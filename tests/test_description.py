@@ -16,6 +16,9 @@ REFUSED = [
     ("pfet_short", "unit.l", "0.34 um is below the least 0.35 um of pfet_01v8_lvt"),
     ("unequal_rows", "pattern", "unequal lengths [4, 3]"),
     ("unequal_counts", "pattern", "equal unit counts per device, this one has A: 5, B: 3"),
+    ("ratio_uncentrable", "pattern", "no pattern of 2 rows by 4 can centre the 1 units of device A"),
+    ("off_centre", "pattern", "device A is not centred: its units average column 0.5, row 0.5 against the centre 1.5, 0.5"),
+    ("nmos_per_device_well", "wells", "'per_device' needs a device in a well, and nfet_01v8_lvt has none; accepted: shared"),
     ("off_grid_w", "unit.w", "2.003 um is off the 5 nm grid"),
     ("off_grid_l", "unit.l", "1.002 um is off the 5 nm grid"),
     ("unknown_letter", "pattern", "'C' names no device; accepted: A, B and D"),
@@ -51,7 +54,7 @@ def test_on_grid_length_accepted():
 
 def test_unmatched_ratio_accepted():
     description = read_description(CASES / "ratio_unmatched.toml")
-    assert description.unit_counts() == {"A": 1, "B": 7}
+    assert description.unit_counts() == {"A": 2, "B": 8}
 
 
 def test_error_carries_field():

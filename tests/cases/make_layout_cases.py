@@ -80,6 +80,16 @@ def main(out):
 
     write(cut_ring(MosArray(pair).build(), 5), pair, out, "ring_gap")
 
+    # a 1:1:4 ratio with a diode, clean and with one unit of the 1:4 device 80 nm off
+    ratio = read_description(HERE / "good_ratio.toml")
+    write(MosArray(ratio).build(), ratio, out, "ratio_clean")
+    write(ShiftedUnit(ratio, unit_index(ratio, "C"), 80).build(), ratio, out, "ratio_shifted")
+
+    # a well per device, clean and with one A unit 80 nm off
+    wells = read_description(HERE / "good_wells.toml")
+    write(MosArray(wells).build(), wells, out, "wells_clean")
+    write(ShiftedUnit(wells, unit_index(wells, "A"), 80).build(), wells, out, "wells_shifted")
+
     # a second, empty loop before or after the ring in reading order, and beside an open ring
     write(add_loop(MosArray(pair).build(), -10000, -10000), pair, out, "empty_loop_first")
     write(add_loop(MosArray(pair).build(), 40000, 40000), pair, out, "empty_loop_last")

@@ -2,7 +2,7 @@
 kit = "sky130A"
 device = "nfet_01v8_lvt"
 matched = false
-pattern = ["ABBB", "BBBB"]
+pattern = ["BBABB", "BBABB"]
 dummy_ring = 1
 guard_ring = "ptap"
 bulk = "VSS"
