@@ -43,6 +43,7 @@ class MosArray:
         self.drawing = Drawing(description.name)
         self.rows = description.full_pattern()
         self.nets = description.ports()
+        self.track_order = self.balanced_order()
 
     # UNIT
     def unit_nets(self, letter):
@@ -145,9 +146,25 @@ class MosArray:
     def track_pitch(self):
         return self.rule("track_width") + self.rule("track_space")
 
+    def balanced_order(self):
+        """Bulk first, then for a pair the first device's own nets, the shared nets and the second's own
+        nets mirrored, so that each device's nets have neighbours of the same kind."""
+        letters = sorted(self.desc.devices)
+        order = [self.desc.bulk]
+        if len(letters) == 2:
+            own = []
+            for letter in letters:
+                t = self.desc.devices[letter]
+                own.append([net for net in (t.d, t.b, t.g, t.s) if net != self.desc.bulk])
+            first = [net for net in own[0] if net not in own[1]]
+            second = [net for net in own[1] if net not in own[0]]
+            shared = [net for net in own[0] if net in own[1]]
+            order += first + shared + second[::-1]
+        return list(dict.fromkeys(order + self.nets))
+
     def ordered(self, nets, row):
         """Track order of a row's nets, mirrored on odd rows so that mirrored units get equal stubs."""
-        order = [net for net in self.nets if net in nets]
+        order = [net for net in self.track_order if net in nets]
         return order[::-1] if row % 2 else order
 
     def build(self):
@@ -210,7 +227,7 @@ class MosArray:
 
         array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
         ringed = self.desc.guard_ring != "none"
-        strap_nets = [net for net in self.nets if net != self.desc.bulk or not ringed]
+        strap_nets = [net for net in self.track_order if net != self.desc.bulk or not ringed]
         first_strap = array_right + r("unit_gap") + pitch
         strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
 

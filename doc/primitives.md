@@ -90,20 +90,20 @@ Neither netlist has a well-to-substrate diode. WA stays above VSS in every bench
 
 ## Coupling onto the wells
 
-The wells are the inputs of the bulk-driven pair, so the wiring capacitance onto them matters to the common-mode loop. From the netlists that `signoff extract` wrote in the same pass of `run.sh` (capacitance only, in fF):
+The wells are the inputs of the bulk-driven pair, so the wiring capacitance onto them matters to the common-mode loop. The first pass of `run.sh` showed the halves far apart on sky130A (DB to WA 4.13 fF against DA to WB 0.35 fF, DB to WB 4.55 fF against DA to WA 0.38 fF), because the Metal2 tracks ran in port order and put DB beside both wells. The array compiler now orders the tracks and straps of a pair as bulk, the first device's own nets, the shared nets and the second device's own nets in mirror (for bulk_pair VSS, DA, WA, VG and S, WB, DB). From the netlists of a second pass of `run.sh` after that change (capacitance only, in fF):
 
 | pair of nets | sky130A | ihp-sg13g2 |
 |---|---|---|
-| DA to WA | 0.38 | 0.25 |
-| DB to WA | 4.13 | 7.86 |
-| DA to WB | 0.35 | 0.17 |
-| DB to WB | 4.55 | 8.73 |
-| S to WA | 5.62 | 9.40 |
-| S to WB | 1.31 | 0.78 |
-| VSS to WA | 5.89 | 1.95 |
-| VSS to WB | 10.29 | 10.73 |
+| DA to WA | 3.92 | 7.69 |
+| DB to WB | 4.65 | 8.90 |
+| DA to WB | 0.33 | 0.14 |
+| DB to WA | 0.37 | 0.18 |
+| S to WA | 5.04 | 8.54 |
+| S to WB | 5.79 | 9.80 |
+| VSS to WA | 6.07 | 2.08 |
+| VSS to WB | 6.04 | 2.02 |
 
-DB couples to both wells and DA to neither, and S couples mostly to WA. The wiring is therefore not symmetric between the two halves, although the devices are placed ABBA over BAAB. No AC bench has looked at what this does to the loop.
+Each well now couples to its own drain, and the cross terms are small and alike. What is left (own drain 16 % apart, S 13 % apart on sky130A) comes from the straps, which all sit on the right of the array, so B's tracks run further than A's. No AC bench has looked at what this does to the loop. The DC figures above did not move between the two passes.
 
 ## Not run
 
