@@ -20,8 +20,8 @@ Budgets
    * - B1
      - Input floating gates at VDD put M1 in triode (VDS of VGS1 - VSG5, negative at most corners).
      - high
-     - Floating gates on VB1 from a replica, M1 keeps 0.12 V and the tail 0.1 V at every corner. See S4 for the replica itself.
-     - not yet, the sizing step (headroom test at ss_cold and sf_cold) and the op bench
+     - Floating gates on VB1 from a replica, M1 keeps 0.12 V and the tail 0.1 V at every corner. See S4 for the replica itself. The M5/M6 load pair is drawn at 64/0.35 um a device on sky130A and 20/0.5 um on ihp-sg13g2, which keeps VSG5 at 537 and 468 mV at 6 uA at the worse cold corner (``sizing/load``). See F1 for what L = 0.35 um costs.
+     - the load_pair cells and ``sizing/load/run.py`` (diode alone); the headroom test of the sizing code and the op bench are not yet
    * - B2
      - 55 dB is not reached within the positive-feedback bound at L = 1 um.
      - high
@@ -31,7 +31,7 @@ Budgets
      - A gate-driven CMFB error pair has no bias point at VDD/2.
      - high
      - Bulk-driven pMOS error pair with wells of their own. See S2 for the sensing of its well.
-     - not yet, the primitive step of the bulk-driven pair, the op bench and loop_cm
+     - the bulk_pair cells (drawn, DRC and LVS clean) and ``benches/primitives/bulk_pair.sp`` (drain current against well voltage at -40 and 85 C); the op bench and loop_cm are not yet
    * - B4
      - The offset bench reads the floating gates, 12% low.
      - medium
@@ -153,3 +153,31 @@ These cases were found by reading the plan. We ran the shortest unit-device simu
      - high
      - The M5 copy leaves the stack, and the M1 diode copy and tail copy are fed from a pMOS mirror of IBIAS. On sky130A at ss_cold VGS1 + 0.1 V is already 0.70 V at 6 uA on 8 um by 1 um, so the input pair must also run at a lower current density (wider) before that mirror has room. The same run shows VSG5 of 618 mV at ss_cold, so the rule VSG5 + 0.2 V at or below 0.76 V fails for a 1 um lvt pMOS on its own.
      - not yet, the sizing step (headroom test) and the op bench
+
+Found while building the primitives
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - On sky130A only L = 0.35 um lets M5 meet B1 at 6 uA, but M9/M10 take their gates from VO1/VO2 and B2 asks L of at least 2 um for them. A 1 um finger carries 1/46 to 1/67 of a 0.35 um finger at the same VSG, and the ratio moves 45 % across corners (``sizing/load``), so M9 cannot be biased from M5 at unequal length. On ihp-sg13g2 the ratio stays at 0.64 to 0.69.
+     - high
+     - Not chosen yet. One way is to bias M9/M10 through their own pseudo-resistors, as M7/M8 are.
+     - not yet, the OTA step
+   * - F2
+     - The sg13_lv_nmos mirror at L = 2 um copies 11 % high when its outputs sit 0.15 V above the diode (``benches/primitives/mirror_n.sp``, tt). Matched drain voltages give the drawn ratio within 0.003 %.
+     - medium
+     - IHP nMOS mirrors whose ratio matters need their drain voltages matched or a cascode.
+     - not yet, the sizing step
+   * - F3
+     - The first bulk_pair drawing coupled DB to both wells and DA to neither (4.13 against 0.35 fF on sky130A).
+     - medium
+     - Tracks and straps of a pair in balanced order. The own-drain coupling is now 3.92 against 4.65 fF, and the rest comes from the straps on one side.
+     - ``benches/primitives/run.sh`` (coupling table in ``doc/primitives.md``); balancing the straps is not yet
