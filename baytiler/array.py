@@ -249,7 +249,15 @@ class MosArray:
             self.via(ends[net], track_y)
         for net in strap_nets:
             ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
-            box = Box(strap_x[net] - stub // 2, min(ys) - half_track, strap_x[net] + stub // 2, max(ys) + half_track)
+            # a net on one track gets a strap long enough for the least Metal1 area
+            length = max(ys) - min(ys) + 2 * half_track
+            bottom = min(ys) - half_track
+            least = -(-r("met1_area") // stub)
+            if length < least:
+                grown = least + (-least) % (2 * self.grid)
+                bottom -= snap((grown - length) // 2, self.grid)
+                length = grown
+            box = Box(strap_x[net] - stub // 2, bottom, strap_x[net] + stub // 2, bottom + length)
             self.drawing.add("met1", box)
             self.drawing.pins.append(("met1", box, net))
 

@@ -1,6 +1,8 @@
 import json
 import re
 
+import pytest
+
 from baytiler.array import MosArray
 from baytiler.description import read_description
 from conftest import CASES, ROOT
@@ -46,6 +48,17 @@ def test_drawing_places_every_unit_on_the_grid():
     for _, box in drawing.shapes:
         for value in (box.left, box.bottom, box.right, box.top):
             assert value % 5 == 0
+
+
+@pytest.mark.parametrize("description", sorted((ROOT / "cells").glob("*/*.toml")), ids=lambda path: path.stem)
+def test_every_cell_is_on_the_grid_and_meets_least_metal1_area(description):
+    parsed = read_description(description)
+    drawing = MosArray(parsed).build()
+    grid = parsed.kit.grid
+    for _, box in drawing.shapes:
+        assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
+    for box in drawing.boxes("met1"):
+        assert box.width * box.height >= parsed.kit.rule("met1_area")
 
 
 def test_committed_views_match_the_description(build_cell):
