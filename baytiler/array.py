@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from .description import DUMMY
@@ -21,15 +22,13 @@ class Drawing:
 
 
 @dataclass
-class UnitPorts:
-    """Where a drawn unit's stubs may be continued to a track."""
-    source_x: int
-    drain_x: int
-    gate_x: int
-    bulk_x: object              # the unit's own well tap, or None
-    sd_stub_top: int
-    gate_stub_bottom: int
-    gate: Box
+class Terminal:
+    """A unit's connection: a stub on layer from y down (or up) to a track of net."""
+    net: str
+    x: int
+    y: int
+    group: str                  # "down" to the channel below the row, "up" to the one above
+    layer: str
 
 
 class MosArray:
@@ -49,6 +48,13 @@ class MosArray:
     def unit_nets(self, letter):
         terminals = self.desc.terminals(letter)
         return terminals.d, terminals.g, terminals.s, terminals.b
+
+    def terminal_groups(self, letter):
+        drain, gate, source, bulk = self.unit_nets(letter)
+        groups = [(source, "down"), (drain, "down"), (gate, "up")]
+        if self.own_wells():
+            groups.append((bulk, "down"))
+        return groups
 
     def own_wells(self):
         return self.desc.wells == "per_device"
@@ -90,7 +96,7 @@ class MosArray:
             last = cuts[-1] + level.size
         return last
 
-    def draw_unit(self, x, y):
+    def draw_unit(self, letter, x, y):
         r = self.rule
         add = self.drawing.add
         w, l, sd = self.desc.w, self.desc.l, r("sd_length")
@@ -118,21 +124,24 @@ class MosArray:
             stub_top = self.contact_column(column_x, y, y + w) + last.enclosure
 
         # a well of its own, with its tap on the left
-        bulk_x = None
+        drain, gate, source, bulk = self.unit_nets(letter)
+        terminals = [Terminal(source, source_x, stub_top, "down", "met1"),
+                     Terminal(drain, drain_x, stub_top, "down", "met1")]
         if self.own_wells():
             diff = Box(x, y, x + self.unit_width(), y + w)
             tap = Box(x - self.well_tap_offset(), y, x - r("well_tap_gap"), y + w)
             add("tap", tap)
             bulk_x = (tap.left + tap.right) // 2
             self.contact_column(bulk_x, y, y + w)
+            terminals.append(Terminal(bulk, bulk_x, stub_top, "down", "met1"))
             implant = self.kit.tap_implants[self.kit.well_tap]
             if implant:
                 add(implant, tap.grown(r("implant_enclosure")))
             self.unit_layers(diff)
             add(self.desc.device.well, tap.union(diff).grown(r("well_enclosure")))
 
-        return UnitPorts(source_x, drain_x, gate_x, bulk_x, stub_top, cuts[-1].bottom - last.enclosure,
-                         Box(gate_left, y, gate_left + l, y + w))
+        terminals.append(Terminal(gate, gate_x, cuts[-1].bottom - last.enclosure, "up", "met1"))
+        return Box(gate_left, y, gate_left + l, y + w), terminals
 
     def unit_layers(self, diffs):
         """Implant and threshold layers over a box of diffusion."""
@@ -176,18 +185,19 @@ class MosArray:
         pitch = self.track_pitch()
         half_track = r("track_width") // 2
 
-        gate_nets = [self.ordered({self.unit_nets(c)[1] for c in row}, k) for k, row in enumerate(rows)]
-        lower_terminals = (0, 2, 3) if self.own_wells() else (0, 2)
-        sd_nets = [self.ordered({self.unit_nets(c)[t] for c in row for t in lower_terminals}, k)
+        groups = {letter: self.terminal_groups(letter) for letter in {c for row in rows for c in row}}
+        up_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "up"}, k)
                    for k, row in enumerate(rows)]
+        down_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "down"}, k)
+                     for k, row in enumerate(rows)]
 
         # rows and channels, bottom up; channel k lies below row k
         tracks = {}                                   # (channel, net, kind) -> y
         row_y = []
         y = 0
         for k in range(len(rows) + 1):
-            lower = [(net, "g") for net in gate_nets[k - 1]] if k > 0 else []
-            upper = [(net, "sd") for net in sd_nets[k]] if k < len(rows) else []
+            lower = [(net, "up") for net in up_nets[k - 1]] if k > 0 else []
+            upper = [(net, "down") for net in down_nets[k]] if k < len(rows) else []
             y += r("track_space")
             for net, kind in lower + upper:
                 tracks[(k, net, kind)] = y + half_track
@@ -201,29 +211,24 @@ class MosArray:
                 row_y.append(y)
                 y += self.gate_top()
         # units and their stubs
-        vias = {}                                     # (channel, net, kind) -> list of x
-        stub = r("stub_width")
+        vias = {}                                     # (channel, net, group) -> list of x
         for k, row in enumerate(rows):
             for column, letter in enumerate(row):
-                drain, gate, source, bulk = self.unit_nets(letter)
-                ports = self.draw_unit(column * pitch_x, row_y[k])
-                self.drawing.units.append((letter, k, column, ports.gate))
-                stubs = []
-                lower = [(source, ports.source_x), (drain, ports.drain_x)]
-                if ports.bulk_x is not None:
-                    lower.append((bulk, ports.bulk_x))
-                for net, x in lower:
-                    track_y = tracks[(k, net, "sd")]
-                    stubs.append(Box(x - stub // 2, track_y - half_track, x + stub // 2, ports.sd_stub_top))
-                    self.drawing.add("met1", stubs[-1])
-                    self.via(x, track_y)
-                    vias.setdefault((k, net, "sd"), []).append(x)
-                track_y = tracks[(k + 1, gate, "g")]
-                stubs.append(Box(ports.gate_x - stub // 2, ports.gate_stub_bottom, ports.gate_x + stub // 2, track_y + half_track))
-                self.drawing.add("met1", stubs[-1])
-                self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + sum(box.height for box in stubs)
-                self.via(ports.gate_x, track_y)
-                vias.setdefault((k + 1, gate, "g"), []).append(ports.gate_x)
+                record, terminals = self.draw_unit(letter, column * pitch_x, row_y[k])
+                self.drawing.units.append((letter, k, column, record))
+                for t in terminals:
+                    channel = k if t.group == "down" else k + 1
+                    track_y = tracks[(channel, t.net, t.group)]
+                    reach = self.stub_reach(t.layer)
+                    half = self.kit.stub_widths[t.layer] // 2
+                    if t.group == "down":
+                        box = Box(t.x - half, track_y - reach, t.x + half, t.y)
+                    else:
+                        box = Box(t.x - half, t.y, t.x + half, track_y + reach)
+                    self.drawing.add(t.layer, box)
+                    self.drop(t.x, track_y, t.layer)
+                    vias.setdefault((channel, t.net, t.group), []).append(t.x)
+                    self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + box.height
 
         array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
         ringed = self.desc.guard_ring != "none"
@@ -246,13 +251,14 @@ class MosArray:
             if not xs:
                 continue
             self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, ends[net] + half_track, track_y + half_track))
-            self.via(ends[net], track_y)
+            self.drop(ends[net], track_y, "met1")
         for net in strap_nets:
             ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
             # a net on one track gets a strap long enough for the least Metal1 area
             length = max(ys) - min(ys) + 2 * half_track
             bottom = min(ys) - half_track
-            least = -(-r("met1_area") // stub)
+            stub = self.kit.stub_widths["met1"]
+            least = -(-self.kit.least_area["met1"] // stub)
             if length < least:
                 grown = least + (-least) % (2 * self.grid)
                 bottom -= snap((grown - length) // 2, self.grid)
@@ -271,9 +277,23 @@ class MosArray:
         self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
         return self.drawing
 
-    def via(self, x, y):
-        size = self.rule("via1")
-        self.drawing.add("via1", Box.centred(x, y, size, size))
+    def stub_reach(self, layer):
+        """How far a stub runs past its track's centre, to hold the track and the vias on it."""
+        reach = self.rule("track_width") // 2
+        for via in self.kit.vias_between(layer, self.kit.track_layer):
+            reach = max(reach, via.size // 2 + via.enclosure)
+        return reach
+
+    def drop(self, x, y, layer):
+        """Vias from a stub on layer to the track layer at (x, y), with pads on the metals between."""
+        vias = self.kit.vias_between(layer, self.kit.track_layer)
+        for i, via in enumerate(vias):
+            self.drawing.add(via.cut, Box.centred(x, y, via.size, via.size))
+            if i + 1 < len(vias):
+                pad = ({via.lower, via.upper} & {vias[i + 1].lower, vias[i + 1].upper}).pop()
+                side = max(via.size + 2 * via.enclosure, math.isqrt(self.kit.least_area[pad]) + 1)
+                side += (-side) % (2 * self.grid)
+                self.drawing.add(pad, Box.centred(x, y, side, side))
 
     # GUARD RING
     def ring(self, inner):

@@ -21,6 +21,15 @@ class ContactLevel:
 
 
 @dataclass(frozen=True)
+class Via:
+    cut: str
+    lower: str
+    upper: str
+    size: int
+    enclosure: int              # by both metals, on every side
+
+
+@dataclass(frozen=True)
 class Device:
     name: str
     kind: str
@@ -49,8 +58,20 @@ class Kit:
         self.rules = dict(table["rules"])
         self.devices = {name: Device(name=name, **fields) for name, fields in table["devices"].items()}
         self.extraction = table["extraction"]
+        self.track_layer = table["track_layer"]
+        self.metals = list(table["metals"])
+        self.vias = [Via(**via) for via in table["vias"]]
+        self.stub_widths = dict(table["stub_widths"])
+        self.least_area = dict(table["least_area"])
         self.checks = list(table["checks"])
         self.own_rules = dict(table.get("own_rules", {}))
+
+    def vias_between(self, start, end):
+        """The via levels from metal start to metal end, in the order a stack from start meets them."""
+        low, high = sorted((self.metals.index(start), self.metals.index(end)))
+        levels = [via for via in self.vias if low <= self.metals.index(via.lower) < high]
+        levels.sort(key=lambda via: self.metals.index(via.lower), reverse=self.metals.index(start) > self.metals.index(end))
+        return levels
 
     def rule(self, name):
         return self.rules[name]

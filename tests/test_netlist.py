@@ -58,7 +58,7 @@ def test_every_cell_is_on_the_grid_and_meets_least_metal1_area(description):
     for _, box in drawing.shapes:
         assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
     for box in drawing.boxes("met1"):
-        assert box.width * box.height >= parsed.kit.rule("met1_area")
+        assert box.width * box.height >= parsed.kit.least_area["met1"]
 
 
 def test_committed_views_match_the_description(build_cell):

@@ -18,9 +18,9 @@ class ShiftedUnit(MosArray):
         super().__init__(description)
         self.index, self.dx, self.calls = index, dx, 0
 
-    def draw_unit(self, x, y):
+    def draw_unit(self, letter, x, y):
         self.calls += 1
-        return super().draw_unit(x + (self.dx if self.calls - 1 == self.index else 0), y)
+        return super().draw_unit(letter, x + (self.dx if self.calls - 1 == self.index else 0), y)
 
 
 def unit_index(description, letter, nth=0):
