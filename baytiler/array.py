@@ -31,8 +31,10 @@ class Terminal:
     layer: str
 
 
-class MosArray:
-    """Places MOS units by pattern, adds dummies, routes each net on tracks and closes the guard ring."""
+class Array:
+    """Places units by pattern with their dummies, routes each net on tracks and closes the guard ring.
+
+    A subclass draws one kind of unit and says how much room a row needs."""
 
     def __init__(self, description):
         self.desc = description
@@ -43,6 +45,170 @@ class MosArray:
         self.rows = description.full_pattern()
         self.nets = description.ports()
         self.track_order = self.balanced_order()
+
+    # ARRAY
+    def track_pitch(self):
+        return self.rule("track_width") + self.rule("track_space")
+
+    def balanced_order(self):
+        """Bulk first, then for a pair the first device's own nets, the shared nets and the second's own
+        nets mirrored, so that each device's nets have neighbours of the same kind."""
+        letters = sorted(self.desc.devices)
+        order = [self.desc.bulk]
+        if len(letters) == 2:
+            own = []
+            for letter in letters:
+                own.append([net for net in self.desc.devices[letter].by_kinship() if net != self.desc.bulk])
+            first = [net for net in own[0] if net not in own[1]]
+            second = [net for net in own[1] if net not in own[0]]
+            shared = [net for net in own[0] if net in own[1]]
+            order += first + shared + second[::-1]
+        return list(dict.fromkeys(order + self.nets))
+
+    def ordered(self, nets, row):
+        """Track order of a row's nets, mirrored on odd rows so that mirrored units get equal stubs."""
+        order = [net for net in self.track_order if net in nets]
+        return order[::-1] if row % 2 else order
+
+    def build(self):
+        r = self.rule
+        rows = self.rows
+        pitch_x = self.pitch_x()
+        pitch = self.track_pitch()
+        half_track = r("track_width") // 2
+
+        groups = {letter: self.terminal_groups(letter) for letter in {c for row in rows for c in row}}
+        up_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "up"}, k)
+                   for k, row in enumerate(rows)]
+        down_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "down"}, k)
+                     for k, row in enumerate(rows)]
+
+        # rows and channels, bottom up; channel k lies below row k
+        tracks = {}                                   # (channel, net, kind) -> y
+        row_y = []
+        y = 0
+        for k in range(len(rows) + 1):
+            lower = [(net, "up") for net in up_nets[k - 1]] if k > 0 else []
+            upper = [(net, "down") for net in down_nets[k]] if k < len(rows) else []
+            y += r("track_space")
+            for net, kind in lower + upper:
+                tracks[(k, net, kind)] = y + half_track
+                y += pitch
+            if k < len(rows):
+                y = self.place_row(y + self.margin_below(), row_y)
+                row_y.append(y)
+                y += self.row_height()
+        # units and their stubs
+        vias = {}                                     # (channel, net, group) -> list of x
+        for k, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                record, terminals = self.draw_unit(letter, column * pitch_x, row_y[k])
+                self.drawing.units.append((letter, k, column, record))
+                for t in terminals:
+                    channel = k if t.group == "down" else k + 1
+                    track_y = tracks[(channel, t.net, t.group)]
+                    reach = self.stub_reach(t.layer)
+                    half = self.kit.stub_widths[t.layer] // 2
+                    if t.group == "down":
+                        box = Box(t.x - half, track_y - reach, t.x + half, t.y)
+                    else:
+                        box = Box(t.x - half, t.y, t.x + half, track_y + reach)
+                    self.drawing.add(t.layer, box)
+                    self.drop(t.x, track_y, t.layer)
+                    vias.setdefault((channel, t.net, t.group), []).append(t.x)
+                    self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + box.height
+
+        array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
+        ringed = self.desc.guard_ring != "none"
+        strap_nets = [net for net in self.track_order if net != self.desc.bulk or not ringed]
+        first_strap = array_right + r("unit_gap") + pitch
+        strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
+
+        # guard ring, placed round everything drawn so far and the straps
+        ends = dict(strap_x)
+        if ringed:
+            inner = bounding([box for _, box in self.drawing.shapes])
+            inner = inner.union(Box(inner.left, inner.bottom, strap_x[strap_nets[-1]] + half_track, inner.top))
+            ring_sides = self.ring(inner.grown(r("ring_gap")))
+            ends[self.desc.bulk] = ring_sides[1].left + r("tap_width") // 2
+            self.drawing.pins.append(("met1", ring_sides[3], self.desc.bulk))
+
+        # tracks and straps
+        for (k, net, kind), track_y in tracks.items():
+            xs = vias.get((k, net, kind))
+            if not xs:
+                continue
+            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, ends[net] + half_track, track_y + half_track))
+            self.drop(ends[net], track_y, "met1")
+        for net in strap_nets:
+            ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
+            # a net on one track gets a strap long enough for the least Metal1 area
+            length = max(ys) - min(ys) + 2 * half_track
+            bottom = min(ys) - half_track
+            stub = self.kit.stub_widths["met1"]
+            least = -(-self.kit.least_area["met1"] // stub)
+            if length < least:
+                grown = least + (-least) % (2 * self.grid)
+                bottom -= snap((grown - length) // 2, self.grid)
+                length = grown
+            box = Box(strap_x[net] - stub // 2, bottom, strap_x[net] + stub // 2, bottom + length)
+            self.drawing.add("met1", box)
+            self.drawing.pins.append(("met1", box, net))
+
+        self.finish()
+        self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
+        return self.drawing
+
+    def stub_reach(self, layer):
+        """How far a stub runs past its track's centre, to hold the track and the vias on it."""
+        reach = self.rule("track_width") // 2
+        for via in self.kit.vias_between(layer, self.kit.track_layer):
+            reach = max(reach, via.size // 2 + via.enclosure)
+        return reach
+
+    def drop(self, x, y, layer):
+        """Vias from a stub on layer to the track layer at (x, y), with pads on the metals between."""
+        vias = self.kit.vias_between(layer, self.kit.track_layer)
+        for i, via in enumerate(vias):
+            self.drawing.add(via.cut, Box.centred(x, y, via.size, via.size))
+            if i + 1 < len(vias):
+                pad = ({via.lower, via.upper} & {vias[i + 1].lower, vias[i + 1].upper}).pop()
+                side = max(via.size + 2 * via.enclosure, math.isqrt(self.kit.least_area[pad]) + 1)
+                side += (-side) % (2 * self.grid)
+                self.drawing.add(pad, Box.centred(x, y, side, side))
+
+    # GUARD RING
+    def ring(self, inner):
+        r = self.rule
+        width = r("tap_width")
+        outer = inner.grown(width)
+        bottom = Box(outer.left, outer.bottom, outer.right, inner.bottom)
+        top = Box(outer.left, inner.top, outer.right, outer.top)
+        left = Box(outer.left, inner.bottom, inner.left, inner.top)
+        right = Box(inner.right, inner.bottom, outer.right, inner.top)
+        implant = self.kit.tap_implants[self.desc.guard_ring]
+        for side in (bottom, top, left, right):
+            for layer in ["tap"] + [level.landing for level in self.kit.contacts]:
+                self.drawing.add(layer, side)
+            if implant:
+                self.drawing.add(implant, side.grown(r("implant_enclosure")))
+        for level in self.kit.contacts:
+            size, gap = level.size, level.space
+            end_room = (width - size) // 2
+            for side, along in ((bottom, "x"), (top, "x"), (left, "y"), (right, "y")):
+                if along == "x":
+                    middle = side.bottom + width // 2
+                    for start in cut_positions(side.left + end_room, side.right - end_room, size, gap, self.grid):
+                        self.drawing.add(level.cut, Box(start, middle - size // 2, start + size, middle + size // 2))
+                else:
+                    middle = side.left + width // 2
+                    for start in cut_positions(side.bottom + gap, side.top - gap, size, gap, self.grid):
+                        self.drawing.add(level.cut, Box(middle - size // 2, start, middle + size // 2, start + size))
+        return bottom, right, top, left
+
+
+class MosArray(Array):
+    """MOS units: one finger each, source and drain stubs down, gate stub up."""
 
     # UNIT
     def unit_nets(self, letter):
@@ -151,175 +317,30 @@ class MosArray:
         if device.threshold:
             self.drawing.add(device.threshold, diffs.grown(self.rule("threshold_enclosure")))
 
-    # ARRAY
-    def track_pitch(self):
-        return self.rule("track_width") + self.rule("track_space")
-
-    def balanced_order(self):
-        """Bulk first, then for a pair the first device's own nets, the shared nets and the second's own
-        nets mirrored, so that each device's nets have neighbours of the same kind."""
-        letters = sorted(self.desc.devices)
-        order = [self.desc.bulk]
-        if len(letters) == 2:
-            own = []
-            for letter in letters:
-                t = self.desc.devices[letter]
-                own.append([net for net in (t.d, t.b, t.g, t.s) if net != self.desc.bulk])
-            first = [net for net in own[0] if net not in own[1]]
-            second = [net for net in own[1] if net not in own[0]]
-            shared = [net for net in own[0] if net in own[1]]
-            order += first + shared + second[::-1]
-        return list(dict.fromkeys(order + self.nets))
-
-    def ordered(self, nets, row):
-        """Track order of a row's nets, mirrored on odd rows so that mirrored units get equal stubs."""
-        order = [net for net in self.track_order if net in nets]
-        return order[::-1] if row % 2 else order
-
-    def build(self):
+    def pitch_x(self):
         r = self.rule
-        rows = self.rows
-        pitch_x = self.unit_width() + r("unit_gap")
         if self.own_wells():
-            pitch_x = self.unit_width() + self.well_tap_offset() + 2 * r("well_enclosure") + r("well_space")
-        pitch = self.track_pitch()
-        half_track = r("track_width") // 2
+            return self.unit_width() + self.well_tap_offset() + 2 * r("well_enclosure") + r("well_space")
+        return self.unit_width() + r("unit_gap")
 
-        groups = {letter: self.terminal_groups(letter) for letter in {c for row in rows for c in row}}
-        up_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "up"}, k)
-                   for k, row in enumerate(rows)]
-        down_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "down"}, k)
-                     for k, row in enumerate(rows)]
+    def margin_below(self):
+        return self.rule("poly_endcap")
 
-        # rows and channels, bottom up; channel k lies below row k
-        tracks = {}                                   # (channel, net, kind) -> y
-        row_y = []
-        y = 0
-        for k in range(len(rows) + 1):
-            lower = [(net, "up") for net in up_nets[k - 1]] if k > 0 else []
-            upper = [(net, "down") for net in down_nets[k]] if k < len(rows) else []
-            y += r("track_space")
-            for net, kind in lower + upper:
-                tracks[(k, net, kind)] = y + half_track
-                y += pitch
-            if k < len(rows):
-                y += r("poly_endcap")
-                if self.own_wells() and row_y:
-                    # wells of two rows keep the well space
-                    y = max(y, row_y[-1] + self.desc.w + 2 * r("well_enclosure") + r("well_space"))
-                    y = snap(y + self.grid - 1, self.grid)
-                row_y.append(y)
-                y += self.gate_top()
-        # units and their stubs
-        vias = {}                                     # (channel, net, group) -> list of x
-        for k, row in enumerate(rows):
-            for column, letter in enumerate(row):
-                record, terminals = self.draw_unit(letter, column * pitch_x, row_y[k])
-                self.drawing.units.append((letter, k, column, record))
-                for t in terminals:
-                    channel = k if t.group == "down" else k + 1
-                    track_y = tracks[(channel, t.net, t.group)]
-                    reach = self.stub_reach(t.layer)
-                    half = self.kit.stub_widths[t.layer] // 2
-                    if t.group == "down":
-                        box = Box(t.x - half, track_y - reach, t.x + half, t.y)
-                    else:
-                        box = Box(t.x - half, t.y, t.x + half, track_y + reach)
-                    self.drawing.add(t.layer, box)
-                    self.drop(t.x, track_y, t.layer)
-                    vias.setdefault((channel, t.net, t.group), []).append(t.x)
-                    self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + box.height
+    def row_height(self):
+        return self.gate_top()
 
-        array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
-        ringed = self.desc.guard_ring != "none"
-        strap_nets = [net for net in self.track_order if net != self.desc.bulk or not ringed]
-        first_strap = array_right + r("unit_gap") + pitch
-        strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
+    def place_row(self, y, row_y):
+        if self.own_wells() and row_y:
+            # wells of two rows keep the well space
+            r = self.rule
+            y = max(y, row_y[-1] + self.desc.w + 2 * r("well_enclosure") + r("well_space"))
+            y = snap(y + self.grid - 1, self.grid)
+        return y
 
-        # guard ring, placed round everything drawn so far and the straps
-        ends = dict(strap_x)
-        if ringed:
-            inner = bounding([box for _, box in self.drawing.shapes])
-            inner = inner.union(Box(inner.left, inner.bottom, strap_x[strap_nets[-1]] + half_track, inner.top))
-            ring_sides = self.ring(inner.grown(r("ring_gap")))
-            ends[self.desc.bulk] = ring_sides[1].left + r("tap_width") // 2
-            self.drawing.pins.append(("met1", ring_sides[3], self.desc.bulk))
-
-        # tracks and straps
-        for (k, net, kind), track_y in tracks.items():
-            xs = vias.get((k, net, kind))
-            if not xs:
-                continue
-            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, ends[net] + half_track, track_y + half_track))
-            self.drop(ends[net], track_y, "met1")
-        for net in strap_nets:
-            ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
-            # a net on one track gets a strap long enough for the least Metal1 area
-            length = max(ys) - min(ys) + 2 * half_track
-            bottom = min(ys) - half_track
-            stub = self.kit.stub_widths["met1"]
-            least = -(-self.kit.least_area["met1"] // stub)
-            if length < least:
-                grown = least + (-least) % (2 * self.grid)
-                bottom -= snap((grown - length) // 2, self.grid)
-                length = grown
-            box = Box(strap_x[net] - stub // 2, bottom, strap_x[net] + stub // 2, bottom + length)
-            self.drawing.add("met1", box)
-            self.drawing.pins.append(("met1", box, net))
-
-        # implants and the shared well over the units
+    def finish(self):
+        """Implants and the shared well over the units."""
         if not self.own_wells():
             self.unit_layers(bounding(self.drawing.boxes("diff")))
             if self.desc.device.well:
                 covered = bounding(self.drawing.boxes("tap") or self.drawing.boxes("diff"))
-                self.drawing.add(self.desc.device.well, covered.grown(r("well_enclosure")))
-
-        self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
-        return self.drawing
-
-    def stub_reach(self, layer):
-        """How far a stub runs past its track's centre, to hold the track and the vias on it."""
-        reach = self.rule("track_width") // 2
-        for via in self.kit.vias_between(layer, self.kit.track_layer):
-            reach = max(reach, via.size // 2 + via.enclosure)
-        return reach
-
-    def drop(self, x, y, layer):
-        """Vias from a stub on layer to the track layer at (x, y), with pads on the metals between."""
-        vias = self.kit.vias_between(layer, self.kit.track_layer)
-        for i, via in enumerate(vias):
-            self.drawing.add(via.cut, Box.centred(x, y, via.size, via.size))
-            if i + 1 < len(vias):
-                pad = ({via.lower, via.upper} & {vias[i + 1].lower, vias[i + 1].upper}).pop()
-                side = max(via.size + 2 * via.enclosure, math.isqrt(self.kit.least_area[pad]) + 1)
-                side += (-side) % (2 * self.grid)
-                self.drawing.add(pad, Box.centred(x, y, side, side))
-
-    # GUARD RING
-    def ring(self, inner):
-        r = self.rule
-        width = r("tap_width")
-        outer = inner.grown(width)
-        bottom = Box(outer.left, outer.bottom, outer.right, inner.bottom)
-        top = Box(outer.left, inner.top, outer.right, outer.top)
-        left = Box(outer.left, inner.bottom, inner.left, inner.top)
-        right = Box(inner.right, inner.bottom, outer.right, inner.top)
-        implant = self.kit.tap_implants[self.desc.guard_ring]
-        for side in (bottom, top, left, right):
-            for layer in ["tap"] + [level.landing for level in self.kit.contacts]:
-                self.drawing.add(layer, side)
-            if implant:
-                self.drawing.add(implant, side.grown(r("implant_enclosure")))
-        for level in self.kit.contacts:
-            size, gap = level.size, level.space
-            end_room = (width - size) // 2
-            for side, along in ((bottom, "x"), (top, "x"), (left, "y"), (right, "y")):
-                if along == "x":
-                    middle = side.bottom + width // 2
-                    for start in cut_positions(side.left + end_room, side.right - end_room, size, gap, self.grid):
-                        self.drawing.add(level.cut, Box(start, middle - size // 2, start + size, middle + size // 2))
-                else:
-                    middle = side.left + width // 2
-                    for start in cut_positions(side.bottom + gap, side.top - gap, size, gap, self.grid):
-                        self.drawing.add(level.cut, Box(middle - size // 2, start, middle + size // 2, start + size))
-        return bottom, right, top, left
+                self.drawing.add(self.desc.device.well, covered.grown(self.rule("well_enclosure")))

@@ -20,6 +20,14 @@ class Terminals:
     s: str
     b: str                      # the device's own well, or the array's bulk
 
+    def nets(self):
+        """In the order of the kit device's terminals."""
+        return self.d, self.g, self.s, self.b
+
+    def by_kinship(self):
+        """Drain and well first, so that a pair's own nets stand apart from its shared ones."""
+        return self.d, self.b, self.g, self.s
+
 
 @dataclass
 class Description:
@@ -53,7 +61,7 @@ class Description:
         order = []
         for letter in sorted(self.devices):
             terminals = self.devices[letter]
-            for net in (terminals.d, terminals.g, terminals.s, terminals.b):
+            for net in terminals.nets():
                 if net not in order and net != self.bulk:
                     order.append(net)
         if self.bulk not in order:

@@ -16,7 +16,7 @@ def write_spice(description, drawing, path):
              f".subckt {description.name} {' '.join(ports)}"]
     for letter, row, column, _ in drawing.units:
         t = description.terminals(letter)
-        lines.append(f"{unit_name(letter, row, column)} {t.d} {t.g} {t.s} {t.b} "
+        lines.append(f"{unit_name(letter, row, column)} {' '.join(t.nets())} "
                      f"{device.model} w={w:g}{unit} l={l:g}{unit}")
     lines.append(f".ends {description.name}")
     path.write_text("\n".join(lines) + "\n")
