@@ -99,7 +99,7 @@ class Array:
                 row_y.append(y)
                 y += self.row_height()
         # units and their stubs
-        vias = {}                                     # (channel, net, group) -> list of x
+        vias = {}                                     # (channel, net, group) -> left ends the track must reach
         for k, row in enumerate(rows):
             for column, letter in enumerate(row):
                 record, terminals = self.draw_unit(letter, column * pitch_x, row_y[k])
@@ -115,7 +115,7 @@ class Array:
                         box = Box(t.x - half, t.y, t.x + half, track_y + reach)
                     self.drawing.add(t.layer, box)
                     self.drop(t.x, track_y, t.layer)
-                    vias.setdefault((channel, t.net, t.group), []).append(t.x)
+                    vias.setdefault((channel, t.net, t.group), []).append(t.x - self.track_reach(t.layer))
                     self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + box.height
 
         array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
@@ -138,7 +138,8 @@ class Array:
             xs = vias.get((k, net, kind))
             if not xs:
                 continue
-            self.drawing.add("met2", Box(min(xs) - half_track, track_y - half_track, ends[net] + half_track, track_y + half_track))
+            self.drawing.add("met2", Box(min(xs), track_y - half_track, ends[net] + self.track_reach("met1"),
+                                         track_y + half_track))
             self.drop(ends[net], track_y, "met1")
         for net in strap_nets:
             ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
@@ -164,6 +165,14 @@ class Array:
         reach = self.rule("track_width") // 2
         for via in self.kit.vias_between(layer, self.kit.track_layer):
             reach = max(reach, via.size // 2 + via.enclosure)
+        return reach
+
+    def track_reach(self, layer):
+        """How far a track runs past the centre of a stack from layer that lands on it."""
+        reach = self.rule("track_width") // 2
+        vias = self.kit.vias_between(layer, self.kit.track_layer)
+        if vias:
+            reach = max(reach, vias[-1].size // 2 + vias[-1].enclosure)
         return reach
 
     def drop(self, x, y, layer):
@@ -344,3 +353,66 @@ class MosArray(Array):
             if self.desc.device.well:
                 covered = bounding(self.drawing.boxes("tap") or self.drawing.boxes("diff"))
                 self.drawing.add(self.desc.device.well, covered.grown(self.rule("well_enclosure")))
+
+
+class CapArray(Array):
+    """Capacitor units: a bottom plate with the dielectric and its cuts on it, both plates dropped to
+    the channel below the row. Unrelated plate metal keeps the dielectric clearance, so the channels
+    leave that room on both sides of their tracks."""
+
+    def unit_width(self):
+        return self.desc.w + 2 * self.rule("plate_enclosure")
+
+    def unit_height(self):
+        return self.desc.l + 2 * self.rule("plate_enclosure")
+
+    def terminal_groups(self, letter):
+        t = self.desc.terminals(letter)
+        return [(t.bottom, "down"), (t.top, "down")]
+
+    def clear(self):
+        """From a plate edge to the centre of the nearest track, for a pad on it to clear the dielectric."""
+        r = self.rule
+        pad = max(v.size + 2 * v.enclosure for v in self.kit.vias)
+        pad = max(pad, math.isqrt(max(self.kit.least_area.values())) + 1)
+        return r("dielectric_clearance") - r("plate_enclosure") + pad // 2
+
+    def draw_unit(self, letter, x, y):
+        r = self.rule
+        device = self.desc.device
+        t = self.desc.terminals(letter)
+        plate = Box(x, y, x + self.unit_width(), y + self.unit_height())
+        dielectric = plate.grown(-r("plate_enclosure"))
+        self.drawing.add(device.plate, plate)
+        self.drawing.add(device.dielectric, dielectric)
+        cut = next(via for via in self.kit.vias if via.cut == device.top_cut)
+        inner = dielectric.grown(-r("top_cut_enclosure"))
+        xs = cut_positions(inner.left, inner.right, cut.size, r("top_cut_space"), self.grid)
+        ys = cut_positions(inner.bottom, inner.top, cut.size, r("top_cut_space"), self.grid)
+        for cx in xs:
+            for cy in ys:
+                self.drawing.add(cut.cut, Box(cx, cy, cx + cut.size, cy + cut.size))
+        top = Box(xs[0], ys[0], xs[-1] + cut.size, ys[-1] + cut.size).grown(cut.enclosure)
+        self.drawing.add(device.top_metal, top)
+        quarter = snap(self.unit_width() // 4, self.grid)
+        reach = self.kit.stub_widths[device.top_metal]
+        terminals = [Terminal(t.bottom, x + quarter, y + reach, "down", device.plate),
+                     Terminal(t.top, plate.right - quarter, top.bottom + reach, "down", device.top_metal)]
+        return dielectric, terminals
+
+    def pitch_x(self):
+        return self.unit_width() + self.rule("plate_space")
+
+    def margin_below(self):
+        r = self.rule
+        return self.clear() - r("track_space") - r("track_width") // 2
+
+    def row_height(self):
+        r = self.rule
+        return self.unit_height() + self.clear() - r("track_space") - r("track_width") // 2
+
+    def place_row(self, y, row_y):
+        return y
+
+    def finish(self):
+        pass

@@ -7,9 +7,9 @@ from .errors import BaytilerError
 from .kit import load_kit
 
 TOP_FIELDS = {"kit", "device", "unit", "pattern", "dummy_ring", "guard_ring", "bulk", "matched", "devices", "wells"}
-TERMINALS = ("d", "g", "s")
+TERMINALS = {"nmos": ("d", "g", "s"), "pmos": ("d", "g", "s"), "mim": ("top", "bottom")}
 WELLS = ("shared", "per_device")
-RINGS = {"nmos": ("ptap", "none"), "pmos": ("ntap", "none")}
+RINGS = {"nmos": ("ptap", "none"), "pmos": ("ntap", "none"), "mim": ("ptap", "none")}
 DUMMY = "D"
 
 
@@ -27,6 +27,19 @@ class Terminals:
     def by_kinship(self):
         """Drain and well first, so that a pair's own nets stand apart from its shared ones."""
         return self.d, self.b, self.g, self.s
+
+
+@dataclass
+class PlateTerminals:
+    top: str
+    bottom: str                 # the low-impedance side, with its larger capacitance to the substrate
+
+    def nets(self):
+        """Top plate first, as the kit's capacitor takes them."""
+        return self.top, self.bottom
+
+    def by_kinship(self):
+        return self.bottom, self.top
 
 
 @dataclass
@@ -69,10 +82,16 @@ class Description:
         return order
 
     def terminals(self, letter):
-        """Drain, gate, source and bulk nets of a unit; a dummy has all four on the bulk."""
-        if letter == DUMMY:
-            return Terminals(self.bulk, self.bulk, self.bulk, self.bulk)
-        return self.devices[letter]
+        """The nets of a unit; a dummy has every terminal on the bulk."""
+        if letter != DUMMY:
+            return self.devices[letter]
+        if self.device.kind == "mim":
+            return PlateTerminals(self.bulk, self.bulk)
+        return Terminals(self.bulk, self.bulk, self.bulk, self.bulk)
+
+    def unit_c_ff(self):
+        """One unit's capacitance from the kit's area density, for a capacitor array."""
+        return self.device.c_area * (self.w / 1000) * (self.l / 1000)
 
 
 def _fail(source, field, message):
@@ -136,7 +155,7 @@ def parse_description(table, name, source):
     device_name = _require(source, table, "device")
     if device_name not in kit.devices or kit.devices[device_name].kind not in RINGS:
         accepted = [n for n, d in kit.devices.items() if d.kind in RINGS]
-        _fail(source, "device", f"'{device_name}' is not a MOS device of {kit.name}; accepted: {', '.join(accepted)}")
+        _fail(source, "device", f"'{device_name}' is not a device of {kit.name}; accepted: {', '.join(accepted)}")
     device = kit.devices[device_name]
 
     unit = _require(source, table, "unit")
@@ -162,21 +181,28 @@ def parse_description(table, name, source):
     devices_table = _require(source, table, "devices")
     if not isinstance(devices_table, dict) or not devices_table:
         _fail(source, "devices", "must name at least one device, each with d, g and s nets")
-    terminals_accepted = TERMINALS + (("b",) if wells == "per_device" else ())
-    devices = {}
+    terminals_accepted = TERMINALS[device.kind] + (("b",) if wells == "per_device" else ())
+    devices, values = {}, {}
     for letter, terminals in devices_table.items():
         if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
             _fail(source, f"devices.{letter}", f"a device is one letter other than '{DUMMY}'")
         if not isinstance(terminals, dict):
             _fail(source, f"devices.{letter}", "must be a table of d, g and s nets")
-        extra = sorted(set(terminals) - set(terminals_accepted))
+        extra = sorted(set(terminals) - set(terminals_accepted) - {"c_ff"})
         if extra:
             _fail(source, f"devices.{letter}.{extra[0]}", f"unknown terminal; accepted: {', '.join(terminals_accepted)}")
         nets = [_require(source, terminals, t, f"devices.{letter}.") for t in terminals_accepted]
+        if "c_ff" in terminals:
+            values[letter] = terminals["c_ff"]
         for terminal, net in zip(terminals_accepted, nets):
             if not isinstance(net, str) or not net.isidentifier():
                 _fail(source, f"devices.{letter}.{terminal}", f"{net!r} is not a net name")
-        devices[letter] = Terminals(*nets) if wells == "per_device" else Terminals(*nets, bulk)
+        if device.kind == "mim":
+            devices[letter] = PlateTerminals(*nets)
+        elif wells == "per_device":
+            devices[letter] = Terminals(*nets)
+        else:
+            devices[letter] = Terminals(*nets, bulk)
 
     pattern = _require(source, table, "pattern")
     if not isinstance(pattern, list) or not pattern or not all(isinstance(row, str) and row for row in pattern):
@@ -209,5 +235,25 @@ def parse_description(table, name, source):
     if guard not in accepted:
         _fail(source, "guard_ring", f"'{guard}' does not fit a {device.kind} array; accepted: {', '.join(accepted)}")
 
-    return Description(name=name, source=source, kit=kit, device=device, w=w, l=l, pattern=list(pattern),
-                       dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices, wells=wells)
+    description = Description(name=name, source=source, kit=kit, device=device, w=w, l=l, pattern=list(pattern),
+                              dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices,
+                              wells=wells)
+    _check_values(source, description, values, counts)
+    return description
+
+
+def _check_values(source, description, values, counts):
+    """A capacitor that states its value must be a whole number of units, and that many in the pattern."""
+    if values and description.device.kind != "mim":
+        _fail(source, "devices", f"c_ff is for a capacitor; {description.device.name} is a {description.device.kind}")
+    unit = description.unit_c_ff() if values else 0
+    for letter, value in sorted(values.items()):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            _fail(source, f"devices.{letter}.c_ff", f"{value!r} is not a capacitance in fF")
+        units = value / unit
+        if abs(units - round(units)) > 1e-6 * max(1.0, units):
+            _fail(source, f"devices.{letter}.c_ff", f"{value:g} fF is {units:.3f} units of {unit:g} fF; "
+                                                     f"give a whole number of units")
+        if round(units) != counts[letter]:
+            _fail(source, f"devices.{letter}.c_ff", f"{value:g} fF is {round(units)} units, the pattern has "
+                                                     f"{counts[letter]}")

@@ -39,6 +39,11 @@ class Device:
     implant: str = ""
     threshold: str = ""
     well: str = ""
+    c_area: float = 0.0         # fF/um2, a capacitor's typical area density
+    plate: str = ""             # a capacitor's bottom plate metal
+    dielectric: str = ""        # its top plate layer over the plate
+    top_cut: str = ""           # the cut from the top plate up to top_metal
+    top_metal: str = ""
 
 
 class Kit:

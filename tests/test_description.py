@@ -8,11 +8,11 @@ from conftest import CASES
 # Each case exits non-zero, names the field and what it accepts, and writes nothing.
 REFUSED = [
     ("bad_kit", "kit", "accepted: ihp-sg13g2, sky130A"),
-    ("ihp_device_on_sky130", "device", "'sg13_lv_nmos' is not a MOS device of sky130A; accepted: nfet_01v8_lvt, pfet_01v8_lvt"),
-    ("sky130_device_on_ihp", "device", "'nfet_01v8_lvt' is not a MOS device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos"),
+    ("ihp_device_on_sky130", "device", "'sg13_lv_nmos' is not a device of sky130A; accepted: nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1"),
+    ("sky130_device_on_ihp", "device", "'nfet_01v8_lvt' is not a device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos"),
     ("garbled", "toml", "not readable as TOML"),
     ("missing_l", "unit.l", "missing"),
-    ("unknown_device", "device", "accepted: nfet_01v8_lvt, pfet_01v8_lvt"),
+    ("unknown_device", "device", "accepted: nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1"),
     ("pfet_short", "unit.l", "0.34 um is below the least 0.35 um of pfet_01v8_lvt"),
     ("unequal_rows", "pattern", "unequal lengths [4, 3]"),
     ("unequal_counts", "pattern", "equal unit counts per device, this one has A: 5, B: 3"),
