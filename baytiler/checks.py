@@ -11,18 +11,18 @@ class CheckError(Exception):
 
 @dataclass
 class Unit:
-    gate: object            # klayout Box, in database units
-    gate_net: str
-    sd_nets: tuple
+    gate: object            # the unit's gate or capacitor, a klayout Box in database units
+    device: str             # its nets, which name the device it belongs to
+    dummy: bool             # every terminal on one net
 
-    @property
-    def dummy(self):
-        return set(self.sd_nets) == {self.gate_net}
 
-    @property
-    def device(self):
-        drain_source = "/".join(net for net in self.sd_nets if net != self.gate_net) or self.gate_net
-        return f"{self.gate_net}:{drain_source}"
+def mos_unit(box, gate_net, sd_nets):
+    drain_source = "/".join(net for net in sd_nets if net != gate_net) or gate_net
+    return Unit(box, f"{gate_net}:{drain_source}", set(sd_nets) == {gate_net})
+
+
+def capacitor_unit(box, top_net, bottom_net):
+    return Unit(box, f"{top_net}:{bottom_net}", top_net == bottom_net)
 
 
 @dataclass
@@ -63,23 +63,36 @@ def _region(layout, top, kit, name):
 
 
 def extract_units(layout, top, kit):
-    """Every MOS gate of the cell with the nets on its gate and on its two diffusions."""
+    """Every MOS gate of the cell with the nets on its gate and its two diffusions, and every
+    capacitor with the nets on its two plates."""
     extraction = kit.extraction
     iterator = kdb.RecursiveShapeIterator(layout, top, [])
     l2n = kdb.LayoutToNetlist(iterator)
+    derived = extraction.get("derived", {})
+    names = {name for pair in extraction["connections"] for name in pair} - set(derived)
+    names |= {part for recipe in derived.values() for part in (recipe[0], recipe[2])}
+    names |= set(extraction.get("capacitor", []))
     layers = {}
-    for name in {name for pair in extraction["connections"] for name in pair}:
+    for name in names:
         pair = kit.layers[name]
         index = layout.find_layer(*pair)
         layers[name] = l2n.make_layer(index if index is not None else layout.layer(*pair), name)
+    for name, (first, operation, second) in derived.items():
+        layers[name] = layers[first] & layers[second] if operation == "and" else layers[first] - layers[second]
+        l2n.register(layers[name], name)
+
     poly_name, diff_name = extraction["gate"]
-    for name in (poly_name, diff_name):
-        if layers[name].is_empty():
-            raise CheckError(f"no MOS gate: layer {name} {kit.layers[name][0]}/{kit.layers[name][1]} is empty")
     gate = layers[poly_name] & layers[diff_name]
     sd = layers[diff_name] - gate
     l2n.register(gate, "gate")
     l2n.register(sd, "sd")
+    dielectric, plate = extraction.get("capacitor", (None, None))
+    capacitors = layers[dielectric] if dielectric else kdb.Region()
+    if gate.is_empty() and capacitors.is_empty():
+        empty = next((name for name in (poly_name, diff_name) if layers[name].is_empty()), poly_name)
+        raise CheckError(f"no MOS gate: layer {empty} {kit.layers[empty][0]}/{kit.layers[empty][1]} is empty, "
+                         f"and no capacitor")
+
     for name, region in layers.items():
         if name != diff_name:
             l2n.connect(region)
@@ -92,6 +105,9 @@ def extract_units(layout, top, kit):
             l2n.connect(layers[metal], l2n.make_text_layer(index, f"{metal}_label"))
     l2n.extract_netlist()
 
+    def name(net, point):
+        return net.expanded_name() if net else f"open@{point}"
+
     units = []
     for polygon in gate.each():
         if not polygon.is_box():
@@ -102,11 +118,15 @@ def extract_units(layout, top, kit):
                  (p.bbox() for p in sd.interacting(kdb.Region(box.enlarged(1, 1))).each())]
         if len(sides) != 2 or gate_net is None:
             raise CheckError(f"gate at {box.center()} does not have one gate net and two diffusions")
-        nets = []
-        for point in sides:
-            net = l2n.probe_net(sd, point)
-            nets.append(net.expanded_name() if net else f"open@{point}")
-        units.append(Unit(box, gate_net.expanded_name(), tuple(sorted(nets))))
+        nets = [name(l2n.probe_net(sd, point), point) for point in sides]
+        units.append(mos_unit(box, gate_net.expanded_name(), tuple(sorted(nets))))
+    for polygon in capacitors.each():
+        if not polygon.is_box():
+            raise CheckError(f"capacitor at {polygon.bbox().center()} is not a rectangle")
+        box = polygon.bbox()
+        centre = box.center()
+        units.append(capacitor_unit(box, name(l2n.probe_net(layers[dielectric], centre), centre),
+                                    name(l2n.probe_net(layers[plate], centre), centre)))
     return units
 
 
