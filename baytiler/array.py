@@ -416,3 +416,9 @@ class CapArray(Array):
 
     def finish(self):
         pass
+
+
+def draw(description):
+    """The drawing of a described cell, by the compiler of its device's kind."""
+    compiler = CapArray if description.device.kind == "mim" else MosArray
+    return compiler(description).build()

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .array import CapArray, MosArray
+from .array import draw
 from .checks import (CheckError, Result, check_centroid, check_edge_dummies, check_guard_ring, extract_units,
                      read_layout)
 from .description import read_description
@@ -47,7 +47,7 @@ def run_checks(path, kit, only=None):
 
 def build(description_path, out):
     description = read_description(description_path)
-    drawing = (CapArray if description.device.kind == "mim" else MosArray)(description).build()
+    drawing = draw(description)
     folder = Path(out) / description.kit.name
     folder.mkdir(parents=True, exist_ok=True)
     write_gds(drawing, description.kit, folder / f"{description.name}.gds")

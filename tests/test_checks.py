@@ -51,6 +51,8 @@ def test_centroid_names_the_worst_device_in_either_order(layouts, case, worst):
     ("ratio_shifted", False, "6.67 nm"),
     ("wells_clean", True, "0.00 nm"),
     ("wells_shifted", False, "10.00 nm"),
+    ("caps_clean", True, "0.00 nm"),
+    ("caps_shifted", False, "worst device FGA:INP is 10.00 nm"),
 ])
 def test_centroid_of_ratio_and_per_device_wells(layouts, case, passes, words):
     status, output = check(layouts / f"{case}.gds", "centroid")
@@ -58,7 +60,7 @@ def test_centroid_of_ratio_and_per_device_wells(layouts, case, passes, words):
     assert words in output
 
 
-@pytest.mark.parametrize("case", ["ratio_clean", "wells_clean"])
+@pytest.mark.parametrize("case", ["ratio_clean", "wells_clean", "caps_clean"])
 def test_ratio_and_per_device_wells_pass_every_check(layouts, case):
     status, output = check(layouts / f"{case}.gds")
     assert status == 0, output
@@ -106,7 +108,7 @@ def test_ring_gap_leaves_other_checks(layouts):
 @pytest.mark.parametrize("name, words", [
     ("missing.gds", "no such GDS"),
     ("garbled.gds", "not readable as GDS"),
-    ("no_mos_layers.gds", "no MOS gate: layer poly 66/20 is empty"),
+    ("no_mos_layers.gds", "no MOS gate: layer poly 66/20 is empty, and no capacitor"),
 ])
 def test_unreadable_input_fails(layouts, name, words):
     status, output = check(layouts / name)

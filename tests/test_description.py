@@ -19,6 +19,10 @@ REFUSED = [
     ("ratio_uncentrable", "pattern", "no pattern of 2 rows by 4 can centre the 1 units of device A"),
     ("off_centre", "pattern", "device A is not centred: its units average column 0.5, row 0.5 against the centre 1.5, 0.5"),
     ("nmos_per_device_well", "wells", "'per_device' needs a device in a well, and nfet_01v8_lvt has none; accepted: shared"),
+    ("cap_fraction", "devices.A.c_ff", "210 fF is 4.200 units of 50 fF; give a whole number of units"),
+    ("cap_count", "devices.A.c_ff", "150 fF is 3 units, the pattern has 4"),
+    ("cap_on_ihp", "device", "'cap_mim_m3_1' is not a device of ihp-sg13g2"),
+    ("value_on_mos", "devices", "c_ff is for a capacitor; nfet_01v8_lvt is a nmos"),
     ("off_grid_w", "unit.w", "2.003 um is off the 5 nm grid"),
     ("off_grid_l", "unit.l", "1.002 um is off the 5 nm grid"),
     ("unknown_letter", "pattern", "'C' names no device; accepted: A, B and D"),
@@ -61,3 +65,9 @@ def test_error_carries_field():
     with pytest.raises(BaytilerError) as error:
         read_description(CASES / "bad_kit.toml")
     assert error.value.field == "kit"
+
+
+def test_whole_capacitor_units_accepted():
+    description = read_description(CASES / "good_caps.toml")
+    assert description.unit_c_ff() == 50.0
+    assert description.unit_counts() == {"A": 4, "B": 4}

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from baytiler.array import MosArray
+from baytiler.array import MosArray, draw
 from baytiler.description import read_description
 from conftest import CASES, ROOT
 
@@ -53,7 +53,7 @@ def test_drawing_places_every_unit_on_the_grid():
 @pytest.mark.parametrize("description", sorted((ROOT / "cells").glob("*/*.toml")), ids=lambda path: path.stem)
 def test_every_cell_is_on_the_grid_and_meets_least_metal1_area(description):
     parsed = read_description(description)
-    drawing = MosArray(parsed).build()
+    drawing = draw(parsed)
     grid = parsed.kit.grid
     for _, box in drawing.shapes:
         assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))

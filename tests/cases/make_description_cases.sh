@@ -51,4 +51,16 @@ write_case wrong_ring -e 's/guard_ring = "ptap"/guard_ring = "ntap"/'
 write_case ihp_device_on_sky130 -e 's/nfet_01v8_lvt/sg13_lv_nmos/'
 write_case sky130_device_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
 write_case unknown_field -e 's/^bulk = "VSS"$/bulk = "VSS"\nrotation = 90/'
+# CAPACITORS, edits of good_caps.toml
+caps=$(tail -n +2 good_caps.toml)
+write_cap_case() {
+    name=$1
+    shift
+    { echo "# Written by make_description_cases.sh"; printf '%s\n' "$caps" | sed "$@"; } > "$name.toml"
+}
+write_cap_case cap_fraction -e '0,/^c_ff = 200$/s//c_ff = 210/'
+write_cap_case cap_count -e '0,/^c_ff = 200$/s//c_ff = 150/'
+write_cap_case cap_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
+write_case value_on_mos -e 's/^s = "S"$/s = "S"\nc_ff = 100/'
+
 { echo "# Written by make_description_cases.sh"; printf 'kit = "sky130A"\ndevice = "nfet_01v8_lvt\npattern = [ABBA\n'; } > garbled.toml

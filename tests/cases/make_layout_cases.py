@@ -5,13 +5,13 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
-from baytiler.array import MosArray  # noqa: E402
+from baytiler.array import CapArray, MosArray  # noqa: E402
 from baytiler.description import read_description  # noqa: E402
 from baytiler.gds import write_gds  # noqa: E402
 from baytiler.geometry import Box  # noqa: E402
 
 
-class ShiftedUnit(MosArray):
+class Shifted:
     """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes."""
 
     def __init__(self, description, index, dx):
@@ -21,6 +21,14 @@ class ShiftedUnit(MosArray):
     def draw_unit(self, letter, x, y):
         self.calls += 1
         return super().draw_unit(letter, x + (self.dx if self.calls - 1 == self.index else 0), y)
+
+
+class ShiftedUnit(Shifted, MosArray):
+    pass
+
+
+class ShiftedCapacitor(Shifted, CapArray):
+    pass
 
 
 def unit_index(description, letter, nth=0):
@@ -97,6 +105,11 @@ def main(out):
 
     three_edges = read_description(HERE / "three_edge_dummies.toml")
     write(MosArray(three_edges).build(), three_edges, out, "three_edge_dummies")
+
+    # a MIM pair, clean and with one A unit 80 nm off
+    caps = read_description(HERE / "good_caps.toml")
+    write(CapArray(caps).build(), caps, out, "caps_clean")
+    write(ShiftedCapacitor(caps, unit_index(caps, "A"), 80).build(), caps, out, "caps_shifted")
 
     # metal only, no MOS layers
     only_metal = MosArray(pair).build()
