@@ -40,8 +40,8 @@ Budgets
    * - B5
      - MIM area ignores pitch and dummy rings.
      - medium
-     - Area as sites times pitch, capacitors in one or two common arrays.
-     - not yet, the capacitor array step
+     - Area as sites times pitch, capacitors in one or two common arrays. cap_input takes 73 um2 a site against the budgeted 42, because every routing channel keeps 1.34 um of MIM clearance on both sides (``doc/capacitors.md``).
+     - cap_input on sky130A (the first of the common arrays); the budget is not met and stands in ``signoff/pending``
 
 Ordinary operation
 ------------------
@@ -112,7 +112,7 @@ Limits, errors and mode changes
      - Resistance extraction can fail on cells with no MOS.
      - medium
      - R and C on the OTA and MOS primitives, C only on the others.
-     - the input pair is extracted for C only today, R and C waits for the OTA step
+     - the sign-off configurations: the MOS primitives on both kits extract R and C, cap_input C only (``signoff run``, pex item of each cell); the OTA is not yet
    * - L5
      - A fast common-mode ramp tests the floating gates, not the input range.
      - medium
