@@ -18,7 +18,7 @@ CSV = HERE / "pseudo_res.csv"
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 85)
 POINTS = [round(0.05 * k, 2) for k in range(-6, 7) if k != 0]  # V(FGA) - V(VB)
-STEP = 1e-3  # sweep step of sweep.spice, also the difference step
+WINDOW = 5  # sweep steps of 1 mV either side for r
 SWEEP_ROWS = 621
 C_T = 1.13e-12
 BOUND_HZ = 1.0
@@ -33,11 +33,15 @@ KITS = {
         "name": "sky130A",
         "spiceinit": PDK_ROOT / "sky130A/libs.tech/ngspice/spinit",
         "section": "{}",
+        # BSIM4 centres its weak-inversion exponential on vth + voff, and voff
+        # is -0.1819 V in the tt bin of the 0.5/1 um lvt pMOS (plowvt_model.40)
+        "thresholds": (("model vth", 0.0), ("model vth + voff", -0.1819)),
     },
     "ihp": {
         "name": "ihp-sg13g2",
         "spiceinit": PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         "section": "mos_{}",
+        "thresholds": (("model vth", 0.0),),
     },
 }
 
@@ -94,11 +98,17 @@ def nearest(values, target):
     return min(range(len(values)), key=lambda k: abs(values[k] - target))
 
 
-# R is V/I, r is the central difference over one sweep step either side
+# R is V/I. r is the inverse of the least-squares slope over WINDOW either
+# side, because single-step differences in the flat reverse branch carry the
+# solver's current tolerance, while the window's own error on an exponential
+# branch stays near 0.1 (WINDOW/UT)^2.
 def resistances(sweep, v):
     volts, amps = sweep
     k = nearest(volts, v)
-    small = (volts[k + 1] - volts[k - 1]) / (amps[k + 1] - amps[k - 1])
+    span = range(k - WINDOW, k + WINDOW + 1)
+    dv = [volts[j] - volts[k] for j in span]
+    slope = sum(x * amps[j] for x, j in zip(dv, span)) / sum(x * x for x in dv)
+    small = 1 / slope
     large = v / amps[k] if v != 0 else small
     return large, small
 
@@ -124,11 +134,12 @@ def log_interpolate(vsg, amps, v):
 
 # Hand value of device A at VSG = 0 from the subthreshold law. n is the mean
 # slope over VSG = 0 to 0.1 V, and the current at VSG = VT is read at the
-# same VSD, so the factor (1 - exp(-VSD/UT)) is already in it.
-def hand(vt_run, temp):
+# same VSD, so the factor (1 - exp(-VSD/UT)) is already in it. offset is
+# added to the model's vth to give the VT used.
+def hand(vt_run, temp, offset):
     values, vsg, amps = vt_run
     ut = thermal_voltage(temp)
-    vth = abs(values["vth_v"])
+    vth = abs(values["vth_v"]) + offset
     slope = (math.log(log_interpolate(vsg, amps, 0.1)) - math.log(log_interpolate(vsg, amps, 0.0))) / 0.1
     n = 1 / (slope * ut)
     at_vt = log_interpolate(vsg, amps, vth)
@@ -150,85 +161,93 @@ def ohm(r):
     return f"{r:.3g}"
 
 
+def lowest(sweeps, kit, netlist, temp):
+    large = min((resistances(sweeps[(kit, netlist, c, temp)], v)[0], c, v) for c in CORNERS for v in POINTS)
+    rest = min((resistances(sweeps[(kit, netlist, c, temp)], 0)[1], c) for c in CORNERS)
+    return large, rest
+
+
 def report(sweeps, vt_runs):
     lines = []
 
     # R AT +/- 0.1 V
-    lines.append("### R and r of device A, schematic view (deck `<kit>/sweep.spice`)")
+    lines.append("### R and r of device A, extracted netlist (deck `<kit>/sweep.spice`)")
     lines.append("")
     lines.append("| kit | corner | temp (C) | R at -0.1 V (ohm) | R at +0.1 V (ohm) | r at 0 V (ohm) |")
     lines.append("|---|---|---|---|---|---|")
     for kit in KITS:
         for corner in CORNERS:
             for temp in (27, 85):
-                sweep = sweeps[(kit, "schematic", corner, temp)]
+                sweep = sweeps[(kit, "extracted", corner, temp)]
                 lines.append(f"| {KITS[kit]['name']} | {corner} | {temp} | {ohm(resistances(sweep, -0.1)[0])} | "
                              f"{ohm(resistances(sweep, 0.1)[0])} | {ohm(resistances(sweep, 0)[1])} |")
     lines.append("")
 
-    # RANGE
-    lines.append("### Range over the schematic runs, -0.3 to +0.3 V, every corner and temperature")
+    # EXTRACTED AGAINST SCHEMATIC
+    lines.append("### Extracted over schematic (deck `<kit>/sweep.spice` on each netlist)")
     lines.append("")
-    lines.append("| kit | figure | lowest (ohm) | where | highest (ohm) | where |")
-    lines.append("|---|---|---|---|---|---|")
+    lines.append("| kit | corner | temp (C) | R at -0.1 V | R at +0.1 V | r at 0 V | extracted R at -0.1 V (ohm) | extracted r at 0 V (ohm) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     for kit in KITS:
-        for index, name in ((0, "R"), (1, "r")):
-            found = [(resistances(sweeps[(kit, "schematic", c, t)], v)[index], c, t, v)
-                     for c in CORNERS for t in TEMPS for v in POINTS]
-            low, high = min(found), max(found)
-            lines.append(f"| {KITS[kit]['name']} | {name} | {ohm(low[0])} | {low[1]}, {low[2]} C, {low[3]:+.2f} V | "
-                         f"{ohm(high[0])} | {high[1]}, {high[2]} C, {high[3]:+.2f} V |")
+        for corner in CORNERS:
+            for temp in TEMPS:
+                a = sweeps[(kit, "schematic", corner, temp)]
+                b = sweeps[(kit, "extracted", corner, temp)]
+                ratios = [resistances(b, v)[i] / resistances(a, v)[i] for v, i in ((-0.1, 0), (0.1, 0), (0, 1))]
+                lines.append(f"| {KITS[kit]['name']} | {corner} | {temp} | " + " | ".join(f"{r:.3f}" for r in ratios)
+                             + f" | {ohm(resistances(b, -0.1)[0])} | {ohm(resistances(b, 0)[1])} |")
+    lines.append("")
+
+    # RANGE
+    lines.append("### Range, -0.3 to +0.3 V, every corner and temperature")
+    lines.append("")
+    lines.append("| kit | netlist | figure | lowest (ohm) | where | highest (ohm) | where |")
+    lines.append("|---|---|---|---|---|---|---|")
+    for kit in KITS:
+        for netlist in ("extracted", "schematic"):
+            for index, name in ((0, "R"), (1, "r")):
+                found = [(resistances(sweeps[(kit, netlist, c, t)], v)[index], c, t, v)
+                         for c in CORNERS for t in TEMPS for v in POINTS]
+                low, high = min(found), max(found)
+                lines.append(f"| {KITS[kit]['name']} | {netlist} | {name} | {ohm(low[0])} | {low[1]}, {low[2]} C, {low[3]:+.2f} V | "
+                             f"{ohm(high[0])} | {high[1]}, {high[2]} C, {high[3]:+.2f} V |")
     lines.append("")
 
     # HIGH-PASS CORNER
-    lines.append(f"### QFG high-pass corner with C_T = {C_T * 1e12:.2f} pF, schematic view")
+    lines.append(f"### QFG high-pass corner with C_T = {C_T * 1e12:.2f} pF, extracted netlist")
     lines.append("")
     lines.append(f"| kit | temp (C) | lowest R (ohm) | where | corner (Hz) | lowest r at 0 V (ohm) | where | corner (Hz) | below {BOUND_HZ:g} Hz |")
     lines.append("|---|---|---|---|---|---|---|---|---|")
     for kit in KITS:
         for temp in TEMPS:
-            low = min((resistances(sweeps[(kit, "schematic", c, temp)], v)[0], c, v) for c in CORNERS for v in POINTS)
-            rest = min((resistances(sweeps[(kit, "schematic", c, temp)], 0)[1], c) for c in CORNERS)
-            lines.append(f"| {KITS[kit]['name']} | {temp} | {ohm(low[0])} | {low[1]}, {low[2]:+.2f} V | "
-                         f"{corner_hz(low[0]):.3g} | {ohm(rest[0])} | {rest[1]} | {corner_hz(rest[0]):.3g} | "
-                         f"{'yes' if max(corner_hz(low[0]), corner_hz(rest[0])) < BOUND_HZ else 'no'} |")
-    lines.append("")
-
-    # EXTRACTED AGAINST SCHEMATIC
-    lines.append("### Extracted against schematic at tt (deck `<kit>/sweep.spice` on each netlist)")
-    lines.append("")
-    lines.append("| kit | temp (C) | figure | schematic (ohm) | extracted (ohm) | extracted / schematic |")
-    lines.append("|---|---|---|---|---|---|")
-    for kit in KITS:
-        for temp in TEMPS:
-            for v, index, name in ((-0.1, 0, "R at -0.1 V"), (0.1, 0, "R at +0.1 V"), (0, 1, "r at 0 V")):
-                a = resistances(sweeps[(kit, "schematic", "tt", temp)], v)[index]
-                b = resistances(sweeps[(kit, "extracted", "tt", temp)], v)[index]
-                lines.append(f"| {KITS[kit]['name']} | {temp} | {name} | {ohm(a)} | {ohm(b)} | {b / a:.3f} |")
+            large, rest = lowest(sweeps, kit, "extracted", temp)
+            lines.append(f"| {KITS[kit]['name']} | {temp} | {ohm(large[0])} | {large[1]}, {large[2]:+.2f} V | "
+                         f"{corner_hz(large[0]):.3g} | {ohm(rest[0])} | {rest[1]} | {corner_hz(rest[0]):.3g} | "
+                         f"{'yes' if max(corner_hz(large[0]), corner_hz(rest[0])) < BOUND_HZ else 'no'} |")
     lines.append("")
 
     # HAND CALCULATION
-    lines.append(f"### Hand value at tt, 27 C, |V| = {HAND_V * 1e3:.0f} mV (deck `<kit>/vt.spice`, against `<kit>/sweep.spice`)")
+    lines.append(f"### Hand value at tt, 27 C, |V| = {HAND_V * 1e3:.0f} mV (deck `<kit>/vt.spice`, against `<kit>/sweep.spice` on the schematic view)")
     lines.append("")
-    lines.append("| kit | UT (mV) | VT (mV) | n | I at VSG = VT, VSD = 50 mV | I0 W/L | leak I0 W/L exp(-VT/(n UT)) |")
-    lines.append("|---|---|---|---|---|---|---|")
+    lines.append("| kit | VT taken as | UT (mV) | VT (mV) | n | I at VSG = VT, VSD = 50 mV | I0 W/L | I0 W/L exp(-VT/(n UT)) |")
+    lines.append("|---|---|---|---|---|---|---|---|")
     figures = {}
     for kit in KITS:
-        h = hand(vt_runs[(kit, 27)], 27)
-        figures[kit] = h
-        lines.append(f"| {KITS[kit]['name']} | {h['ut'] * 1e3:.2f} | {h['vth'] * 1e3:.1f} | {h['n']:.3f} | "
-                     f"{h['at_vt']:.3g} A | {h['scale']:.3g} A | {h['leak']:.3g} A |")
+        for label, offset in KITS[kit]["thresholds"]:
+            h = hand(vt_runs[(kit, 27)], 27, offset)
+            figures[(kit, label)] = h
+            lines.append(f"| {KITS[kit]['name']} | {label} | {h['ut'] * 1e3:.2f} | {h['vth'] * 1e3:.1f} | {h['n']:.3f} | "
+                         f"{h['at_vt']:.3g} A | {h['scale']:.3g} A | {h['leak']:.3g} A |")
     lines.append("")
-    lines.append("| kit | figure | hand (ohm) | simulated (ohm) | simulated / hand |")
-    lines.append("|---|---|---|---|---|")
-    for kit in KITS:
-        h = figures[kit]
+    lines.append("| kit | VT taken as | figure | hand (ohm) | simulated (ohm) | simulated / hand |")
+    lines.append("|---|---|---|---|---|---|")
+    for (kit, label), h in figures.items():
         sweep = sweeps[(kit, "schematic", "tt", 27)]
         for name, value, simulated in (
-                (f"R at -{HAND_V:g} V, UT/(1 - exp(-V/UT)) form", h["reverse"], resistances(sweep, -HAND_V)[0]),
+                (f"R at -{HAND_V:g} V, V / (leak (1 - exp(-V/UT)))", h["reverse"], resistances(sweep, -HAND_V)[0]),
                 ("r at 0 V, UT / leak", h["small"], resistances(sweep, 0)[1]),
-                (f"R at +{HAND_V:g} V, (exp(V/UT) - 1) form", h["forward"], resistances(sweep, HAND_V)[0])):
-            lines.append(f"| {KITS[kit]['name']} | {name} | {ohm(value)} | {ohm(simulated)} | {simulated / value:.2f} |")
+                (f"R at +{HAND_V:g} V, V / (leak (exp(V/UT) - 1))", h["forward"], resistances(sweep, HAND_V)[0])):
+            lines.append(f"| {KITS[kit]['name']} | {label} | {name} | {ohm(value)} | {ohm(simulated)} | {simulated / value:.2f} |")
     lines.append("")
 
     # LEAKAGE PARTS
@@ -240,19 +259,19 @@ def report(sweeps, vt_runs):
         for temp in TEMPS:
             values = vt_runs[(kit, temp)][0]
             lines.append(f"| {KITS[kit]['name']} | {temp} | {values['i_drawn']:.3g} A | {values['i_extracted']:.3g} A | "
-                         f"{values['i_junction']:.3g} A | {values['i_gate']:.3g} A |")
+                         f"{values['i_junction']:.3g} A | {values['i_gate'] + 0.0:.3g} A |")
     lines.append("")
     return "\n".join(lines)
 
 
 def write_csv(sweeps):
     with open(CSV, "w") as out:
-        out.write("# generated by sizing/pseudo_res/run.py, device A of the schematic view pseudo_res, VB = 0.55 V, gmin = 1e-18\n")
+        out.write("# generated by sizing/pseudo_res/run.py, device A of the extracted pseudo_res (build/extracted/pseudo_res.spice), VB = 0.55 V, gmin = 1e-18\n")
         out.write("kit,corner,temp_c,v_across,r_ohm,r_small_ohm\n")
         for kit in KITS:
             for corner in CORNERS:
                 for temp in TEMPS:
-                    sweep = sweeps[(kit, "schematic", corner, temp)]
+                    sweep = sweeps[(kit, "extracted", corner, temp)]
                     for v in POINTS:
                         large, small = resistances(sweep, v)
                         out.write(f"{KITS[kit]['name']},{corner},{temp},{v:.2f},{large:.4e},{small:.4e}\n")
@@ -265,7 +284,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
     jobs = [(kit, "sweep", "schematic", c, t) for kit in KITS for c in CORNERS for t in TEMPS]
-    jobs += [(kit, "sweep", "extracted", "tt", t) for kit in KITS for t in TEMPS]
+    jobs += [(kit, "sweep", "extracted", c, t) for kit in KITS for c in CORNERS for t in TEMPS]
     jobs += [(kit, "vt", "device", "tt", t) for kit in KITS for t in TEMPS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         runs = dict(zip(jobs, pool.map(run_one, jobs)))

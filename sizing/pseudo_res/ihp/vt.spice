@@ -1,7 +1,9 @@
 Pseudo-resistor device A alone, ihp-sg13g2, VSG swept at VSD = 50 mV
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 27
-.option gmin=1e-18 abstol=1e-18
+* abstol stays at 1e-15 because PSP hangs in the transient operating point
+* at tt, -40 C with 1e-17 and 1e-18
+.option gmin=1e-18 abstol=1e-15
 .param vb = 0.55
 .param vsd = 0.05
 
