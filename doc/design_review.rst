@@ -181,3 +181,8 @@ Found while building the primitives
      - medium
      - Tracks and straps of a pair in balanced order. The own-drain coupling is now 3.92 against 4.65 fF, and the rest comes from the straps on one side.
      - ``benches/primitives/run.sh`` (coupling table in ``doc/primitives.md``); balancing the straps is not yet
+   * - F4
+     - The first pseudo-resistor, a 0.5/1 um lvt pMOS pair with its gate on the bias end, gave r = 2.2e8 ohm at 0 V at ff and 27 C on sky130A (1.77e9 on ihp-sg13g2), a QFG corner of 639 Hz (80 Hz) against the 1 Hz bound (``sizing/pseudo_res``, first cut). Its leakage also rose about 6 times every 30 C on sky130A, not tenfold.
+     - high
+     - The gate goes to its own pin, which the OTA ties to VDD, so the device sits 0.2 to 0.3 V below threshold, and the units are 4 um long.
+     - ``sizing/pseudo_res/run.py`` on the redrawn cell
