@@ -84,16 +84,25 @@ class Array:
                      for k, row in enumerate(rows)]
 
         # rows and channels, bottom up; channel k lies below row k
+        # Channels between two rows of active units all take the room of the fullest, so that those
+        # rows lie on one pitch and a pattern centred by its sites is centred on the drawing too.
+        channels = [([(net, "up") for net in up_nets[k - 1]] if k > 0 else []) +
+                    ([(net, "down") for net in down_nets[k]] if k < len(rows) else [])
+                    for k in range(len(rows) + 1)]
+        active = [any(letter != DUMMY for letter in row) for row in rows]
+        between = [k for k in range(1, len(rows)) if active[k - 1] and active[k]]
+        inner = max((len(channels[k]) for k in between), default=0)
         tracks = {}                                   # (channel, net, kind) -> y
         row_y = []
         y = 0
-        for k in range(len(rows) + 1):
-            lower = [(net, "up") for net in up_nets[k - 1]] if k > 0 else []
-            upper = [(net, "down") for net in down_nets[k]] if k < len(rows) else []
+        for k, channel in enumerate(channels):
             y += r("track_space")
-            for net, kind in lower + upper:
+            start = y
+            for net, kind in channel:
                 tracks[(k, net, kind)] = y + half_track
                 y += pitch
+            if k in between:
+                y = start + inner * pitch
             if k < len(rows):
                 y = self.place_row(y + self.margin_below(), row_y)
                 row_y.append(y)
@@ -385,14 +394,14 @@ class CapArray(Array):
         dielectric = plate.grown(-r("plate_enclosure"))
         self.drawing.add(device.plate, plate)
         self.drawing.add(device.dielectric, dielectric)
-        cut = next(via for via in self.kit.vias if via.cut == device.top_cut)
+        size = r("top_cut_size")
         inner = dielectric.grown(-r("top_cut_enclosure"))
-        xs = cut_positions(inner.left, inner.right, cut.size, r("top_cut_space"), self.grid)
-        ys = cut_positions(inner.bottom, inner.top, cut.size, r("top_cut_space"), self.grid)
+        xs = cut_positions(inner.left, inner.right, size, r("top_cut_space"), self.grid)
+        ys = cut_positions(inner.bottom, inner.top, size, r("top_cut_space"), self.grid)
         for cx in xs:
             for cy in ys:
-                self.drawing.add(cut.cut, Box(cx, cy, cx + cut.size, cy + cut.size))
-        top = Box(xs[0], ys[0], xs[-1] + cut.size, ys[-1] + cut.size).grown(cut.enclosure)
+                self.drawing.add(device.top_cut, Box(cx, cy, cx + size, cy + size))
+        top = Box(xs[0], ys[0], xs[-1] + size, ys[-1] + size).grown(r("top_metal_enclosure"))
         self.drawing.add(device.top_metal, top)
         quarter = snap(self.unit_width() // 4, self.grid)
         reach = self.kit.stub_widths[device.top_metal]

@@ -40,8 +40,8 @@ Budgets
    * - B5
      - MIM area ignores pitch and dummy rings.
      - medium
-     - Area as sites times pitch, capacitors in one or two common arrays. cap_input takes 73 um2 a site against the budgeted 42, because every routing channel keeps 1.34 um of MIM clearance on both sides (``doc/capacitors.md``).
-     - cap_input on sky130A (the first of the common arrays); the budget is not met and stands in ``signoff/pending``
+     - Area as sites times pitch, capacitors in two common arrays. Together they take 16,902 um2 on sky130A and 23,641 um2 on ihp-sg13g2 against the budgeted 7,600, because every routing channel keeps its clearance from the dielectric on both sides (``doc/capacitors.md``).
+     - cap_input and cap_output on both kits; the budget is not met and stands in ``signoff/pending``
 
 Ordinary operation
 ------------------

@@ -53,6 +53,7 @@ def test_centroid_names_the_worst_device_in_either_order(layouts, case, worst):
     ("wells_shifted", False, "10.00 nm"),
     ("caps_clean", True, "0.00 nm"),
     ("caps_shifted", False, "worst device FGA:INP is 10.00 nm"),
+    ("caps_uneven", True, "0.00 nm"),
 ])
 def test_centroid_of_ratio_and_per_device_wells(layouts, case, passes, words):
     status, output = check(layouts / f"{case}.gds", "centroid")
@@ -60,7 +61,7 @@ def test_centroid_of_ratio_and_per_device_wells(layouts, case, passes, words):
     assert words in output
 
 
-@pytest.mark.parametrize("case", ["ratio_clean", "wells_clean", "caps_clean"])
+@pytest.mark.parametrize("case", ["ratio_clean", "wells_clean", "caps_clean", "caps_uneven"])
 def test_ratio_and_per_device_wells_pass_every_check(layouts, case):
     status, output = check(layouts / f"{case}.gds")
     assert status == 0, output

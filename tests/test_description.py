@@ -9,7 +9,7 @@ from conftest import CASES
 REFUSED = [
     ("bad_kit", "kit", "accepted: ihp-sg13g2, sky130A"),
     ("ihp_device_on_sky130", "device", "'sg13_lv_nmos' is not a device of sky130A; accepted: nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1"),
-    ("sky130_device_on_ihp", "device", "'nfet_01v8_lvt' is not a device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos"),
+    ("sky130_device_on_ihp", "device", "'nfet_01v8_lvt' is not a device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos, cap_cmim"),
     ("garbled", "toml", "not readable as TOML"),
     ("missing_l", "unit.l", "missing"),
     ("unknown_device", "device", "accepted: nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1"),
@@ -21,7 +21,8 @@ REFUSED = [
     ("nmos_per_device_well", "wells", "'per_device' needs a device in a well, and nfet_01v8_lvt has none; accepted: shared"),
     ("cap_fraction", "devices.A.c_ff", "210 fF is 4.200 units of 50 fF; give a whole number of units"),
     ("cap_count", "devices.A.c_ff", "150 fF is 3 units, the pattern has 4"),
-    ("cap_on_ihp", "device", "'cap_mim_m3_1' is not a device of ihp-sg13g2"),
+    ("cap_on_ihp", "device", "'cap_mim_m3_1' is not a device of ihp-sg13g2; accepted: sg13_lv_nmos, sg13_lv_pmos, cap_cmim"),
+    ("cmim_on_sky130", "device", "'cap_cmim' is not a device of sky130A; accepted: nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1"),
     ("value_on_mos", "devices", "c_ff is for a capacitor; nfet_01v8_lvt is a nmos"),
     ("off_grid_w", "unit.w", "2.003 um is off the 5 nm grid"),
     ("off_grid_l", "unit.l", "1.002 um is off the 5 nm grid"),

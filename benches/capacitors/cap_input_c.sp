@@ -1,5 +1,5 @@
-C of the C_G array between INP and the floating gates
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+C of the first-stage array: drive INP, read the current into every other port
+* The first line of the model section is put in by run.sh for the kit.
 .include cap_input.spice
 X1 FG1 INP FG2 INN VO2 VO1 0 cap_input
 VIN INP 0 dc 0 ac 1

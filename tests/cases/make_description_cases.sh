@@ -61,6 +61,7 @@ write_cap_case() {
 write_cap_case cap_fraction -e '0,/^c_ff = 200$/s//c_ff = 210/'
 write_cap_case cap_count -e '0,/^c_ff = 200$/s//c_ff = 150/'
 write_cap_case cap_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
+write_cap_case cmim_on_sky130 -e 's/cap_mim_m3_1/cap_cmim/'
 write_case value_on_mos -e 's/^s = "S"$/s = "S"\nc_ff = 100/'
 
 { echo "# Written by make_description_cases.sh"; printf 'kit = "sky130A"\ndevice = "nfet_01v8_lvt\npattern = [ABBA\n'; } > garbled.toml

@@ -110,6 +110,8 @@ def main(out):
     caps = read_description(HERE / "good_caps.toml")
     write(CapArray(caps).build(), caps, out, "caps_clean")
     write(ShiftedCapacitor(caps, unit_index(caps, "A"), 80).build(), caps, out, "caps_shifted")
+    uneven = read_description(HERE / "good_uneven_caps.toml")
+    write(CapArray(uneven).build(), uneven, out, "caps_uneven")
 
     # metal only, no MOS layers
     only_metal = MosArray(pair).build()

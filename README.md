@@ -2,7 +2,7 @@
 
 baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
 
-Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on sky130A. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing asks, unit size):
+Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on both kits. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing asks, unit size):
 
 | cell | what it is in the OTA |
 |---|---|
@@ -12,7 +12,8 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 | mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred |
 | load_pair | M5/M6, the diode-connected pMOS loads of the first stage (sizes differ per kit) |
 | pseudo_res | the cutoff-pMOS pseudo-resistor pair that holds two floating gates, its well on the bias end |
-| cap_input | C_G and C_F1/C_F2 in one common MIM array (sky130A only) |
+| cap_input | C_G and C_F1/C_F2 in one common MIM array |
+| cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and the common-mode sense capacitors in a second common MIM array |
 
 Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
