@@ -4,7 +4,7 @@ LAYOUTS := $(patsubst cells/%.toml,build/%.gds,$(DESCRIPTIONS))
 SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
 CONFIGS := signoff/qfg_ota_sky130.toml signoff/qfg_ota_ihp.toml
 
-.PHONY: all cells views test pytest check-layout signoff
+.PHONY: all cells views test pytest check-layout signoff gmid
 
 all: cells
 
@@ -36,3 +36,8 @@ signoff: cells
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest check-layout signoff
+
+# Reruns the gm/ID sweeps and rewrites sizing/gmid/*.csv. It takes minutes
+# of ngspice, so test leaves it out.
+gmid:
+	$(PYTHON) sizing/gmid/run.py

@@ -7,10 +7,11 @@ QFG input of M1: attenuation C_G/C_T and the high-pass corner of the floating ga
 
 * BIAS
 * The drains sit on sources, so C_F1/C_F2 and Cgd load the gate without Miller gain.
+* The inputs are driven in antiphase, which holds the pair's sources still as in the OTA.
 vdd vdd 0 0.8
 vb vb 0 0.55
-vinp inp 0 dc 0.4 ac 1
-vinn inn 0 0.4
+vinp inp 0 dc 0.4 ac 0.5
+vinn inn 0 dc 0.4 ac 0.5 180
 vo1 vo1 0 0.5
 vo2 vo2 0 0.5
 itail s 0 12u
@@ -27,7 +28,7 @@ op
 let v_fg1 = v(fg1)
 echo "v_fg1 = $&v_fg1"
 ac dec 50 1e-5 1e5
-let h = abs(v(fg1))
+let h = abs(v(fg1))/0.5
 meas ac att find h at=1e4
 let target = att/sqrt(2)
 meas ac f_hp_hz when h=$&target cross=1

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Sizes the QFG OTA from the gm/ID tables and checks every budget at every corner."""
+import argparse
+import csv
+import json
+import math
+import pathlib
+import sys
+import tomllib
+from dataclasses import dataclass
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE / "gmid"))
+
+from table import read_table  # noqa: E402
+
+UT_27 = 0.02585
+
+
+class SizingError(Exception):
+    pass
+
+
+# TABLES
+class Tables:
+    """Curves of one kit's sweep, each a list of points in rising VGS for one device, L, corner,
+    temperature and VDS."""
+
+    def __init__(self, rows):
+        self.curves = {}
+        for row in rows:
+            key = (row["device"], float(row["l_um"]), row["corner"], int(float(row["temp"])), float(row["vds"]))
+            w = float(row["w_um"])
+            point = {"vgs": float(row["vgs"]), "id_w": float(row["id"]) / w, "gm_id": float(row["gm_id"]),
+                     "gm_gds": float(row["gm_gds"]), "cgg_w": float(row["cgg"]) / w}
+            self.curves.setdefault(key, []).append(point)
+        for points in self.curves.values():
+            points.sort(key=lambda p: p["vgs"])
+
+    def curve(self, device, l, corner, temp, vds):
+        key = (device, float(l), corner, int(temp), float(vds))
+        if key not in self.curves:
+            raise SizingError(f"no table for {device} L = {l} um at {corner}, {temp} C, VDS = {vds} V")
+        return self.curves[key]
+
+    def at_density(self, device, l, corner, temp, vds, id_w):
+        """The point where the current density is id_w (A/um), interpolated in log(ID)."""
+        points = self.curve(device, l, corner, temp, vds)
+        target = math.log(id_w)
+        first = points[0]
+        if target < math.log(first["id_w"]):
+            # Below the sweep the device is deep in weak inversion, where gm/ID holds and VGS falls
+            # by 1/(gm/ID) a neper of current. A diode read here sits at a few tens of mV.
+            point = dict(first, id_w=id_w)
+            point["vgs"] = first["vgs"] + (target - math.log(first["id_w"])) / first["gm_id"]
+            return point
+        for low, high in zip(points, points[1:]):
+            a, b = math.log(low["id_w"]), math.log(high["id_w"])
+            if a <= target <= b and b > a:
+                return _between(low, high, (target - a) / (b - a))
+        raise SizingError(f"{id_w:.3g} A/um is outside the table of {device} L = {l} um at {corner}, {temp} C")
+
+    def at_gm_id(self, device, l, corner, temp, vds, gm_id):
+        """The point where gm/ID is gm_id, which falls as VGS rises."""
+        points = self.curve(device, l, corner, temp, vds)
+        for low, high in zip(points, points[1:]):
+            if low["gm_id"] >= gm_id >= high["gm_id"] and low["gm_id"] > high["gm_id"]:
+                return _between(low, high, (low["gm_id"] - gm_id) / (low["gm_id"] - high["gm_id"]))
+        raise SizingError(f"gm/ID of {gm_id} is outside the table of {device} L = {l} um at {corner}, {temp} C")
+
+
+def _between(low, high, t):
+    point = {name: low[name] + t * (high[name] - low[name]) for name in low}
+    point["id_w"] = math.exp(math.log(low["id_w"]) + t * (math.log(high["id_w"]) - math.log(low["id_w"])))
+    return point
+
+
+def load_tables(path):
+    try:
+        return Tables(read_table(path))
+    except (OSError, ValueError, KeyError) as error:
+        raise SizingError(f"{path}: {error}") from error
+
+
+# BUDGETS
+@dataclass
+class Budget:
+    name: str
+    value: float
+    limit: float
+    sense: str                  # "max" or "min"
+    where: str                  # the corner or point that decides it
+    unit: str = ""
+    key: str = ""               # its entry in the plan's limits
+
+    @property
+    def margin(self):
+        return self.limit - self.value if self.sense == "max" else self.value - self.limit
+
+    @property
+    def passed(self):
+        return self.margin >= 0
+
+
+def worst(name, values, limit, sense, unit="", key=""):
+    """The budget at its worst corner; values maps a corner to its figure."""
+    if not values:
+        raise SizingError(f"{name}: no corner to judge")
+    for corner, value in values.items():
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            raise SizingError(f"{name}: no figure at {corner}")
+    pick = max if sense == "max" else min
+    corner = pick(values, key=lambda c: values[c])
+    return Budget(name, values[corner], limit, sense, corner, unit, key)
+
+
+# DEVICES
+@dataclass
+class Role:
+    name: str
+    device: str
+    l: float
+    vds: float
+    w: float
+    units: int
+    current: float              # A, at which the width was picked
+    gm_id: float
+
+
+class Sizer:
+    def __init__(self, kit, plan, tables, pseudo_res_rows=None):
+        self.kit = kit
+        self.plan = plan
+        self.kit_plan = plan["kits"][kit]
+        self.limits = plan["limits"]
+        self.corners = {name: tuple(value) for name, value in plan["corners"].items()}
+        self.tables = tables
+        self.pseudo_res_rows = pseudo_res_rows or []
+        caps = plan["capacitors"]
+        self.c = {name: value * 1e-15 for name, value in caps.items()}
+        currents = plan["currents"]
+        self.i1 = currents["i1_ua"] * 1e-6
+        self.i11_floor = currents["i11_floor_ua"] * 1e-6
+        self.i11_top = currents["i11_top_ua"] * 1e-6
+        self.i_out = currents["i_out_ua"] * 1e-6
+
+    def device(self, kind):
+        return self.kit_plan["nmos" if kind == "n" else "pmos"]
+
+    def size(self, name, current):
+        spec = self.kit_plan["roles"][name]
+        device = self.device(spec["type"])
+        point = self.tables.at_gm_id(device, spec["l"], "tt", 27, spec["vds"], spec["gm_id"])
+        units = max(1, round(current / point["id_w"] / spec["unit_w"]))
+        return Role(name, device, spec["l"], spec["vds"], units * spec["unit_w"], units, current, spec["gm_id"])
+
+    def op(self, role, current, corner):
+        process, _, temp = self.corners[corner]
+        point = self.tables.at_density(role.device, role.l, process, temp, role.vds, current / role.w)
+        gm = point["gm_id"] * current
+        return {"vgs": point["vgs"], "gm": gm, "gds": gm / point["gm_gds"], "cgg": point["cgg_w"] * role.w,
+                "gm_id": point["gm_id"]}
+
+    # FIRST STAGE
+    def first_stage(self, roles, i3, corner, i11):
+        i5 = self.i1 - i3 + i11
+        m1 = self.op(roles["m1"], self.i1, corner)
+        m3 = self.op(roles["m3"], i3, corner)
+        m5 = self.op(roles["m5"], i5, corner)
+        c_t = self.c["c_g"] + self.c["c_f1"] + m1["cgg"]
+        a = self.c["c_f1"] / c_t
+        alpha3 = self.c["c_f3"] / (self.c["c_f3"] + m3["cgg"])
+        ratio = (alpha3 * m3["gm"] + a * m1["gm"]) / m5["gm"]
+        return {"i5": i5, "m1": m1, "m3": m3, "m5": m5, "c_t": c_t, "ratio": ratio, "att": self.c["c_g"] / c_t}
+
+    def mirror_sigma(self, role, current, corner):
+        """Relative sigma of a mirror's output current, reference and output both counted."""
+        avt = self.kit_plan["avt_n" if role.device == self.kit_plan["nmos"] else "avt_p"] * 1e-3
+        point = self.op(role, current, corner)
+        return point["gm_id"] * avt / math.sqrt(role.w * role.l) * math.sqrt(2)
+
+    def ratio_3sigma(self, roles, i3, corner):
+        stage = self.first_stage(roles, i3, corner, self.i11_floor)
+        s1 = self.mirror_sigma(roles["mirror_n"], 2 * self.i1, corner)
+        s3 = self.mirror_sigma(roles["mirror_p"], i3, corner)
+        spread = 3 * math.hypot(self.i1 * s1, i3 * s3)
+        if spread >= stage["i5"]:
+            return math.inf
+        return stage["ratio"] * stage["i5"] / (stage["i5"] - spread)
+
+    def cold(self):
+        return [name for name, (_, _, temp) in self.corners.items() if temp == -40]
+
+    # SIZING
+    def run(self):
+        roles = {"m1": self.size("m1", self.i1),
+                 "m5": self.size("m5", self.i1),
+                 "m7": self.size("m7", self.i_out),
+                 "m9": self.size("m9", self.i_out),
+                 "mirror_n": self.size("mirror_n", 2 * self.i1)}
+        limits = self.limits
+        chosen, tried = None, []
+        for share in self.plan["currents"]["i3_share_steps"]:
+            i3 = share * self.i1
+            trial = dict(roles, m3=self.size("m3", i3), mirror_p=self.size("mirror_p", i3))
+            ratio = max(self.first_stage(trial, i3, c, self.i11_floor)["ratio"] for c in self.corners)
+            spread = max(self.ratio_3sigma(trial, i3, c) for c in self.cold())
+            i5_share = (self.i1 - i3 + self.i11_floor) / self.i1
+            ok = ratio <= limits["ratio_max"] and spread < limits["ratio_3sigma_max"] and \
+                i5_share >= limits["i5_min_share"]
+            tried.append((share, ratio, spread, ok))
+            if ok:
+                chosen = (share, trial)
+        if chosen is None:
+            share = self.plan["currents"]["i3_share_steps"][0]
+            chosen = (share, dict(roles, m3=self.size("m3", share * self.i1),
+                                  mirror_p=self.size("mirror_p", share * self.i1)))
+        share, roles = chosen
+        return share, roles, self.budgets(roles, share * self.i1), tried
+
+    def budgets(self, roles, i3):
+        limits = self.limits
+        corners = list(self.corners)
+        stage = {c: self.first_stage(roles, i3, c, self.i11_floor) for c in corners}
+        top = {c: self.first_stage(roles, i3, c, self.i11_top) for c in ("ss_cold", "sf_cold", "fs_cold")}
+        out = []
+        out.append(worst("first-stage ratio at the floor of I11", {c: s["ratio"] for c, s in stage.items()},
+                         limits["ratio_max"], "max", key="ratio_max"))
+        out.append(worst("ratio at 3 sigma of mirror mismatch", {c: self.ratio_3sigma(roles, i3, c)
+                                                                  for c in self.cold()},
+                         limits["ratio_3sigma_max"], "max", key="ratio_3sigma_max"))
+        out.append(worst("I5 over I1", {c: s["i5"] / self.i1 for c, s in stage.items()},
+                         limits["i5_min_share"], "min", key="i5_min_share"))
+        # B1, at the largest I5
+        vsg5 = {c: s["m5"]["vgs"] for c, s in top.items()}
+        vdd = {c: self.corners[c][1] for c in top}
+        out.append(worst("VSG5 + headroom against VDD", {c: vsg5[c] + limits["vsg5_headroom_v"] - vdd[c]
+                                                         for c in top}, 0.0, "max", "V", "vsg5_headroom_v"))
+        out.append(worst("M1 drain-source", {c: vdd[c] - vsg5[c] - limits["vtail_min_v"] for c in top},
+                         limits["vds1_min_v"], "min", "V", "vds1_min_v"))
+        # B2
+        gain = {c: self.gain_db(roles, i3, c) for c in corners}
+        out.append(Budget("gain at ff_hot", gain["ff_hot"], limits["gain_min_db"], "min", "ff_hot", "dB",
+                          "gain_min_db"))
+        # B4 and O1
+        sigma_fg = self.offset_sigma_fg(roles, stage["tt"])
+        out.append(Budget("input offset sigma estimate", sigma_fg / stage["tt"]["att"] * 1e3,
+                          limits["offset_estimate_max_mv"], "max", "tt", "mV", "offset_estimate_max_mv"))
+        dc = {c: 3 * sigma_fg * self.dc_gain(roles, i3, c) for c in corners}
+        out.append(worst("DC output offset at 3 sigma", dc, limits["dc_output_offset_max_v"], "max", "V",
+                         "dc_output_offset_max_v"))
+        # B5
+        out.append(Budget("MIM area", self.cap_area(), limits["cap_area_max_um2"], "max", "drawn", "um2",
+                          "cap_area_max_um2"))
+        # QFG
+        corner, where = self.qfg_corner(stage["tt"]["c_t"], 27)
+        out.append(Budget("QFG high-pass corner at 27 C", corner, limits["qfg_corner_max_hz"], "max", where, "Hz",
+                          "qfg_corner_max_hz"))
+        return out
+
+    def gain_db(self, roles, i3, corner):
+        s = self.first_stage(roles, i3, corner, self.i11_floor)
+        m7 = self.op(roles["m7"], self.i_out, corner)
+        m9 = self.op(roles["m9"], self.i_out, corner)
+        load = s["m5"]["gm"] * (1 - s["ratio"]) + s["m1"]["gds"] + s["m3"]["gds"] + s["m5"]["gds"]
+        a1 = s["att"] * s["m1"]["gm"] / load
+        alpha7 = self.c["c_g5"] / (self.c["c_g5"] + m7["cgg"])
+        a2 = (m9["gm"] + alpha7 * m7["gm"]) / (m7["gds"] + m9["gds"])
+        return 20 * math.log10(a1 * a2) if load > 0 else math.inf
+
+    def dc_gain(self, roles, i3, corner):
+        """From the floating gates at DC, where the QFG couplings are open and M7 is a diode."""
+        s = self.first_stage(roles, i3, corner, self.i11_floor)
+        m7 = self.op(roles["m7"], self.i_out, corner)
+        m9 = self.op(roles["m9"], self.i_out, corner)
+        a1 = s["m1"]["gm"] / (s["m5"]["gm"] + s["m1"]["gds"] + s["m5"]["gds"])
+        return a1 * m9["gm"] / (m7["gm"] + m7["gds"] + m9["gds"])
+
+    def offset_sigma_fg(self, roles, stage):
+        def sigma_vt(role, avt):
+            return avt * 1e-3 / math.sqrt(role.w * role.l)
+        n, p = self.kit_plan["avt_n"], self.kit_plan["avt_p"]
+        gm1 = stage["m1"]["gm"]
+        terms = [sigma_vt(roles["m1"], n),
+                 stage["m5"]["gm"] / gm1 * sigma_vt(roles["m5"], p),
+                 stage["m3"]["gm"] / gm1 * sigma_vt(roles["m3"], p)]
+        return math.sqrt(sum(t * t for t in terms))
+
+    def cap_area(self):
+        total = 0.0
+        for name in ("cap_input", "cap_output"):
+            path = ROOT / "views" / self.kit / f"{name}.json"
+            try:
+                width, height = json.loads(path.read_text())["size_um"]
+            except (OSError, ValueError, KeyError) as error:
+                raise SizingError(f"{path}: no size ({error})") from error
+            total += width * height
+        return total
+
+    def qfg_corner(self, c_t, temp):
+        """The lowest small-signal r at 0 V over the corners at temp, as 1/(2 pi r C_T) and where."""
+        rows = [row for row in self.pseudo_res_rows
+                if row["kit"] == self.kit and row["temp"] == temp and abs(row["v"]) < 1e-9]
+        if not rows:
+            raise SizingError(f"no pseudo-resistor r at 0 V for {self.kit} at {temp} C")
+        row = min(rows, key=lambda r: r["r"])
+        return 1 / (2 * math.pi * row["r"] * c_t), f"{row['corner']}, r = {row['r']:.3g} ohm"
+
+
+# OUTPUT
+def read_pseudo_res(path):
+    """Rows of the pseudo-resistor characterisation, the comment lines left out."""
+    try:
+        with open(path, newline="") as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise SizingError(f"{path}: {error}") from error
+    rows = []
+    for number, row in enumerate(csv.DictReader(lines), start=2):
+        if None in row or None in row.values():
+            raise SizingError(f"{path}: row {number} does not have the header's fields")
+        try:
+            rows.append({"kit": row["kit"], "corner": row["corner"], "temp": int(row["temp_c"]),
+                         "v": float(row["v_across"]), "r": float(row["r_small_ohm"])})
+        except (KeyError, ValueError) as error:
+            raise SizingError(f"{path}: row {number} is not readable ({error})") from error
+    if not rows:
+        raise SizingError(f"{path}: no rows")
+    return rows
+
+
+def write_sizes(kit, share, roles, path):
+    lines = [f"# Written by sizing/ota.py for {kit}; do not edit.", f"i3_share = {share:g}", ""]
+    for role in roles.values():
+        lines += [f"[{role.name}]", f'device = "{role.device}"', f"l = {role.l:g}", f"w = {role.w:g}",
+                  f"units = {role.units}", f"current_ua = {role.current * 1e6:g}", f"gm_id = {role.gm_id:g}", ""]
+    path.write_text("\n".join(lines))
+
+
+def report(kit, share, roles, budgets, tried):
+    lines = [f"## {kit}", "", f"I3/I1 = {share:g}", "",
+             "| role | device | W (um) | L (um) | units | I (uA) | gm/ID at tt |", "|---|---|---|---|---|---|---|"]
+    for role in roles.values():
+        lines.append(f"| {role.name} | {role.device} | {role.w:g} | {role.l:g} | {role.units} | "
+                     f"{role.current * 1e6:g} | {role.gm_id:g} |")
+    lines += ["", "| budget | value | limit | margin | where | |", "|---|---|---|---|---|---|"]
+    for b in budgets:
+        lines.append(f"| {b.name} | {b.value:.4g} {b.unit} | {b.sense} {b.limit:g} | {b.margin:.3g} | {b.where} | "
+                     f"{'met' if b.passed else 'NOT MET'} |")
+    lines += ["", "| I3/I1 tried | worst ratio | worst ratio at 3 sigma, -40 C | within bounds |", "|---|---|---|---|"]
+    for step, ratio, spread, ok in tried:
+        lines.append(f"| {step:g} | {ratio:.3f} | {spread:.3f} | {'yes' if ok else 'no'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plan", default=HERE / "plan.toml", type=pathlib.Path)
+    parser.add_argument("--tables", default=HERE / "gmid", type=pathlib.Path)
+    parser.add_argument("--pseudo-res", default=HERE / "pseudo_res" / "pseudo_res.csv", type=pathlib.Path)
+    parser.add_argument("--out", default=HERE / "sizes", type=pathlib.Path)
+    parser.add_argument("kits", nargs="*", default=["sky130A", "ihp-sg13g2"])
+    args = parser.parse_args(argv)
+    try:
+        with open(args.plan, "rb") as handle:
+            plan = tomllib.load(handle)
+        pseudo_res = read_pseudo_res(args.pseudo_res)
+        args.out.mkdir(parents=True, exist_ok=True)
+        failed = False
+        text = []
+        for kit in args.kits:
+            tables = load_tables(args.tables / f"{kit}.csv")
+            share, roles, budgets, tried = Sizer(kit, plan, tables, pseudo_res).run()
+            write_sizes(kit, share, roles, args.out / f"{kit}.toml")
+            text.append(report(kit, share, roles, budgets, tried))
+            failed |= not all(b.passed for b in budgets)
+        (args.out / "budgets.md").write_text("# Budgets, written by sizing/ota.py\n\n" + "\n".join(text))
+        print("\n".join(text))
+    except (SizingError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
