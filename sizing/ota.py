@@ -152,7 +152,8 @@ class Sizer:
         spec = self.kit_plan["roles"][name]
         device = self.device(spec["type"])
         point = self.tables.at_gm_id(device, spec["l"], "tt", 27, spec["vds"], spec["gm_id"])
-        units = max(1, round(current / point["id_w"] / spec["unit_w"]))
+        step = spec.get("step", 1)
+        units = step * max(1, round(current / point["id_w"] / spec["unit_w"] / step))
         return Role(name, device, spec["l"], spec["vds"], units * spec["unit_w"], units, current, spec["gm_id"])
 
     def op(self, role, current, corner):
@@ -218,6 +219,27 @@ class Sizer:
                                   mirror_p=self.size("mirror_p", share * self.i1)))
         share, roles = chosen
         return share, roles, self.budgets(roles, share * self.i1), tried
+
+    def figures(self, roles, i3):
+        """Reported figures that no limit judges: the stage gains, the QFG attenuation and the
+        corners at 85 C, the output stage's with its factor 1 + gm7/gds (a diode-returned M7)."""
+        out = []
+        for corner in ("tt", "ff_hot"):
+            stage = self.first_stage(roles, i3, corner, self.i11_floor)
+            out.append((f"gain at {corner}", self.gain_db(roles, i3, corner), "dB", corner))
+            out.append((f"first-stage ratio at {corner}", stage["ratio"], "", corner))
+        tt = self.first_stage(roles, i3, "tt", self.i11_floor)
+        out.append(("QFG attenuation C_G/C_T of M1", tt["att"], "", "tt"))
+        out.append(("C_T of M1's floating gate", tt["c_t"] * 1e15, "fF", "tt"))
+        corner, where = self.qfg_corner(tt["c_t"], 85)
+        out.append(("QFG high-pass corner at 85 C", corner, "Hz", where))
+        hot = self.op(roles["m7"], self.i_out, "ss_hot"), self.op(roles["m9"], self.i_out, "ss_hot")
+        c_t7 = self.c["c_g5"] + hot[0]["cgg"]
+        factor = 1 + hot[0]["gm"] / (hot[0]["gds"] + hot[1]["gds"])
+        base, where = self.qfg_corner(c_t7, 85)
+        out.append(("output-stage corner at 85 C, with 1 + gm7/gds", base * factor, "Hz",
+                     f"ss_hot devices, factor {factor:.1f}, {where}"))
+        return out
 
     def budgets(self, roles, i3):
         limits = self.limits
@@ -338,7 +360,7 @@ def write_sizes(kit, share, roles, path):
     path.write_text("\n".join(lines))
 
 
-def report(kit, share, roles, budgets, tried):
+def report(kit, share, roles, budgets, tried, figures):
     lines = [f"## {kit}", "", f"I3/I1 = {share:g}", "",
              "| role | device | W (um) | L (um) | units | I (uA) | gm/ID at tt |", "|---|---|---|---|---|---|---|"]
     for role in roles.values():
@@ -348,6 +370,9 @@ def report(kit, share, roles, budgets, tried):
     for b in budgets:
         lines.append(f"| {b.name} | {b.value:.4g} {b.unit} | {b.sense} {b.limit:g} | {b.margin:.3g} | {b.where} | "
                      f"{'met' if b.passed else 'NOT MET'} |")
+    lines += ["", "| figure | value | where |", "|---|---|---|"]
+    for name, value, unit, where in figures:
+        lines.append(f"| {name} | {value:.4g} {unit} | {where} |")
     lines += ["", "| I3/I1 tried | worst ratio | worst ratio at 3 sigma, -40 C | within bounds |", "|---|---|---|---|"]
     for step, ratio, spread, ok in tried:
         lines.append(f"| {step:g} | {ratio:.3f} | {spread:.3f} | {'yes' if ok else 'no'} |")
@@ -371,9 +396,10 @@ def main(argv=None):
         text = []
         for kit in args.kits:
             tables = load_tables(args.tables / f"{kit}.csv")
-            share, roles, budgets, tried = Sizer(kit, plan, tables, pseudo_res).run()
+            sizer = Sizer(kit, plan, tables, pseudo_res)
+            share, roles, budgets, tried = sizer.run()
             write_sizes(kit, share, roles, args.out / f"{kit}.toml")
-            text.append(report(kit, share, roles, budgets, tried))
+            text.append(report(kit, share, roles, budgets, tried, sizer.figures(roles, share * sizer.i1)))
             failed |= not all(b.passed for b in budgets)
         (args.out / "budgets.md").write_text("# Budgets, written by sizing/ota.py\n\n" + "\n".join(text))
         print("\n".join(text))

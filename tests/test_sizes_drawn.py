@@ -1,0 +1,32 @@
+import tomllib
+
+import pytest
+
+from baytiler.description import read_description
+from conftest import ROOT
+
+PLAN = ROOT / "sizing" / "plan.toml"
+
+
+def roles_with_cells():
+    with open(PLAN, "rb") as handle:
+        plan = tomllib.load(handle)
+    for kit, kit_plan in plan["kits"].items():
+        for name, role in kit_plan["roles"].items():
+            if "cell" in role:
+                yield kit, name, role
+
+
+# The drawn primitives follow the sizing code's output: unit size always, and the
+# unit count of each device where the role is a pair.
+@pytest.mark.parametrize("kit, name, role", list(roles_with_cells()), ids=lambda v: v if isinstance(v, str) else "")
+def test_drawn_cell_follows_the_sizes(kit, name, role):
+    with open(ROOT / "sizing" / "sizes" / f"{kit}.toml", "rb") as handle:
+        sizes = tomllib.load(handle)[name]
+    description = read_description(ROOT / "cells" / kit / f"{role['cell']}.toml")
+    assert description.w == round(role["unit_w"] * 1000)
+    assert description.l == round(sizes["l"] * 1000)
+    if "step" in role:
+        counts = description.unit_counts()
+        assert counts["A"] == counts["B"] == sizes["units"]
+        assert sizes["w"] == pytest.approx(sizes["units"] * role["unit_w"])

@@ -6,7 +6,7 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 
 | cell | what it is in the OTA |
 |---|---|
-| input_pair | M1/M2, nMOS, ABBA over BAAB |
+| input_pair | M1/M2, nMOS, common centroid in ABBA over BAAB rows |
 | cross_pair | M3/M4, the cross-coupled pMOS load, each gate its own pin |
 | bulk_pair | the bulk-driven pMOS error pair of the common-mode loop, a well per device |
 | mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred |

@@ -4,10 +4,10 @@ The input pair M1/M2 of the OTA is the first cell that baytiler draws. Its descr
 
 ## Design
 
-- Two nfet_01v8_lvt devices (A is M1, B is M2) of four units each, unit W/L = 2/1 um, so each device is 8/1 um. At 6 uA a side this is weak to moderate inversion. It is a first cut from the budget of the architecture, and the sizing code will replace it.
-- Pattern ABBA over BAAB (common centroid), one ring of dummy units round it, so the array is 4 rows of 6 units with 16 dummies. Every dummy has gate, drain and source on VSS.
+- Two nfet_01v8_lvt devices (A is M1, B is M2) of eight units each, unit W/L = 2/1 um, so each device is 16/1 um. The sizing code (`sizing/ota.py`) picks this width for gm/ID = 20 at 6 uA a side, tt and 27 C. The first cut had four units a device.
+- Pattern ABBAABBA over BAABBAAB (common centroid), one ring of dummy units round it, so the array is 4 rows of 10 units with 24 dummies. Every dummy has gate, drain and source on VSS.
 - Each unit is one finger with its own diffusion. Source and drain contacts run in columns beside the gate, and the gate contact sits above the diffusion.
-- Source and drain stubs (Metal1) drop to Metal2 tracks in the channel below their row, and gate stubs rise to the channel above. The track order is mirrored on every other row, so A and B get the same summed stub length (34.34 um each, from the pin view).
+- Source and drain stubs (Metal1) drop to Metal2 tracks in the channel below their row, and gate stubs rise to the channel above. The track order is mirrored on every other row, so A and B get the same summed stub length (68.68 um each, from the pin view).
 - The tracks end on Metal1 straps at the right side, which carry the pins DA, GA, S, DB and GB. VSS tracks end on the ptap guard ring, which carries the VSS pin.
 
 | port | net |
@@ -19,15 +19,15 @@ The input pair M1/M2 of the OTA is the first cell that baytiler draws. Its descr
 
 ## Sign-off figures
 
-From `signoff run signoff/qfg_ota_sky130.toml` (signoff 1.6c), run by `.ci/run` on a clean clone:
+From `signoff run signoff/qfg_ota_sky130.toml` on the resized pair:
 
 | figure | value |
 |---|---|
-| area (input_pair.area_um2) | 499.86 um2 (19.61 by 25.49 um) |
-| units | 8 active, 16 dummies |
-| wiring capacitance (input_pair.wiring_fF) | 29.8 fF, capacitance-only extraction |
+| area (input_pair.area_um2) | 724.17 um2 (28.41 by 25.49 um) |
+| units | 16 active, 24 dummies |
+| wiring (input_pair.wiring_fF) | 54.9 fF and 868 resistors, R and C extraction |
 | drc | no violation, KLayout deck and Magic full rules |
-| lvs | 24 devices and 6 ports match |
+| lvs | 40 devices and 6 ports match |
 | spacing-cut fault | caught by drc (difftap.3) |
 
 The stub lengths are equal per device, but the Metal2 track lengths are shared by all units of a net and are not balanced. The matching of the wiring is not simulated yet.
