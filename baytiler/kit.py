@@ -56,6 +56,7 @@ class Kit:
         self.tap_implants = dict(table["tap_implants"])
         self.poly_contact_marker = table["poly_contact_marker"]
         self.spice_length_unit = table["spice_length_unit"]
+        self.spice_area_unit = table["spice_area_unit"]
         self.contacts = [ContactLevel(**level) for level in table["contacts"]]
         self.layers = {name: tuple(pair) for name, pair in table["layers"].items()}
         self.labels = {name: tuple(pair) for name, pair in table["labels"].items()}

@@ -14,10 +14,18 @@ def write_spice(description, drawing, path):
     unit = kit.spice_length_unit
     lines = [f"* {description.name}: written by baytiler from {description.source}, not from the drawn shapes",
              f".subckt {description.name} {' '.join(ports)}"]
+    junctions = ""
+    if device.kind in ("nmos", "pmos"):
+        # Each unit has a source and a drain diffusion of its own, as Magic extracts them. Without
+        # them the models take a fixed junction, which is far from ours at a floating gate.
+        sd = kit.rule("sd_length") / 1000
+        area, perimeter = w * sd, 2 * (w + sd)
+        a, p = f"{area:.6g}{kit.spice_area_unit}", f"{perimeter:.6g}{unit}"
+        junctions = f" ad={a} as={a} pd={p} ps={p}"
     for letter, row, column, _ in drawing.units:
         t = description.terminals(letter)
         lines.append(f"{unit_name(letter, row, column)} {' '.join(t.nets())} "
-                     f"{device.model} w={w:g}{unit} l={l:g}{unit}")
+                     f"{device.model} w={w:g}{unit} l={l:g}{unit}{junctions}")
     lines.append(f".ends {description.name}")
     path.write_text("\n".join(lines) + "\n")
 

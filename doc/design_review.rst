@@ -184,5 +184,15 @@ Found while building the primitives
    * - F4
      - The first pseudo-resistor, a 0.5/1 um lvt pMOS pair with its gate on the bias end, gave r = 2.2e8 ohm at 0 V at ff and 27 C on sky130A (1.77e9 on ihp-sg13g2), a QFG corner of 639 Hz (80 Hz) against the 1 Hz bound (``sizing/pseudo_res``, first cut). Its leakage also rose about 6 times every 30 C on sky130A, not tenfold.
      - high
-     - The gate goes to its own pin, which the OTA ties to VDD, so the device sits 0.2 to 0.3 V below threshold, and the units are 4 um long.
-     - ``sizing/pseudo_res/run.py`` on the redrawn cell
+     - The gate goes to its own pin, which the OTA ties to VDD, so the device sits 0.2 to 0.3 V below threshold, and the units are 4 um long. The redrawn cell gives r = 5.36e11 ohm at ff and 27 C on sky130A and 1.85e12 ohm on ihp-sg13g2, corners of 0.263 and 0.076 Hz. At 85 C the corner is 18.1 Hz at ff on sky130A and 1.67 Hz on ihp-sg13g2.
+     - ``sizing/pseudo_res/run.py`` on the redrawn cell, and the QFG bench against the hand figure (``doc/sizing.md``)
+   * - F5
+     - On ihp-sg13g2 the gates leak into the floating gate through their 2 nm oxide. The pseudo-resistor's own gate on VDD lifts the floating gate 75 to 85 mV above VB1 at 27 C (``sizing/pseudo_res``). The input pair's gate current is larger still, 0.88 pA a 2/1 um unit at tt and 27 C, 50 times what the pseudo-resistor carries 0.1 V off its rest point, and pulls the floating gate of the QFG bench to -42 mV at 27 C (``benches/qfg/run.sh``).
+     - high
+     - Not chosen yet. The pseudo-resistor must carry the input pair's gate current with a few mV across it, which a 1 Hz corner forbids at C_T near 1.2 pF, so C_T, the input device or the bias path must change.
+     - not yet, the OTA step
+   * - F6
+     - The netlister wrote no drain and source diffusions, so BSIM4 took a fixed junction of 1e-14 A, and the sky130A schematic view of the pseudo-resistor read r 6.8 times too low at tt and 27 C (``sizing/pseudo_res``, first run on the redrawn cell).
+     - medium
+     - Every MOS unit carries ``ad``, ``as``, ``pd`` and ``ps`` from its drawn diffusions. The schematic view now gives the extracted r on sky130A. On ihp-sg13g2 it still reads 1.3 to 1.5 times low at 27 C and below.
+     - ``sizing/pseudo_res/run.py`` (extracted against schematic); the ihp-sg13g2 gap stands in ``signoff/pending``

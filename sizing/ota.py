@@ -326,6 +326,10 @@ class Sizer:
                 if row["kit"] == self.kit and row["temp"] == temp and abs(row["v"]) < 1e-9]
         if not rows:
             raise SizingError(f"no pseudo-resistor r at 0 V for {self.kit} at {temp} C")
+        unread = [row["corner"] for row in rows if math.isnan(row["r"])]
+        if unread:
+            raise SizingError(f"pseudo-resistor r at 0 V for {self.kit} at {temp} C is not resolved at "
+                              f"{', '.join(unread)}")
         row = min(rows, key=lambda r: r["r"])
         return 1 / (2 * math.pi * row["r"] * c_t), f"{row['corner']}, r = {row['r']:.3g} ohm"
 
@@ -342,6 +346,8 @@ def read_pseudo_res(path):
     for number, row in enumerate(csv.DictReader(lines), start=2):
         if None in row or None in row.values():
             raise SizingError(f"{path}: row {number} does not have the header's fields")
+        if row.get("netlist", "extracted") != "extracted":
+            continue
         try:
             rows.append({"kit": row["kit"], "corner": row["corner"], "temp": int(row["temp_c"]),
                          "v": float(row["v_across"]), "r": float(row["r_small_ohm"])})

@@ -9,22 +9,24 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
+from baytiler.description import read_description  # noqa: E402
 from sizing import ota  # noqa: E402
 
 # THE BENCH
-# cap_input's schematic C per unit at the typical section (doc/capacitors.md), and the drawn M1.
+# cap_input's schematic C per unit at the typical section (doc/capacitors.md), and M1 as drawn.
 UNIT_C = {"sky130A": 1060.9e-15 / 20, "ihp-sg13g2": 1020.75e-15 / 20}
-DEVICE = {"sky130A": "nfet_01v8_lvt", "ihp-sg13g2": "sg13_lv_nmos"}
-M1_W, M1_L, I1 = 8.0, 1.0, 6e-6
+I1 = 6e-6
 C_G_UNITS, C_F1_UNITS = 20, 2
 
 
 def attenuation(kit, tables, temp):
     """C_G/C_T and C_T, with M1's gate capacitance at its bias from the tables (VDS = 0.4 V, the
-    nearest to the bench's 0.32 V)."""
-    point = tables.at_density(DEVICE[kit], M1_L, "tt", temp, 0.4, I1 / M1_W)
+    nearest to the bench's 0.3 V)."""
+    pair = read_description(HERE.parent / "cells" / kit / "input_pair.toml")
+    w = pair.unit_counts()["A"] * pair.w / 1000
+    point = tables.at_density(pair.device.name, pair.l / 1000, "tt", temp, 0.4, I1 / w)
     c_g = C_G_UNITS * UNIT_C[kit]
-    c_t = c_g + C_F1_UNITS * UNIT_C[kit] + point["cgg_w"] * M1_W
+    c_t = c_g + C_F1_UNITS * UNIT_C[kit] + point["cgg_w"] * w
     return c_g / c_t, c_t
 
 

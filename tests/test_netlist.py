@@ -62,6 +62,21 @@ def test_every_cell_is_on_the_grid_and_meets_least_metal1_area(description):
 
 
 def test_committed_views_match_the_description(build_cell):
-    folder = built(build_cell)
-    ours = (ROOT / "views" / "sky130A" / "input_pair.spice").read_text().replace("input_pair", "good_pair")
-    assert ours == (folder / "good_pair.spice").read_text()
+    result, out = build_cell(ROOT / "cells" / "sky130A" / "input_pair.toml")
+    assert result.returncode == 0, result.stderr
+    committed = (ROOT / "views" / "sky130A" / "input_pair.spice").read_text()
+    assert committed == (out / "sky130A" / "input_pair.spice").read_text()
+
+
+def test_every_mos_unit_carries_its_diffusions(build_cell):
+    spice = (built(build_cell) / "good_pair.spice").read_text()
+    units = [line for line in spice.splitlines() if line.startswith("X")]
+    # W = 2 um by the kit's 0.4 um source-drain length, each side its own diffusion
+    assert all(line.endswith(" ad=0.8 as=0.8 pd=4.8 ps=4.8") for line in units)
+
+
+def test_capacitor_units_carry_no_diffusions(build_cell):
+    result, out = build_cell(CASES / "good_caps.toml")
+    assert result.returncode == 0, result.stderr
+    spice = (out / "sky130A" / "good_caps.spice").read_text()
+    assert " ad=" not in spice and "w=5 l=5" in spice

@@ -104,7 +104,8 @@ def test_missing_table_fails(tmp_path):
 
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "garbled.csv"
-    path.write_text((TABLES / "sky130A.csv").read_text().splitlines()[0] + "\nsky130A,nfet_01v8_lvt,0.5\n")
+    header = [line for line in (TABLES / "sky130A.csv").read_text().splitlines() if not line.startswith("#")][0]
+    path.write_text(header + "\nsky130A,nfet_01v8_lvt,0.5\n")
     with pytest.raises(ota.SizingError, match="fields where the header has"):
         ota.load_tables(path)
 
@@ -112,7 +113,7 @@ def test_garbled_table_fails(tmp_path):
 def test_table_without_a_corner_fails(plan, tmp_path):
     lines = (TABLES / "sky130A.csv").read_text().splitlines()
     path = tmp_path / "no_ff.csv"
-    path.write_text("\n".join([lines[0]] + [line for line in lines[1:] if ",ff," not in line]) + "\n")
+    path.write_text("\n".join(line for line in lines if ",ff," not in line) + "\n")
     sizer = ota.Sizer("sky130A", plan, ota.load_tables(path), ota.read_pseudo_res(PSEUDO_RES))
     with pytest.raises(ota.SizingError, match="at ff, "):
         sizer.run()
@@ -133,3 +134,19 @@ def test_no_r_at_the_temperature_fails(plan, tables, tmp_path):
     sizer = ota.Sizer("sky130A", plan, tables["sky130A"], ota.read_pseudo_res(path))
     with pytest.raises(ota.SizingError, match="no pseudo-resistor r at 0 V for sky130A at 27 C"):
         sizer.run()
+
+
+def test_unresolved_r_at_the_corner_fails(plan, tables, tmp_path):
+    path = tmp_path / "r.csv"
+    path.write_text("kit,corner,temp_c,v_across,r_ohm,r_small_ohm,netlist\n"
+                    "sky130A,tt,27,0.00,1e12,1e12,extracted\nsky130A,ss,27,0.00,nan,nan,extracted\n")
+    sizer = ota.Sizer("sky130A", plan, tables["sky130A"], ota.read_pseudo_res(path))
+    with pytest.raises(ota.SizingError, match="not resolved at ss"):
+        sizer.run()
+
+
+def test_schematic_rows_are_left_out(tmp_path):
+    path = tmp_path / "r.csv"
+    path.write_text("kit,corner,temp_c,v_across,r_ohm,r_small_ohm,netlist\n"
+                    "sky130A,tt,27,0.00,1e12,1e12,extracted\nsky130A,tt,27,0.00,1e9,1e9,schematic\n")
+    assert [row["r"] for row in ota.read_pseudo_res(path)] == [1e12]

@@ -6,9 +6,10 @@ QFG input of M1: attenuation C_G/C_T and the high-pass corner of the floating ga
 .include pseudo_res.spice
 
 * BIAS
+* VDD at the low supply and VB at 0.55 V, as in the pseudo-resistor characterisation.
 * The drains sit on sources, so C_F1/C_F2 and Cgd load the gate without Miller gain.
 * The inputs are driven in antiphase, which holds the pair's sources still as in the OTA.
-vdd vdd 0 0.8
+vdd vdd 0 0.76
 vb vb 0 0.55
 vinp inp 0 dc 0.4 ac 0.5
 vinn inn 0 dc 0.4 ac 0.5 180

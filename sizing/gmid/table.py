@@ -7,9 +7,9 @@ COLUMNS = ("kit", "device", "l_um", "w_um", "corner", "temp", "vds", "vgs",
 TEXT = ("kit", "device", "corner")
 
 
-# Rows come back as dicts keyed by the header. The text columns stay strings,
-# every other column of COLUMNS is a finite float, and a column we do not
-# know is kept as it stands.
+# Comment lines at the top are skipped. Rows come back as dicts keyed by the
+# header. The text columns stay strings, every other column of COLUMNS is a
+# finite float, and a column we do not know is kept as it stands.
 def read_table(path):
     path = pathlib.Path(path)
     try:
@@ -18,17 +18,21 @@ def read_table(path):
         raise ValueError(f"{path}: cannot open the table ({error.strerror})") from None
 
     with handle:
-        reader = csv.reader(handle)
+        lines = list(handle)
+        comments = 0
+        while comments < len(lines) and lines[comments].startswith("#"):
+            comments += 1
+        reader = csv.reader(lines[comments:])
         header = next(reader, None)
         if not header:
-            raise ValueError(f"{path}:1: no header line")
+            raise ValueError(f"{path}:{comments + 1}: no header line")
         missing = [name for name in COLUMNS if name not in header]
         if missing:
-            raise ValueError(f"{path}:1: header lacks the column(s) {', '.join(missing)}")
+            raise ValueError(f"{path}:{comments + 1}: header lacks the column(s) {', '.join(missing)}")
 
         rows = []
         for fields in reader:
-            line = reader.line_num
+            line = reader.line_num + comments
             if len(fields) != len(header):
                 raise ValueError(f"{path}:{line}: {len(fields)} fields where the header has {len(header)}")
             row = {}
@@ -50,5 +54,5 @@ def read_table(path):
             rows.append(row)
 
     if not rows:
-        raise ValueError(f"{path}:2: the table has a header and no rows")
+        raise ValueError(f"{path}:{comments + 2}: the table has a header and no rows")
     return rows

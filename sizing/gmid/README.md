@@ -27,7 +27,7 @@ The pMOS sources sit on VDD = 0.8 V, and their gates and drains follow the nMOS 
 | gm_gds | | gm/gds |
 | ft | Hz | gm/(2 pi cgg) |
 
-Every number is written to four significant figures. The header is the first line and there are no comment lines.
+Every number is written to four significant figures. The first line names the generator, and the header follows it.
 
 ## How the values are read
 
