@@ -150,3 +150,10 @@ def test_schematic_rows_are_left_out(tmp_path):
     path.write_text("kit,corner,temp_c,v_across,r_ohm,r_small_ohm,netlist\n"
                     "sky130A,tt,27,0.00,1e12,1e12,extracted\nsky130A,tt,27,0.00,1e9,1e9,schematic\n")
     assert [row["r"] for row in ota.read_pseudo_res(path)] == [1e12]
+
+
+def test_committed_sizes_are_what_the_code_writes(tmp_path):
+    status = ota.main(["--out", str(tmp_path)])
+    assert status in (0, 1)                     # 1: some budget is not met, which the report says
+    for name in ("sky130A.toml", "ihp-sg13g2.toml", "budgets.md"):
+        assert (tmp_path / name).read_text() == (ROOT / "sizing" / "sizes" / name).read_text(), name
