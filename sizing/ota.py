@@ -144,17 +144,19 @@ class Sizer:
         self.i11_floor = currents["i11_floor_ua"] * 1e-6
         self.i11_top = currents["i11_top_ua"] * 1e-6
         self.i_out = currents["i_out_ua"] * 1e-6
+        self.i_cm = currents["i_cm_pair_ua"] * 1e-6
 
     def device(self, kind):
         return self.kit_plan["nmos" if kind == "n" else "pmos"]
 
-    def size(self, name, current):
+    def size(self, name, current, gm_id=None):
         spec = self.kit_plan["roles"][name]
         device = self.device(spec["type"])
-        point = self.tables.at_gm_id(device, spec["l"], "tt", 27, spec["vds"], spec["gm_id"])
+        gm_id = gm_id or spec["gm_id"]
+        point = self.tables.at_gm_id(device, spec["l"], "tt", 27, spec["vds"], gm_id)
         step = spec.get("step", 1)
         units = step * max(1, round(current / point["id_w"] / spec["unit_w"] / step))
-        return Role(name, device, spec["l"], spec["vds"], units * spec["unit_w"], units, current, spec["gm_id"])
+        return Role(name, device, spec["l"], spec["vds"], units * spec["unit_w"], units, current, gm_id)
 
     def op(self, role, current, corner):
         process, _, temp = self.corners[corner]
@@ -195,11 +197,26 @@ class Sizer:
 
     # SIZING
     def run(self):
-        roles = {"m1": self.size("m1", self.i1),
+        """M1 at the first gm/ID step whose VB1 replica has its feed, then the largest I3/I1 step
+        within the ratio bounds."""
+        steps = self.kit_plan["roles"]["m1"].get("gm_id_steps", [self.kit_plan["roles"]["m1"]["gm_id"]])
+        self.m1_tried = []
+        for gm_id in steps:
+            result = self.run_at(gm_id)
+            feed = next(b for b in result[2] if b.key == "replica_feed_min_v")
+            self.m1_tried.append((gm_id, result[1]["m1"].w, feed.value, feed.where, feed.passed))
+            if feed.passed:
+                break
+        return result
+
+    def run_at(self, m1_gm_id):
+        roles = {"m1": self.size("m1", self.i1, m1_gm_id),
                  "m5": self.size("m5", self.i1),
                  "m7": self.size("m7", self.i_out),
                  "m9": self.size("m9", self.i_out),
-                 "mirror_n": self.size("mirror_n", 2 * self.i1)}
+                 "mirror_n": self.size("mirror_n", 2 * self.i1),
+                 "m11": self.size("m11", self.i11_top),
+                 "m13": self.size("m13", self.i_cm)}
         limits = self.limits
         chosen, tried = None, []
         for share in self.plan["currents"]["i3_share_steps"]:
@@ -261,6 +278,10 @@ class Sizer:
                                                          for c in top}, 0.0, "max", "V", "vsg5_headroom_v"))
         out.append(worst("M1 drain-source", {c: vdd[c] - vsg5[c] - limits["vtail_min_v"] for c in top},
                          limits["vds1_min_v"], "min", "V", "vds1_min_v"))
+        # S4, the M1 diode copy on a tail copy, fed from a pMOS mirror
+        vb1 = {c: s["m1"]["vgs"] + limits["vtail_min_v"] for c, s in top.items()}
+        out.append(worst("pMOS feed of the VB1 replica", {c: vdd[c] - vb1[c] for c in top},
+                         limits["replica_feed_min_v"], "min", "V", "replica_feed_min_v"))
         # B2
         gain = {c: self.gain_db(roles, i3, c) for c in corners}
         out.append(Budget("gain at ff_hot", gain["ff_hot"], limits["gain_min_db"], "min", "ff_hot", "dB",
@@ -366,7 +387,7 @@ def write_sizes(kit, share, roles, path):
     path.write_text("\n".join(lines))
 
 
-def report(kit, share, roles, budgets, tried, figures):
+def report(kit, share, roles, budgets, tried, figures, m1_tried):
     lines = [f"## {kit}", "", f"I3/I1 = {share:g}", "",
              "| role | device | W (um) | L (um) | units | I (uA) | gm/ID at tt |", "|---|---|---|---|---|---|---|"]
     for role in roles.values():
@@ -379,6 +400,9 @@ def report(kit, share, roles, budgets, tried, figures):
     lines += ["", "| figure | value | where |", "|---|---|---|"]
     for name, value, unit, where in figures:
         lines.append(f"| {name} | {value:.4g} {unit} | {where} |")
+    lines += ["", "| M1 gm/ID tried | W (um) | feed of the VB1 replica | where | enough |", "|---|---|---|---|---|"]
+    for gm_id, w, feed, where, ok in m1_tried:
+        lines.append(f"| {gm_id:g} | {w:g} | {feed:.3f} V | {where} | {'yes' if ok else 'no'} |")
     lines += ["", "| I3/I1 tried | worst ratio | worst ratio at 3 sigma, -40 C | within bounds |", "|---|---|---|---|"]
     for step, ratio, spread, ok in tried:
         lines.append(f"| {step:g} | {ratio:.3f} | {spread:.3f} | {'yes' if ok else 'no'} |")
@@ -405,7 +429,8 @@ def main(argv=None):
             sizer = Sizer(kit, plan, tables, pseudo_res)
             share, roles, budgets, tried = sizer.run()
             write_sizes(kit, share, roles, args.out / f"{kit}.toml")
-            text.append(report(kit, share, roles, budgets, tried, sizer.figures(roles, share * sizer.i1)))
+            text.append(report(kit, share, roles, budgets, tried, sizer.figures(roles, share * sizer.i1),
+                               sizer.m1_tried))
             failed |= not all(b.passed for b in budgets)
         (args.out / "budgets.md").write_text("# Budgets, written by sizing/ota.py\n\n" + "\n".join(text))
         print("\n".join(text))

@@ -4,10 +4,10 @@ The input pair M1/M2 of the OTA is the first cell that baytiler draws. Its descr
 
 ## Design
 
-- Two nfet_01v8_lvt devices (A is M1, B is M2) of eight units each, unit W/L = 2/1 um, so each device is 16/1 um. The sizing code (`sizing/ota.py`) picks this width for gm/ID = 20 at 6 uA a side, tt and 27 C. The first cut had four units a device.
-- Pattern ABBAABBA over BAABBAAB (common centroid), one ring of dummy units round it, so the array is 4 rows of 10 units with 24 dummies. Every dummy has gate, drain and source on VSS.
+- Two nfet_01v8_lvt devices (A is M1, B is M2) of 24 units each, unit W/L = 2/1 um, so each device is 48/1 um. The sizing code (`sizing/ota.py`) picks this width, gm/ID = 23 at 6 uA a side, tt and 27 C, so that the VB1 replica has room at fs_cold (`doc/sizing.md`). The first cut had four units a device.
+- Pattern ABBA repeated six times over BAAB repeated six times (common centroid), one ring of dummy units round it, so the array is 4 rows of 26 units with 56 dummies. Two rows keep every diffusion within 15 um of the ring (LU.2), which a first try in four rows did not. Every dummy has gate, drain and source on VSS.
 - Each unit is one finger with its own diffusion. Source and drain contacts run in columns beside the gate, and the gate contact sits above the diffusion.
-- Source and drain stubs (Metal1) drop to Metal2 tracks in the channel below their row, and gate stubs rise to the channel above. The track order is mirrored on every other row, so A and B get the same summed stub length (68.68 um each, from the pin view).
+- Source and drain stubs (Metal1) drop to Metal2 tracks in the channel below their row, and gate stubs rise to the channel above. The track order is mirrored on every other row, so A and B get the same summed stub length (206.04 um each, from the pin view).
 - The tracks end on Metal1 straps at the right side, which carry the pins DA, GA, S, DB and GB. VSS tracks end on the ptap guard ring, which carries the VSS pin.
 
 | port | net |
@@ -23,11 +23,11 @@ From `signoff run signoff/qfg_ota_sky130.toml` on the resized pair:
 
 | figure | value |
 |---|---|
-| area (input_pair.area_um2) | 724.17 um2 (28.41 by 25.49 um) |
-| units | 16 active, 24 dummies |
-| wiring (input_pair.wiring_fF) | 54.9 fF and 868 resistors, R and C extraction |
+| area (input_pair.area_um2) | 1621.4 um2 (63.61 by 25.49 um) |
+| units | 48 active, 56 dummies |
+| wiring (input_pair.wiring_fF) | 147.1 fF and 1669 resistors, R and C extraction |
 | drc | no violation, KLayout deck and Magic full rules |
-| lvs | 40 devices and 6 ports match |
+| lvs | 104 devices and 6 ports match |
 | spacing-cut fault | caught by drc (difftap.3) |
 
 The stub lengths are equal per device, but the Metal2 track lengths are shared by all units of a net and are not balanced. The matching of the wiring is not simulated yet.
