@@ -21,12 +21,12 @@ Budgets
      - Input floating gates at VDD put M1 in triode (VDS of VGS1 - VSG5, negative at most corners).
      - high
      - Floating gates on VB1 from a replica, M1 keeps 0.12 V and the tail 0.1 V at every corner. See S4 for the replica itself. The M5/M6 load pair is drawn at 64/0.35 um a device on sky130A and 20/0.5 um on ihp-sg13g2, which keeps VSG5 at 537 and 468 mV at 6 uA at the worse cold corner (``sizing/load``). See F1 for what L = 0.35 um costs.
-     - the load_pair cells and ``sizing/load/run.py`` (diode alone); the headroom test of the sizing code and the op bench are not yet
+     - the load_pair cells, ``sizing/load/run.py`` (diode alone) and the headroom budgets of ``sizing/ota.py`` at ss_cold, sf_cold and fs_cold (``doc/sizing.md``); the op bench is not yet
    * - B2
      - 55 dB is not reached within the positive-feedback bound at L = 1 um.
      - high
      - Stage-by-stage gain budget at ff_hot, long output devices.
-     - not yet, the sizing step and loop_dm at ff_hot
+     - the gain budget of ``sizing/ota.py`` at ff_hot, not met (45.1 dB on sky130A, 41.5 dB on ihp-sg13g2, ``doc/sizing.md``); loop_dm at ff_hot is not yet
    * - B3
      - A gate-driven CMFB error pair has no bias point at VDD/2.
      - high
@@ -36,7 +36,7 @@ Budgets
      - The offset bench reads the floating gates, 12% low.
      - medium
      - offset_mv referred to the input by C_T/C_G from the same deck, sizing aims under 3 mV.
-     - not yet, the offset bench
+     - the offset estimate of ``sizing/ota.py`` (1.78 mV on sky130A, 1.41 mV on ihp-sg13g2); the offset bench is not yet
    * - B5
      - MIM area ignores pitch and dummy rings.
      - medium
@@ -79,7 +79,7 @@ Ordinary operation
      - The latch bound is set on I3, but M5 also carries the CMFB current.
      - medium
      - Bound on the ratio at the smallest I11, floor current in M11/M12.
-     - not yet, the sizing step and fs_loop in loop_dm
+     - the ratio budget of ``sizing/ota.py`` at the floor of I11 and its tests just past 0.7 (``tests/test_sizing.py``); fs_loop in loop_dm is not yet
 
 Limits, errors and mode changes
 -------------------------------
@@ -102,7 +102,7 @@ Limits, errors and mode changes
      - Mirror mismatch latches Monte Carlo tails at -40 C.
      - high
      - Mirrors sized from the -40 C tables, pass requires fs_loop below 1.
-     - not yet, mc_yield at ss_cold and ss_hot
+     - the 3 sigma ratio of ``sizing/ota.py`` at -40 C (0.751 on sky130A, 0.652 on ihp-sg13g2); mc_yield at ss_cold and ss_hot is not yet
    * - L3
      - Later blocks in the pending list block a release.
      - medium
@@ -147,12 +147,12 @@ These cases were found by reading the plan. We ran the shortest unit-device simu
      - A diode-returned output stage has a low-frequency corner of (1 + gm7/gds)/(2 pi R C_T), not 1/(2 pi R C_T). With the S1 device at tt on sky130A the factor is 52.8, and the corner is 7.4 Hz at 27 C for R = 1e12 ohm and C_T = 1.13 pF (deck ``case3_output_corner``). Scaled tenfold every 30 C it is near 640 Hz at 85 C (scaled, not simulated). The arithmetic of the case holds.
      - medium
      - The sizing code budgets and reports the corner of the whole amplifier at 85 C with the factor included, and loop_dm reads gain_db above it. Note that the S1 fix (servo, gate on a replica bias) removes the diode return and with it this factor, so the corner is then set by the servo.
-     - not yet, the sizing step and loop_dm
+     - the output-stage corner at 85 C in ``sizing/sizes/budgets.md`` (2,021 Hz on sky130A, 70 Hz on ihp-sg13g2); the budget against the datasheet's lowest frequency and loop_dm are not yet
    * - S4
      - The VB1 replica stacks a tail copy, an M1 diode copy and an M5 diode copy. On sky130A it needs 1.32 V at ss_cold and sf_cold (VGS1 604 mV and VSG5 618 mV at 6 uA), so the branch carries about 10 nA with the tail in triode (deck ``case4_vb1_replica``). On ihp-sg13g2 it needs 0.79 to 0.94 V at the cold corners. The case holds on sky130A and in part on ihp-sg13g2.
      - high
      - The M5 copy leaves the stack, and the M1 diode copy and tail copy are fed from a pMOS mirror of IBIAS. On sky130A at ss_cold VGS1 + 0.1 V is already 0.70 V at 6 uA on 8 um by 1 um, so the input pair must also run at a lower current density (wider) before that mirror has room. The same run shows VSG5 of 618 mV at ss_cold, so the rule VSG5 + 0.2 V at or below 0.76 V fails for a 1 um lvt pMOS on its own.
-     - not yet, the sizing step (headroom test) and the op bench
+     - the replica-feed budget of ``sizing/ota.py`` (0.110 V at fs_cold on sky130A with M1 at 48/1 um); the replica itself and the op bench are not yet
 
 Found while building the primitives
 -----------------------------------
@@ -175,7 +175,7 @@ Found while building the primitives
      - The sg13_lv_nmos mirror at L = 2 um copies 11 % high when its outputs sit 0.15 V above the diode (``benches/primitives/mirror_n.sp``, tt). Matched drain voltages give the drawn ratio within 0.003 %.
      - medium
      - IHP nMOS mirrors whose ratio matters need their drain voltages matched or a cascode.
-     - not yet, the sizing step
+     - not yet, the OTA step (its bias network)
    * - F3
      - The first bulk_pair drawing coupled DB to both wells and DA to neither (4.13 against 0.35 fF on sky130A).
      - medium
