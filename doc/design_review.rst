@@ -59,7 +59,7 @@ Ordinary operation
      - The differential output has no DC feedback, so mismatch times the DC gain leaves the swing.
      - high
      - A DC path for the output stage, or a slow differential servo. S1 shows that the diode return cannot share the output common mode with the CMFB on sky130A.
-     - not yet, the OTA step (output operating point per Monte Carlo sample)
+     - the DC output offset budget of ``sizing/ota.py`` (6.2 mV on sky130A, 4.7 mV on ihp-sg13g2 at 3 sigma, with the diode return); the output operating point per Monte Carlo sample is not yet
    * - O2
      - The loop benches break the wrong loops.
      - high

@@ -2,7 +2,7 @@
 
 baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
 
-Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on both kits. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing asks, unit size):
+Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on both kits. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing code asks, unit size and unit count):
 
 | cell | what it is in the OTA |
 |---|---|

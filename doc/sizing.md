@@ -8,6 +8,8 @@ The OTA is sized by code that reads simulated device data, so a change of kit or
 | pseudo-resistor r against the voltage across it, tt, ss and ff at -40, 27 and 85 C | `python3 sizing/pseudo_res/run.py` (58 runs, about 50 s) | `sizing/pseudo_res/pseudo_res.csv` |
 | widths, I3/I1 and every budget at every corner | `python3 sizing/ota.py` | `sizing/sizes/<kit>.toml`, `sizing/sizes/budgets.md` |
 
+The tables were checked by hand at one point (`sizing/gmid/README.md`). For the sky130A nfet_01v8_lvt at L = 1 um, tt, 27 C and VDS = 0.2 V, the slope of ID from VGS = 0 to 0.1 V gives n = 1.31, so 1/(n UT) is 29.6 /V, and the table's gm/ID at VGS = 0 is 29.6 /V. In strong inversion (VGS = 0.8 V, VDS = 0.4 V) 2/(VGS - VT) is 6.54 /V against 5.99 /V in the table.
+
 `sizing/plan.toml` holds the inputs: the budgets' limits, the corners of the locked limits, the currents, the capacitors as drawn, and for each role its length, its inversion level as the gm/ID target at tt and 27 C, and its unit width. `sizing/gmid/README.md` and `sizing/pseudo_res/results.md` describe the two sweeps and their own hand checks.
 
 ## How the code sizes
