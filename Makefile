@@ -4,14 +4,21 @@ LAYOUTS := $(patsubst cells/%.toml,build/%.gds,$(DESCRIPTIONS))
 SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
 CONFIGS := signoff/qfg_ota_sky130.toml signoff/qfg_ota_ihp.toml
 
+# Blocks are netlisted for the kits whose cells they use are all drawn.
+BLOCK_KITS := sky130A
+BLOCKS := $(foreach kit,$(BLOCK_KITS),build/$(kit)/qfg_ota.spice)
+
 .PHONY: all cells views test pytest check-layout signoff gmid
 
 all: cells
 
-cells: $(LAYOUTS)
+cells: $(LAYOUTS) $(BLOCKS)
 
 build/%.gds: cells/%.toml $(SOURCES)
 	$(PYTHON) -m baytiler build $< --out build
+
+build/%/qfg_ota.spice: blocks/qfg_ota/qfg_ota.toml $(LAYOUTS) $(SOURCES)
+	$(PYTHON) -m baytiler block $< --kit $* --out build
 
 # Copy the rebuilt SPICE and pin views over the committed ones.
 views: cells
@@ -19,6 +26,7 @@ views: cells
 		base=$${gds%.gds}; view=views/$${base#build/}; \
 		cp $$base.spice $$view.spice; cp $$base.json $$view.json; \
 	done
+	for netlist in $(BLOCKS); do cp $$netlist views/$${netlist#build/}; done
 
 pytest: cells
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from .array import draw
+from .block import build_block
 from .checks import (CheckError, Result, check_centroid, check_edge_dummies, check_guard_ring, extract_units,
                      read_layout)
 from .description import read_description
@@ -66,9 +67,22 @@ def main(argv=None):
     check_command.add_argument("gds", nargs="+")
     check_command.add_argument("--kit", required=True)
     check_command.add_argument("--only", action="append", choices=CHECKS)
+    block_command = commands.add_parser("block", help="netlist a block from its description and built cells")
+    block_command.add_argument("description")
+    block_command.add_argument("--kit", required=True)
+    block_command.add_argument("--cells", default="build", help="folder of the built cells")
+    block_command.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     if args.command == "check":
         return check(args.gds, args.kit, args.only)
+    if args.command == "block":
+        try:
+            written = build_block(args.description, args.kit, args.cells, args.out)
+        except BaytilerError as error:
+            print(f"baytiler: {error}", file=sys.stderr)
+            return 2
+        print(f"baytiler: wrote {written}")
+        return 0
     try:
         folder = build(args.description, args.out)
     except BaytilerError as error:

@@ -40,7 +40,7 @@ Budgets
    * - B5
      - MIM area ignores pitch and dummy rings.
      - medium
-     - Area as sites times pitch, capacitors in two common arrays. Together they take 16,902 um2 on sky130A and 23,641 um2 on ihp-sg13g2 against the budgeted 7,600, because every routing channel keeps its clearance from the dielectric on both sides (``doc/capacitors.md``).
+     - Area as sites times pitch, capacitors in two common arrays. Together they take 20,459 um2 on sky130A and 28,219 um2 on ihp-sg13g2 against the budgeted 7,600, because every routing channel keeps its clearance from the dielectric on both sides (``doc/capacitors.md``).
      - cap_input and cap_output on both kits; the budget is not met and stands in ``signoff/pending``
 
 Ordinary operation
@@ -136,13 +136,13 @@ These cases were found by reading the plan. We ran the shortest unit-device simu
    * - S1
      - The M7/M8 diode return and the CMFB both set the output common mode. A diode M7 that carries 12 uA at 0.40 V at tt carries 0.60 uA at 0.38 V at ss_cold and 64.7 uA at 0.42 V at ff_hot on sky130A (deck ``case1_output_diode``), so the output stage spans 1.2 to 129 uA. On ihp-sg13g2 the span is 10.5 to 37 uA. The case holds on sky130A and in part on ihp-sg13g2.
      - high
-     - The differential servo is the DC path from the start, the M7/M8 gates return to a replica bias mirrored from IBIAS, and the op bench fails when an output common mode is off VCM by more than a limit that the bench states.
-     - not yet, the OTA step (op bench)
+     - No diode return. M7/M8 hold their gates on the VB7 replica, and one bulk-driven pair with halves on OUTP, OUTN and VCM sets M9/M10 through their VB9 replicas, together for the common mode and apart for the differential DC (``doc/ota_schematic.md``). The op bench prints the output common mode against VCM (ocm_mv); no row judges it yet.
+     - the op bench on the sky130A schematic: -28 mV at tt, -9 mV at ss_hot, +102 mV at ff_hot; the -40 C corners have no operating point yet (``signoff/pending``)
    * - S2
      - The forward-biased source-well junction of the bulk-driven error pair feeds the pseudo-resistors that sense the common mode. At 0.25 V forward bias a 4 um by 1 um pMOS gives 0.57 pA at 27 C and 87 pA at 85 C on sky130A (deck ``case2_bulk_pair_well``), which drops 0.28 V and 43 V on 5e11 ohm. ihp-sg13g2 gives 0.66 pA and 95 pA. The case holds on both kits.
      - high
-     - The sense network must be low impedance at DC against the well current (drawn resistors of a few megohms, bypass capacitors kept, their load counted in the gain budget), and the op bench checks the output common mode against VCM at every corner.
-     - not yet, the primitive step of the bulk-driven pair and the OTA step
+     - The wells of the sensing pair hang on the outputs and on VCM themselves, so no sense network carries their junction current. This replaces the drawn resistors that the case suggests; the sense capacitors are left out.
+     - the sky130A schematic (cm_pair in ``blocks/qfg_ota/qfg_ota.toml``) and the op bench as above
    * - S3
      - A diode-returned output stage has a low-frequency corner of (1 + gm7/gds)/(2 pi R C_T), not 1/(2 pi R C_T). With the S1 device at tt on sky130A the factor is 52.8, and the corner is 7.4 Hz at 27 C for R = 1e12 ohm and C_T = 1.13 pF (deck ``case3_output_corner``). Scaled tenfold every 30 C it is near 640 Hz at 85 C (scaled, not simulated). The arithmetic of the case holds.
      - medium
@@ -196,3 +196,13 @@ Found while building the primitives
      - medium
      - Every MOS unit carries ``ad``, ``as``, ``pd`` and ``ps`` from its drawn diffusions. The schematic view now gives the extracted r on sky130A. On ihp-sg13g2 it still reads 1.3 to 1.5 times low at 27 C and below.
      - ``sizing/pseudo_res/run.py`` (extracted against schematic); the ihp-sg13g2 gap stands in ``signoff/pending``
+   * - F7
+     - On the OTA schematic at ss_cold the pMOS bias diodes of sky130A need 0.65 to 0.7 V (VBP 0.07 V, VB3 0.10 V, VB9P 0.07 V at 0.76 V), so the nMOS copies that feed them stand below 0.1 V and starve (``signoff run`` on the schematic, op bench).
+     - high
+     - Not chosen yet. The pMOS replicas and bias need lower current densities or shorter units than the output devices they copy.
+     - not yet, the next pass of the OTA
+   * - F8
+     - At -40 C ngspice finds no operating point of the OTA. The pseudo-resistors are near 1e16 to 1e18 ohm, gmin and source stepping fail, and the transient fallback leaves the floating gates off their replicas (FG1 near 0.5 V against VB1 at 0.67 V at ss_cold).
+     - high
+     - Not chosen yet. The benches need an operating point that holds each floating gate on its replica, without an ideal element in the block.
+     - not yet, the next pass of the OTA

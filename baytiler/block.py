@@ -1,0 +1,133 @@
+"""A block: instances of primitive cells and their nets, netlisted from its description."""
+import json
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import BaytilerError
+from .kit import load_kit
+
+TOP_FIELDS = {"ports", "instance"}
+INSTANCE_FIELDS = {"name", "cell", "nets"}
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: dict                  # cell port -> block net
+
+
+@dataclass
+class Block:
+    name: str
+    source: str
+    ports: list
+    instances: list
+
+
+def _fail(source, field, message):
+    raise BaytilerError(source, field, message)
+
+
+def _net(source, field, value):
+    if not isinstance(value, str) or not value.isidentifier():
+        _fail(source, field, f"{value!r} is not a net name")
+    return value
+
+
+def read_block(path):
+    path = Path(path)
+    source = path.name
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        _fail(source, "file", "not found")
+    except tomllib.TOMLDecodeError as error:
+        _fail(source, "toml", f"not readable as TOML ({error})")
+    unknown = sorted(set(table) - TOP_FIELDS)
+    if unknown:
+        _fail(source, unknown[0], f"unknown field; accepted: {', '.join(sorted(TOP_FIELDS))}")
+    ports = table.get("ports")
+    if not isinstance(ports, list) or not ports:
+        _fail(source, "ports", "give the block's ports as a list of net names")
+    ports = [_net(source, "ports", port) for port in ports]
+    if len(set(ports)) != len(ports):
+        _fail(source, "ports", "a port is listed twice")
+    instances, names = [], set()
+    for k, entry in enumerate(table.get("instance", [])):
+        field = f"instance[{k}]"
+        extra = sorted(set(entry) - INSTANCE_FIELDS)
+        if extra:
+            _fail(source, f"{field}.{extra[0]}", f"unknown field; accepted: {', '.join(sorted(INSTANCE_FIELDS))}")
+        for key in sorted(INSTANCE_FIELDS):
+            if key not in entry:
+                _fail(source, f"{field}.{key}", "missing")
+        name = _net(source, f"{field}.name", entry["name"])
+        if name in names:
+            _fail(source, f"{field}.name", f"'{name}' names two instances")
+        names.add(name)
+        if not isinstance(entry["nets"], dict):
+            _fail(source, f"{field}.nets", "must be a table of cell port = block net")
+        nets = {port: _net(source, f"{field}.nets.{port}", net) for port, net in entry["nets"].items()}
+        instances.append(Instance(name, entry["cell"], nets))
+    if not instances:
+        _fail(source, "instance", "a block needs at least one instance")
+    return Block(path.stem, source, ports, instances)
+
+
+def cell_ports(block, instance, cells, kit):
+    """The ports of an instance's cell from its pin view, in subcircuit order."""
+    pins = Path(cells) / kit.name / f"{instance.cell}.json"
+    if not pins.exists():
+        _fail(block.source, f"instance {instance.name}.cell", f"'{instance.cell}' is not a built cell of {kit.name}")
+    return json.loads(pins.read_text())["ports"]
+
+
+def check_nets(block, cells, kit):
+    """Every cell port is wired exactly once, every port of the block is used, and no inner net
+    stops at a single pin."""
+    uses = {}
+    for instance in block.instances:
+        ports = cell_ports(block, instance, cells, kit)
+        missing = [port for port in ports if port not in instance.nets]
+        if missing:
+            _fail(block.source, f"instance {instance.name}.nets", f"port {missing[0]} of {instance.cell} is not wired; "
+                                                                  f"its ports: {', '.join(ports)}")
+        unknown = [port for port in instance.nets if port not in ports]
+        if unknown:
+            _fail(block.source, f"instance {instance.name}.nets.{unknown[0]}",
+                  f"{instance.cell} has no such port; its ports: {', '.join(ports)}")
+        for net in instance.nets.values():
+            uses[net] = uses.get(net, 0) + 1
+    unused = [port for port in block.ports if port not in uses]
+    if unused:
+        _fail(block.source, "ports", f"port {unused[0]} reaches no instance")
+    single = sorted(net for net, count in uses.items() if count == 1 and net not in block.ports)
+    if single:
+        _fail(block.source, "instance", f"net {single[0]} reaches one pin only")
+
+
+def write_block(block, cells, kit, path):
+    check_nets(block, cells, kit)
+    lines = [f"* {block.name}: written by baytiler from {block.source} for {kit.name}, "
+             f"with the subcircuits of its cells", ""]
+    for cell in dict.fromkeys(instance.cell for instance in block.instances):
+        lines.append((Path(cells) / kit.name / f"{cell}.spice").read_text().rstrip("\n"))
+        lines.append("")
+    lines.append(f".subckt {block.name} {' '.join(block.ports)}")
+    for instance in block.instances:
+        ports = cell_ports(block, instance, cells, kit)
+        lines.append(f"X{instance.name} {' '.join(instance.nets[port] for port in ports)} {instance.cell}")
+    lines.append(f".ends {block.name}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def build_block(description, kit_name, cells, out):
+    block = read_block(description)
+    kit = load_kit(kit_name, "--kit")
+    folder = Path(out) / kit.name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_block(block, cells, kit, folder / f"{block.name}.spice")
+    return folder / f"{block.name}.spice"

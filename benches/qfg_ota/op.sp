@@ -1,0 +1,35 @@
+OTA operating point: supply current and the outputs' operating points
+* IBIAS is fed from the VDD node, so I(VDD) holds it as well. gmin is 1e-18 S,
+* four orders below the pseudo-resistors' conductance (doc/ota_schematic.md).
+.option gmin=1e-18 abstol=1e-15
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib vdd ibias 3u
+vinp inp 0 {vdd/2}
+vinn inn 0 {vdd/2}
+xdut inp inn outp outn vcm ibias vdd 0 qfg_ota
+cl1 outp 0 2p
+cl2 outn 0 2p
+.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
++ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
+.control
+set num_threads=1
+op
+let idd_ua = -i(vdd)*1e6
+let outp_v = v(outp)
+let outn_v = v(outn)
+let ocm_mv = ((v(outp) + v(outn))/2 - v(vcm))*1e3
+let odm_mv = (v(outp) - v(outn))*1e3
+let vo1_v = v(xdut.vo1)
+let fg1_v = v(xdut.fg1)
+let tail_v = v(xdut.tail)
+echo "idd_ua = $&idd_ua"
+echo "outp_v = $&outp_v"
+echo "outn_v = $&outn_v"
+echo "ocm_mv = $&ocm_mv"
+echo "odm_mv = $&odm_mv"
+echo "vo1_v = $&vo1_v"
+echo "fg1_v = $&fg1_v"
+echo "tail_v = $&tail_v"
+.endc
+.end

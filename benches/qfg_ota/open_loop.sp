@@ -1,0 +1,30 @@
+OTA open loop: inputs driven in antiphase, no feedback, 2 pF on each output
+* The second simulation of the differential gain and crossover of loop_dm.
+* The gain is read at 1 kHz, the fixed frequency of loop_dm.
+.option gmin=1e-18 abstol=1e-15
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib vdd ibias 3u
+vinp inp 0 dc {vdd/2} ac 0.5
+vinn inn 0 dc {vdd/2} ac 0.5 180
+xdut inp inn outp outn vcm ibias vdd 0 qfg_ota
+cl1 outp 0 2p
+cl2 outn 0 2p
+.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
++ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
+.control
+set num_threads=1
+op
+ac dec 40 1 1g
+let mag = vdb(outp, outn)
+let phase = 180/pi*cph(v(outp, outn))
+meas ac ol_gain_db find mag at=1e3
+meas ac ugf_hz when mag=0 fall=last
+meas ac phase_ugf find phase at=ugf_hz
+let ol_ugf_mhz = ugf_hz/1e6
+let ol_pm_deg = 180 + phase_ugf
+echo "ol_gain_db = $&ol_gain_db"
+echo "ol_ugf_mhz = $&ol_ugf_mhz"
+echo "ol_pm_deg = $&ol_pm_deg"
+.endc
+.end

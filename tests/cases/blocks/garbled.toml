@@ -1,0 +1,3 @@
+# Written by make_block_cases.sh
+ports = ["A"
+[[instance]]

@@ -1,0 +1,27 @@
+* out_n: written by baytiler from out_n.toml, not from the drawn shapes
+.subckt out_n OUTP FG7 OUTN FG8 VSS
+XDUMMY_R0C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R1C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C1 OUTN FG8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C2 OUTP FG7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C3 OUTP FG7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C4 OUTN FG8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R1C5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R2C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R2C1 OUTP FG7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R2C2 OUTN FG8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R2C3 OUTN FG8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R2C4 OUTP FG7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R2C5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C4 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R3C5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.6 as=1.6 pd=8.8 ps=8.8
+.ends out_n

@@ -13,7 +13,11 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 | load_pair | M5/M6, the diode-connected pMOS loads of the first stage (sizes differ per kit) |
 | pseudo_res | the cutoff-pMOS pseudo-resistor pair that holds two floating gates, its well on the bias end |
 | cap_input | C_G and C_F1/C_F2 in one common MIM array |
-| cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and the common-mode sense capacitors in a second common MIM array |
+| cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and C_G9/C_G10 in a second common MIM array |
+
+The OTA's own cells are drawn on sky130A only so far: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3, rep_m9 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair and cm_n (the bulk-driven pair and mirrors that hold the outputs at DC).
+
+The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells. It has a schematic view and benches under `benches/qfg_ota/`, and no layout yet (`doc/ota_schematic.md`).
 
 Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
@@ -21,7 +25,7 @@ Everything of the specification that is not built yet stands in `signoff/pending
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell under `cells/` into `build/<kit>/` (GDS, SPICE subcircuit, pin data in JSON) |
+| `make` | builds every cell under `cells/` into `build/<kit>/` (GDS, SPICE subcircuit, pin data in JSON), and the OTA's netlist on the kits where its cells are drawn |
 | `make test` | builds, runs pytest, runs our layout checks on every drawn array, prints `signoff/pending` and runs `signoff run` on every configuration under `signoff/` |
 
 `make check-layout` runs our own checks on every built GDS: centroid, edge dummies and guard ring on both kits, and on ihp-sg13g2 also the latch-up tie distance (LU.b) and the wide-metal spacing rules. They read the layout only, never the description. The kit table lists which checks apply to its cells.

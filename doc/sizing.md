@@ -58,7 +58,7 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`), at the corner that dec
 | gain at ff_hot (B2) | at least 55 dB | **45.1 dB** | ff_hot | **41.5 dB** | ff_hot |
 | input offset sigma estimate (B4) | at most 3 mV | 1.78 mV | tt | 1.41 mV | tt |
 | DC output offset at 3 sigma (O1) | at most 0.2 V | 6.2 mV | sf_cold | 4.7 mV | ff_hot |
-| MIM area (B5) | at most 7,600 um2 | **16,902 um2** | drawn | **23,641 um2** | drawn |
+| MIM area (B5) | at most 7,600 um2 | **20,459 um2** | drawn | **28,219 um2** | drawn |
 | QFG corner at 27 C | below 1 Hz | 0.22 Hz | ff | 0.075 Hz | ff |
 
 - The B1 headroom is checked at ss_cold, sf_cold and fs_cold. The skewed sections are named the other way round on the two kits (sky130A `sf` is a slow pMOS, ihp-sg13g2 `mos_sf` a fast one), so fs_cold is the slow-pMOS corner on ihp-sg13g2.

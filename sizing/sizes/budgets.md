@@ -27,7 +27,7 @@ I3/I1 = 0.5
 | gain at ff_hot | 45.08 dB | min 55 | -9.92 | ff_hot | NOT MET |
 | input offset sigma estimate | 1.775 mV | max 3 | 1.22 | tt | met |
 | DC output offset at 3 sigma | 0.006168 V | max 0.2 | 0.194 | sf_cold | met |
-| MIM area | 1.69e+04 um2 | max 7600 | -9.3e+03 | drawn | NOT MET |
+| MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.2242 Hz | max 1 | 0.776 | ff, r = 5.36e+11 ohm | met |
 
 | figure | value | where |
@@ -90,7 +90,7 @@ I3/I1 = 0.55
 | gain at ff_hot | 41.46 dB | min 55 | -13.5 | ff_hot | NOT MET |
 | input offset sigma estimate | 1.406 mV | max 3 | 1.59 | tt | met |
 | DC output offset at 3 sigma | 0.004713 V | max 0.2 | 0.195 | ff_hot | met |
-| MIM area | 2.364e+04 um2 | max 7600 | -1.6e+04 | drawn | NOT MET |
+| MIM area | 2.822e+04 um2 | max 7600 | -2.06e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.07501 Hz | max 1 | 0.925 | ff, r = 1.85e+12 ohm | met |
 
 | figure | value | where |
