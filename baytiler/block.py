@@ -1,10 +1,9 @@
 """A block: instances of primitive cells and their nets, netlisted from its description."""
 import json
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import BaytilerError
+from .errors import BaytilerError, read_toml
 from .kit import load_kit
 
 TOP_FIELDS = {"ports", "instance"}
@@ -39,13 +38,7 @@ def _net(source, field, value):
 def read_block(path):
     path = Path(path)
     source = path.name
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        _fail(source, "file", "not found")
-    except tomllib.TOMLDecodeError as error:
-        _fail(source, "toml", f"not readable as TOML ({error})")
+    table = read_toml(path)
     unknown = sorted(set(table) - TOP_FIELDS)
     if unknown:
         _fail(source, unknown[0], f"unknown field; accepted: {', '.join(sorted(TOP_FIELDS))}")

@@ -1,9 +1,8 @@
-import tomllib
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import BaytilerError
+from .errors import BaytilerError, read_toml
 from .kit import load_kit
 
 TOP_FIELDS = {"kit", "device", "unit", "pattern", "dummy_ring", "guard_ring", "bulk", "matched", "devices", "wells"}
@@ -134,15 +133,7 @@ def _check_centred(source, pattern, counts):
 
 def read_description(path):
     path = Path(path)
-    source = path.name
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        _fail(source, "file", "not found")
-    except tomllib.TOMLDecodeError as error:
-        _fail(source, "toml", f"not readable as TOML ({error})")
-    return parse_description(table, path.stem, source)
+    return parse_description(read_toml(path), path.stem, path.name)
 
 
 def parse_description(table, name, source):
