@@ -5,7 +5,7 @@ SOURCES := $(wildcard baytiler/*.py baytiler/kits/*.toml)
 CONFIGS := signoff/qfg_ota_sky130.toml signoff/qfg_ota_ihp.toml
 
 # Blocks are netlisted for the kits whose cells they use are all drawn.
-BLOCK_KITS := sky130A
+BLOCK_KITS := sky130A ihp-sg13g2
 BLOCKS := $(foreach kit,$(BLOCK_KITS),build/$(kit)/qfg_ota.spice)
 
 .PHONY: all cells views test pytest check-layout signoff gmid

@@ -1,0 +1,67 @@
+* bias_n: written by baytiler from bias_n.toml, not from the drawn shapes
+.subckt bias_n VBN TAIL VBP VB9P VB9N VB3 VSS
+XDUMMY_R0C0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C3 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C4 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C5 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C6 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C7 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C8 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C9 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C10 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C11 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C12 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C13 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C14 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R0C15 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R1C0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C1 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C2 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XA_R1C3 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C4 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C5 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XG_R1C6 VB3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XF_R1C7 VB9N VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XE_R1C8 VB9P VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XC_R1C9 VBP VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C10 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C11 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XA_R1C12 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C13 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R1C14 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R1C15 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R2C0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C1 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C2 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XA_R2C3 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C4 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C5 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XC_R2C6 VBP VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XE_R2C7 VB9P VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XF_R2C8 VB9N VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XG_R2C9 VB3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C10 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C11 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XA_R2C12 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C13 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XB_R2C14 TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R2C15 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C0 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C1 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C2 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C3 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C4 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C5 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C6 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C7 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C8 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C9 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C10 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C11 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C12 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C13 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C14 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+XDUMMY_R3C15 VSS VSS VSS VSS sg13_lv_nmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
+.ends bias_n

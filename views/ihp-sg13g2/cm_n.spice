@@ -1,0 +1,201 @@
+* cm_n: written by baytiler from cm_n.toml, not from the drawn shapes
+.subckt cm_n XA XB VB9P VB9N XR VSS
+XDUMMY_R0C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C3 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C4 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C5 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C6 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C7 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C8 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C9 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C10 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C11 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C12 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C13 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C14 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C15 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C16 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C17 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C18 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C19 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C20 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C21 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C22 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C23 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C24 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C25 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C26 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C27 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C28 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C29 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C30 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C31 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C32 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C33 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C34 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C35 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C36 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C37 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C38 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C39 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C40 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C41 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C42 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C43 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C44 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C45 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C46 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C47 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C48 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C49 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C50 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C51 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C52 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C53 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C54 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C55 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C56 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C57 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C58 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C59 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C60 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C61 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C62 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C63 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C64 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R1C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C1 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C2 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C3 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C4 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C5 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C6 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C7 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C8 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C9 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C10 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C11 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C12 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C13 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C14 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C15 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C16 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C17 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C18 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C19 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C20 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C21 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C22 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C23 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C24 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C25 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C26 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C27 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C28 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C29 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C30 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C31 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C32 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C33 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C34 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C35 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C36 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C37 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C38 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C39 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C40 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C41 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C42 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C43 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C44 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C45 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C46 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C47 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C48 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C49 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C50 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C51 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C52 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C53 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C54 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C55 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C56 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C57 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C58 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C59 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C60 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C61 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C62 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C63 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C64 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R1C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C3 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C4 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C5 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C6 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C7 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C8 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C9 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C10 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C11 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C12 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C13 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C14 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C15 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C16 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C17 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C18 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C19 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C20 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C21 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C22 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C23 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C24 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C25 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C26 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C27 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C28 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C29 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C30 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C31 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C32 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C33 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C34 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C35 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C36 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C37 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C38 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C39 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C40 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C41 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C42 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C43 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C44 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C45 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C46 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C47 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C48 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C49 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C50 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C51 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C52 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C53 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C54 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C55 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C56 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C57 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C58 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C59 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C60 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C61 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C62 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C63 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C64 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+.ends cm_n
