@@ -202,7 +202,12 @@ Found while building the primitives
      - Not chosen yet. The pMOS replicas and bias need lower current densities or shorter units than the output devices they copy.
      - not yet, the next pass of the OTA
    * - F8
-     - At -40 C ngspice finds no operating point of the OTA. The pseudo-resistors are near 1e16 to 1e18 ohm, gmin and source stepping fail, and the transient fallback leaves the floating gates off their replicas (FG1 near 0.5 V against VB1 at 0.67 V at ss_cold).
+     - At -40 C ngspice finds no operating point of the OTA on sky130A. The pseudo-resistors are near 1e16 to 1e18 ohm (6e-19 S at ss, -40 C), gmin and source stepping fail, and the transient fallback leaves the floating gates off their replicas (FG1 near 0.5 V against VB1 at 0.67 V at ss_cold). At ss_cold the operating point converges with gmin of 1e-16 S and above and not with 3e-17 S and below, nor from a start on the solution of the same circuit with 1e16 ohm resistors in place of the pseudo-resistors, with gmin at 1e-18 S. The node is not only hard to solve: r C_T near 1.8e6 s means the floating gates of the drawn circuit would take weeks to reach their replicas after power-up at ss_cold.
      - high
-     - Not chosen yet. The benches need an operating point that holds each floating gate on its replica, without an ideal element in the block.
-     - not yet, the next pass of the OTA
+     - Not chosen yet. The pseudo-resistors need a conductance at -40 C that is bounded from below, for example a gate bias that follows a replica carrying a small reference current, while r at 85 C keeps the QFG corner low (S3). A gmin above the pseudo-resistor's conductance is not used, because the benches keep gmin well below it.
+     - not yet, the next pass of the OTA; the solver trials were run by hand on the ss_cold deck of ``signoff sim ... op --corner ss_cold --schematic`` and are not a bench
+   * - F9
+     - The output difference at DC is set by the block's own DC loop, not by the input pair: every gate of the OTA is quasi-floating, so at DC no path runs from the floating gates to the outputs. The loop senses the outputs on the wells of the bulk-driven cm_pair, whose gate-referred mismatch is divided by the body factor, and its mirrors (cm_n, the VB9 replicas, M9/M10) add theirs. On the sky130A schematic at tt, 40 samples give an output difference of 38.9 mV sigma (offset bench) and an output common mode from -233 to +108 mV about VCM.
+     - high
+     - Not chosen yet. The loop needs a sense pair and mirrors with far less mismatch for their transconductance, or a sense with a larger gain before its first mismatched device.
+     - the offset bench (``signoff run``, row offset_sigma), failing

@@ -44,7 +44,7 @@ meas ac phase_ugf find phase at=ugf_hz
 if sense_1k > 0
   let gain_db = gain_abs
 else
-  let gain_db = -gain_abs
+  let gain_db = -abs(gain_abs)
 end
 let ugf_mhz = ugf_hz/1e6
 let pm_deg = 180 + phase_ugf

@@ -1,0 +1,36 @@
+OTA offset: the differential output at DC in unity-gain feedback, which is the input-referred offset
+* OUTP drives INN and OUTN drives INP, 2 pF on each output, as in loop_dm.
+* Every gate of this OTA is quasi-floating: C_G blocks DC at the inputs, and the
+* output stage takes VO1/VO2 through C_G5/C_G6 and C_G9/C_G10 only. At DC the
+* outputs are set by the replicas and the block's own DC loop (cm_pair, cm_n),
+* not by the floating gates, so a servo on FG1/FG2, the method of the
+* architecture, finds no output difference to null: 1 fA into FG1 moved it by
+* 4.8 mV and the output difference by under 20 uV at tt
+* (doc/ota_schematic.md, Offset). The offset that the feedback sees is the
+* output difference that the DC loop leaves, and with a feedback factor of one
+* the input-referred offset equals it. offset_mv is V(OUTP) - V(OUTN) in mV,
+* with its sign. vo_dm_mv is V(VO1) - V(VO2), the first stage's own offset at
+* its outputs, kept to show that its devices stay in saturation.
+* gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
+.option gmin=1e-18 abstol=1e-15
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+ib vdd ibias 3u
+xdut inp inn outp outn vcm ibias vdd 0 qfg_ota
+cl1 outp 0 2p
+cl2 outn 0 2p
+vzp inn outp dc 0
+vzn inp outn dc 0
+.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
++ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
+.control
+set num_threads=1
+op
+let offset_mv = (v(outp) - v(outn))*1e3
+let vo_dm_mv = (v(xdut.vo1) - v(xdut.vo2))*1e3
+let ocm_mv = ((v(outp) + v(outn))/2 - v(vcm))*1e3
+echo "offset_mv = $&offset_mv"
+echo "vo_dm_mv = $&vo_dm_mv"
+echo "ocm_mv = $&ocm_mv"
+.endc
+.end

@@ -1,0 +1,46 @@
+* Stand-in OTAs for the bench tests (tests/test_benches.py), hand-written.
+* They are test inputs, not designs: ideal elements only. Each has the ports
+* of qfg_ota. As in the real OTA, the inputs are coupled through 1 pF onto
+* nodes held by 1e12 ohm, so no DC reaches the gain stage. A differential
+* transconductor gm on those nodes drives R||C, so the open-loop gain is
+* A(s) = gm R/(1 + s R C) above the 0.16 Hz coupling corner. OUTP sits at
+* VCM + shiftp + A(s)(INP - INN)/2 and OUTN at VCM + shiftn - A(s)(INP - INN)/2,
+* each through ro (1 kohm unless given), whose pole with the 2 pF load is the
+* second pole of the loop. Each input also has 1 pF to VSS, so that the
+* probe's current injection divides between the two sides of the break.
+* In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
+* gain is A(s) over that second pole, with the negative-feedback sign, or
+* with the positive one when sign is -1.
+* The floating-gate nodes and first-stage outputs of the real OTA (fg1 to
+* fg10, vo1, vo2) exist in qfg_ota_nodes as resistors to VSS, so that the
+* benches' nodesets and probes find them; run_stand_in.sh puts both in qfg_ota.
+.subckt stand_in INP INN OUTP OUTN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0
+ca INP a 1p
+ra a VSS 1e12
+cb INN b 1p
+rbb b VSS 1e12
+gd VSS n a b {gm*sign}
+rn n VSS {r}
+cn n VSS {c}
+vsp VCM sp dc {-shiftp}
+vsn VCM sn dc {-shiftn}
+ep op sp n VSS 0.5
+en on sn n VSS -0.5
+rop op OUTP {ro}
+ron on OUTN {ro}
+rb IBIAS VSS 100k
+ci1 INP VSS 1p
+ci2 INN VSS 1p
+.ends stand_in
+.subckt qfg_ota_nodes VSS
+r1 fg1 VSS 1meg
+r2 fg2 VSS 1meg
+r3 fg3 VSS 1meg
+r4 fg4 VSS 1meg
+r7 fg7 VSS 1meg
+r8 fg8 VSS 1meg
+r9 fg9 VSS 1meg
+r10 fg10 VSS 1meg
+rv1 vo1 VSS 1meg
+rv2 vo2 VSS 1meg
+.ends qfg_ota_nodes

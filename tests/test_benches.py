@@ -1,0 +1,102 @@
+"""The OTA benches' own logic, run by ngspice on stand-in OTAs.
+
+The stand-ins (tests/cases/benches/stand_in_ota.spice) have a known open-loop
+gain, crossover, second pole and output operating point, so each figure that
+a bench prints can be set just past its limit on either side.
+"""
+import math
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT, CASES
+
+RUN = CASES / "benches" / "run_stand_in.sh"
+BENCHES = ROOT / "benches" / "qfg_ota"
+GOOD = "gm=1m r=10meg c=16p"
+
+
+def run_deck(tmp_path, deck, params, vdd="0.76"):
+    out = tmp_path / "run"
+    subprocess.run([str(RUN), str(BENCHES / deck), vdd, params, str(out)], check=False)
+    log = (out / "run.log").read_text()
+    figures = {m.group(1): float(m.group(2))
+               for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
+    return figures, log
+
+
+def test_good_stand_in_passes_and_its_figures_match_the_hand_values(tmp_path):
+    # A0 = gm R = 1e4, pole 1/(2 pi R C) = 995 Hz, so the loop gain at 1 kHz is
+    # 80 dB - 10 log10(1 + (1000/995)^2) = 76.97 dB and the crossover about
+    # A0 x 995 Hz = 9.95 MHz, lowered a little by the 80 MHz pole of 1 kohm and 2 pF.
+    figures, log = run_deck(tmp_path, "mc_yield.sp", GOOD)
+    assert "rror" not in log
+    pole = 1 / (2 * math.pi * 10e6 * 16e-12)
+    assert figures["gain_db"] == pytest.approx(80 - 10 * math.log10(1 + (1e3 / pole) ** 2), abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(1e4 * pole / 1e6, rel=0.03)
+    assert figures["pass"] == 1
+
+
+def test_sample_without_a_crossing_gives_pass_zero_and_no_error(tmp_path):
+    # Case O3 of the review table: a loop gain of -6 dB at every frequency.
+    figures, log = run_deck(tmp_path, "mc_yield.sp", "gm=0.05m r=10k c=16p")
+    assert "rror" not in log
+    assert figures["pass"] == 0
+    assert "ugf_mhz" not in figures and "pm_deg" not in figures
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("params, figure, lo, hi, passes", [
+    ("gm=1m r=556.9k c=14.3p", "gain_db", 54.8, 55.0, 0),
+    ("gm=1m r=568.9k c=14.3p", "gain_db", 55.0, 55.2, 1),
+    ("gm=1m r=10meg c=32.5p", "ugf_mhz", 4.8, 5.0, 0),
+    ("gm=1m r=10meg c=31.2p", "ugf_mhz", 5.0, 5.2, 1),
+    ("gm=1m r=10meg c=16p ro=4.6k", "pm_deg", 54.5, 55.0, 0),
+    ("gm=1m r=10meg c=16p ro=4.5k", "pm_deg", 55.0, 55.5, 1),
+    ("gm=1m r=10meg c=16p shiftp=-0.2805", "outp_v", 0.099, 0.1, 0),
+    ("gm=1m r=10meg c=16p shiftn=-0.2805", "outn_v", 0.099, 0.1, 0),
+    ("gm=1m r=10meg c=16p shiftp=0.2805", "outp_v", 0.66, 0.661, 0),
+    ("gm=1m r=10meg c=16p shiftn=0.2805", "outn_v", 0.66, 0.661, 0),
+    ("gm=1m r=10meg c=16p shiftp=-0.2795 shiftn=0.2795", "outp_v", 0.1, 0.101, 1),
+    ("gm=1m r=10meg c=16p shiftp=0.2795 shiftn=-0.2795", "outn_v", 0.1, 0.101, 1),
+])
+def test_pass_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
+    figures, log = run_deck(tmp_path, "mc_yield.sp", params)
+    assert "rror" not in log
+    assert lo <= figures[figure] <= hi
+    assert figures["pass"] == passes
+
+
+@pytest.mark.parametrize("deck", ["mc_yield.sp", "loop_dm.sp"])
+def test_positive_feedback_sign_prints_a_negative_gain(tmp_path, deck):
+    figures, _ = run_deck(tmp_path, deck, GOOD + " sign=-1")
+    assert figures["gain_db"] == pytest.approx(-76.97, abs=0.01)
+    if deck == "mc_yield.sp":
+        assert figures["pass"] == 0
+
+
+def test_positive_feedback_below_unity_stays_negative(tmp_path):
+    # |T| below 1 with the wrong sign: the gain printed must not turn positive.
+    figures, _ = run_deck(tmp_path, "loop_dm.sp", "gm=0.05m r=10k c=16p sign=-1")
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("shiftp, shiftn", [(0.002, -0.001), (-0.001, 0.002)])
+def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn):
+    figures, log = run_deck(tmp_path, "offset.sp", f"{GOOD} shiftp={shiftp} shiftn={shiftn}")
+    assert "rror" not in log
+    assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("deck", ["mc_yield.sp", "offset.sp", "loop_dm.sp"])
+def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
+    # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
+    out = tmp_path / "run"
+    out.mkdir()
+    text = (BENCHES / deck).read_text().split("\n", 1)
+    (out / "run.sp").write_text(text[0] + "\n.param vdd=0.76\n" + text[1])
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert "rror" in log
+    assert not re.search(r"^(pass|offset_mv|gain_db) = \S", log, re.M)

@@ -50,9 +50,38 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view
 
 The gain agrees within 0.01 dB and the crossover within 3 %, inside the 1 dB and 10 % asked. The inputs of the OTA are the C_G plates, so with OUTP on INN the feedback factor is one.
 
+## Offset
+
+`benches/qfg_ota/offset.sp`, from `signoff sim signoff/qfg_ota_sky130.toml offset --corner tt --schematic` (40 fixed-seed mismatch samples at tt, the row offset_sigma).
+
+The architecture's bench injects current into FG1 and FG2 until the differential output is zero and refers the gate difference to the input by C_T/C_G. On this schematic that servo has nothing to null. Every gate of the OTA is quasi-floating, so at DC no path runs from the floating gates to the outputs: in a trial of the servo at tt (run by hand on the deck of that command, not a bench), 1 fA into FG1 moved FG1 - FG2 by 4.8 mV and the output difference by under 20 uV. The outputs at DC are set by the replicas and the block's own DC loop. In a capacitive feedback loop the block alone sets the output at DC, so the offset that the loop sees is the output difference that the DC loop leaves, and with a feedback factor of one the input-referred offset equals it. The bench therefore wires the OTA in unity gain, as loop_dm does, and prints V(OUTP) - V(OUTN) as offset_mv. The method stands in `signoff/pending` as a departure from the architecture.
+
+| run | offset_mv | V(VO1) - V(VO2) (mV) | output common mode against VCM (mV) |
+|---|---|---|---|
+| tt, no mismatch | 0.001 | 0.000 | -28.0 |
+| tt, 40 samples | -79.1 to +88.4, sigma 38.9 | -9.5 to +9.2, sigma 3.9 | -232.8 to +108.4, sigma 79.2 |
+
+The row asks for 4 mV sigma, and the schematic gives 38.9 mV. The first stage's own offset (3.9 mV sigma at VO1/VO2) stays in the first stage. The output difference comes from the DC loop: the bulk-driven pair senses the outputs on its wells, so its gate-referred mismatch is divided by the body factor, and cm_n, the VB9 replicas and M9/M10 add theirs. The same mismatch moves the output common mode by 79 mV sigma. This is F9 of the review table.
+
+The bench's logic is tested on stand-in OTAs of known offset (`tests/test_benches.py`): output shifts of +2 and -1 mV give +3.000 mV, and the reverse gives -3.000 mV.
+
+## Yield
+
+`benches/qfg_ota/mc_yield.sp` is loop_dm with a pass figure: 1 when the loop gain at 1 kHz meets gain_dm with the negative-feedback sign, the crossover meets ugf_dm and pm_dm, and each output sits at least 0.1 V from each rail (about 2/(gm/ID) of the output devices). A sample whose loop never crosses 0 dB gives pass = 0 and no ugf_mhz or pm_deg, which the bench lists in may_fail (O3). fs_loop is not part of pass yet, because loop_dm does not probe it.
+
+From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each of ss_hot and ss_cold):
+
+| corner | pass, mean | gain_db | ugf (MHz) | pm (deg) | OUTP (V) |
+|---|---|---|---|---|---|
+| ss_hot | 0 | 34.2 to 44.9 | 5.29 to 5.96 | 47.3 to 56.3 | 0.18 to 0.52 |
+| ss_cold | 0 | no crossing (F8) | | | |
+
+`tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
+
 ## Not built or not run
 
-- The benches loop_cm, offset and mc_yield, and fs_loop in loop_dm. mc_yield has no test of a sample without a crossing yet (O3).
+- The bench loop_cm, whose probe needs a break between the sense node and the error pair's wells; in this OTA the wells are the outputs themselves.
+- fs_loop in loop_dm, and so in mc_yield's pass.
 - The OTA on ihp-sg13g2, and the cells it needs there.
 - The C_F fault. The sizing code computes that doubling C_F1/C_F2 takes the first-stage ratio from 0.63 to 0.76 at ff_hot on sky130A (from 0.63 to 0.72 on ihp-sg13g2) and raises the gain by 1.7 dB. No row reads the ratio until fs_loop exists, and gain_dm already fails, so the fault stands in `signoff/pending` with these figures.
 - The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
