@@ -63,6 +63,19 @@ The architecture's bench injects current into FG1 and FG2 until the differential
 
 The row asks for 4 mV sigma, and the schematic gives 38.9 mV. The first stage's own offset (3.9 mV sigma at VO1/VO2) stays in the first stage. The output difference comes from the DC loop: the bulk-driven pair senses the outputs on its wells, so its gate-referred mismatch is divided by the body factor, and cm_n, the VB9 replicas and M9/M10 add theirs. The same mismatch moves the output common mode by 79 mV sigma. This is F9 of the review table.
 
+A first trial of where the output difference comes from scaled W and L of some cells by 3 (area 9 times, W/L kept) in a copy of the schematic view, and ran the offset bench at tt on 40 samples through a temporary configuration (not committed). Scaling moves the operating point as well, so the figures bound the sources and do not separate them:
+
+| cells scaled | offset sigma (mV) | output common mode against VCM (mV) |
+|---|---|---|
+| none (the committed schematic) | 38.9 | -233 to +108 |
+| cm_pair | 35.3 | -228 to +105 |
+| cm_n | 34.1 | -199 to +108 |
+| rep_m9, bias_n | 14.4 | +137 to +285 |
+| out_p, out_n | 3.3, with the outputs near VSS | -363 to -347 |
+| all cells of the DC loop and the bias | 13.3 | -124 to +12 |
+
+Nine times the area of every cell of the loop leaves 13.3 mV, over three times the row, so area alone does not mend F9: the DC loop needs another topology (more gain before its first mismatched device, or a gate-driven sense).
+
 The bench's logic is tested on stand-in OTAs of known offset (`tests/test_benches.py`): output shifts of +2 and -1 mV give +3.000 mV, and the reverse gives -3.000 mV.
 
 ## Yield
