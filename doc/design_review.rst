@@ -64,12 +64,12 @@ Ordinary operation
      - The loop benches break the wrong loops.
      - high
      - Balanced two-wire probe in loop_dm, loop_cm probed between the sense node and the error pair.
-     - not yet, the OTA step (loop_dm against the open-loop bench)
+     - loop_dm against the open-loop bench at tt, ss_hot and ff_hot on the sky130A schematic (gain within 0.01 dB, crossover within 3 %, ``doc/ota_schematic.md``); loop_cm is not yet: the OTA senses on the outputs themselves, so no net lies between a sense node and the wells
    * - O3
      - One sample without a crossing voids the yield row.
      - medium
      - Crossing measures in may_fail, pass = 0 for such a sample.
-     - not yet, the OTA step (bench test with a sample that has no crossing)
+     - ``tests/test_benches.py``: mc_yield on a stand-in OTA whose loop is -6 dB at every frequency gives pass = 0, no ugf_mhz or pm_deg, and no ngspice error
    * - O4
      - The input common-mode bench cannot sweep the input.
      - medium
@@ -79,7 +79,7 @@ Ordinary operation
      - The latch bound is set on I3, but M5 also carries the CMFB current.
      - medium
      - Bound on the ratio at the smallest I11, floor current in M11/M12.
-     - the ratio budget of ``sizing/ota.py`` at the floor of I11 and its tests just past 0.7 (``tests/test_sizing.py``); fs_loop in loop_dm is not yet
+     - the ratio budget of ``sizing/ota.py`` at the floor of I11 and its tests just past 0.7 (``tests/test_sizing.py``); fs_loop in loop_dm and mc_yield (0.590 at tt on the sky130A schematic against the sizing code's 0.592, ``doc/ota_schematic.md``), its algebra tested on stand-ins at 0.99 and 1.01 (``tests/test_benches.py``). The OTA schematic has no M11/M12: the first stage carries no common-mode current
 
 Limits, errors and mode changes
 -------------------------------

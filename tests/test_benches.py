@@ -5,6 +5,7 @@ gain, crossover, second pole and output operating point, so each figure that
 a bench prints can be set just past its limit on either side.
 """
 import math
+import os
 import re
 import subprocess
 
@@ -17,9 +18,10 @@ BENCHES = ROOT / "benches" / "qfg_ota"
 GOOD = "gm=1m r=10meg c=16p"
 
 
-def run_deck(tmp_path, deck, params, vdd="0.76"):
+def run_deck(tmp_path, deck, params, vdd="0.76", fsk="0", fsk3="0"):
     out = tmp_path / "run"
-    subprocess.run([str(RUN), str(BENCHES / deck), vdd, params, str(out)], check=False)
+    env = dict(os.environ, FSK=fsk, FSK3=fsk3)
+    subprocess.run([str(RUN), str(BENCHES / deck), vdd, params, str(out)], check=False, env=env)
     log = (out / "run.log").read_text()
     figures = {m.group(1): float(m.group(2))
                for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
@@ -100,3 +102,21 @@ def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     log = result.stdout + result.stderr
     assert "rror" in log
     assert not re.search(r"^(pass|offset_mv|gain_db) = \S", log, re.M)
+
+
+@pytest.mark.parametrize("fsk, fsk3, ratio, passes", [
+    ("0.99u", "0", 0.99, 1),
+    ("1.01u", "0", 1.01, 0),
+    ("0", "0.99u", 0.99, 1),
+    ("0", "1.01u", 1.01, 0),
+    ("0.49u", "0.5u", 0.99, 1),
+    ("0.5u", "0.51u", 1.01, 0),
+])
+def test_fs_loop_reads_the_stand_in_ratio_and_fails_pass_past_one(tmp_path, fsk, fsk3, ratio, passes):
+    # The stand-in's ratio is (fsk + fsk3) x 1 Mohm, through FG1/FG2, FG3/FG4 or both.
+    figures, log = run_deck(tmp_path, "mc_yield.sp", GOOD, fsk=fsk, fsk3=fsk3)
+    assert "rror" not in log
+    assert figures["fs_loop"] == pytest.approx(ratio, abs=1e-4)
+    assert figures["pass"] == passes
+    figures, _ = run_deck(tmp_path, "loop_dm.sp", GOOD, fsk=fsk, fsk3=fsk3)
+    assert figures["fs_loop"] == pytest.approx(ratio, abs=1e-4)

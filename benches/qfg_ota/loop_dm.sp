@@ -6,6 +6,17 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * gain_db is read at 1 kHz, above the highest QFG corner and below the
 * dominant pole, and is printed negative when the loop has the positive-
 * feedback sign there.
+* fs_loop: the first stage's positive-feedback ratio at 1 kHz, with both
+* outputs held on 1 F and the probe's sources off. A differential current is
+* injected at VO1/VO2, then at FG1/FG2, then at FG3/FG4 (the sources ifs*).
+* The first run reads b1 = f1/vo and b3 = f3/vo, the feedback of C_F1/C_F2 and
+* C_F3/C_F4 onto the floating gates (vo = V(VO1) - V(VO2), f1 = V(FG1) -
+* V(FG2), f3 = V(FG3) - V(FG4)); the second and third read A1 = vo/f1 and
+* A3 = vo/f3, each with the other path closed. The direct gains are
+* d1 = A1 (1 - A3 b3)/(1 - A1 A3 b1 b3) and d3 = A3 (1 - A1 b1)/(1 - A1 A3 b1 b3),
+* and fs_loop is the real part of d1 b1 + d3 b3, the return ratio of the
+* first-stage outputs, which latch at 1. It counts the output conductance of
+* M1, M3 and M5 beside gm5, where the sizing code's ratio counts gm5 alone.
 .option gmin=1e-18 abstol=1e-15
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -17,6 +28,12 @@ vzp inn outp dc 0 ac 0.5
 vzn inp outn dc 0 ac -0.5
 izp 0 inn dc 0 ac 0
 izn 0 inp dc 0 ac 0
+ifs1 0 xdut.vo1 dc 0 ac 0
+ifs2 0 xdut.vo2 dc 0 ac 0
+ifs3 0 xdut.fg1 dc 0 ac 0
+ifs4 0 xdut.fg2 dc 0 ac 0
+ifs5 0 xdut.fg3 dc 0 ac 0
+ifs6 0 xdut.fg4 dc 0 ac 0
 .nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
 + v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
@@ -51,5 +68,33 @@ let pm_deg = 180 + phase_ugf
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+alter cl1 1
+alter cl2 1
+alter @ifs1[acmag] = 0.5
+alter @ifs2[acmag] = -0.5
+ac lin 1 1k 1k
+let vo = v(xdut.vo1) - v(xdut.vo2)
+let b1 = (v(xdut.fg1) - v(xdut.fg2))/vo
+let b3 = (v(xdut.fg3) - v(xdut.fg4))/vo
+alter @ifs1[acmag] = 0
+alter @ifs2[acmag] = 0
+alter @ifs3[acmag] = 0.5
+alter @ifs4[acmag] = -0.5
+ac lin 1 1k 1k
+let a1 = (v(xdut.vo1) - v(xdut.vo2))/(v(xdut.fg1) - v(xdut.fg2))
+alter @ifs3[acmag] = 0
+alter @ifs4[acmag] = 0
+alter @ifs5[acmag] = 0.5
+alter @ifs6[acmag] = -0.5
+ac lin 1 1k 1k
+let a3 = (v(xdut.vo1) - v(xdut.vo2))/(v(xdut.fg3) - v(xdut.fg4))
+let den = 1 - ac4.a1*a3*ac3.b1*ac3.b3
+let d1 = ac4.a1*(1 - a3*ac3.b3)/den
+let d3 = a3*(1 - ac4.a1*ac3.b1)/den
+let fs_c = d1*ac3.b1 + d3*ac3.b3
+let fs_loop = real(fs_c)
+echo "fs_loop = $&fs_loop"
 .endc
 .end

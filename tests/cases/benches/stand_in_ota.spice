@@ -14,6 +14,10 @@
 * The floating-gate nodes and first-stage outputs of the real OTA (fg1 to
 * fg10, vo1, vo2) exist in qfg_ota_nodes as resistors to VSS, so that the
 * benches' nodesets and probes find them; run_stand_in.sh puts both in qfg_ota.
+* There VO2 drives FG1 and VO1 drives FG2 with a gain of 1, and FG1 pulls on
+* VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
+* first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
+* unless the parameters are given.
 .subckt stand_in INP INN OUTP OUTN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0
 ca INP a 1p
 ra a VSS 1e12
@@ -43,4 +47,12 @@ r9 fg9 VSS 1meg
 r10 fg10 VSS 1meg
 rv1 vo1 VSS 1meg
 rv2 vo2 VSS 1meg
+gl1 vo1 VSS fg1 VSS {fsk}
+gl2 vo2 VSS fg2 VSS {fsk}
+gb1 VSS fg1 vo2 VSS 1u
+gb2 VSS fg2 vo1 VSS 1u
+gl3 vo1 VSS fg3 VSS {fsk3}
+gl4 vo2 VSS fg4 VSS {fsk3}
+gb3 VSS fg3 vo2 VSS 1u
+gb4 VSS fg4 vo1 VSS 1u
 .ends qfg_ota_nodes

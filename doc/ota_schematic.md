@@ -50,6 +50,27 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view
 
 The gain agrees within 0.01 dB and the crossover within 3 %, inside the 1 dB and 10 % asked. The inputs of the OTA are the C_G plates, so with OUTP on INN the feedback factor is one.
 
+## The first stage's positive feedback
+
+loop_dm prints fs_loop, the return ratio of the first-stage outputs at 1 kHz: C_F1/C_F2 feed VO2/VO1 back onto the input floating gates and C_F3/C_F4 onto the gates of the cross-coupled M3/M4, and the first stage latches when the ratio reaches 1. With both outputs held on 1 F, the deck injects a differential current at VO1/VO2, then at FG1/FG2, then at FG3/FG4, and solves the three runs for the direct gains of the two paths (the deck's comment gives the algebra). `tests/test_benches.py` checks the algebra on stand-ins whose ratio is set through one path, the other, or both, at 0.99 and 1.01.
+
+| corner | fs_loop, loop_dm | the sizing code's ratio |
+|---|---|---|
+| tt | 0.590 | 0.592 |
+| ff_hot | 0.198 | 0.627 |
+
+At tt the bench and the sizing code (`sizing/sizes/budgets.md`, first-stage ratio at tt) agree within 0.4 %; the sizing code counts gm5 alone in the denominator and the bench counts the output conductances beside it. At ff_hot the schematic's operating point is not the sizing code's (M5 at a VSG of 65 mV, the outputs 102 mV above VCM), and the ratio falls with it.
+
+The fault of this step doubles C_F1/C_F2. Run on a copy of the schematic view with the two C_F devices of cap_input repeated (`signoff sim` through a temporary configuration, not committed):
+
+| corner | fs_loop | gain_db | ugf (MHz) | pm (deg) |
+|---|---|---|---|---|
+| tt | 0.720 (0.590 as drawn) | 44.56 (41.89) | 6.66 (6.83) | 47.2 (47.2) |
+| ss_hot | 0.717 | 44.23 (41.71) | 5.44 (5.60) | 50.4 (50.0) |
+| ff_hot | 0.263 (0.198) | 27.64 (27.53) | 4.32 (4.47) | 70.3 (69.4) |
+
+The ratio rises past the sizing code's bound of 0.7 at tt and ss_hot, but no locked row reads that bound: fs_loop gates only mc_yield's pass, at 1, and gain_dm already fails as drawn. The fault therefore stays in `signoff/pending` with these figures rather than as a `[[fault]]` entry whose row would fail with or without it.
+
 ## Offset
 
 `benches/qfg_ota/offset.sp`, from `signoff sim signoff/qfg_ota_sky130.toml offset --corner tt --schematic` (40 fixed-seed mismatch samples at tt, the row offset_sigma).
@@ -80,7 +101,7 @@ The bench's logic is tested on stand-in OTAs of known offset (`tests/test_benche
 
 ## Yield
 
-`benches/qfg_ota/mc_yield.sp` is loop_dm with a pass figure: 1 when the loop gain at 1 kHz meets gain_dm with the negative-feedback sign, the crossover meets ugf_dm and pm_dm, and each output sits at least 0.1 V from each rail (about 2/(gm/ID) of the output devices). A sample whose loop never crosses 0 dB gives pass = 0 and no ugf_mhz or pm_deg, which the bench lists in may_fail (O3). fs_loop is not part of pass yet, because loop_dm does not probe it.
+`benches/qfg_ota/mc_yield.sp` is loop_dm with a pass figure: 1 when the loop gain at 1 kHz meets gain_dm with the negative-feedback sign, the crossover meets ugf_dm and pm_dm, and fs_loop is at most 1, and each output sits at least 0.1 V from each rail (about 2/(gm/ID) of the output devices). A sample whose loop never crosses 0 dB gives pass = 0 and no ugf_mhz or pm_deg, which the bench lists in may_fail (O3).
 
 From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each of ss_hot and ss_cold):
 
@@ -89,12 +110,11 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each o
 | ss_hot | 0 | 34.2 to 44.9 | 5.29 to 5.96 | 47.3 to 56.3 | 0.18 to 0.52 |
 | ss_cold | 0 | no crossing (F8) | | | |
 
-`tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
+`tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin, fs_loop and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
 
 ## Not built or not run
 
 - The bench loop_cm, whose probe needs a break between the sense node and the error pair's wells; in this OTA the wells are the outputs themselves.
-- fs_loop in loop_dm, and so in mc_yield's pass.
 - The OTA on ihp-sg13g2, and the cells it needs there.
-- The C_F fault. The sizing code computes that doubling C_F1/C_F2 takes the first-stage ratio from 0.63 to 0.76 at ff_hot on sky130A (from 0.63 to 0.72 on ihp-sg13g2) and raises the gain by 1.7 dB. No row reads the ratio until fs_loop exists, and gain_dm already fails, so the fault stands in `signoff/pending` with these figures.
+- The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
 - The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
