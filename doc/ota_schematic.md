@@ -50,6 +50,27 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view
 
 The gain agrees within 0.01 dB and the crossover within 3 %, inside the 1 dB and 10 % asked. The inputs of the OTA are the C_G plates, so with OUTP on INN the feedback factor is one.
 
+## Where the gain goes, and six trials
+
+The open-loop bench at tt, with the differential signal read at 1 kHz at each node (a copy of its deck with more prints, run by hand): 1 V between the inputs gives 1.01 V between FG1 and FG2 (C_G/C_T with the positive feedback of C_F1/C_F2), 3.66 V between VO1 and VO2, 1.08 V between FG7 and FG8, 2.60 V between FG9 and FG10, and 124 V between the outputs (41.9 dB). The gates of M7/M8 see only 0.30 of VO1 - VO2: C_G5/C_G6 (300 fF) are small beside the gate capacitance of M7 (16/2 um a side), where C_G9/C_G10 give 0.71.
+
+Trials on copies of the schematic view, run by `signoff sim ... loop_dm --schematic` through a temporary configuration (not committed). "L x 2" doubles W and L of out_n, out_p, rep_m9 and diode_n; "C_G5 x N" repeats the C_G5/C_G6 devices of cap_output N times, and so on:
+
+| trial | gain_db tt | ss_hot | ff_hot | pm tt (deg) | fs_loop tt |
+|---|---|---|---|---|---|
+| as drawn | 41.9 | 41.7 | 27.5 | 47.2 | 0.590 |
+| L x 2 | 36.4 | 34.8 | 24.4 | 31.3 | 0.590 |
+| C_F3 x 2 | 43.7 | 43.4 | 27.9 | 45.0 | 0.667 |
+| L x 2, C_F3 x 2 | 38.2 | 36.5 | 24.7 | 27.8 | 0.667 |
+| C_G5 x 3 | 44.4 | 44.0 | 29.9 | 49.8 | 0.590 |
+| C_G5 x 3, C_F3 x 2 | 46.2 | 45.7 | 30.2 | 47.8 | 0.667 |
+| L x 2, C_G5 x 8, C_G9 x 3, C_F3 x 2 | 48.9 | 47.2 | 35.5 | 39.4 | 0.667 |
+
+- Longer output devices alone lose gain: their gate capacitance takes the attenuation of C_G5 and C_G9 down faster than their output conductance falls.
+- The best trial, 48.9 dB at tt, adds 2.1 pF of C_G5/C_G6 and 0.6 pF of C_G9/C_G10, on arrays already 2.7 times over the area budget, and its phase margin falls to 39 degrees.
+- ff_hot stays lowest in every trial, 35.5 dB at best. There the first stage is lost before the output stage counts: M5 (64/0.35 um, short for the headroom of B1 at the cold corners) leaks so much at ff and 85 C that it carries its 6 uA at a VSG of 65 mV, and fs_loop falls to 0.2.
+- So gain_dm is not reached by resizing this schematic. The ff_hot first stage needs a load that keeps its gain at ff and 85 C without losing the cold headroom, and the output stage needs its gate coupling counted in the sizing code's budget, which counts gm7 at full weight today.
+
 ## The first stage's positive feedback
 
 loop_dm prints fs_loop, the return ratio of the first-stage outputs at 1 kHz: C_F1/C_F2 feed VO2/VO1 back onto the input floating gates and C_F3/C_F4 onto the gates of the cross-coupled M3/M4, and the first stage latches when the ratio reaches 1. With both outputs held on 1 F, the deck injects a differential current at VO1/VO2, then at FG1/FG2, then at FG3/FG4, and solves the three runs for the direct gains of the two paths (the deck's comment gives the algebra). `tests/test_benches.py` checks the algebra on stand-ins whose ratio is set through one path, the other, or both, at 0.99 and 1.01.
