@@ -69,7 +69,7 @@ Trials on copies of the schematic view, run by `signoff sim ... loop_dm --schema
 - Longer output devices alone lose gain: their gate capacitance takes the attenuation of C_G5 and C_G9 down faster than their output conductance falls.
 - The best trial, 48.9 dB at tt, adds 2.1 pF of C_G5/C_G6 and 0.6 pF of C_G9/C_G10, on arrays already 2.7 times over the area budget, and its phase margin falls to 39 degrees.
 - ff_hot stays lowest in every trial, 35.5 dB at best. There the first stage is lost before the output stage counts: M5 (64/0.35 um, short for the headroom of B1 at the cold corners) leaks so much at ff and 85 C that it carries its 6 uA at a VSG of 65 mV, and fs_loop falls to 0.2.
-- So gain_dm is not reached by resizing this schematic. The ff_hot first stage needs a load that keeps its gain at ff and 85 C without losing the cold headroom, and the output stage needs its gate coupling counted in the sizing code's budget, which counts gm7 at full weight today.
+- So gain_dm is not reached by resizing this schematic. The ff_hot first stage needs a load that keeps its gain at ff and 85 C without losing the cold headroom, and the sizing code's budget must count the gate coupling of this schematic: it weighs gm7 by C_G5 against the gate (0.30 here) but takes gm9 at full weight, as for the architecture's M9 with its gate on VO1, where this schematic couples it through C_G9 (0.71).
 
 ## The first stage's positive feedback
 
