@@ -34,7 +34,7 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view
 | fs_cold | 24.0 | 0.756 (OUTN 0.010) | +3 | no crossing | | |
 
 - At tt and ss_hot the OTA works: the gain (41.9 dB) is near the 44.7 dB that the sizing code computed from unit devices, the unity-gain frequency meets its row, and the phase margin (47 degrees) does not.
-- At ff_hot the outputs sit 102 mV above VCM and the gain falls to 27.5 dB. The pMOS at L = 0.35 um leaks so much there that M5 carries its current at a VSG of 65 mV.
+- At ff_hot the outputs sit 102 mV above VCM and the gain falls to 27.5 dB. The pMOS at L = 0.35 um leaks so much there that M5 carries its current at a VSG of 65 mV. The common mode is the DC loop's: it is proportional, and at ff_hot its halves on the outputs must carry 0.184 uA a unit against the reference half's 0.212 (13 % less) for M9 to meet M7 (12.5 uA each), read from the devices' drain currents in the op deck of `signoff sim ... op --corner ff_hot --schematic` run by hand with more prints. With the weak body effect at 85 C that takes 100 mV between the wells.
 - At every -40 C corner the operating point is not found: ngspice's gmin and source stepping fail, and its transient fallback leaves the floating gates where the ramp put them (FG1 at 0.48 to 0.53 V against VB1 at 0.67 V at ss_cold). The pseudo-resistors are near 1e16 to 1e18 ohm at -40 C, so the floating gates carry almost no conductance in the solve. In the same runs the pMOS bias diodes need 0.65 to 0.7 V at ss_cold, which leaves the nMOS copies below them under 0.1 V. Both stand in `signoff/pending`.
 - idd stays under 60 uA at every corner (54.8 uA at ff_hot).
 
