@@ -64,7 +64,7 @@ Ordinary operation
      - The loop benches break the wrong loops.
      - high
      - Balanced two-wire probe in loop_dm, loop_cm probed between the sense node and the error pair.
-     - loop_dm against the open-loop bench at tt, ss_hot and ff_hot on the sky130A schematic (gain within 0.01 dB, crossover within 3 %, ``doc/ota_schematic.md``); loop_cm is not yet: the OTA senses on the outputs themselves, so no net lies between a sense node and the wells
+     - loop_dm against the open-loop bench at tt, ss_hot and ff_hot on the sky130A schematic (gain within 0.01 dB, crossover within 3 %, ``doc/ota_schematic.md``); loop_cm probes between the outputs and the wells of the error pair, which are pins of their own (SNP, SNN) joined to the outputs outside the block; its crossover at tt against a hand estimate from the devices' gm (3.68 against 2.36 mHz, ``doc/ota_schematic.md``); its logic tested on stand-ins (``tests/test_benches.py``)
    * - O3
      - One sample without a crossing voids the yield row.
      - medium

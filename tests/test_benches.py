@@ -91,7 +91,7 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
     assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["mc_yield.sp", "offset.sp", "loop_dm.sp"])
+@pytest.mark.parametrize("deck", ["mc_yield.sp", "offset.sp", "loop_dm.sp", "loop_cm.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
@@ -120,3 +120,23 @@ def test_fs_loop_reads_the_stand_in_ratio_and_fails_pass_past_one(tmp_path, fsk,
     assert figures["pass"] == passes
     figures, _ = run_deck(tmp_path, "loop_dm.sp", GOOD, fsk=fsk, fsk3=fsk3)
     assert figures["fs_loop"] == pytest.approx(ratio, abs=1e-4)
+
+
+def test_loop_cm_reads_the_stand_in_loop_as_by_hand(tmp_path):
+    # gcm rcm = 10 (20 dB) with a pole at 1/(2 pi 1 Mohm 159.15 nF) = 1.000 Hz:
+    # |T| = 1 at 1 Hz x sqrt(10^2 - 1) = 9.950 Hz, where the phase is
+    # -atan(9.950) = -84.26 degrees, so the margin is 95.74 degrees.
+    figures, log = run_deck(tmp_path, "loop_cm.sp", GOOD + " gcm=10u rcm=1meg ccm=159.15n")
+    assert "rror" not in log
+    assert figures["cm_dc_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["cm_ugf_mhz"] * 1e6 == pytest.approx(9.950, rel=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(95.74, abs=0.2)
+
+
+@pytest.mark.parametrize("gcm, crossing", [("0.9u", False), ("1.1u", True)])
+def test_loop_cm_just_below_and_above_unity(tmp_path, gcm, crossing):
+    # gcm rcm of 0.9 never reaches 0 dB: no crossover is printed and ngspice
+    # says why, so the run is void and pm_cm fails. 1.1 crosses.
+    figures, log = run_deck(tmp_path, "loop_cm.sp", f"{GOOD} gcm={gcm} rcm=1meg ccm=159.15n")
+    assert ("cm_pm_deg" in figures) == crossing
+    assert ("rror" in log) != crossing

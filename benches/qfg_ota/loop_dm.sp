@@ -21,7 +21,8 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
-xdut inp inn outp outn vcm ibias vdd 0 qfg_ota
+* SNP and SNN, the wells of the OTA's DC loop, are joined to OUTP and OUTN.
+xdut inp inn outp outn outp outn vcm ibias vdd 0 qfg_ota
 cl1 outp 0 2p
 cl2 outn 0 2p
 vzp inn outp dc 0 ac 0.5

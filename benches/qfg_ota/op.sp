@@ -7,7 +7,8 @@ vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
 vinp inp 0 {vdd/2}
 vinn inn 0 {vdd/2}
-xdut inp inn outp outn vcm ibias vdd 0 qfg_ota
+* SNP and SNN, the wells of the OTA's DC loop, are joined to OUTP and OUTN.
+xdut inp inn outp outn outp outn vcm ibias vdd 0 qfg_ota
 cl1 outp 0 2p
 cl2 outn 0 2p
 .nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5

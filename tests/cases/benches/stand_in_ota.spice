@@ -1,12 +1,15 @@
 * Stand-in OTAs for the bench tests (tests/test_benches.py), hand-written.
 * They are test inputs, not designs: ideal elements only. Each has the ports
-* of qfg_ota. As in the real OTA, the inputs are coupled through 1 pF onto
+* of qfg_ota (SNP and SNN load the outputs with 1e12 ohm each). As in the real OTA, the inputs are coupled through 1 pF onto
 * nodes held by 1e12 ohm, so no DC reaches the gain stage. A differential
 * transconductor gm on those nodes drives R||C, so the open-loop gain is
 * A(s) = gm R/(1 + s R C) above the 0.16 Hz coupling corner. OUTP sits at
 * VCM + shiftp + A(s)(INP - INN)/2 and OUTN at VCM + shiftn - A(s)(INP - INN)/2,
 * each through ro (1 kohm unless given), whose pole with the 2 pF load is the
-* second pole of the loop. Each input also has 1 pF to VSS, so that the
+* second pole of the loop. A common-mode loop runs from the average of SNP
+* and SNN against VCM through gcm into rcm||ccm, whose voltage both outputs
+* lose, so its gain is gcm rcm with a pole at 1/(2 pi rcm ccm) (none unless
+* gcm is given). Each input also has 1 pF to VSS, so that the
 * probe's current injection divides between the two sides of the break.
 * In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
 * gain is A(s) over that second pole, with the negative-feedback sign, or
@@ -18,7 +21,7 @@
 * VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
 * first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
 * unless the parameters are given.
-.subckt stand_in INP INN OUTP OUTN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0
+.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n
 ca INP a 1p
 ra a VSS 1e12
 cb INN b 1p
@@ -28,11 +31,19 @@ rn n VSS {r}
 cn n VSS {c}
 vsp VCM sp dc {-shiftp}
 vsn VCM sn dc {-shiftn}
-ep op sp n VSS 0.5
-en on sn n VSS -0.5
+ecp xp sp m VSS -1
+ecn xn sn m VSS -1
+ep op xp n VSS 0.5
+en on xn n VSS -0.5
+gcp VSS m SNP VCM {gcm/2}
+gcn VSS m SNN VCM {gcm/2}
+rm m VSS {rcm}
+cm m VSS {ccm}
 rop op OUTP {ro}
 ron on OUTN {ro}
 rb IBIAS VSS 100k
+rsp SNP VSS 1e12
+rsn SNN VSS 1e12
 ci1 INP VSS 1p
 ci2 INN VSS 1p
 .ends stand_in

@@ -15,7 +15,7 @@ The OTA is described once in `blocks/qfg_ota/qfg_ota.toml` as instances of our p
 
 - M9/M10 do not take their gates from VO1/VO2. A gate on VO1 would copy M5 (L = 0.35 um, for B1) at another length, and F1 showed that the ratio moves 45 % across corners. Their gates are coupled from VO1/VO2 instead, so the stage stays class AB above the QFG corner.
 - The one pair that senses the outputs serves both loops that case S1 asked for. Its halves act on M9 and M10 separately, so a differential error moves them apart and a common-mode error moves them together. No diode return sets the outputs' common mode against the loop. The correction reaches the gates through the pseudo-resistors, so it acts below the QFG corner only.
-- The wells hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through a pseudo-resistor (S2).
+- The wells hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through a pseudo-resistor (S2). The wells of the output halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm can break the loop there.
 - The first stage carries no common-mode current, so the ratio of O5 does not move with the loop.
 - C_G9/C_G10 (600 fF) take the place of the sense capacitors in cap_output, which the well sensing does not need. The block holds 152 units of 50 fF.
 
@@ -92,6 +92,23 @@ The fault of this step doubles C_F1/C_F2. Run on a copy of the schematic view wi
 
 The ratio rises past the sizing code's bound of 0.7 at tt and ss_hot, but no locked row reads that bound: fs_loop gates only mc_yield's pass, at 1, and gain_dm already fails as drawn. The fault therefore stays in `signoff/pending` with these figures rather than as a `[[fault]]` entry whose row would fail with or without it.
 
+## The common-mode loop
+
+The wells of the DC loop's error pair are the block's pins SNP and SNN, which every bench joins to OUTP and OUTN (a user of the block does the same). `benches/qfg_ota/loop_cm.sp` puts the balanced probe of loop_dm in those two wires, between the outputs, which are this OTA's sense node, and the wells, and injects in phase in both, so that it opens the common-mode loop and leaves the differential one closed. From `signoff sim signoff/qfg_ota_sky130.toml loop_cm --corner C --schematic`:
+
+| corner | cm_dc_db (|T| at 1 uHz) | crossover | cm_pm_deg |
+|---|---|---|---|
+| tt | 2.9 | 2.36 mHz | 134.4 |
+| ss_hot | 3.0 | 0.64 Hz | 150.3 |
+| ff_hot | below 0 dB | none | |
+| -40 C corners | no operating point (F8) | | |
+
+The loop has almost no gain: 2.9 dB at tt, and at ff_hot it never reaches 0 dB, which is why the outputs sit 102 mV above VCM there. Its crossover lies near the pole of FG9/FG10, which the pseudo-resistors pr9p/pr9n hold on the VB9 replicas.
+
+Hand estimate at tt, from the devices' small-signal values of an operating point on the schematic (the deck above with `@m...[gm]`, `[gmbs]`, `[gds]`, `[gbd]` and `[cgg]` printed, run by hand). A common-mode step on both wells moves the current of each output half of the pair by 2 gmbs of a unit (1.04 uS): of the four units' 4 gmbs, the tail takes back a quarter of the sixteen units' 8 gmbs. cm_n copies it twice into VB9P, where four rep_m9 units load it with gm + gds (41.7 uS), so VB9P moves 0.0499 V a volt. Sixteen M9 units (161 uS) drive the output against 4 gds7 + 16 gds9 (4.88 uS), 33.1 V a volt. T0 = 1.65 (4.35 dB). The pole is that of FG9: the four pseudo-resistor devices on it conduct 4 (gbd + gds) = 1.42e-14 S, almost all through their drain junctions (gbd 3.52e-15 S a device against a channel gds of 2.2e-17 S at a VSG of -0.49 V), across C_G9 plus the gates of M9 and of the pseudo-resistors, 0.804 pF, so f_p = 2.80 mHz. One pole gives the crossover at f_p (T0^2 - 1)^0.5 = 3.68 mHz, against 2.36 mHz from the probe. The hand gain is 18 % above the probe's 2.9 dB, and so near 1 that the crossover moves 1.6 times with it: with the probe's T0 the same pole gives 2.74 mHz. A single pseudo-resistor device with 0.785 pF alone, on the same models, has its pole at 2.87 mHz, as 4 (gbd + gds)/(2 pi C) gives.
+
+The bench's logic is tested on a stand-in with a common-mode loop of 20 dB and a pole at 1 Hz (`tests/test_benches.py`): it reads 20.0 dB, a crossover within 1 % of the hand 9.95 Hz and a margin of 95.7 degrees, and a loop of 0.9 gives no crossover and a void run.
+
 ## Offset
 
 `benches/qfg_ota/offset.sp`, from `signoff sim signoff/qfg_ota_sky130.toml offset --corner tt --schematic` (40 fixed-seed mismatch samples at tt, the row offset_sigma).
@@ -135,7 +152,6 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each o
 
 ## Not built or not run
 
-- The bench loop_cm, whose probe needs a break between the sense node and the error pair's wells; in this OTA the wells are the outputs themselves.
 - The OTA on ihp-sg13g2, and the cells it needs there.
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
 - The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
