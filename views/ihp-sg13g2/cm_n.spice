@@ -1,5 +1,5 @@
 * cm_n: written by baytiler from cm_n.toml, not from the drawn shapes
-.subckt cm_n XA XB VB9P VB9N XR VSS
+.subckt cm_n XA XB VB9P VB9N XR XRP VSS
 XDUMMY_R0C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R0C1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R0C2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
@@ -66,6 +66,14 @@ XDUMMY_R0C62 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8
 XDUMMY_R0C63 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R0C64 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R0C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C66 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C67 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C68 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C69 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C70 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C71 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C72 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R0C73 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R1C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XC_R1C1 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XE_R1C2 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
@@ -75,63 +83,71 @@ XB_R1C5 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XC_R1C6 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XE_R1C7 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XF_R1C8 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C9 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C10 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C11 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C12 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C13 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C14 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C15 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C16 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C17 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C18 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C19 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C20 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C21 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C22 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C23 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C24 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C25 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C26 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C27 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C28 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C29 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C30 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C31 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C32 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C33 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C9 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C10 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C11 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C12 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C13 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C14 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C15 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C16 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C17 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C18 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C19 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C20 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C21 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C22 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C23 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C24 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C25 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C26 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C27 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C28 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C29 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C30 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C31 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C32 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C33 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XE_R1C34 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C35 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C36 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C37 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C35 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C36 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C37 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XF_R1C38 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XE_R1C39 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XC_R1C40 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C41 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C42 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C43 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C44 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C45 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C46 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C47 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C48 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C49 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C50 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C51 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C52 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C53 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C54 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C55 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C56 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C57 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C58 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C59 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XB_R1C60 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XA_R1C61 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XF_R1C62 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XE_R1C63 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XC_R1C64 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
-XDUMMY_R1C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C41 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C42 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C43 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C44 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C45 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C46 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C47 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C48 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C49 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C50 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C51 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C52 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C53 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C54 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C55 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C56 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C57 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C58 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C59 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C60 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C61 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C62 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C63 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XG_R1C64 XRP XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C65 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C66 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C67 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XB_R1C68 XB XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XA_R1C69 XA XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XF_R1C70 XR XR VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XE_R1C71 VB9N XB VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XC_R1C72 VB9P XA VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R1C73 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R2C0 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R2C1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R2C2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
@@ -198,4 +214,12 @@ XDUMMY_R2C62 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8
 XDUMMY_R2C63 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R2C64 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 XDUMMY_R2C65 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C66 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C67 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C68 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C69 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C70 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C71 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C72 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+XDUMMY_R2C73 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.6p as=1.6p pd=8.8u ps=8.8u
 .ends cm_n

@@ -1,5 +1,5 @@
 * bias_n: written by baytiler from bias_n.toml, not from the drawn shapes
-.subckt bias_n VBN TAIL VBP VB9P VB9N VB3 VSS
+.subckt bias_n VBN TAIL VBP VB3 VSS
 XDUMMY_R0C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XDUMMY_R0C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XDUMMY_R0C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
@@ -23,8 +23,8 @@ XA_R1C3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8
 XB_R1C4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R1C5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XG_R1C6 VB3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
-XF_R1C7 VB9N VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
-XE_R1C8 VB9P VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
+XDUMMY_R1C7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
+XDUMMY_R1C8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XC_R1C9 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R1C10 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R1C11 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
@@ -39,8 +39,8 @@ XA_R2C3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8
 XB_R2C4 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R2C5 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XC_R2C6 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
-XE_R2C7 VB9P VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
-XF_R2C8 VB9N VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
+XDUMMY_R2C7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
+XDUMMY_R2C8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XG_R2C9 VB3 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R2C10 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
 XB_R2C11 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.8 as=0.8 pd=4.8 ps=4.8
