@@ -136,8 +136,8 @@ These cases were found by reading the plan. We ran the shortest unit-device simu
    * - S1
      - The M7/M8 diode return and the CMFB both set the output common mode. A diode M7 that carries 12 uA at 0.40 V at tt carries 0.60 uA at 0.38 V at ss_cold and 64.7 uA at 0.42 V at ff_hot on sky130A (deck ``case1_output_diode``), so the output stage spans 1.2 to 129 uA. On ihp-sg13g2 the span is 10.5 to 37 uA. The case holds on sky130A and in part on ihp-sg13g2.
      - high
-     - No diode return. M7/M8 hold their gates on the VB7 replica, and one bulk-driven pair with halves on OUTP, OUTN and VCM sets M9/M10 through their VB9 replicas, together for the common mode and apart for the differential DC (``doc/ota_schematic.md``). The op bench prints the output common mode against VCM (ocm_mv); no row judges it yet.
-     - the op bench on the sky130A schematic: -28 mV at tt, -9 mV at ss_hot, +102 mV at ff_hot; the -40 C corners have no operating point yet (``signoff/pending``)
+     - No diode return. M7/M8 hold their gates on the VB7 replica, and one bulk-driven pair with halves on OUTP, OUTN and VCM sets M9/M10 through the DC loop's nodes VB9P/VB9N, together for the common mode and apart for the differential DC. The nodes have an active load (rep_m9 sources a copy of the pair's reference half), so each balances where its half carries half the reference half's current (``doc/ota_schematic.md``, The DC loop). The op bench prints the output common mode against VCM (ocm_mv); no row judges it yet.
+     - the op bench on the sky130A schematic: -14.0 mV at tt, -13.6 mV at ss_hot, -24.4 mV at ff_hot (the first cut, without the active load: -28, -9 and +102 mV); loop_cm: 40.8 dB of loop gain at tt, 34.5 at ff_hot; the -40 C corners have no operating point yet (``signoff/pending``)
    * - S2
      - The forward-biased source-well junction of the bulk-driven error pair feeds the pseudo-resistors that sense the common mode. At 0.25 V forward bias a 4 um by 1 um pMOS gives 0.57 pA at 27 C and 87 pA at 85 C on sky130A (deck ``case2_bulk_pair_well``), which drops 0.28 V and 43 V on 5e11 ohm. ihp-sg13g2 gives 0.66 pA and 95 pA. The case holds on both kits.
      - high
@@ -209,5 +209,5 @@ Found while building the primitives
    * - F9
      - The output difference at DC is set by the block's own DC loop, not by the input pair: every gate of the OTA is quasi-floating, so at DC no path runs from the floating gates to the outputs. The loop senses the outputs on the wells of the bulk-driven cm_pair, whose gate-referred mismatch is divided by the body factor, and its mirrors (cm_n, the VB9 replicas, M9/M10) add theirs. On the sky130A schematic at tt, 40 samples give an output difference of 38.9 mV sigma (offset bench) and an output common mode from -233 to +108 mV about VCM.
      - high
-     - Not chosen yet. The loop needs a sense pair and mirrors with far less mismatch for their transconductance, or a sense with a larger gain before its first mismatched device.
-     - the offset bench (``signoff run``, row offset_sigma), failing
+     - In part. The loop has an active load, which takes the first cut's 38.9 mV sigma to 30.3 mV and its output common mode from -233 to +108 mV down to -72 to +39 mV. The rest is the mismatch of the pair and the mirrors: a trial with cm_pair, cm_n and rep_m9 4 to 32 times larger gives 5.4 mV, so the next pass sizes the loop for matching in the sizing code.
+     - the offset bench (``signoff run``, row offset_sigma), failing at 30.3 mV; trials in ``doc/ota_schematic.md`` (The DC loop)
