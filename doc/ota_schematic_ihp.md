@@ -70,7 +70,7 @@ Each figure comes from `signoff sim signoff/qfg_ota_ihp.toml BENCH --corner CORN
 | sf_cold | -95.63 | no crossing | | 0.097 | -9.06 | no crossing | |
 | fs_cold | -76.39 | no crossing | | 0.087 | -25.47 | no crossing | |
 
-- "transient fallback" means that ngspice's gmin and source stepping failed and its transient fallback gave the point. The state it leaves is not a DC solution. In the probed run at tt (below), which needs the fallback as well, the capacitors on FG1 still carry 4.8 nA.
+- "transient fallback" means that ngspice's gmin and source stepping failed and its transient fallback gave the point. The state it leaves is not a DC solution. In the probed run at tt (below), which needs the fallback as well, the capacitors on FG1 still carry 1.9 nA.
 - A negative gain_db is the loop's magnitude at 1 kHz, under 0 dB. The loop's sign at 1 kHz is the negative-feedback one at every corner (the deck's sense figure is positive), so no figure is printed negative for its sign.
 - idd meets its row at every corner (31.7 uA at most, at ff_hot), but at five corners it is read in a state that is not a DC solution, and everywhere it is low because the output stage carries little current (below).
 - gain_dm fails at every corner, 23.7 dB at best. ugf_dm fails at every corner, 0.91 MHz at best. pm_dm is met at ss_hot (63.7 degrees) and ff_hot (68.6), the only corners with a crossing.
