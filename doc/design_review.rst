@@ -152,7 +152,7 @@ These cases were found by reading the plan. We ran the shortest unit-device simu
      - The VB1 replica stacks a tail copy, an M1 diode copy and an M5 diode copy. On sky130A it needs 1.32 V at ss_cold and sf_cold (VGS1 604 mV and VSG5 618 mV at 6 uA), so the branch carries about 10 nA with the tail in triode (deck ``case4_vb1_replica``). On ihp-sg13g2 it needs 0.79 to 0.94 V at the cold corners. The case holds on sky130A and in part on ihp-sg13g2.
      - high
      - The M5 copy leaves the stack, and the M1 diode copy and tail copy are fed from a pMOS mirror of IBIAS. On sky130A at ss_cold VGS1 + 0.1 V is already 0.70 V at 6 uA on 8 um by 1 um, so the input pair must also run at a lower current density (wider) before that mirror has room. The same run shows VSG5 of 618 mV at ss_cold, so the rule VSG5 + 0.2 V at or below 0.76 V fails for a 1 um lvt pMOS on its own.
-     - the replica-feed budget of ``sizing/ota.py`` (0.110 V at fs_cold on sky130A with M1 at 48/1 um); the replica itself and the op bench are not yet
+     - the replica-feed budget of ``sizing/ota.py`` (0.110 V at fs_cold on sky130A with M1 at 48/1 um); the replica drawn on both kits (rep_m1 on tail_res) and run alone by ``sizing/replica/run.sh`` with an ideal 1.5 uA feed: on sky130A VB1 reaches 0.726 V at ss_cold, which leaves the pMOS feed 0.034 V, so the case is still open there; the op bench at -40 C has no operating point yet (F8)
 
 Found while building the primitives
 -----------------------------------

@@ -140,3 +140,10 @@ def test_loop_cm_just_below_and_above_unity(tmp_path, gcm, crossing):
     figures, log = run_deck(tmp_path, "loop_cm.sp", f"{GOOD} gcm={gcm} rcm=1meg ccm=159.15n")
     assert ("cm_pm_deg" in figures) == crossing
     assert ("rror" in log) != crossing
+
+
+def test_loop_cm_positive_feedback_prints_negative_figures(tmp_path):
+    # gcm of the wrong sign: T(0) = -10, a latch, so both figures must fail their rows.
+    figures, _ = run_deck(tmp_path, "loop_cm.sp", GOOD + " gcm=-10u rcm=1meg ccm=159.15n")
+    assert figures["cm_dc_db"] == pytest.approx(-20.0, abs=0.02)
+    assert figures["cm_pm_deg"] < 0

@@ -7,8 +7,11 @@ OTA common-mode loop: the balanced probe in both sense wires, injected in phase
 * shunt current into the well side in the second, so that it opens the
 * common-mode loop and leaves the differential one closed.
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv and Ti read on the averages of the
-* two wires. cm_ugf_mhz is where |T| falls through 0 dB and cm_pm_deg the
-* phase margin there. The loop acts through the pseudo-resistors of M9/M10,
+* two wires. cm_ugf_mhz is where |T| falls through 0 dB for the last time and
+* cm_pm_deg the phase margin there, 180 degrees less the phase's distance from
+* its value at 1 uHz, either way (ngspice's phase is continuous). When T has
+* the positive-feedback sign at 1 uHz, cm_dc_db and cm_pm_deg are printed
+* negative. The loop acts through the pseudo-resistors of M9/M10,
 * so its crossover lies near the corner of FG9/FG10: the sweep starts at
 * 1 uHz. cm_dc_db is |T| at 1 uHz.
 * gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
@@ -44,12 +47,22 @@ let ti = iw/(0.5 - iw)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let mag = db(t)
 let phase = 180/pi*cph(t)
-meas ac cm_dc_db find mag at=1e-6
+let sense = real(t)
+meas ac cm_dc_abs find mag at=1e-6
+meas ac sense_dc find sense at=1e-6
+if sense_dc > 0
+  let cm_dc_db = cm_dc_abs
+else
+  let cm_dc_db = -abs(cm_dc_abs)
+end
 echo "cm_dc_db = $&cm_dc_db"
 meas ac ugf_hz when mag=0 fall=last
 meas ac phase_ugf find phase at=ugf_hz
 let cm_ugf_mhz = ugf_hz/1e6
-let cm_pm_deg = 180 + phase_ugf
+let cm_pm_deg = 180 - abs(phase_ugf)
+if sense_dc < 0
+  let cm_pm_deg = -abs(cm_pm_deg)
+end
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 .endc

@@ -6,6 +6,8 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * gain_db is read at 1 kHz, above the highest QFG corner and below the
 * dominant pole, and is printed negative when the loop has the positive-
 * feedback sign there.
+* pm_deg is 180 degrees less the distance of the phase at the crossover from
+* the phase at low frequency, either way (ngspice's phase is continuous).
 * fs_loop: the first stage's positive-feedback ratio at 1 kHz, with both
 * outputs held on 1 F and the probe's sources off. A differential current is
 * injected at VO1/VO2, then at FG1/FG2, then at FG3/FG4 (the sources ifs*).
@@ -65,7 +67,7 @@ else
   let gain_db = -abs(gain_abs)
 end
 let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 + phase_ugf
+let pm_deg = 180 - abs(phase_ugf)
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"

@@ -108,7 +108,7 @@ if crosses > 0
   meas ac ugf_hz when mag=0 fall=last
   meas ac phase_ugf find phase at=ugf_hz
   let ugf_mhz = ugf_hz/1e6
-  let pm_deg = 180 + phase_ugf
+  let pm_deg = 180 - abs(phase_ugf)
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
   if ugf_mhz < $ugf_min_mhz

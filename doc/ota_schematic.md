@@ -183,3 +183,7 @@ Every sample at ss_hot misses gain_dm, and most miss pm_dm. `tests/test_benches.
 
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
 - The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
+- The sizing code does not size the DC loop (cm_pair, cm_n, rep_m9) or count its gain and mismatch; its cells follow the first cut's ratios by hand.
+- An operating point at any -40 C corner (F8), and so every figure there.
+- The OTA's layout, extraction and every row after extraction.
+- The benches cmrr, psrr, noise, slew and icmr.

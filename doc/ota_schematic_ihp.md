@@ -111,6 +111,22 @@ We also ran the tt and ss_hot points once, on the first cut of the DC loop, with
 
 We did not change the design for this. A fix needs a path that holds each floating gate against a few pA within tens of millivolts, or much less gate area on the floating gates, and either changes the architecture's QFG pairs, so it is left to the design review.
 
+## The common-mode loop, offset and yield
+
+The benches loop_cm, offset and mc_yield of the sky130A page run here unchanged, from `signoff run signoff/qfg_ota_ihp.toml --only spec` on the schematic with the DC loop's active load:
+
+| bench | corner | figures |
+|---|---|---|
+| loop_cm | ss_hot | 21.2 dB of loop gain at 1 uHz, crossover 181 Hz, cm_pm_deg 90.3 |
+| loop_cm | ff_hot | 9.2 dB, crossover 381 Hz, cm_pm_deg 99.7 |
+| loop_cm | tt and the -40 C corners | loop gain -78 to -108 dB at 1 uHz, no crossing; operating point by the transient fallback |
+| offset | tt, 40 samples | offset_mv -20.0 to +29.2, sigma 10.9; output common mode 74 to 400 mV under VCM; 6 samples by the transient fallback |
+| mc_yield | ss_hot, 40 samples | pass 0 in every sample; gain -42.1 to 23.9 dB; 39 samples cross, at 0.90 to 0.95 MHz |
+| mc_yield | ss_cold, 40 samples | pass 0, no crossing in any sample |
+
+- At ss_hot and ff_hot the phase of the common-mode loop leads as it crosses (+89.7 and +80.3 degrees from its value at 1 uHz). The first loop_cm took the margin as 180 degrees plus that phase and printed 269.7 and 260.3, which would have passed a loop of any phase. loop_dm, loop_cm and mc_yield now take 180 degrees less the phase's distance either way; the sky130A figures, whose phase lags, did not move.
+- The offset figure is not that of a working OTA: at tt the outputs sit near ground (F5 and the transient fallback), so it stands in `signoff/pending` as such.
+
 ## What fails and why
 
 | row | on the schematic | why |
@@ -126,7 +142,6 @@ We did not change the design for this. A fix needs a path that holds each floati
 ## Not built or not run
 
 - The OTA's layout on either kit, so no row is judged after extraction.
-- The loop_cm, offset and mc_yield benches on this kit.
 - Any change of the QFG pairs against F5.
 - The sizing code's counts for the replicas and the bias network. The replica units here follow the copies above by hand.
 - Extraction of the OTA, and any bench on extracted cells.
