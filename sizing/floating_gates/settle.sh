@@ -8,24 +8,8 @@ set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 kit=${1:-ihp-sg13g2}
 out=/tmp/baytiler-settle/$kit
-: "${PDK_ROOT:=/opt/pdk}"
-OMP_NUM_THREADS=1
-export PDK_ROOT OMP_NUM_THREADS
 
-case $kit in
-    sky130A)
-        spiceinit=$PDK_ROOT/sky130A/libs.tech/ngspice/spinit
-        library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-        ;;
-    ihp-sg13g2)
-        spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-        library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
-        ;;
-    *)
-        echo "run.sh: no kit $kit" >&2
-        exit 2
-        ;;
-esac
+. "$root/sizing/kit_env.sh"
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -36,7 +20,7 @@ cp "$spiceinit" "$out/.spiceinit"
 nodes="fg1 vb1 fg3 vb3 fg7 vb7 fg9 vb9p fg10 vb9n vo1"
 {
     echo "OTA settling from ngspice's operating point, tt, 0.8 V, 27 C"
-    echo ".lib $library"
+    echo ".lib $library $(section tt)"
     case $kit in
         ihp-sg13g2) echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ" ;;
     esac

@@ -6,26 +6,8 @@ set -eu
 root=$(cd "$(dirname "$0")/../.." && pwd)
 kit=${1:-ihp-sg13g2}
 out=/tmp/baytiler-replica/$kit
-: "${PDK_ROOT:=/opt/pdk}"
-OMP_NUM_THREADS=1
-export PDK_ROOT OMP_NUM_THREADS
 
-case $kit in
-    sky130A)
-        spiceinit=$PDK_ROOT/sky130A/libs.tech/ngspice/spinit
-        library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-        section() { echo "$1"; }
-        ;;
-    ihp-sg13g2)
-        spiceinit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-        library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-        section() { echo "mos_$1"; }
-        ;;
-    *)
-        echo "run.sh: no kit $kit" >&2
-        exit 2
-        ;;
-esac
+. "$root/sizing/kit_env.sh"
 
 rm -rf "$out"
 mkdir -p "$out"
