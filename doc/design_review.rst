@@ -190,7 +190,7 @@ Found while building the primitives
      - On ihp-sg13g2 the gates leak into the floating gate through their 2 nm oxide. The pseudo-resistor's own gate on VDD lifts the floating gate 75 to 85 mV above VB1 at 27 C (``sizing/pseudo_res``). The input pair's gate current is larger still, 0.88 pA a 2/1 um unit at tt and 27 C, 50 times what the pseudo-resistor carries 0.1 V off its rest point, and pulls the floating gate of the QFG bench to -42 mV at 27 C (``benches/qfg/run.sh``).
      - high
      - Not chosen yet. The pseudo-resistor must carry the input pair's gate current with a few mV across it, which a 1 Hz corner forbids at C_T near 1.2 pF, so C_T, the input device or the bias path must change.
-     - not yet, the OTA step
+     - the OTA schematic on ihp-sg13g2 (``doc/ota_schematic_ihp.md``, The floating gates): every floating-gate pair sits 60 to 550 mV off its bias end, and at tt and the -40 C corners the operating point is found only by the transient fallback; failing
    * - F6
      - The netlister wrote no drain and source diffusions, so BSIM4 took a fixed junction of 1e-14 A, and the sky130A schematic view of the pseudo-resistor read r 6.8 times too low at tt and 27 C (``sizing/pseudo_res``, first run on the redrawn cell).
      - medium
