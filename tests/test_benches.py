@@ -32,7 +32,7 @@ def test_good_stand_in_passes_and_its_figures_match_the_hand_values(tmp_path):
     # A0 = gm R = 1e4, pole 1/(2 pi R C) = 995 Hz, so the loop gain at 1 kHz is
     # 80 dB - 10 log10(1 + (1000/995)^2) = 76.97 dB and the crossover about
     # A0 x 995 Hz = 9.95 MHz, lowered a little by the 80 MHz pole of 1 kohm and 2 pF.
-    figures, log = run_deck(tmp_path, "mc_yield.sp", GOOD)
+    figures, log = run_deck(tmp_path, "loop_dm.sp", GOOD)
     assert "rror" not in log
     pole = 1 / (2 * math.pi * 10e6 * 16e-12)
     assert figures["gain_db"] == pytest.approx(80 - 10 * math.log10(1 + (1e3 / pole) ** 2), abs=0.01)
@@ -42,7 +42,7 @@ def test_good_stand_in_passes_and_its_figures_match_the_hand_values(tmp_path):
 
 def test_sample_without_a_crossing_gives_pass_zero_and_no_error(tmp_path):
     # Case O3 of the review table: a loop gain of -6 dB at every frequency.
-    figures, log = run_deck(tmp_path, "mc_yield.sp", "gm=0.05m r=10k c=16p")
+    figures, log = run_deck(tmp_path, "loop_dm.sp", "gm=0.05m r=10k c=16p")
     assert "rror" not in log
     assert figures["pass"] == 0
     assert "ugf_mhz" not in figures and "pm_deg" not in figures
@@ -64,18 +64,16 @@ def test_sample_without_a_crossing_gives_pass_zero_and_no_error(tmp_path):
     ("gm=1m r=10meg c=16p shiftp=0.2795 shiftn=-0.2795", "outn_v", 0.1, 0.101, 1),
 ])
 def test_pass_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
-    figures, log = run_deck(tmp_path, "mc_yield.sp", params)
+    figures, log = run_deck(tmp_path, "loop_dm.sp", params)
     assert "rror" not in log
     assert lo <= figures[figure] <= hi
     assert figures["pass"] == passes
 
 
-@pytest.mark.parametrize("deck", ["mc_yield.sp", "loop_dm.sp"])
-def test_positive_feedback_sign_prints_a_negative_gain(tmp_path, deck):
-    figures, _ = run_deck(tmp_path, deck, GOOD + " sign=-1")
+def test_positive_feedback_sign_prints_a_negative_gain(tmp_path):
+    figures, _ = run_deck(tmp_path, "loop_dm.sp", GOOD + " sign=-1")
     assert figures["gain_db"] == pytest.approx(-76.97, abs=0.01)
-    if deck == "mc_yield.sp":
-        assert figures["pass"] == 0
+    assert figures["pass"] == 0
 
 
 def test_positive_feedback_below_unity_stays_negative(tmp_path):
@@ -91,7 +89,7 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
     assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["mc_yield.sp", "offset.sp", "loop_dm.sp", "loop_cm.sp"])
+@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
@@ -114,12 +112,10 @@ def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
 ])
 def test_fs_loop_reads_the_stand_in_ratio_and_fails_pass_past_one(tmp_path, fsk, fsk3, ratio, passes):
     # The stand-in's ratio is (fsk + fsk3) x 1 Mohm, through FG1/FG2, FG3/FG4 or both.
-    figures, log = run_deck(tmp_path, "mc_yield.sp", GOOD, fsk=fsk, fsk3=fsk3)
+    figures, log = run_deck(tmp_path, "loop_dm.sp", GOOD, fsk=fsk, fsk3=fsk3)
     assert "rror" not in log
     assert figures["fs_loop"] == pytest.approx(ratio, abs=1e-4)
     assert figures["pass"] == passes
-    figures, _ = run_deck(tmp_path, "loop_dm.sp", GOOD, fsk=fsk, fsk3=fsk3)
-    assert figures["fs_loop"] == pytest.approx(ratio, abs=1e-4)
 
 
 def test_loop_cm_reads_the_stand_in_loop_as_by_hand(tmp_path):

@@ -6,8 +6,10 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * gain_db is read at 1 kHz, above the highest QFG corner and below the
 * dominant pole, and is printed negative when the loop has the positive-
 * feedback sign there.
-* pm_deg is 180 degrees less the distance of the phase at the crossover from
-* the phase at low frequency, either way (ngspice's phase is continuous).
+* ugf_mhz is where |T| falls through 0 dB for the last time. pm_deg is 180
+* degrees less the distance of the phase there from the phase at low
+* frequency, either way (ngspice's phase is continuous). A loop that never
+* crosses 0 dB prints neither.
 * fs_loop: the first stage's positive-feedback ratio at 1 kHz, with both
 * outputs held on 1 F and the probe's sources off. A differential current is
 * injected at VO1/VO2, then at FG1/FG2, then at FG3/FG4 (the sources ifs*).
@@ -19,6 +21,14 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * and fs_loop is the real part of d1 b1 + d3 b3, the return ratio of the
 * first-stage outputs, which latch at 1. It counts the output conductance of
 * M1, M3 and M5 beside gm5, where the sizing code's ratio counts gm5 alone.
+* pass, the figure of the bench mc_yield, which runs this deck once per Monte
+* Carlo sample: 1 when gain_db meets gain_dm (55 dB), the loop crosses 0 dB and
+* that crossing meets ugf_dm (5 MHz) and pm_dm (55 degrees), fs_loop is at most
+* 1, and both outputs sit inside the swing, taken here as 0.1 V from each rail
+* (about 2/(gm/ID) of the output devices at gm/ID 15 to 20). Otherwise 0. A
+* sample with no crossing gives pass = 0 and no ugf_mhz or pm_deg, which
+* mc_yield lists in may_fail (case O3 of the review table).
+* gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
 .option gmin=1e-18 abstol=1e-15
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -41,7 +51,17 @@ ifs6 0 xdut.fg4 dc 0 ac 0
 + v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1
+set gain_min = 55
+set ugf_min_mhz = 5
+set pm_min = 55
+set swing_margin = 0.1
 op
+let outp_v = v(outp)
+let outn_v = v(outn)
+let vdd_v = v(vdd)
+set outp_s = "$&outp_v"
+set outn_s = "$&outn_v"
+set vdd_s = "$&vdd_v"
 ac dec 40 1 1g
 let va = v(outp) - v(outn)
 let vb = v(inn) - v(inp)
@@ -59,18 +79,56 @@ let phase = 180/pi*cph(t)
 let sense = real(t)
 meas ac gain_abs find mag at=1e3
 meas ac sense_1k find sense at=1e3
-meas ac ugf_hz when mag=0 fall=last
-meas ac phase_ugf find phase at=ugf_hz
 if sense_1k > 0
   let gain_db = gain_abs
 else
   let gain_db = -abs(gain_abs)
 end
-let ugf_mhz = ugf_hz/1e6
-let pm_deg = 180 - abs(phase_ugf)
 echo "gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
+let ok = 1
+if gain_db < $gain_min
+  let ok = 0
+end
+let outp_v = $outp_s
+let outn_v = $outn_s
+let vdd_v = $vdd_s
+if outp_v < $swing_margin
+  let ok = 0
+end
+if outn_v < $swing_margin
+  let ok = 0
+end
+if outp_v > vdd_v - $swing_margin
+  let ok = 0
+end
+if outn_v > vdd_v - $swing_margin
+  let ok = 0
+end
+echo "outp_v = $&outp_v"
+echo "outn_v = $&outn_v"
+let crosses = 0
+if vecmax(mag) > 0
+  if vecmin(mag) < 0
+    let crosses = 1
+  end
+end
+if crosses > 0
+  meas ac ugf_hz when mag=0 fall=last
+  meas ac phase_ugf find phase at=ugf_hz
+  let ugf_mhz = ugf_hz/1e6
+  let pm_deg = 180 - abs(phase_ugf)
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+  if ugf_mhz < $ugf_min_mhz
+    let ok = 0
+  end
+  if pm_deg < $pm_min
+    let ok = 0
+  end
+else
+  let ok = 0
+end
+set ok_s = "$&ok"
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
 alter cl1 1
@@ -99,5 +157,10 @@ let d3 = a3*(1 - ac4.a1*ac3.b1)/den
 let fs_c = d1*ac3.b1 + d3*ac3.b3
 let fs_loop = real(fs_c)
 echo "fs_loop = $&fs_loop"
+let ok = $ok_s
+if fs_loop > 1
+  let ok = 0
+end
+echo "pass = $&ok"
 .endc
 .end

@@ -168,7 +168,7 @@ The bench's logic is tested on stand-in OTAs of known offset (`tests/test_benche
 
 ## Yield
 
-`benches/qfg_ota/mc_yield.sp` is loop_dm with a pass figure: 1 when the loop gain at 1 kHz meets gain_dm with the negative-feedback sign, the crossover meets ugf_dm and pm_dm, fs_loop is at most 1, and each output sits at least 0.1 V from each rail (about 2/(gm/ID) of the output devices). A sample whose loop never crosses 0 dB gives pass = 0 and no ugf_mhz or pm_deg, which the bench lists in may_fail (O3).
+The bench mc_yield runs `benches/qfg_ota/loop_dm.sp` once per sample and reads its pass figure: 1 when the loop gain at 1 kHz meets gain_dm with the negative-feedback sign, the crossover meets ugf_dm and pm_dm, fs_loop is at most 1, and each output sits at least 0.1 V from each rail (about 2/(gm/ID) of the output devices). A sample whose loop never crosses 0 dB gives pass = 0 and no ugf_mhz or pm_deg, which the bench lists in may_fail (O3).
 
 From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each of ss_hot and ss_cold):
 
