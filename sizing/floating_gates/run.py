@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
+"""The OTA's floating gates on ihp-sg13g2 against the bias ends of their
+pseudo-resistors, at every corner of the locked limits: the op bench's circuit
+on the committed schematic view, run by ngspice under OUT, one thread a run.
+Prints a table of the offsets, the gate and capacitor currents where the
+operating point is found directly, and the output stage's current."""
 import os
 import pathlib
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parents[1]
@@ -13,16 +19,16 @@ OUT = pathlib.Path(os.environ.get("OUT", "/tmp/baytiler-floating-gates"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 
 # CORNERS
-# As in signoff/qfg_ota_ihp.limits.toml: section, supply, temperature, MIM section.
-CORNERS = {
-    "tt": ("tt", 0.80, 27, "cap_typ"),
-    "ss_cold": ("ss", 0.76, -40, "cap_wcs"),
-    "ss_hot": ("ss", 0.76, 85, "cap_wcs"),
-    "ff_hot": ("ff", 0.84, 85, "cap_bcs"),
-    "ff_cold": ("ff", 0.84, -40, "cap_bcs"),
-    "sf_cold": ("sf", 0.76, -40, "cap_typ"),
-    "fs_cold": ("fs", 0.76, -40, "cap_typ"),
-}
+# Read from the locked limits: section, supply, temperature, MIM section
+# (cap_typ where a corner names no cap).
+def _corners():
+    with open(REPO / "signoff/qfg_ota_ihp.limits.toml", "rb") as f:
+        limits = tomllib.load(f)
+    return {c["name"]: (c["process"], c["vdd"], c["temp"], "cap_" + c.get("cap", "typ"))
+            for c in limits["corner"]}
+
+
+CORNERS = _corners()
 
 # Each floating gate with the bias end of its pseudo-resistor.
 PAIRS = (("fg1", "vb1"), ("fg3", "vb3"), ("fg7", "vb7"), ("fg9", "vb9p"))
