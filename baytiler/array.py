@@ -54,16 +54,18 @@ class Array:
         """Bulk first, then for a pair the first device's own nets, the shared nets and the second's own
         nets mirrored, so that each device's nets have neighbours of the same kind."""
         letters = sorted(self.desc.devices)
+        inner = {letter: self.desc.inner_nets(letter) for letter in letters}
         order = [self.desc.bulk]
         if len(letters) == 2:
             own = []
             for letter in letters:
-                own.append([net for net in self.desc.devices[letter].by_kinship() if net != self.desc.bulk])
+                nets = list(self.desc.devices[letter].by_kinship()) + inner[letter]
+                own.append([net for net in nets if net != self.desc.bulk])
             first = [net for net in own[0] if net not in own[1]]
             second = [net for net in own[1] if net not in own[0]]
             shared = [net for net in own[0] if net in own[1]]
             order += first + shared + second[::-1]
-        return list(dict.fromkeys(order + self.nets))
+        return list(dict.fromkeys(order + self.nets + [net for letter in letters for net in inner[letter]]))
 
     def ordered(self, nets, row):
         """Track order of a row's nets, mirrored on odd rows so that mirrored units get equal stubs."""
@@ -77,11 +79,12 @@ class Array:
         pitch = self.track_pitch()
         half_track = r("track_width") // 2
 
-        groups = {letter: self.terminal_groups(letter) for letter in {c for row in rows for c in row}}
-        up_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "up"}, k)
-                   for k, row in enumerate(rows)]
-        down_nets = [self.ordered({net for c in row for net, group in groups[c] if group == "down"}, k)
-                     for k, row in enumerate(rows)]
+        groups = [[self.terminal_groups(self.desc.unit_terminals(letter, k, column)) for column, letter in enumerate(row)]
+                  for k, row in enumerate(rows)]
+        up_nets = [self.ordered({net for unit in groups[k] for net, group in unit if group == "up"}, k)
+                   for k in range(len(rows))]
+        down_nets = [self.ordered({net for unit in groups[k] for net, group in unit if group == "down"}, k)
+                     for k in range(len(rows))]
 
         # rows and channels, bottom up; channel k lies below row k
         # Channels between two rows of active units all take the room of the fullest, so that those
@@ -108,6 +111,13 @@ class Array:
                 row_y.append(y)
                 y += self.row_height()
         # units and their stubs
+        # draw_unit gets only the letter, so a unit of a series device takes its nets from the next site
+        # of its letter. That holds because the loop below draws each site once, in this order.
+        sites = {}
+        for k, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                sites.setdefault(letter, []).append((k, column))
+        self.next_site = {letter: iter(places) for letter, places in sites.items()}
         vias = {}                                     # (channel, net, group) -> left ends the track must reach
         for k, row in enumerate(rows):
             for column, letter in enumerate(row):
@@ -163,7 +173,9 @@ class Array:
                 length = grown
             box = Box(strap_x[net] - stub // 2, bottom, strap_x[net] + stub // 2, bottom + length)
             self.drawing.add("met1", box)
-            self.drawing.pins.append(("met1", box, net))
+            # the inner nets of a series device get no label, so that extraction leaves them unnamed
+            if net in self.nets:
+                self.drawing.pins.append(("met1", box, net))
 
         self.finish()
         self.drawing.add("boundary", bounding(box for _, box in self.drawing.shapes))
@@ -229,15 +241,10 @@ class MosArray(Array):
     """MOS units: one finger each, source and drain stubs down, gate stub up."""
 
     # UNIT
-    def unit_nets(self, letter):
-        terminals = self.desc.terminals(letter)
-        return terminals.d, terminals.g, terminals.s, terminals.b
-
-    def terminal_groups(self, letter):
-        drain, gate, source, bulk = self.unit_nets(letter)
-        groups = [(source, "down"), (drain, "down"), (gate, "up")]
+    def terminal_groups(self, terminals):
+        groups = [(terminals.s, "down"), (terminals.d, "down"), (terminals.g, "up")]
         if self.own_wells():
-            groups.append((bulk, "down"))
+            groups.append((terminals.b, "down"))
         return groups
 
     def own_wells(self):
@@ -308,7 +315,7 @@ class MosArray(Array):
             stub_top = self.contact_column(column_x, y, y + w) + last.enclosure
 
         # a well of its own, with its tap on the left
-        drain, gate, source, bulk = self.unit_nets(letter)
+        drain, gate, source, bulk = self.desc.unit_terminals(letter, *next(self.next_site[letter])).nets()
         terminals = [Terminal(source, source_x, stub_top, "down", "met1"),
                      Terminal(drain, drain_x, stub_top, "down", "met1")]
         if self.own_wells():
@@ -375,9 +382,8 @@ class CapArray(Array):
     def unit_height(self):
         return self.desc.l + 2 * self.rule("plate_enclosure")
 
-    def terminal_groups(self, letter):
-        t = self.desc.terminals(letter)
-        return [(t.bottom, "down"), (t.top, "down")]
+    def terminal_groups(self, terminals):
+        return [(terminals.bottom, "down"), (terminals.top, "down")]
 
     def clear(self):
         """From a plate edge to the centre of the nearest track, for a pad on it to clear the dielectric."""

@@ -21,6 +21,35 @@ def mos_unit(box, gate_net, sd_nets):
     return Unit(box, f"{gate_net}:{drain_source}", set(sd_nets) == {gate_net})
 
 
+def mos_units(gates):
+    """A Unit for each gate, given as (box, gate net, diffusion nets, those of them with no label).
+    Gates on one net that are joined through diffusion nets with no label are the units of one
+    device in series, named by the gate net and the labelled nets of the chain."""
+    parent = list(range(len(gates)))
+
+    def root(i):
+        while parent[i] != i:
+            i = parent[i]
+        return i
+
+    first = {}                  # (gate net, unlabelled net) -> the first gate on them
+    for i, (_, gate_net, _, unlabelled) in enumerate(gates):
+        for net in unlabelled:
+            j = first.setdefault((gate_net, net), i)
+            parent[root(i)] = root(j)
+    chains = {}
+    for i in range(len(gates)):
+        chains.setdefault(root(i), []).append(i)
+
+    units = []
+    for i, (box, gate_net, nets, _) in enumerate(gates):
+        chain = chains[root(i)]
+        if len(chain) > 1:
+            nets = tuple(sorted({net for j in chain for net in gates[j][2] if net not in gates[j][3]}))
+        units.append(mos_unit(box, gate_net, nets))
+    return units
+
+
 def capacitor_unit(box, top_net, bottom_net):
     return Unit(box, f"{top_net}:{bottom_net}", top_net == bottom_net)
 
@@ -108,7 +137,7 @@ def extract_units(layout, top, kit):
     def name(net, point):
         return net.expanded_name() if net else f"open@{point}"
 
-    units = []
+    gates = []
     for polygon in gate.each():
         if not polygon.is_box():
             raise CheckError(f"gate at {polygon.bbox().center()} is not a rectangle")
@@ -118,8 +147,11 @@ def extract_units(layout, top, kit):
                  (p.bbox() for p in sd.interacting(kdb.Region(box.enlarged(1, 1))).each())]
         if len(sides) != 2 or gate_net is None:
             raise CheckError(f"gate at {box.center()} does not have one gate net and two diffusions")
-        nets = [name(l2n.probe_net(sd, point), point) for point in sides]
-        units.append(mos_unit(box, gate_net.expanded_name(), tuple(sorted(nets))))
+        side_nets = [l2n.probe_net(sd, point) for point in sides]
+        nets = [name(net, point) for net, point in zip(side_nets, sides)]
+        unlabelled = {net.expanded_name() for net in side_nets if net and not net.name}
+        gates.append((box, gate_net.expanded_name(), tuple(sorted(nets)), unlabelled))
+    units = mos_units(gates)
     for polygon in capacitors.each():
         if not polygon.is_box():
             raise CheckError(f"capacitor at {polygon.bbox().center()} is not a rectangle")

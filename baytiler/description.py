@@ -56,6 +56,7 @@ class Description:
     matched: bool
     devices: dict               # letter -> Terminals
     wells: str = "shared"
+    series: frozenset = frozenset()     # letters of the devices whose units are in series
 
     def full_pattern(self):
         """The pattern with the dummy ring added, bottom row first."""
@@ -81,12 +82,33 @@ class Description:
         return order
 
     def terminals(self, letter):
-        """The nets of a unit; a dummy has every terminal on the bulk."""
+        """The nets of a device; a dummy has every terminal on the bulk."""
         if letter != DUMMY:
             return self.devices[letter]
         if self.device.kind == "mim":
             return PlateTerminals(self.bulk, self.bulk)
         return Terminals(self.bulk, self.bulk, self.bulk, self.bulk)
+
+    def chain(self, letter):
+        """A device's sites (row as written, column) in the order in which a series device chains its
+        units from drain to source: the pattern's rows from the first as written, each left to right."""
+        return [(y, x) for y, row in enumerate(self.pattern) for x, name in enumerate(row) if name == letter]
+
+    def inner_nets(self, letter):
+        """The nets between the units of a series device, from its drain end."""
+        if letter not in self.series:
+            return []
+        return [f"{letter}_{k}" for k in range(1, self.unit_counts()[letter])]
+
+    def unit_terminals(self, letter, row, column):
+        """The nets of the unit at row and column of the full pattern (bottom row first, with the ring)."""
+        terminals = self.terminals(letter)
+        if letter not in self.series:
+            return terminals
+        site = (len(self.pattern) - 1 - (row - self.dummy_ring), column - self.dummy_ring)
+        k = self.chain(letter).index(site)
+        nets = [terminals.d] + self.inner_nets(letter) + [terminals.s]
+        return Terminals(nets[k], terminals.g, nets[k + 1], terminals.b)
 
     def unit_c_ff(self):
         """One unit's capacitance from the kit's area density, for a capacitor array."""
@@ -173,13 +195,17 @@ def parse_description(table, name, source):
     if not isinstance(devices_table, dict) or not devices_table:
         _fail(source, "devices", "must name at least one device, each with d, g and s nets")
     terminals_accepted = TERMINALS[device.kind] + (("b",) if wells == "per_device" else ())
-    devices, values = {}, {}
+    devices, values, series = {}, {}, set()
     for letter, terminals in devices_table.items():
         if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
             _fail(source, f"devices.{letter}", f"a device is one letter other than '{DUMMY}'")
         if not isinstance(terminals, dict):
             _fail(source, f"devices.{letter}", "must be a table of d, g and s nets")
-        extra = sorted(set(terminals) - set(terminals_accepted) - {"c_ff"})
+        if "series" in terminals:
+            _check_series(source, letter, terminals["series"], device, wells)
+            if terminals["series"]:
+                series.add(letter)
+        extra = sorted(set(terminals) - set(terminals_accepted) - {"c_ff", "series"})
         if extra:
             _fail(source, f"devices.{letter}.{extra[0]}", f"unknown terminal; accepted: {', '.join(terminals_accepted)}")
         nets = [_require(source, terminals, t, f"devices.{letter}.") for t in terminals_accepted]
@@ -208,6 +234,10 @@ def parse_description(table, name, source):
     for letter in devices:
         if counts[letter] == 0:
             _fail(source, "pattern", f"device {letter} has no unit in the pattern")
+    for letter in sorted(series):
+        if counts[letter] < 2:
+            _fail(source, f"devices.{letter}.series", f"a series device needs two units or more, "
+                                                      f"device {letter} has {counts[letter]}")
 
     matched = _require(source, table, "matched")
     if not isinstance(matched, bool):
@@ -228,9 +258,32 @@ def parse_description(table, name, source):
 
     description = Description(name=name, source=source, kit=kit, device=device, w=w, l=l, pattern=list(pattern),
                               dummy_ring=ring, guard_ring=guard, bulk=bulk, matched=matched, devices=devices,
-                              wells=wells)
+                              wells=wells, series=frozenset(series))
+    _check_inner_nets(source, description)
     _check_values(source, description, values, counts)
     return description
+
+
+def _check_series(source, letter, value, device, wells):
+    field = f"devices.{letter}.series"
+    if device.kind == "mim":
+        _fail(source, field, f"series is for a MOS device; {device.name} is a {device.kind}")
+    if not isinstance(value, bool):
+        _fail(source, field, f"{value!r} must be true or false")
+    if value and wells == "per_device":
+        _fail(source, field, "a series device needs wells = \"shared\", this description has \"per_device\"")
+
+
+def _check_inner_nets(source, description):
+    """The nets inside a series device must not be nets that the description names."""
+    named = {description.bulk}
+    for terminals in description.devices.values():
+        named.update(terminals.nets())
+    for letter in sorted(description.series):
+        taken = [net for net in description.inner_nets(letter) if net in named]
+        if taken:
+            _fail(source, f"devices.{letter}.series", f"its inner net {taken[0]} is already a net of the "
+                                                      f"description; rename that net")
 
 
 def _check_values(source, description, values, counts):

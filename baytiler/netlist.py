@@ -23,7 +23,7 @@ def write_spice(description, drawing, path):
         a, p = f"{area:.6g}{kit.spice_area_unit}", f"{perimeter:.6g}{unit}"
         junctions = f" ad={a} as={a} pd={p} ps={p}"
     for letter, row, column, _ in drawing.units:
-        t = description.terminals(letter)
+        t = description.unit_terminals(letter, row, column)
         lines.append(f"{unit_name(letter, row, column)} {' '.join(t.nets())} "
                      f"{device.model} w={w:g}{unit} l={l:g}{unit}{junctions}")
     lines.append(f".ends {description.name}")

@@ -68,6 +68,24 @@ def test_ratio_and_per_device_wells_pass_every_check(layouts, case):
     assert output.count("PASS") == 3
 
 
+# SERIES
+# The units of a chain are one device, joined through their unlabelled diffusion nets.
+@pytest.mark.parametrize("case, devices", [("series_clean", 3), ("chain_clean", 2)])
+def test_chained_units_count_as_one_device(layouts, case, devices):
+    status, output = check(layouts / f"{case}.gds")
+    assert status == 0, output
+    assert output.count("PASS") == 3
+    assert f"0.00 nm from the array centroid (limit 5 nm, {devices} devices)" in output
+
+
+@pytest.mark.parametrize("case", ["series_first_shifted", "series_last_shifted"])
+def test_chain_unit_off_centre_fails(layouts, case):
+    # one unit of two moved 80 nm moves A 40 nm and the six active units 13.33 nm
+    status, output = check(layouts / f"{case}.gds", "centroid")
+    assert status == 1, output
+    assert "worst device IREF:OUTA/VSS is 26.67 nm" in output and "3 devices" in output
+
+
 # EDGE DUMMIES
 def test_dummies_on_three_edges_fail(layouts):
     status, output = check(layouts / "three_edge_dummies.gds", "edge_dummies")

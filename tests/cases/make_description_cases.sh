@@ -51,6 +51,15 @@ write_case wrong_ring -e 's/guard_ring = "ptap"/guard_ring = "ntap"/'
 write_case ihp_device_on_sky130 -e 's/nfet_01v8_lvt/sg13_lv_nmos/'
 write_case sky130_device_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
 write_case unknown_field -e 's/^bulk = "VSS"$/bulk = "VSS"\nrotation = 90/'
+# SERIES, device A's units chained drain to source
+series='/^\[devices.A\]$/a series = true'
+write_case series_chain -e "$series"
+write_case series_not_bool -e '/^\[devices.A\]$/a series = "yes"'
+write_case series_one_unit -e 's/matched = true/matched = false/' -e 's/\["ABBA", "BAAB"\]/["BAB"]/' -e "$series"
+write_case series_per_device -e 's/nfet_01v8_lvt/pfet_01v8_lvt/' -e 's/^bulk = "VSS"$/bulk = "VSS"\nwells = "per_device"/' \
+    -e 's/^s = "S"$/s = "S"\nb = "VDD"/' -e "$series"
+write_case series_net_taken -e 's/^d = "DB"$/d = "A_1"/' -e "$series"
+write_case series_uncentrable -e 's/\["ABBA", "BAAB"\]/["AAB", "ABB"]/' -e "$series"
 # CAPACITORS, edits of good_caps.toml
 caps=$(tail -n +2 good_caps.toml)
 write_cap_case() {
@@ -62,6 +71,7 @@ write_cap_case cap_fraction -e '0,/^c_ff = 200$/s//c_ff = 210/'
 write_cap_case cap_count -e '0,/^c_ff = 200$/s//c_ff = 150/'
 write_cap_case cap_on_ihp -e 's/kit = "sky130A"/kit = "ihp-sg13g2"/'
 write_cap_case cmim_on_sky130 -e 's/cap_mim_m3_1/cap_cmim/'
+write_cap_case series_on_cap -e '/^\[devices.A\]$/a series = true'
 write_case value_on_mos -e 's/^s = "S"$/s = "S"\nc_ff = 100/'
 
 { echo "# Written by make_description_cases.sh"; printf 'kit = "sky130A"\ndevice = "nfet_01v8_lvt\npattern = [ABBA\n'; } > garbled.toml

@@ -113,6 +113,15 @@ def main(out):
     uneven = read_description(HERE / "good_uneven_caps.toml")
     write(CapArray(uneven).build(), uneven, out, "caps_uneven")
 
+    # outputs of two units in series beside a diode, clean and with the first or the last unit of
+    # A's chain 80 nm off; a chain of four units beside a parallel device
+    series = read_description(HERE / "series_mirror.toml")
+    write(MosArray(series).build(), series, out, "series_clean")
+    write(ShiftedUnit(series, unit_index(series, "A", 1), 80).build(), series, out, "series_first_shifted")
+    write(ShiftedUnit(series, unit_index(series, "A", 0), 80).build(), series, out, "series_last_shifted")
+    chain = read_description(HERE / "series_chain.toml")
+    write(MosArray(chain).build(), chain, out, "chain_clean")
+
     # metal only, no MOS layers
     only_metal = MosArray(pair).build()
     only_metal.shapes = [(layer, box) for layer, box in only_metal.shapes if layer in ("met1", "met2")]

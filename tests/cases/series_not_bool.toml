@@ -1,0 +1,23 @@
+# Written by make_description_cases.sh
+kit = "sky130A"
+device = "nfet_01v8_lvt"
+matched = true
+pattern = ["ABBA", "BAAB"]
+dummy_ring = 1
+guard_ring = "ptap"
+bulk = "VSS"
+
+[unit]
+w = 2.0
+l = 1.0
+
+[devices.A]
+series = "yes"
+d = "DA"
+g = "GA"
+s = "S"
+
+[devices.B]
+d = "DB"
+g = "GB"
+s = "S"
