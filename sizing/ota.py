@@ -12,6 +12,8 @@ from dataclasses import dataclass
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE / "gmid"))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 
 from table import read_table  # noqa: E402
 
@@ -379,11 +381,12 @@ def read_pseudo_res(path):
     return rows
 
 
-def write_sizes(kit, share, roles, path):
+def write_sizes(kit, share, roles, path, extra=()):
     lines = [f"# Written by sizing/ota.py for {kit}; do not edit.", f"i3_share = {share:g}", ""]
     for role in roles.values():
         lines += [f"[{role.name}]", f'device = "{role.device}"', f"l = {role.l:g}", f"w = {role.w:g}",
                   f"units = {role.units}", f"current_ua = {role.current * 1e6:g}", f"gm_id = {role.gm_id:g}", ""]
+    lines += list(extra)
     path.write_text("\n".join(lines))
 
 
@@ -410,35 +413,52 @@ def report(kit, share, roles, budgets, tried, figures, m1_tried):
 
 
 def main(argv=None):
+    from sizing import elements as bias_elements
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plan", default=HERE / "plan.toml", type=pathlib.Path)
     parser.add_argument("--tables", default=HERE / "gmid", type=pathlib.Path)
     parser.add_argument("--pseudo-res", default=HERE / "pseudo_res" / "pseudo_res.csv", type=pathlib.Path)
+    parser.add_argument("--units", default=HERE / "bias_element", type=pathlib.Path,
+                        help="folder of elements.csv, mirrors.csv and gates.csv")
     parser.add_argument("--out", default=HERE / "sizes", type=pathlib.Path)
     parser.add_argument("kits", nargs="*", default=["sky130A", "ihp-sg13g2"])
     args = parser.parse_args(argv)
+    # Everything is computed before anything is written, so a failure leaves the old files.
     try:
         with open(args.plan, "rb") as handle:
             plan = tomllib.load(handle)
         pseudo_res = read_pseudo_res(args.pseudo_res)
-        args.out.mkdir(parents=True, exist_ok=True)
+        element_table = bias_elements.ElementTable(args.units / "elements.csv")
+        mirror_table = bias_elements.MirrorTable(args.units / "mirrors.csv")
+        gate_table = bias_elements.GateTable(args.units / "gates.csv")
         failed = False
-        text = []
+        text, sizes = [], []
         for kit in args.kits:
             tables = load_tables(args.tables / f"{kit}.csv")
             sizer = Sizer(kit, plan, tables, pseudo_res)
             share, roles, budgets, tried = sizer.run()
-            write_sizes(kit, share, roles, args.out / f"{kit}.toml")
+            elements = bias_elements.Elements(sizer, share * sizer.i1, plan, element_table, mirror_table, gate_table,
+                                              dc_loop=bias_elements.DcLoop(sizer))
+            picks = bias_elements.size_elements(elements)
+            sizes.append((kit, share, roles, bias_elements.sizes_lines(elements, picks)))
             text.append(report(kit, share, roles, budgets, tried, sizer.figures(roles, share * sizer.i1),
-                               sizer.m1_tried))
+                               sizer.m1_tried) + "\n" + bias_elements.report(elements, picks))
             failed |= not all(b.passed for b in budgets)
-        (args.out / "budgets.md").write_text("# Budgets, written by sizing/ota.py\n\n" + "\n".join(text))
-        print("\n".join(text))
+            failed |= not all(b.passed for p in picks for b in p.budgets)
     except (SizingError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
+    args.out.mkdir(parents=True, exist_ok=True)
+    for kit, share, roles, extra in sizes:
+        write_sizes(kit, share, roles, args.out / f"{kit}.toml", extra)
+    (args.out / "budgets.md").write_text("# Budgets, written by sizing/ota.py\n\n" + "\n".join(text))
+    print("\n".join(text))
     return 1 if failed else 0
 
 
+# Run as a script, the module is imported once more under its package name, so that the element
+# sizing and this driver share one SizingError.
 if __name__ == "__main__":
-    sys.exit(main())
+    from sizing import ota
+    sys.exit(ota.main())

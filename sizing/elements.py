@@ -1,0 +1,692 @@
+"""Picks the bias element of every floating gate of the OTA from the unit-device tables, and budgets
+the DC loop that acts through the gates of M9/M10."""
+import csv
+import itertools
+import math
+import pathlib
+import sys
+from dataclasses import dataclass, field
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from baytiler.block import read_block  # noqa: E402
+from baytiler.description import read_description  # noqa: E402
+from baytiler.errors import BaytilerError  # noqa: E402
+from sizing.ota import Budget, SizingError, worst  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KINDS = ("p", "n")
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+# TABLES
+def _rows(path, columns):
+    """The rows of a generated table, its comment lines left out; every listed column must be there."""
+    try:
+        with open(path, newline="") as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+    except OSError as error:
+        raise SizingError(f"{path}: {error}") from error
+    reader = csv.DictReader(lines)
+    missing = [name for name in columns if name not in (reader.fieldnames or [])]
+    if missing:
+        raise SizingError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if None in row or None in row.values():
+            raise SizingError(f"{path}: row {number} does not have the header's fields")
+        rows.append((number, row))
+    if not rows:
+        raise SizingError(f"{path}: no rows")
+    return rows
+
+
+def _number(path, number, row, name):
+    try:
+        value = float(row[name])
+    except ValueError as error:
+        raise SizingError(f"{path}: row {number}, {name} is not a number ({row[name]!r})") from error
+    return value
+
+
+def _flag(path, number, row):
+    if row["converged"] not in ("0", "1"):
+        raise SizingError(f"{path}: row {number}, converged is {row['converged']!r}, not 0 or 1")
+    return row["converged"] == "1"
+
+
+def _between(points, x, log_y=False):
+    """Interpolates y at x in log(x) over points sorted by x; None outside their span."""
+    if not points or x < points[0][0] * (1 - 1e-9) or x > points[-1][0] * (1 + 1e-9):
+        return None
+    for (x0, y0), (x1, y1) in zip(points, points[1:] + points[-1:]):
+        if x0 * (1 - 1e-9) <= x <= x1 * (1 + 1e-9):
+            if x1 == x0:
+                return y0
+            t = (math.log(x) - math.log(x0)) / (math.log(x1) - math.log(x0))
+            if log_y:
+                if y0 <= 0 or y1 <= 0:
+                    return None
+                return math.exp(math.log(y0) + t * (math.log(y1) - math.log(y0)))
+            return y0 + t * (y1 - y0)
+    return None
+
+
+class ElementTable:
+    """elements.csv: a replica unit at I_unit and an element of N units in series on its gate."""
+
+    COLUMNS = ("kit", "kind", "l_um", "process", "temp_c", "vb_v", "i_unit_a", "n_series", "v_gate_v", "g_s",
+               "i_offset_a", "converged")
+
+    def __init__(self, path):
+        self.path = path
+        self.points = {}        # (kit, kind, l, process, temp, vb, n) -> [(i_unit, (v_gate, g, i_offset) or None)]
+        for number, row in _rows(path, self.COLUMNS):
+            if row["kind"] not in KINDS:
+                raise SizingError(f"{path}: row {number}, kind is {row['kind']!r}, not p or n")
+            key = (row["kit"], row["kind"], _number(path, number, row, "l_um"), row["process"],
+                   int(_number(path, number, row, "temp_c")), round(_number(path, number, row, "vb_v"), 4),
+                   int(_number(path, number, row, "n_series")))
+            i_unit = _number(path, number, row, "i_unit_a")
+            value = None
+            if _flag(path, number, row):
+                value = tuple(_number(path, number, row, name) for name in ("v_gate_v", "g_s", "i_offset_a"))
+                if any(math.isnan(v) for v in value):
+                    raise SizingError(f"{path}: row {number} is converged but holds nan")
+            self.points.setdefault(key, []).append((i_unit, value))
+        for points in self.points.values():
+            points.sort(key=lambda p: p[0])
+
+    def bias_ends(self, kit, kind, l, process, temp, n):
+        return sorted(vb for (k, d, ll, p, t, vb, nn) in self.points
+                      if (k, d, ll, p, t, nn) == (kit, kind, l, process, temp, n))
+
+    def _at_vb(self, key, i_unit):
+        if key not in self.points:
+            raise SizingError(f"{self.path}: no rows for {key}")
+        points = self.points[key]
+        span = [p for p in points if p[0] <= i_unit * (1 + 1e-9)][-1:] + [p for p in points if p[0] >= i_unit * (1 - 1e-9)][:1]
+        if len(span) < 2 or any(value is None for _, value in span):
+            return None
+        v = _between([(x, value[0]) for x, value in span], i_unit)
+        g = _between([(x, value[1]) for x, value in span], i_unit, log_y=True)
+        offset = _between([(x, value[2]) for x, value in span], i_unit)
+        if v is None or g is None or offset is None:
+            return None
+        return v, g, offset
+
+    def lookup(self, kit, kind, l, process, temp, vb, i_unit, n):
+        """(v_gate, g, i_offset) at the bias end vb, or None where the table has no converged point.
+        The pMOS kind was run at one bias end only: its source and well sit on it, so only
+        differences to it count."""
+        ends = self.bias_ends(kit, kind, l, process, temp, n)
+        if not ends:
+            raise SizingError(f"{self.path}: no rows for {kit} {kind} L = {l} um at {process}, {temp} C, N = {n}")
+        if len(ends) == 1:
+            return self._at_vb((kit, kind, l, process, temp, ends[0], n), i_unit)
+        if vb < ends[0] or vb > ends[-1]:
+            return None
+        low = max(e for e in ends if e <= vb)
+        high = min(e for e in ends if e >= vb)
+        a = self._at_vb((kit, kind, l, process, temp, low, n), i_unit)
+        b = self._at_vb((kit, kind, l, process, temp, high, n), i_unit)
+        if a is None or b is None:
+            return None
+        if high == low:
+            return a
+        t = (vb - low) / (high - low)
+        g = math.exp(math.log(a[1]) + t * (math.log(b[1]) - math.log(a[1])))
+        return a[0] + t * (b[0] - a[0]), g, a[2] + t * (b[2] - a[2])
+
+
+class MirrorTable:
+    """mirrors.csv: the output current of N units in series on the gate of a one-unit diode at I_unit."""
+
+    COLUMNS = ("kit", "kind", "l_um", "process", "temp_c", "i_unit_a", "n_series", "v_drain_v", "i_out_a", "converged")
+
+    def __init__(self, path):
+        self.path = path
+        self.points = {}        # (kit, kind, l, process, temp, n, v_out) -> [(i_unit, i_out or None)]
+        for number, row in _rows(path, self.COLUMNS):
+            key = (row["kit"], row["kind"], _number(path, number, row, "l_um"), row["process"],
+                   int(_number(path, number, row, "temp_c")), int(_number(path, number, row, "n_series")),
+                   round(_number(path, number, row, "v_drain_v"), 4))
+            value = abs(_number(path, number, row, "i_out_a")) if _flag(path, number, row) else None
+            self.points.setdefault(key, []).append((_number(path, number, row, "i_unit_a"), value))
+        for points in self.points.values():
+            points.sort(key=lambda p: p[0])
+
+    def output(self, kit, kind, l, process, temp, i_unit, n, v_out):
+        """The output current with its drain v_out from its rail, held within the table's drain
+        voltages; None where the table cannot say."""
+        outs = sorted(v for (k, d, ll, p, t, nn, v) in self.points if (k, d, ll, p, t, nn) == (kit, kind, l, process, temp, n))
+        if not outs:
+            raise SizingError(f"{self.path}: no rows for {kit} {kind} L = {l} um at {process}, {temp} C, N = {n}")
+        v_out = min(max(v_out, outs[0]), outs[-1])
+        low = max(v for v in outs if v <= v_out)
+        high = min(v for v in outs if v >= v_out)
+        found = []
+        for v in (low, high):
+            points = [(x, y) for x, y in self.points[(kit, kind, l, process, temp, n, v)]]
+            span = [p for p in points if p[0] <= i_unit * (1 + 1e-9)][-1:] + \
+                [p for p in points if p[0] >= i_unit * (1 - 1e-9)][:1]
+            if len(span) < 2 or any(y is None for _, y in span):
+                return None
+            found.append(_between(span, i_unit, log_y=True))
+        if None in found:
+            return None
+        if high == low:
+            return found[0]
+        t = (v_out - low) / (high - low)
+        return math.exp(math.log(found[0]) + t * (math.log(found[1]) - math.log(found[0])))
+
+
+class GateTable:
+    """gates.csv: gate current per um2 of a QFG device against |VGS|, signed out of the gate node."""
+
+    COLUMNS = ("kit", "device", "l_um", "process", "temp_c", "vgs_v", "i_gate_a_um2", "converged")
+
+    def __init__(self, path):
+        self.path = path
+        self.points = {}
+        for number, row in _rows(path, self.COLUMNS):
+            key = (row["kit"], row["device"], _number(path, number, row, "l_um"), row["process"],
+                   int(_number(path, number, row, "temp_c")))
+            value = _number(path, number, row, "i_gate_a_um2") if _flag(path, number, row) else None
+            self.points.setdefault(key, []).append((_number(path, number, row, "vgs_v"), value))
+        for points in self.points.values():
+            points.sort(key=lambda p: p[0])
+
+    def density(self, kit, device, l, process, temp, vgs):
+        lengths = sorted({key[2] for key in self.points if key[:2] == (kit, device)})
+        if not lengths:
+            raise SizingError(f"{self.path}: no rows for {device} of {kit}")
+        nearest = min(lengths, key=lambda x: abs(math.log(x / l)))
+        key = (kit, device, nearest, process, temp)
+        if key not in self.points:
+            raise SizingError(f"{self.path}: no rows for {device} of {kit} L = {nearest} um at {process}, {temp} C")
+        points = self.points[key]
+        vgs = abs(vgs)
+        below = [p for p in points if p[0] <= vgs + 1e-9][-1:]
+        above = [p for p in points if p[0] >= vgs - 1e-9][:1]
+        if not below or not above or below[0][1] is None or above[0][1] is None:
+            raise SizingError(f"{self.path}: {device} of {kit} at {process}, {temp} C has no converged gate current "
+                              f"at |VGS| = {vgs:.3f} V")
+        (x0, y0), (x1, y1) = below[0], above[0]
+        return y0 if x1 == x0 else y0 + (vgs - x0) / (x1 - x0) * (y1 - y0)
+
+
+# THE FLOATING GATES OF THE BLOCK
+@dataclass
+class FloatingGate:
+    name: str                   # the block's net
+    role: str                   # the sizing role whose current the QFG device carries
+    bias: str                   # how its bias end is set: "vb1", "vdd-vsg" or "vgs"
+    dc_loop: bool
+    alone: bool = False         # an element array of its own, not one of a pair
+    device: str = ""            # kit device of the QFG device
+    kind: str = ""
+    w: float = 0.0              # um, the QFG device's width on this gate
+    l: float = 0.0
+    c_fixed: float = 0.0        # F, the capacitors on the gate
+
+
+def read_gates(kit, plan, block_path=ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml", cells=ROOT / "cells"):
+    """Each floating gate of the plan, with the capacitors and the QFG device that the block puts on it."""
+    try:
+        block = read_block(block_path)
+        descriptions = {i.cell: read_description(cells / kit / f"{i.cell}.toml") for i in block.instances}
+    except BaytilerError as error:
+        raise SizingError(str(error)) from error
+    gates = []
+    for name, spec in plan["elements"]["gates"].items():
+        gate = FloatingGate(name, spec["role"], spec["bias"], spec.get("dc_loop", False), "alone" in spec)
+        for instance in block.instances:
+            description = descriptions[instance.cell]
+            counts = description.unit_counts()
+            for letter, terminals in description.devices.items():
+                if description.device.kind == "mim":
+                    if name in (instance.nets.get(terminals.top), instance.nets.get(terminals.bottom)):
+                        gate.c_fixed += counts[letter] * description.unit_c_ff() * 1e-15
+                elif instance.nets.get(terminals.g) == name:
+                    if gate.device and (gate.device, gate.l) != (description.device.name, description.l / 1000):
+                        raise SizingError(f"{name}: QFG devices of unlike sizes on one gate")
+                    gate.device, gate.kind = description.device.name, description.device.kind
+                    gate.l = description.l / 1000
+                    gate.w += counts[letter] * description.w / 1000
+        if not gate.device:
+            raise SizingError(f"{name}: the block puts no MOS gate on it")
+        gates.append(gate)
+    return gates
+
+
+# REFERENCE CHAIN
+@dataclass
+class Stage:
+    name: str
+    kind: str
+    diode: int                  # units in parallel
+    feeds: str = ""             # the stage that its output of `series` units feeds
+    series: int = 0
+
+
+def read_chain(kit_plan):
+    chain = kit_plan["chain"]
+    stages = [Stage(s["name"], s["kind"], s["diode"], s.get("feeds", ""), s.get("series", 0)) for s in chain["stages"]]
+    names = [s.name for s in stages]
+    for s in stages:
+        if s.kind not in KINDS or s.diode < 1:
+            raise SizingError(f"chain stage {s.name}: kind must be p or n and the diode one unit or more")
+        if s.feeds and (s.feeds not in names or s.series < 1):
+            raise SizingError(f"chain stage {s.name}: feeds {s.feeds!r} with {s.series} units in series")
+    return chain["input_a"], stages
+
+
+# CORNER FIGURES
+@dataclass
+class Candidate:
+    kind: str
+    l: float
+    series: int                 # N, units of the element in series
+    replicas: int               # k, replica units in parallel
+    output: int                 # units in series of the chain output that feeds the replica
+
+    def label(self):
+        return f"{self.kind}MOS, L = {self.l:g} um, N = {self.series}, k = {self.replicas}, output of {self.output}"
+
+
+@dataclass
+class Figures:
+    vb: float
+    i_pr: float
+    g: float
+    c_t: float
+    i_gate: float
+    i_offset: float
+    v_gate: float
+    vdd: float
+    crossover: dict = field(default_factory=dict)      # mode -> Hz, DC-loop gates only
+
+    @property
+    def tau(self):
+        return self.c_t / self.g
+
+    @property
+    def shift_mv(self):
+        """The gate's own current and the element's offset current, taken to add, over G."""
+        return (abs(self.i_gate) + abs(self.i_offset)) / self.g * 1e3
+
+    @property
+    def corner_hz(self):
+        return self.g / (2 * math.pi * self.c_t)
+
+    def headroom(self, kind):
+        """Room of the current sink (pMOS kind) or source (nMOS kind) that feeds the replica."""
+        gate = self.vb + self.v_gate
+        return gate if kind == "p" else self.vdd - gate
+
+
+class Elements:
+    """The element of every floating gate on one kit, against the limits of the plan's [elements]."""
+
+    def __init__(self, sizer, i3, plan, elements, mirrors, gates_table, gates=None, dc_loop=None):
+        self.sizer = sizer
+        self.i3 = i3
+        self.kit = sizer.kit
+        self.limits = plan["elements"]["limits"]
+        self.kit_plan = plan["elements"]["kits"][self.kit]
+        self.elements = elements
+        self.mirrors = mirrors
+        self.gates_table = gates_table
+        self.gates = gates if gates is not None else read_gates(self.kit, plan)
+        self.input_a, self.stages = read_chain(self.kit_plan)
+        self.dc_loop = dc_loop
+
+    # OPERATING POINT OF A GATE
+    def role_current(self, gate):
+        currents = {"m1": self.sizer.i1, "m3": self.i3, "m7": self.sizer.i_out, "m9": self.sizer.i_out}
+        return currents[gate.role]
+
+    def gate_point(self, gate, corner):
+        process, vdd, temp = self.sizer.corners[corner]
+        spec = self.sizer.kit_plan["roles"][gate.role]
+        point = self.sizer.tables.at_density(gate.device, gate.l, process, temp, spec["vds"],
+                                             self.role_current(gate) / gate.w)
+        if gate.bias == "vb1":
+            vb = point["vgs"] + self.sizer.limits["vtail_min_v"]
+        elif gate.bias == "vdd-vsg":
+            vb = vdd - point["vgs"]
+        elif gate.bias == "vgs":
+            vb = point["vgs"]
+        else:
+            raise SizingError(f"{gate.name}: bias {gate.bias!r} is not vb1, vdd-vsg or vgs")
+        c_t = gate.c_fixed + point["cgg_w"] * gate.w
+        density = self.gates_table.density(self.kit, gate.device, gate.l, process, temp, point["vgs"])
+        return vb, c_t, density * gate.w * gate.l, vdd
+
+    # REFERENCE CHAIN
+    def stage_units(self, corner, v_outs=None):
+        """The current of one diode unit of every stage at the corner."""
+        process, vdd, temp = self.sizer.corners[corner]
+        by_name = {s.name: s for s in self.stages}
+        fed = {s.feeds for s in self.stages if s.feeds}
+        heads = [s for s in self.stages if s.name not in fed]
+        if len(heads) != 1:
+            raise SizingError(f"the chain needs one first stage, it has {', '.join(s.name for s in heads) or 'none'}")
+        per_unit = {heads[0].name: self.input_a / heads[0].diode}
+        stage = heads[0]
+        while stage.feeds:
+            target = by_name[stage.feeds]
+            out = self.mirrors.output(self.kit, stage.kind, self.kit_plan["chain_l"], process, temp,
+                                      per_unit[stage.name], stage.series, self.limits["chain_drain_v"])
+            if out is None:
+                raise SizingError(f"chain stage {stage.name} at {corner}: the mirror table has no point for "
+                                  f"{per_unit[stage.name]:.3g} A a unit")
+            per_unit[target.name] = out / target.diode
+            stage = target
+        return per_unit
+
+    def last_stage(self, kind):
+        """The replicas of the pMOS kind hang on a sink, of the nMOS kind on a source: the last stage of
+        the other kind."""
+        wanted = "n" if kind == "p" else "p"
+        chained = [s for s in self.stages if s.kind == wanted]
+        if not chained:
+            raise SizingError(f"the chain has no {wanted}MOS stage for the replicas of the {kind}MOS kind")
+        return chained[-1]
+
+    def figures(self, gate, candidate, corner, units=None):
+        process, _, temp = self.sizer.corners[corner]
+        vb, c_t, i_gate, vdd = self.gate_point(gate, corner)
+        stage = self.last_stage(candidate.kind)
+        units = units or self.stage_units(corner)
+        v_gate, v_out = 0.0, self.limits["chain_drain_v"]
+        for _ in range(3):
+            i_pr = self.mirrors.output(self.kit, stage.kind, self.kit_plan["chain_l"], process, temp,
+                                       units[stage.name], candidate.output, v_out)
+            if i_pr is None:
+                return None
+            found = self.elements.lookup(self.kit, candidate.kind, candidate.l, process, temp, vb,
+                                         i_pr / candidate.replicas, candidate.series)
+            if found is None:
+                return None
+            v_gate, g, offset = found
+            gate_v = vb + v_gate
+            v_out = gate_v if candidate.kind == "p" else vdd - gate_v
+        figures = Figures(vb, i_pr, g, c_t, i_gate, offset, v_gate, vdd)
+        if gate.dc_loop and self.dc_loop is not None:
+            figures.crossover = self.dc_loop.crossover(corner, g, c_t)
+        return figures
+
+    # BUDGETS
+    def budgets(self, gate, candidate, by_corner):
+        """Each bound at its worst corner."""
+        limits = self.limits
+        cold = {c: f.tau for c, f in by_corner.items() if self.sizer.corners[c][2] == -40}
+        out = [worst("C_T/G at -40 C", cold, limits["cold_tau_max_s"], "max", "s", "cold_tau_max_s"),
+               worst("gate shift by its own currents", {c: f.shift_mv for c, f in by_corner.items()},
+                     limits["shift_max_mv"], "max", "mV", "shift_max_mv"),
+               Budget("high-pass corner at ff_hot", by_corner["ff_hot"].corner_hz, limits["hot_corner_max_hz"], "max",
+                      "ff_hot", "Hz", "hot_corner_max_hz"),
+               worst("replica headroom", {c: f.headroom(candidate.kind) for c, f in by_corner.items()},
+                     limits["headroom_min_v"], "min", "V", "headroom_min_v")]
+        if gate.dc_loop and self.dc_loop is not None:
+            for mode in ("common", "differential"):
+                out.append(worst(f"DC loop crossover, {mode} mode",
+                                 {c: f.crossover[mode] for c, f in by_corner.items()},
+                                 limits["dc_loop_crossover_max_hz"], "max", "Hz", "dc_loop_crossover_max_hz"))
+        return out
+
+    def candidates(self, gate):
+        plan = self.kit_plan
+        kinds = plan.get("kinds", {}).get(gate.name, list(KINDS))
+        for kind, l, n, k, q in itertools.product(kinds, plan["lengths"], self.limits["series"],
+                                                  self.limits["replicas"], self.limits["outputs"]):
+            yield Candidate(kind, l, n, k, q)
+
+    def gate_length(self, gate, candidate):
+        """um of gate length that the candidate draws for this gate: the element's units, its replica
+        and its chain output, which area follows at one unit width."""
+        elements = 1 if gate.alone else 2
+        return (elements * candidate.series + candidate.replicas) * candidate.l + \
+            candidate.output * self.kit_plan["chain_l"]
+
+    def evaluate(self, gate, candidate, units):
+        by_corner = {}
+        for corner in self.sizer.corners:
+            found = self.figures(gate, candidate, corner, units[corner])
+            if found is None:
+                return None
+            by_corner[corner] = found
+        return by_corner
+
+    def pick(self, gate):
+        """Of the candidates whose figures the tables hold at every corner, and whose I_PR at tt lies in
+        the plan's bounds, the one that meets every budget with the lowest high-pass corner at tt;
+        where none meets them all, the one whose worst budget misses least. Also gives the candidates
+        judged and the count that the tables cannot judge at some corner."""
+        units = {corner: self.stage_units(corner) for corner in self.sizer.corners}
+        low, high = self.limits["i_pr_min_a"], self.limits["i_pr_max_a"]
+        tried, outside, untabled = [], 0, 0
+        for candidate in self.candidates(gate):
+            by_corner = self.evaluate(gate, candidate, units)
+            if by_corner is None:
+                untabled += 1
+                continue
+            if not low <= by_corner["tt"].i_pr <= high:
+                outside += 1
+                continue
+            budgets = self.budgets(gate, candidate, by_corner)
+            tried.append((candidate, by_corner, budgets))
+        if not tried:
+            if outside:
+                raise SizingError(f"{gate.name}: every candidate's I_PR at tt lies outside the bounds "
+                                  f"i_pr_min_a = {low:g} and i_pr_max_a = {high:g}")
+            raise SizingError(f"{gate.name}: the unit-device tables hold no candidate at every corner")
+        met = [t for t in tried if all(b.passed for b in t[2])]
+        if met:
+            # Below the thesis's corner a lower one buys nothing, so the least gate length wins there;
+            # above it, the lowest corner, and of those within 5 % of it the least gate length.
+            bound = self.limits["thesis_corner_hz"]
+            lowest = min(t[1]["tt"].corner_hz for t in met)
+            near = [t for t in met if t[1]["tt"].corner_hz <= max(bound, 1.05 * lowest)]
+            best = min(near, key=lambda t: (self.gate_length(gate, t[0]), t[1]["tt"].corner_hz))
+        else:
+            best = min(tried, key=lambda t: max(shortfall(b) for b in t[2]))
+        return best, tried, untabled
+
+
+def shortfall(budget):
+    """How far a budget misses, as a share of its limit (0 when met)."""
+    if budget.passed:
+        return 0.0
+    return abs(budget.margin) / abs(budget.limit) if budget.limit else math.inf
+
+
+def tt_reason(best, tried, bound):
+    """Why the high-pass corner at tt stays above the bound: the budgets that the candidates with a
+    lower corner miss, with their counts."""
+    corner = best[1]["tt"].corner_hz
+    if corner <= bound:
+        return ""
+    lower = [t for t in tried if t[1]["tt"].corner_hz < corner]
+    if not lower:
+        return "no candidate has a lower corner at tt"
+    counts = {}
+    for _, _, budgets in lower:
+        for b in budgets:
+            if not b.passed:
+                counts[b.name] = counts.get(b.name, 0) + 1
+    named = ", ".join(f"{name} ({n} of {len(lower)})" for name, n in sorted(counts.items(), key=lambda i: -i[1]))
+    return f"every candidate with a lower corner misses: {named}"
+
+
+# THE DC LOOP OF TODAY'S BLOCK
+class DcLoop:
+    """The DC loop that holds the outputs through the gates of M9/M10, as drawn: the bulk-driven pair
+    cm_pair, its mirrors cm_n and its active load rep_m9. Its gain from one output to that output is
+    the pair's transconductance into the node VB9P (or VB9N), the node's resistance, and M9 against
+    the output conductance; the element of FG9 and the gate's capacitance make its one slow pole, so
+    the crossover is that gain times the pole. The pair senses on its wells, so its transconductance
+    is the unit's gmbs, read from sizing/dc_loop/eta.csv."""
+
+    def __init__(self, sizer, cells=ROOT / "cells", eta=HERE / "dc_loop" / "eta.csv"):
+        self.sizer = sizer
+        self.gmbs = {}
+        for number, row in _rows(eta, ("kit", "corner", "gmbs_s")):
+            if row["kit"] == sizer.kit:
+                self.gmbs[row["corner"]] = _number(eta, number, row, "gmbs_s")
+        missing = [c for c in sizer.corners if c not in self.gmbs]
+        if missing:
+            raise SizingError(f"{eta}: no gmbs of the pair's unit for {sizer.kit} at {', '.join(missing)}")
+        try:
+            self.pair = read_description(cells / sizer.kit / "cm_pair.toml")
+            self.mirror = read_description(cells / sizer.kit / "cm_n.toml")
+            self.load = read_description(cells / sizer.kit / "rep_m9.toml")
+            self.out_p = read_description(cells / sizer.kit / "out_p.toml")
+            self.out_n = read_description(cells / sizer.kit / "out_n.toml")
+        except BaytilerError as error:
+            raise SizingError(str(error)) from error
+        self.tail = sizer.kit_plan.get("dc_loop_tail_ua", 3.0) * 1e-6
+
+    def _op(self, description, letter, current, corner, vds):
+        process, _, temp = self.sizer.corners[corner]
+        w = description.unit_counts()[letter] * description.w / 1000
+        point = self.sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds,
+                                             current / w)
+        gm = point["gm_id"] * current
+        return gm, gm / point["gm_gds"], point
+
+    def gain(self, corner):
+        """Loop gain at DC in each mode, from one output to itself."""
+        pair = self.pair.unit_counts()
+        total = sum(pair.values())
+        unit = self.tail / total
+        gmbs = self.gmbs[corner]
+        mirror = self.mirror.unit_counts()
+        load = self.load.unit_counts()
+        pull = mirror["C"] / mirror["A"]
+        push = load["A"] / load["R"] * mirror["G"] / mirror["F"]
+        i_node = pull * pair["A"] * unit
+        _, g_pull, _ = self._op(self.mirror, "C", i_node, corner, 0.4)
+        _, g_push, _ = self._op(self.load, "A", i_node, corner, 0.4)
+        r_node = 1 / (g_pull + g_push)
+        gm9, gds9, _ = self._op(self.out_p, "A", self.sizer.i_out, corner, 0.4)
+        _, gds7, _ = self._op(self.out_n, "A", self.sizer.i_out, corner, 0.4)
+        a_out = gm9 / (gds7 + gds9)
+        mean = (pair["A"] + pair["B"]) / total
+        modes = {"common": pull * pair["A"] * gmbs * (1 - mean) + push * pair["C"] * gmbs * mean,
+                 "differential": pull * pair["A"] * gmbs}
+        return {mode: i * r_node * a_out for mode, i in modes.items()}
+
+    def crossover(self, corner, g, c_t):
+        """Hz; zero where the loop gain never reaches one."""
+        pole = g / (2 * math.pi * c_t)
+        return {mode: (t0 * pole if t0 > 1 else 0.0) for mode, t0 in self.gain(corner).items()}
+
+
+# SIZING AND REPORT
+@dataclass
+class Pick:
+    gate: FloatingGate
+    candidate: Candidate
+    by_corner: dict
+    budgets: list
+    reason: str
+    tried: int
+    untabled: int               # candidates that the tables cannot judge at some corner
+
+
+def size_elements(elements):
+    picks = []
+    for gate in elements.gates:
+        (candidate, by_corner, budgets), tried, untabled = elements.pick(gate)
+        reason = tt_reason((candidate, by_corner, budgets), tried, elements.limits["thesis_corner_hz"])
+        picks.append(Pick(gate, candidate, by_corner, budgets, reason, len(tried), untabled))
+    return picks
+
+
+def least_c_t(limits, by_corner):
+    """F: the least C_T at which a conductance can hold the gate's own current within the shift bound
+    and still keep the high-pass corner at ff_hot within its bound, with the largest current of any
+    corner."""
+    current = max(abs(f.i_gate) + abs(f.i_offset) for f in by_corner.values())
+    return current / (limits["shift_max_mv"] * 1e-3 * 2 * math.pi * limits["hot_corner_max_hz"])
+
+
+def _sci(x):
+    return f"{x:.3g}"
+
+
+def report(elements, picks):
+    sizer = elements.sizer
+    lines = ["### QFG bias elements", "",
+             f"Reference chain: {elements.input_a * 1e6:g} uA into the first stage; "
+             + "; ".join(f"stage {s.name} {s.kind}MOS, diode of {s.diode}"
+                         + (f", {s.series} in series into {s.feeds}" if s.feeds else "") for s in elements.stages)
+             + f"; units {elements.kit_plan['chain_l']:g} um long.", "",
+             "| gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) "
+             "| high-pass corner at tt (Hz) | candidates judged | not in the tables |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for p in picks:
+        tt = p.by_corner["tt"]
+        lines.append(f"| {p.gate.name} | {p.gate.device} {p.gate.w:g}/{p.gate.l:g} | {p.candidate.label()} | "
+                     f"{_sci(tt.i_pr)} | {tt.c_t * 1e15:.0f} | {least_c_t(elements.limits, p.by_corner) * 1e15:.0f} | "
+                     f"{_sci(tt.corner_hz)} | {p.tried} | {p.untabled} |")
+    units = {corner: elements.stage_units(corner) for corner in sizer.corners}
+    lines += ["", "| chain, current a diode unit (A) | " + " | ".join(sizer.corners) + " |",
+              "|---|" + "---|" * len(sizer.corners)]
+    for s in elements.stages:
+        lines.append(f"| stage {s.name} | " + " | ".join(_sci(units[c][s.name]) for c in sizer.corners) + " |")
+    for p in picks:
+        loop = p.gate.dc_loop and elements.dc_loop is not None
+        lines += ["", f"#### {p.gate.name}: {p.candidate.label()}", "",
+                  "| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |"
+                  + (" DC loop crossover, common / differential (Hz) |" if loop else ""),
+                  "|---|---|---|---|---|---|---|---|---|" + ("---|" if loop else "")]
+        for corner, f in p.by_corner.items():
+            row = (f"| {corner} | {f.vb:.3f} | {_sci(f.i_pr)} | {_sci(f.g)} | {f.c_t * 1e15:.0f} | {_sci(f.tau)} | "
+                   f"{f.shift_mv:.3f} | {_sci(f.corner_hz)} | {f.headroom(p.candidate.kind):.3f} |")
+            if loop:
+                row += f" {_sci(f.crossover['common'])} / {_sci(f.crossover['differential'])} |"
+            lines.append(row)
+        lines += ["", "| budget | value | limit | margin | where | |", "|---|---|---|---|---|---|"]
+        for b in p.budgets:
+            value = f"{b.value:.4g}" if abs(b.value) >= 1e-9 else "0"
+            lines.append(f"| {b.name} | {value} {b.unit} | {b.sense} {b.limit:g} | {b.margin:.3g} | {b.where} | "
+                         f"{'met' if b.passed else 'NOT MET'} |")
+        if p.reason:
+            lines += ["", f"The corner at tt stays above {elements.limits['thesis_corner_hz']:g} Hz: {p.reason}."]
+    if elements.dc_loop is not None:
+        gains = {corner: elements.dc_loop.gain(corner) for corner in sizer.corners}
+        lines += ["", "| DC loop gain at DC (dB) | " + " | ".join(sizer.corners) + " |",
+                  "|---|" + "---|" * len(sizer.corners)]
+        for mode in ("common", "differential"):
+            lines.append(f"| {mode} mode | " + " | ".join(f"{20 * math.log10(gains[c][mode]):.1f}"
+                                                         for c in sizer.corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def sizes_lines(elements, picks):
+    lines = ["[chain]", f"input_a = {elements.input_a:g}", f"w = {elements.kit_plan['unit_w']:g}",
+             f"l = {elements.kit_plan['chain_l']:g}", ""]
+    for s in elements.stages:
+        lines += [f"[chain.{s.name}]", f'kind = "{s.kind}"', f"diode = {s.diode}"]
+        if s.feeds:
+            lines += [f'feeds = "{s.feeds}"', f"series = {s.series}"]
+        lines.append("")
+    for p in picks:
+        c = p.candidate
+        lines += [f"[element.{p.gate.name}]", f'kind = "{c.kind}"', f"w = {elements.kit_plan['unit_w']:g}",
+                  f"l = {c.l:g}", f"series = {c.series}",
+                  f"replicas = {c.replicas}", f'output_stage = "{elements.last_stage(c.kind).name}"',
+                  f"output_series = {c.output}", f"i_pr_tt_a = {p.by_corner['tt'].i_pr:.3g}",
+                  f"met = {'true' if all(b.passed for b in p.budgets) else 'false'}", ""]
+    return lines

@@ -1,0 +1,305 @@
+import copy
+import math
+import shutil
+import tomllib
+
+import pytest
+
+from conftest import CASES, ROOT
+from sizing import elements as bias
+from sizing import ota
+
+PLAN = ROOT / "sizing" / "plan.toml"
+TABLES = ROOT / "sizing" / "gmid"
+PSEUDO_RES = CASES / "pseudo_res_r.csv"
+STAND_IN = CASES / "bias_element"           # tables from the weak-inversion law, see make_tables.py
+
+
+@pytest.fixture(scope="module")
+def plan():
+    with open(PLAN, "rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.fixture(scope="module")
+def stand_in():
+    return (bias.ElementTable(STAND_IN / "elements.csv"), bias.MirrorTable(STAND_IN / "mirrors.csv"),
+            bias.GateTable(STAND_IN / "gates.csv"))
+
+
+def make(kit, plan, stand_in):
+    sizer = ota.Sizer(kit, plan, ota.load_tables(TABLES / f"{kit}.csv"), ota.read_pseudo_res(PSEUDO_RES))
+    share, *_ = sizer.run()
+    return bias.Elements(sizer, share * sizer.i1, plan, *stand_in, dc_loop=bias.DcLoop(sizer))
+
+
+def figures(**changed):
+    base = dict(vb=0.4, i_pr=1e-12, g=1e-11, c_t=1e-12, i_gate=0.0, i_offset=0.0, v_gate=-0.2, vdd=0.8)
+    base.update(changed)
+    return bias.Figures(**base)
+
+
+# THE STAND-IN LAW
+def test_element_reads_its_law_back(stand_in):
+    elements, *_ = stand_in
+    ut = bias.thermal_voltage(27)
+    v, g, _ = elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 1e-11, 4)
+    assert g == pytest.approx(1e-11 / (4 * ut), rel=1e-3)
+    # between grid points, log-log: the law is linear in I
+    _, g, _ = elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 2e-11, 4)
+    assert g == pytest.approx(2e-11 / (4 * ut), rel=1e-3)
+
+
+def test_nmos_kind_interpolates_between_bias_ends(stand_in):
+    elements, *_ = stand_in
+    low = elements.lookup("sky130A", "n", 20, "tt", 85, 0.2, 1e-11, 1)[2]
+    high = elements.lookup("sky130A", "n", 20, "tt", 85, 0.3, 1e-11, 1)[2]
+    middle = elements.lookup("sky130A", "n", 20, "tt", 85, 0.25, 1e-11, 1)[2]
+    assert middle == pytest.approx((low + high) / 2)
+    assert elements.lookup("sky130A", "n", 20, "tt", 85, 0.7, 1e-11, 1) is None      # above the table
+
+
+def test_chain_is_the_product_of_its_ratios(plan, stand_in):
+    # The stand-in mirror copies I_unit/N exactly
+    elements = make("sky130A", plan, stand_in)
+    units = elements.stage_units("tt")
+    chain = plan["elements"]["kits"]["sky130A"]["chain"]
+    expected = chain["input_a"]
+    for stage, after in zip(chain["stages"], chain["stages"][1:] + [None]):
+        expected /= stage["diode"]
+        assert units[stage["name"]] == pytest.approx(expected), stage["name"]
+        if after:
+            expected /= stage["series"]
+    assert len(units) == len(chain["stages"]) == 4
+
+
+def test_floating_gates_read_from_the_block(plan, stand_in):
+    gates = {g.name: g for g in make("sky130A", plan, stand_in).gates}
+    assert gates["FG1"].c_fixed == pytest.approx(1100e-15)     # C_G and C_F1 of cap_input
+    assert gates["FG9"].c_fixed == pytest.approx(600e-15)      # C_G9 of cap_output
+    assert (gates["FG1"].device, gates["FG1"].w, gates["FG1"].l) == ("nfet_01v8_lvt", 48, 1)
+
+
+# JUST PAST EACH BOUND
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_each_bound_fails_just_past_it_and_passes_just_inside(kit, plan, stand_in):
+    elements = make(kit, plan, stand_in)
+    gate = next(g for g in elements.gates if g.dc_loop)
+    candidate = next(elements.candidates(gate))
+    units = {c: elements.stage_units(c) for c in elements.sizer.corners}
+    by_corner = elements.evaluate(gate, candidate, units)
+    budgets = elements.budgets(gate, candidate, by_corner)
+    assert {b.key for b in budgets} == {"cold_tau_max_s", "shift_max_mv", "hot_corner_max_hz", "headroom_min_v",
+                                        "dc_loop_crossover_max_hz"}
+    for budget in budgets:
+        scale = max(abs(budget.value), 1e-6)
+        for past, passes in ((1e-6 * scale, False), (-1e-6 * scale, True)):
+            changed = copy.deepcopy(plan)
+            step = budget.margin + past
+            changed["elements"]["limits"][budget.key] += -step if budget.sense == "max" else step
+            again = bias.Elements(elements.sizer, elements.i3, changed, *stand_in, gates=elements.gates,
+                                  dc_loop=elements.dc_loop)
+            found = [b for b in again.budgets(gate, candidate, by_corner) if b.name == budget.name][0]
+            assert found.passed is passes, (budget.name, past, found)
+
+
+# WORST CORNER, BOTH ORDERS
+def judge(plan, stand_in, by_corner):
+    elements = make("sky130A", plan, stand_in)
+    gate = next(g for g in elements.gates if not g.dc_loop)
+    return {b.name: b for b in elements.budgets(gate, bias.Candidate("p", 20, 1, 1, 1), by_corner)}
+
+
+def corners(**special):
+    names = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold", "sf_cold", "fs_cold")
+    return {name: special.get(name, figures()) for name in names}
+
+
+@pytest.mark.parametrize("first", ["ss_hot", "tt"])
+def test_gate_current_worst_is_the_largest_in_either_order(plan, stand_in, first):
+    big, small = figures(i_gate=-5e-13), figures(i_gate=2e-13)
+    order = {"ss_hot": big, "tt": small} if first == "ss_hot" else {"tt": small, "ss_hot": big}
+    by_corner = dict(order, **{k: v for k, v in corners().items() if k not in order})
+    budget = judge(plan, stand_in, by_corner)["gate shift by its own currents"]
+    assert budget.where == "ss_hot" and budget.value == pytest.approx(50.0) and not budget.passed
+
+
+def test_gate_current_and_offset_add_whatever_their_signs(plan, stand_in):
+    by_corner = corners(tt=figures(i_gate=-4e-14, i_offset=5e-14))
+    assert judge(plan, stand_in, by_corner)["gate shift by its own currents"].value == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("first", ["ss_cold", "fs_cold"])
+def test_least_conductance_at_cold_is_the_worst_in_either_order(plan, stand_in, first):
+    low, high = figures(g=5e-13), figures(g=5e-12)
+    order = {"ss_cold": low, "fs_cold": high} if first == "ss_cold" else {"fs_cold": high, "ss_cold": low}
+    by_corner = dict(order, **{k: v for k, v in corners().items() if k not in order})
+    budget = judge(plan, stand_in, by_corner)["C_T/G at -40 C"]
+    assert budget.where == "ss_cold" and budget.value == pytest.approx(2.0) and not budget.passed
+
+
+def test_a_low_conductance_when_hot_is_not_judged_as_cold(plan, stand_in):
+    by_corner = corners(ss_hot=figures(g=1e-14))
+    assert judge(plan, stand_in, by_corner)["C_T/G at -40 C"].passed
+
+
+@pytest.mark.parametrize("kind, v_gate, room", [("p", -0.35, 0.05), ("n", 0.35, 0.05)])
+def test_replica_headroom_by_kind(plan, stand_in, kind, v_gate, room):
+    f = figures(vb=0.4, v_gate=v_gate, vdd=0.8)
+    assert f.headroom(kind) == pytest.approx(room)
+
+
+# THE PICK
+def test_pick_meets_every_budget_where_one_can(plan, stand_in):
+    elements = make("sky130A", plan, stand_in)
+    gate = next(g for g in elements.gates if g.name == "FG1")
+    (candidate, by_corner, budgets), tried, _ = elements.pick(gate)
+    assert all(b.passed for b in budgets)
+    met = [t for t in tried if all(b.passed for b in t[2])]
+    lowest = min(t[1]["tt"].corner_hz for t in met)
+    assert by_corner["tt"].corner_hz <= max(plan["elements"]["limits"]["thesis_corner_hz"], 1.05 * lowest)
+
+
+def test_pick_takes_the_least_miss_where_none_meets(plan, stand_in):
+    changed = copy.deepcopy(plan)
+    changed["elements"]["limits"]["hot_corner_max_hz"] = 1e-6
+    elements = make("sky130A", changed, stand_in)
+    gate = next(g for g in elements.gates if g.name == "FG1")
+    (candidate, by_corner, budgets), tried, _ = elements.pick(gate)
+    miss = max(bias.shortfall(b) for b in budgets)
+    assert miss > 0
+    assert miss == min(max(bias.shortfall(b) for b in t[2]) for t in tried)
+
+
+def test_i_pr_outside_its_bounds_stops_and_names_the_bound(plan, stand_in):
+    changed = copy.deepcopy(plan)
+    changed["elements"]["limits"]["i_pr_max_a"] = 1e-15
+    elements = make("sky130A", changed, stand_in)
+    with pytest.raises(ota.SizingError, match="i_pr_max_a"):
+        elements.pick(elements.gates[0])
+
+
+def test_main_writes_nothing_when_i_pr_is_out_of_reach(plan, tmp_path):
+    changed = tmp_path / "plan.toml"
+    text = PLAN.read_text().replace("i_pr_max_a = 1e-9", "i_pr_max_a = 1e-15")
+    assert text != PLAN.read_text()
+    changed.write_text(text)
+    out = tmp_path / "sizes"
+    assert ota.main(["--plan", str(changed), "--units", str(STAND_IN), "--out", str(out)]) == 2
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_main_writes_nothing_without_the_unit_tables(tmp_path):
+    out = tmp_path / "sizes"
+    assert ota.main(["--units", str(tmp_path / "none"), "--out", str(out)]) == 2
+    assert not out.exists() or not any(out.iterdir())
+
+
+# MISSING OR GARBLED TABLES
+@pytest.mark.parametrize("reader", [bias.ElementTable, bias.MirrorTable, bias.GateTable])
+def test_missing_table_fails(reader, tmp_path):
+    with pytest.raises(ota.SizingError, match="No such file"):
+        reader(tmp_path / "none.csv")
+
+
+def garbled(tmp_path, name, change):
+    lines = (STAND_IN / name).read_text().splitlines()
+    lines = change(lines)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reader, name", [(bias.ElementTable, "elements.csv"), (bias.MirrorTable, "mirrors.csv"),
+                                          (bias.GateTable, "gates.csv")])
+def test_garbled_tables_fail(reader, name, tmp_path):
+    def drop_column(lines):
+        head = lines[1].split(",")
+        keep = [i for i, column in enumerate(head) if column != "converged"]
+        return lines[:1] + [",".join(line.split(",")[i] for i in keep) for line in lines[1:]]
+
+    def cut_row(lines):
+        return lines[:3] + [lines[3].rsplit(",", 2)[0]] + lines[4:]
+
+    def word(lines):
+        fields = lines[3].split(",")
+        fields[-2] = "ohm"
+        return lines[:3] + [",".join(fields)] + lines[4:]
+
+    def flag(lines):
+        return lines[:3] + [lines[3].rsplit(",", 1)[0] + ",yes"] + lines[4:]
+
+    for change, message in ((drop_column, "no column converged"), (cut_row, "row 3 does not have"),
+                            (word, "row 3, .* is not a number"), (flag, "converged is 'yes'"),
+                            (lambda lines: lines[:2], "no rows")):
+        with pytest.raises(ota.SizingError, match=message):
+            reader(garbled(tmp_path, name, change))
+
+
+def test_converged_row_with_nan_fails(tmp_path):
+    def nan(lines):
+        fields = lines[3].split(",")
+        fields[11] = "nan"
+        return lines[:3] + [",".join(fields)] + lines[4:]
+    with pytest.raises(ota.SizingError, match="converged but holds nan"):
+        bias.ElementTable(garbled(tmp_path, "elements.csv", nan))
+
+
+def test_unconverged_point_is_no_figure(tmp_path):
+    def unconverged(lines):
+        return [line[:-1] + "0" if ",tt,27,0.5,1e-11,4," in line and line.startswith("sky130A,p,") else line
+                for line in lines]
+    path = garbled(tmp_path, "elements.csv", unconverged)
+    elements = bias.ElementTable(path)
+    assert elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 1e-11, 4) is None
+    assert elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 2e-11, 4) is None
+    assert elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 3e-11, 4) is not None
+    assert elements.lookup("sky130A", "p", 20, "tt", 27, 0.5, 1e-10, 4) is not None
+
+
+def test_table_without_a_corner_fails(plan, stand_in, tmp_path):
+    path = garbled(tmp_path, "mirrors.csv", lambda lines: [line for line in lines if ",ff,85," not in line])
+    elements = make("sky130A", plan, (stand_in[0], bias.MirrorTable(path), stand_in[2]))
+    with pytest.raises(ota.SizingError, match="at ff, 85 C"):
+        elements.stage_units("ff_hot")
+
+
+def test_gate_current_outside_its_table_fails(stand_in):
+    *_, gates = stand_in
+    with pytest.raises(ota.SizingError, match="no converged gate current at \\|VGS\\| = 0.900"):
+        gates.density("ihp-sg13g2", "sg13_lv_nmos", 1, "tt", 27, 0.9)
+
+
+# THE DC LOOP
+def test_dc_loop_crossover_is_its_gain_times_the_pole(plan, stand_in):
+    loop = make("sky130A", plan, stand_in).dc_loop
+    gain = loop.gain("tt")
+    crossover = loop.crossover("tt", 1e-12, 1e-12)
+    for mode in ("common", "differential"):
+        assert crossover[mode] == pytest.approx(gain[mode] / (2 * math.pi))
+    assert loop.crossover("tt", 1e-12, 1e-12)["common"] > 0
+
+
+def test_committed_unit_tables_are_the_stand_ins_generator_output(tmp_path):
+    shutil.copy(STAND_IN / "make_tables.py", tmp_path)
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, str(tmp_path / "make_tables.py")], check=True)
+    for name in ("elements.csv", "mirrors.csv", "gates.csv"):
+        assert (tmp_path / name).read_text() == (STAND_IN / name).read_text(), name
+
+
+def test_candidates_the_tables_cannot_judge_are_counted(plan, stand_in):
+    # The stand-in's nMOS bias ends stop at 0.6 V, and VB3 reaches 0.64 V at ff_hot on sky130A
+    elements = make("sky130A", plan, stand_in)
+    gate = next(g for g in elements.gates if g.name == "FG3")
+    assert elements.gate_point(gate, "ff_hot")[0] > 0.6
+    _, tried, untabled = elements.pick(gate)
+    nmos = sum(1 for c in elements.candidates(gate) if c.kind == "n")
+    assert untabled == nmos and len(tried) + untabled == len(list(elements.candidates(gate)))
+
+
+def test_least_c_t_against_a_hand_figure(plan):
+    by_corner = corners(ss_hot=figures(i_gate=6e-13, i_offset=-4e-13))
+    # 1 pA within 10 mV asks 1e-10 S, which a 100 Hz corner allows on 1e-10/(2 pi 100) F
+    assert bias.least_c_t(plan["elements"]["limits"], by_corner) == pytest.approx(1e-10 / (2 * math.pi * 100))
