@@ -30,3 +30,16 @@ def test_drawn_cell_follows_the_sizes(kit, name, role):
         counts = description.unit_counts()
         assert counts["A"] == counts["B"] == sizes["units"]
         assert sizes["w"] == pytest.approx(sizes["units"] * role["unit_w"])
+
+
+# The bias elements and their chain are typed out from the sizes by cells/make_bias_cells.py.
+def test_bias_cells_are_what_the_generator_writes(tmp_path):
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, str(ROOT / "cells" / "make_bias_cells.py"), "--out", str(tmp_path)], check=True,
+                   capture_output=True)
+    written = sorted(tmp_path.glob("*/*.toml"))
+    assert written
+    for path in written:
+        committed = ROOT / "cells" / path.parent.name / path.name
+        assert committed.read_text() == path.read_text(), committed

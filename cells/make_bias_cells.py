@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Writes the descriptions of the QFG bias elements and their reference chain under cells/<kit>/ from
+the sizes that sizing/ota.py wrote (sizing/sizes/<kit>.toml), for every kit or the kits named."""
+import argparse
+import pathlib
+import tomllib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+KITS = {"sky130A": {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt"},
+        "ihp-sg13g2": {"p": "sg13_lv_pmos", "n": "sg13_lv_nmos"}}
+
+
+# PATTERN
+def spread(counts):
+    """A sequence that holds each letter counts[letter] times, each letter spread evenly along it."""
+    places = [((k + 0.5) / n, letter) for letter, n in counts.items() for k in range(n)]
+    return [letter for _, letter in sorted(places)]
+
+
+def centred(counts):
+    """Rows in which every device is centred. Even counts go as pairs of units turned through half a
+    turn about the array's centre; one odd count takes the middle of a row of odd length. Two rows at
+    most, so that every diffusion lies near the guard ring (LU.b on ihp-sg13g2 asks 20 um)."""
+    odd = [letter for letter, n in counts.items() if n % 2]
+    if len(odd) > 1:
+        raise SystemExit(f"devices {', '.join(odd)} all have odd counts; one array centres one at most")
+    half = spread({letter: n // 2 for letter, n in counts.items() if n // 2})
+    if odd:
+        return ["".join(half + odd + half[::-1])]
+    return ["".join(half), "".join(half[::-1])]
+
+
+# DESCRIPTIONS
+def device_lines(letter, d, g, s, series=False):
+    lines = ["", f"[devices.{letter}]", f'd = "{d}"', f'g = "{g}"', f's = "{s}"']
+    return lines + (["series = true"] if series else [])
+
+
+def description(kit, kind, w, l, devices, comment):
+    counts = {letter: n for letter, (n, *_) in devices.items()}
+    bulk, ring = ("VSS", "ptap") if kind == "n" else (None, "ntap")
+    if bulk is None:
+        bulk = "VDD" if any(s == "VDD" for _, _, _, s, _ in devices.values()) else "VB"
+    lines = [f"# {line}" if line else "#" for line in comment]
+    lines += ["# Written by cells/make_bias_cells.py from sizing/sizes; do not edit.",
+              f'kit = "{kit}"', f'device = "{KITS[kit][kind]}"', "matched = false",
+              "pattern = [" + ", ".join(f'"{row}"' for row in centred(counts)) + "]",
+              "dummy_ring = 1", f'guard_ring = "{ring}"', f'bulk = "{bulk}"', "", "[unit]", f"w = {w:g}", f"l = {l:g}"]
+    for letter, (_, d, g, s, series) in devices.items():
+        lines += device_lines(letter, d, g, s, series)
+    return "\n".join(lines) + "\n"
+
+
+def element_cell(kit, gate, element, alone):
+    kind, n, k = element["kind"], element["series"], element["replicas"]
+    source = "VB"
+    if alone:
+        devices = {"A": (n, "FG", "VG", source, True)}
+        what = [f"The bias element of {gate} alone: device A, {n} units in series from the bias end VB to the",
+                "floating gate FG, its gate on VG."]
+    else:
+        devices = {"A": (n, "FGA", "VG", source, True), "B": (n, "FGB", "VG", source, True)}
+        what = [f"The bias element of the pair {gate}: devices A and B, {n} units in series each from the bias end",
+                "VB to the floating gates FGA and FGB, their gates on VG."]
+    devices["R"] = (k, "VG", "VG", source, False)
+    well = "its source and well on VB" if kind == "p" else "its source on VB and its body on VSS"
+    feed = "a current sink" if kind == "p" else "a current source"
+    comment = what + [f"R is the replica, {k} diode-connected units on VG, {well}, fed by {feed} of the",
+                      "reference chain. The element then conducts about I_PR/(N k UT) at zero volts across it."]
+    return description(kit, kind, element["w"], element["l"], devices, comment)
+
+
+LETTERS = "ABCEFGHJKLMNPQRSTU"                  # D is a dummy
+
+
+def chain_cells(kit, sizes, replicas):
+    """The chain's nMOS and pMOS cells: each stage's diode, the output that feeds the next stage, and one
+    output for every replica that hangs on the stage."""
+    chain = sizes["chain"]
+    stages = {name: value for name, value in chain.items() if isinstance(value, dict)}
+    # A stage that no replica hangs on, and that feeds no stage one does, is left out with the output
+    # that would feed it.
+    needed = {element["output_stage"] for _, element in replicas}
+    while True:
+        more = {name for name, stage in stages.items() if stage.get("feeds") in needed} - needed
+        if not more:
+            break
+        needed |= more
+    stages = {name: dict(stage) for name, stage in stages.items() if name in needed}
+    for stage in stages.values():
+        if stage.get("feeds") not in stages:
+            stage.pop("feeds", None)
+    nets = {name: f"{name}D" for name in stages}              # a stage's diode node
+    first = next(name for name in stages if name not in {s.get("feeds") for s in stages.values()})
+    nets[first] = "IREF"
+    cells = {"n": {}, "p": {}}
+    outputs = {"n": [], "p": []}
+    letters = {"n": iter(LETTERS), "p": iter(LETTERS)}
+    for name, stage in stages.items():
+        kind = stage["kind"]
+        rail = "VSS" if kind == "n" else "VDD"
+        letter = next(letters[kind])
+        cells[kind][letter] = (stage["diode"], nets[name], nets[name], rail, False)
+        outputs[kind].append(f"{letter}, the diode of stage {name}")
+        if "feeds" in stage:
+            letter = next(letters[kind])
+            cells[kind][letter] = (stage["series"], nets[stage["feeds"]], nets[name], rail, True)
+            outputs[kind].append(f"{letter}, {stage['series']} in series into stage {stage['feeds']}")
+    for gate, element in replicas:
+        stage = element["output_stage"]
+        kind = stages[stage]["kind"]
+        rail = "VSS" if kind == "n" else "VDD"
+        letter = next(letters[kind])
+        cells[kind][letter] = (element["output_series"], f"S{gate[2:]}", nets[stage], rail, True)
+        outputs[kind].append(f"{letter}, {element['output_series']} in series to the replica of {gate}")
+    texts = {}
+    for kind, devices in cells.items():
+        if not devices:
+            continue
+        name = "pr_ref_n" if kind == "n" else "pr_ref_p"
+        comment = [f"The {'nMOS' if kind == 'n' else 'pMOS'} half of the reference chain of the QFG bias elements.",
+                   "Each stage's diode takes the current of the stage before it (IREF, a copy of IBIAS, into the",
+                   "first), and outputs of units in series copy it down. Its node is named after the stage."]
+        comment += [f"  {line}" for line in outputs[kind]]
+        texts[name] = description(kit, kind, chain["w"], chain["l"], devices, comment)
+    return texts
+
+
+def gates_of(plan):
+    """(gate, alone) for every array: the pairs once, a gate drawn alone once for each of its nets."""
+    for gate, spec in plan["elements"]["gates"].items():
+        for name in spec.get("alone", []):
+            yield gate, name
+        if "alone" not in spec:
+            yield gate, None
+
+
+def write(kit, plan, sizes_folder, out):
+    with open(sizes_folder / f"{kit}.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    texts = {}
+    for gate, spec in plan["elements"]["gates"].items():
+        texts[f"pr_{spec['role']}"] = element_cell(kit, gate, sizes["element"][gate], "alone" in spec)
+    replicas = [(name or gate, sizes["element"][gate]) for gate, name in gates_of(plan)]
+    texts.update(chain_cells(kit, sizes, replicas))
+    (out / kit).mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / kit / f"{name}.toml").write_text(text)
+    return sorted(texts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizes", default=ROOT / "sizing" / "sizes", type=pathlib.Path)
+    parser.add_argument("--out", default=HERE, type=pathlib.Path)
+    parser.add_argument("kits", nargs="*", default=list(KITS))
+    args = parser.parse_args(argv)
+    with open(ROOT / "sizing" / "plan.toml", "rb") as handle:
+        plan = tomllib.load(handle)
+    for kit in args.kits:
+        print(kit, " ".join(write(kit, plan, args.sizes, args.out)))
+
+
+if __name__ == "__main__":
+    main()

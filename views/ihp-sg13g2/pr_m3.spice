@@ -1,0 +1,36 @@
+* pr_m3: written by baytiler from pr_m3.toml, not from the drawn shapes
+.subckt pr_m3 FGA VG FGB VB
+XDUMMY_R0C0 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C1 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C2 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C3 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C4 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C5 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C6 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C7 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C8 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C9 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R0C10 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R1C0 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R1C1 FGA VG A_1 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C2 FGB VG B_1 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R1C3 A_1 VG A_2 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C4 B_1 VG B_2 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R1C5 VG VG VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C6 B_2 VG B_3 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R1C7 A_2 VG A_3 VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C8 B_3 VG VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R1C9 A_3 VG VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R1C10 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C0 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C1 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C2 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C3 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C4 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C5 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C6 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C7 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C8 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C9 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XDUMMY_R2C10 VB VB VB VB sg13_lv_pmos w=0.3u l=20u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+.ends pr_m3
