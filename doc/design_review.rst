@@ -211,3 +211,23 @@ Found while building the primitives
      - high
      - In part. The loop has an active load, which takes the first cut's 38.9 mV sigma to 30.3 mV and its output common mode from -233 to +108 mV down to -72 to +39 mV. The rest is the mismatch of the pair and the mirrors: a trial with cm_pair, cm_n and rep_m9 4 to 32 times larger gives 5.4 mV, so the next pass sizes the loop for matching in the sizing code.
      - the offset bench (``signoff run``, row offset_sigma), failing at 30.3 mV; trials in ``doc/ota_schematic.md`` (The DC loop)
+
+Revisions after the first schematic
+-----------------------------------
+
+The revisions of the architecture that the first schematic forced ("Revisions after the first schematic" there), as each is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A pseudo-resistor with its gate on VDD conducts 6e-19 S at ss and -40 C on sky130A, so the floating gates have no solvable DC path (F8), and on ihp-sg13g2 it cannot carry the gate current of the QFG devices (F5).
+     - high
+     - Every floating gate is held by an element of N units in series on the gate of a replica of k diode units that carries I_PR from a chain of mirrors of IBIAS: the cutoff-pMOS kind (source and well on the bias end, a sink on the replica) or the same in nMOS (body on VSS, a source on the replica). The sizing code picks kind, length, N, k and the chain output of each gate from unit-device tables against five budgets at every corner (``doc/sizing.md``, QFG bias elements). Drawn on both kits as pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n and pr_ref_p, with devices in series added to the library. Three design changes came from the runs: the chain's last stage takes a wide diode and short outputs (fewer units for the same current); a fourth, pMOS, stage feeds the nMOS replicas at picoamperes (from the pMOS stage at 91 pA the corner of FG3 at tt was 118 Hz); and outputs stop at 4 units in series, because 16 gave sky130A arrays whose channels broke Magic's LU.2 and LU.3.
+     - ``sizing/sizes/budgets.md`` from ``python3 sizing/ota.py``: on sky130A FG1 and FG7 meet every budget (corners at tt of 0.65 and 0.92 Hz, C_T/G at most 0.34 s at -40 C, ff_hot corners 67 and 98 Hz); FG3 and FG9 miss headroom, since their bias ends span 0.03 to 0.64 V (F7), and FG9 the DC loop's 30 Hz; on ihp-sg13g2 every gate misses shift and ff_hot corner at today's C_T (F5). DRC, LVS, pex and rebuilt pass on all twelve cells (``signoff run ... --only drawn,rebuilt`` on both configurations), and our centroid, edge-dummy, ring and IHP rule checks pass; the sizing code's tests are in ``tests/test_elements.py``. Not yet in the OTA; every miss stands in ``signoff/pending``

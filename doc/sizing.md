@@ -6,7 +6,7 @@ The OTA is sized by code that reads simulated device data, so a change of kit or
 |---|---|---|
 | gm/ID tables of the unit devices, 5 process sections at -40, 27 and 85 C | `make gmid` (`sizing/gmid/run.py`, 30 ngspice runs, about 20 s on 4 cores) | `sizing/gmid/<kit>.csv` |
 | pseudo-resistor r against the voltage across it, tt, ss and ff at -40, 27 and 85 C | `python3 sizing/pseudo_res/run.py` (58 runs, about 50 s) | `sizing/pseudo_res/pseudo_res.csv` |
-| widths, I3/I1 and every budget at every corner | `python3 sizing/ota.py` | `sizing/sizes/<kit>.toml`, `sizing/sizes/budgets.md` |
+| widths, I3/I1 and every budget at every corner, and the QFG bias elements (below) | `python3 sizing/ota.py` | `sizing/sizes/<kit>.toml`, `sizing/sizes/budgets.md` |
 
 The tables were checked by hand at one point (`sizing/gmid/README.md`). For the sky130A nfet_01v8_lvt at L = 1 um, tt, 27 C and VDS = 0.2 V, the slope of ID from VGS = 0 to 0.1 V gives n = 1.31, so 1/(n UT) is 29.6 /V, and the table's gm/ID at VGS = 0 is 29.6 /V. In strong inversion (VGS = 0.8 V, VDS = 0.4 V) 2/(VGS - VT) is 6.54 /V against 5.99 /V in the table.
 
@@ -75,6 +75,71 @@ Other figures of the same run:
 | QFG corner at 85 C, ff | 15.4 Hz | 1.65 Hz |
 | output-stage corner at 85 C with 1 + gm7/gds (S3), ff | 2,021 Hz | 70 Hz |
 
+## QFG bias elements
+
+Revision R1 holds every floating gate by an element of N units in series from its bias end VB to the gate, with every gate of the element on a node VG that a replica sets. The replica is k diode-connected units of the same kind on VB, and it carries a reference current I_PR from a chain of mirrors that starts from a copy of IBIAS. In weak inversion the element then conducts about I_PR/(N k UT) at zero volts across it. The pMOS kind has its source and well on VB and a current sink on VG, and serves bias ends high enough for that sink. The nMOS kind has its source on VB and its body on VSS, with a current source from VDD on VG, and serves low bias ends.
+
+| step | command | output |
+|---|---|---|
+| element, mirror stage and QFG gate current, unit devices at the tt, ss and ff sections at -40, 27 and 85 C and at sf and fs at -40 C | `python3 sizing/bias_element/run.py` (about 9 minutes on five workers) | `sizing/bias_element/{elements,mirrors,gates}.csv`, described in `sizing/bias_element/results.md` |
+| gmbs of the DC loop's bulk-driven unit at every corner | `python3 sizing/dc_loop/run.py` (14 runs, about 15 s) | `sizing/dc_loop/eta.csv` |
+| kind, unit length, N, k and chain output of every floating gate, with every budget at every corner | `python3 sizing/ota.py` (through `sizing/elements.py`) | `sizing/sizes/<kit>.toml`, section QFG bias elements of `sizing/sizes/budgets.md` |
+| the cells of the elements and the chain | `python3 cells/make_bias_cells.py` | `cells/<kit>/pr_m1`, `pr_m3`, `pr_m7`, `pr_m9`, `pr_ref_n`, `pr_ref_p` |
+
+The cells pr_m1, pr_m3 and pr_m7 hold the pairs of gates FG1/FG2, FG3/FG4 and FG7/FG8 with one replica each. M9 and M10 sit on bias ends of their own (VB9P, VB9N), so pr_m9 holds one gate and its replica, and the OTA will place it twice. pr_ref_n and pr_ref_p are the two halves of the chain. They are not in the OTA yet, which still holds its floating gates with the old pseudo_res and its gate on VDD.
+
+### How the code picks
+
+- For every floating gate it reads from the block description the capacitors on the gate and the QFG device whose gate it is. C_T is their sum, with the device's gate capacitance at its current density from the gm/ID tables.
+- The bias end at each corner follows the device's own density: VB1 = VGS1 + 0.1 V (the tail copy), VB3 = VDD - VSG3, VB7 = VGS7 and VB9 = VDD - VSG9.
+- The chain is fixed in `sizing/plan.toml`: 0.75 uA into an nMOS diode of 16 units (stage A), outputs of 8 units in series into a pMOS diode of 8 (B), then into an nMOS diode of 8 (C) and a pMOS diode of 2 (D), all of 10 um units. The replicas of the pMOS kind hang on stage C and those of the nMOS kind on stage D, each through an output of 2 or 4 units in series. Each stage's current at each corner comes from the mirror table, so the chain's leakage at 85 C and the excess share of a sky130A stack are counted.
+- The candidates are every kind, unit length (10 or 20 um), N (2, 4 or 8), k (1, 2, 4 or 8) and chain output (2 or 4 units). For each, at every corner, the element table gives the replica's gate and the element's G and offset current at I_PR/k, the gate table gives the QFG device's gate current at its VGS, and the code judges:
+
+| budget | limit |
+|---|---|
+| C_T/G at every -40 C corner | at most 1 s |
+| shift of the gate, (\|gate current\| + \|offset current\|)/G, at every corner | at most 10 mV |
+| high-pass corner G/(2 pi C_T) at ff_hot | at most 100 Hz |
+| room of the sink (pMOS kind, VG above VSS) or source (nMOS kind, VDD above VG) | at least 0.08 V |
+| crossover of the DC loop in both modes, gates that the loop drives, every corner | at most 30 Hz |
+
+- Of the candidates that meet every budget, it takes the least gate length of element, replica and chain output among those with a corner at tt below the thesis's 1 Hz (below it a lower corner buys nothing), or else among those within 5 % of the lowest corner. Where none meets every budget, it takes the one whose worst budget misses least and prints why no lower corner at tt was reached.
+- The two currents of the shift are added as magnitudes, which is the worst case whatever their signs.
+- A candidate that the tables cannot judge at some corner is counted and printed, not chosen.
+- Outputs stop at 4 units in series and stage outputs at 8. Each unit in series adds a routing track to the chain's array, and with 16 units the sky130A arrays grew so tall that Magic's LU.2 and LU.3 (diffusion within 15 um of the tap ring) failed on pr_ref_n and pr_ref_p.
+
+### Picks
+
+From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
+
+| kit | gate | element | I_PR at tt | C_T at tt | corner at tt | budgets missed (worst value, corner) |
+|---|---|---|---|---|---|---|
+| sky130A | FG1 | pMOS, 10 um, N = 4, k = 8 | 3.56 pA | 1324 fF | 0.65 Hz | none |
+| sky130A | FG3 | nMOS, 20 um, N = 2, k = 1 | 1.82 pA | 289 fF | 19.1 Hz | shift 27.2 mV (ss_hot), ff_hot corner 312 Hz, headroom -0.081 V (ff_hot) |
+| sky130A | FG7 | pMOS, 10 um, N = 8, k = 8 | 3.56 pA | 464 fF | 0.92 Hz | none |
+| sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 1,732 Hz (ff_hot) |
+| ihp-sg13g2 | FG1 | pMOS, 20 um, N = 4, k = 1 | 19.2 pA | 1150 fF | 26.1 Hz | shift 42.4 mV (ff_cold), ff_hot corner 526 Hz |
+| ihp-sg13g2 | FG3 | pMOS, 20 um, N = 4, k = 1 | 19.3 pA | 301 fF | 100 Hz | shift 136 mV (ff_cold), ff_hot corner 2,141 Hz, headroom 0.005 V (ss_cold) |
+| ihp-sg13g2 | FG7 | pMOS, 10 um, N = 2, k = 1 | 18.8 pA | 916 fF | 64.6 Hz | shift 241 mV (ff_cold), ff_hot corner 1,357 Hz, headroom 0.073 V (fs_cold) |
+| ihp-sg13g2 | FG9 | pMOS, 20 um, N = 8, k = 1 | 9.45 pA | 1235 fF | 5.99 Hz | shift 3.78 V (sf_cold), ff_hot corner 139 Hz, headroom -0.015 V (ss_cold), DC loop crossover 12.6 kHz (ff_hot) |
+
+- On sky130A the elements of M1/M2 and M7/M8 meet every budget, with corners at tt of 0.65 and 0.92 Hz, below the thesis's 1 Hz.
+- The gates of M3/M4 and M9/M10 sit on bias ends that span 0.064 to 0.637 V (VB3) and 0.031 to 0.592 V (VB9) over the corners, because the pMOS diodes need 0.7 V at sf_cold and 0.2 V at ff_hot (F7). A pMOS replica has no room at the cold end and an nMOS one none at ff_hot, so no kind meets the headroom budget at every corner. The sky130A nMOS kind also leaks 0.37 pA from each drain diffusion into the substrate at 85 C, and its replica collapses below about 0.3 pA a unit, so the shift at ss_hot and the ff_hot corner cannot both hold at C_T = 289 fF. The bias of the pMOS gates must change before these elements can meet their budgets (F7).
+- Today's DC loop (40 dB at tt) crosses above 30 Hz with any element whose G holds the other budgets. Its loop gain is printed in both modes at every corner. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
+- On ihp-sg13g2 no gate meets its budgets. The gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C) needs a G that the 100 Hz corner at ff_hot forbids at today's C_T. The least C_T at which both bounds could hold, if G stayed the same at every corner, is 1,107 fF for FG1 (1,150 fF drawn), 3,307 fF for FG3 (301 fF), 15,776 fF for FG7 (916 fF) and 22,713 fF for FG9 (1,235 fF). G of a real element moves by ten times or more from -40 to 85 C, so even FG1 misses. C_T must grow several times or the QFG devices' gate area shrink (F5).
+
+### The DC loop against loop_cm
+
+The loop gain at DC is the pair's gmbs into the node VB9P, the node's resistance (the outputs of cm_n and rep_m9) and M9 against the output conductance. gmbs comes from `sizing/dc_loop/eta.csv` (0.271 gm at tt on sky130A, the 0.27 of the earlier hand estimate). A first cut took gmbs = (n - 1) gm with n from the weak-inversion plateau of the gm/ID table, which gave 0.43 and put the loop 3.7 dB high, so the code now reads the model's own gmbs. Against `loop_cm` on the sky130A schematic (`signoff run ... --only spec` of the last stop, `doc/ota_schematic.md`):
+
+| corner | sizing code (dB) | loop_cm (dB) |
+|---|---|---|
+| tt | 40.3 | 40.8 |
+| ss_hot | 40.7 | 41.1 |
+| ff_hot | 36.1 | 34.5 |
+
+The gain agrees within 0.5 dB at tt and ss_hot, so a factor of 2 in it would show. With today's pole on FG9 (1.42e-14 S on 0.80 pF, the hand estimate of `doc/ota_schematic.md`) the code gives a crossover of 0.29 Hz at tt against 0.485 Hz from loop_cm, 0.6 times, as the one-pole hand estimate there (0.74 times); the rest of the loop's phase and poles is not in the code. At ff_hot the schematic's operating point is not the sizing code's (M5 leaks there, `doc/ota_schematic.md`), which we take to be the cause of the 1.6 dB; that was not checked.
+
 ## The floating gate against a second simulation
 
 `benches/qfg/fg_ac.sp` holds cap_input, the input pair and the pseudo-resistor pair from our schematic views at tt, with VB1 at 0.55 V, VDD at 0.76 V, 12 uA in the tail and the drains on sources. The inputs are driven in antiphase, so the pair's sources stand still as in the OTA. It reads C_G/C_T at 10 kHz and the frequency where the gain has fallen by 3 dB. `sizing/qfg.py` gives the same two figures by hand from the floating-gate equation, with M1's gate capacitance from the tables at its bias and r at 0 V of the extracted pseudo-resistor.
@@ -94,4 +159,5 @@ Other figures of the same run:
 
 - The sf and fs sections for the pseudo-resistor, and the QFG bench at any section but tt.
 - Any run of the whole OTA. The budgets are computed from unit devices, and loop_dm and the other benches will check them.
-- The mirror branch counts and the replicas' own units are not sized by the code yet. The bias network is drawn with the OTA.
+- The mirror branch counts and the replicas' own units are not sized by the code yet. The bias network is drawn with the OTA. The QFG bias elements and their chain are sized by the code (QFG bias elements, above), but the OTA does not use them yet.
+- The element pick was not run against Monte Carlo samples of the chain or the element.
