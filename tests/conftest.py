@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,3 +18,10 @@ def build_cell(tmp_path):
                                 cwd=ROOT, capture_output=True, text=True)
         return result, out
     return run
+
+
+@pytest.fixture(scope="module")
+def plan():
+    """The sizing code's inputs, sizing/plan.toml."""
+    with open(ROOT / "sizing" / "plan.toml", "rb") as handle:
+        return tomllib.load(handle)

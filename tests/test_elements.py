@@ -1,7 +1,8 @@
 import copy
 import math
 import shutil
-import tomllib
+import subprocess
+import sys
 
 import pytest
 
@@ -13,12 +14,6 @@ PLAN = ROOT / "sizing" / "plan.toml"
 TABLES = ROOT / "sizing" / "gmid"
 PSEUDO_RES = CASES / "pseudo_res_r.csv"
 STAND_IN = CASES / "bias_element"           # tables from the weak-inversion law, see make_tables.py
-
-
-@pytest.fixture(scope="module")
-def plan():
-    with open(PLAN, "rb") as handle:
-        return tomllib.load(handle)
 
 
 @pytest.fixture(scope="module")
@@ -282,8 +277,6 @@ def test_dc_loop_crossover_is_its_gain_times_the_pole(plan, stand_in):
 
 def test_committed_unit_tables_are_the_stand_ins_generator_output(tmp_path):
     shutil.copy(STAND_IN / "make_tables.py", tmp_path)
-    import subprocess
-    import sys
     subprocess.run([sys.executable, str(tmp_path / "make_tables.py")], check=True)
     for name in ("elements.csv", "mirrors.csv", "gates.csv"):
         assert (tmp_path / name).read_text() == (STAND_IN / name).read_text(), name

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -34,8 +36,6 @@ def test_drawn_cell_follows_the_sizes(kit, name, role):
 
 # The bias elements and their chain are typed out from the sizes by cells/make_bias_cells.py.
 def test_bias_cells_are_what_the_generator_writes(tmp_path):
-    import subprocess
-    import sys
     subprocess.run([sys.executable, str(ROOT / "cells" / "make_bias_cells.py"), "--out", str(tmp_path)], check=True,
                    capture_output=True)
     written = sorted(tmp_path.glob("*/*.toml"))

@@ -1,21 +1,13 @@
 import copy
 import math
-import tomllib
 
 import pytest
 
 from conftest import CASES, ROOT
 from sizing import ota
 
-PLAN = ROOT / "sizing" / "plan.toml"
 TABLES = ROOT / "sizing" / "gmid"
 PSEUDO_RES = CASES / "pseudo_res_r.csv"
-
-
-@pytest.fixture(scope="module")
-def plan():
-    with open(PLAN, "rb") as handle:
-        return tomllib.load(handle)
 
 
 @pytest.fixture(scope="module")

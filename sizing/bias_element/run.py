@@ -120,38 +120,36 @@ def gate_name(kind, length):
     return f"{kind}{round(length * 100):03d}"
 
 
-# The pMOS replica sinks its current to the reference node and the nMOS one
-# draws it from there. Both are ideal, so the far end does not matter.
-def element_circuits(kit, kind, length, keys):
+# One circuit: a diode unit on g fed by its ideal current, then N units in series on g from the
+# reference node to the top node. The pMOS diode sinks its current to the reference node and the
+# nMOS one draws it from there; both sources are ideal, so the far end does not matter.
+def stacked(kit, kind, length, c, current, count, body, names, probe, top):
     w = KITS[kit]["unit_w"]
+    diode, stack = names
+    nodes = ["0"] + [f"m{k}_{c}" for k in range(1, count)] + [f"{top}_{c}"]
+    lines = [f"* I_UNIT = {current:g} A, N = {count}",
+             f"ir_{c} 0 g_{c} {current:g}" if kind == "n" else f"ir_{c} g_{c} 0 {current:g}",
+             unit(kit, kind, f"{diode}_{c}", f"g_{c} g_{c} 0 {body}", w, length), probe]
+    return lines + [unit(kit, kind, f"{stack}{k + 1}_{c}", f"{nodes[k + 1]} g_{c} {nodes[k]} {body}", w, length)
+                    for k in range(count)]
+
+
+def element_circuits(kit, kind, length, keys):
     body = "vss" if kind == "n" else "0"
     lines = []
     for key in keys:
         c = element_name(key)
-        current = ELEMENT_CURRENTS[key[0]]
-        nodes = ["0"] + [f"m{k}_{c}" for k in range(1, key[1])] + [f"fg_{c}"]
-        lines.append(f"* I_UNIT = {current:g} A, N = {key[1]}")
-        lines.append(f"ir_{c} 0 g_{c} {current:g}" if kind == "n" else f"ir_{c} g_{c} 0 {current:g}")
-        lines.append(unit(kit, kind, f"xr_{c}", f"g_{c} g_{c} 0 {body}", w, length))
-        lines.append(f"vf_{c} fgref fg_{c} 0")
-        lines += [unit(kit, kind, f"xe{k + 1}_{c}", f"{nodes[k + 1]} g_{c} {nodes[k]} {body}", w, length)
-                  for k in range(key[1])]
+        lines += stacked(kit, kind, length, c, ELEMENT_CURRENTS[key[0]], key[1], body, ("xr", "xe"),
+                         f"vf_{c} fgref fg_{c} 0", "fg")
     return lines
 
 
 def mirror_circuits(kit, kind, length, keys):
-    w = KITS[kit]["unit_w"]
     lines = []
     for key in keys:
         c = mirror_name(key)
-        current = MIRROR_CURRENTS[key[0]]
-        nodes = ["0"] + [f"m{k}_{c}" for k in range(1, key[1])] + [f"o_{c}"]
-        lines.append(f"* I_UNIT = {current:g} A, N = {key[1]}")
-        lines.append(f"ir_{c} 0 g_{c} {current:g}" if kind == "n" else f"ir_{c} g_{c} 0 {current:g}")
-        lines.append(unit(kit, kind, f"xd_{c}", f"g_{c} g_{c} 0 0", w, length))
-        lines.append(f"vo_{c} dn o_{c} 0" if kind == "n" else f"vo_{c} o_{c} dp 0")
-        lines += [unit(kit, kind, f"xo{k + 1}_{c}", f"{nodes[k + 1]} g_{c} {nodes[k]} 0", w, length)
-                  for k in range(key[1])]
+        probe = f"vo_{c} dn o_{c} 0" if kind == "n" else f"vo_{c} o_{c} dp 0"
+        lines += stacked(kit, kind, length, c, MIRROR_CURRENTS[key[0]], key[1], "0", ("xd", "xo"), probe, "o")
     return lines
 
 
