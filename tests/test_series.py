@@ -123,6 +123,8 @@ REFUSED = [
     ("series_per_device", "devices.A.series", 'a series device needs wells = "shared"'),
     ("series_net_taken", "devices.A.series", "its inner net A_1 is already a net of the description"),
     ("series_uncentrable", "pattern", "no pattern of 2 rows by 3 can centre the 3 units of device A"),
+    ("replica_uncentrable", "pattern", "no pattern of 2 rows by 5 can centre the 3 units of device A"),
+    ("chain_uncentrable", "pattern", "device A is not centred"),
 ]
 
 
