@@ -128,6 +128,20 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
 - Today's DC loop (40 dB at tt) crosses above 30 Hz with any element whose G holds the other budgets. Its loop gain is printed in both modes at every corner. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
 - On ihp-sg13g2 no gate meets its budgets. The gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C) needs a G that the 100 Hz corner at ff_hot forbids at today's C_T. The least C_T at which both bounds could hold, if G stayed the same at every corner, is 1,107 fF for FG1 (1,150 fF drawn), 3,307 fF for FG3 (301 fF), 15,776 fF for FG7 (916 fF) and 22,713 fF for FG9 (1,235 fF). G of a real element moves by ten times or more from -40 to 85 C, so even FG1 misses. C_T must grow several times or the QFG devices' gate area shrink (F5).
 
+### The drawn elements against the hand figure and the sizing code
+
+`sizing/bias_element/characterisation.md` runs the extracted netlists of the twelve cells (R and r against V at tt, ss and ff at -40, 27 and 85 C with the replica fed by I_PR at tt, and the joined chain at the seven corners of the locked limits). At tt, 27 C:
+
+| kit | kind | cell | r at 0 V over N k UT/I_PR | 1/r over the sizing code's G |
+|---|---|---|---|---|
+| sky130A | pMOS | pr_m1 | 0.843 | within 0.949 to 1.028 on every cell of both kits |
+| sky130A | nMOS | pr_m3 | 0.989 | |
+| ihp-sg13g2 | pMOS | pr_m1 | 1.003 | |
+
+- The hand figure holds within 25 % on both kinds. The sky130A pMOS kind reads 16 % low because each replica unit carries 0.44 pA, below the band where a unit follows I/UT, so the units' own leakage at VSG = 0 adds conductance. No nMOS element is drawn on ihp-sg13g2, where the code picked the pMOS kind for every gate.
+- The chain's outputs read 0.97 to 1.09 of the sizing code's I_PR at every corner, with each output held 0.3 V from its rail.
+- On ihp-sg13g2 a floating gate loaded by its element alone rests 0 to 6.3 mV below VB, against 75 to 175 mV above it with the old pseudo-resistor and its gate on VDD. The QFG device's own gate current is not in these runs; with it the shift is the sizing code's, tens of mV to volts (Picks, above).
+
 ### The DC loop against loop_cm
 
 The loop gain at DC is the pair's gmbs into the node VB9P, the node's resistance (the outputs of cm_n and rep_m9) and M9 against the output conductance. gmbs comes from `sizing/dc_loop/eta.csv` (0.271 gm at tt on sky130A, the 0.27 of the earlier hand estimate). A first cut took gmbs = (n - 1) gm with n from the weak-inversion plateau of the gm/ID table, which gave 0.43 and put the loop 3.7 dB high, so the code now reads the model's own gmbs. Against `loop_cm` on the sky130A schematic (`signoff run ... --only spec` of the last stop, `doc/ota_schematic.md`):
