@@ -230,4 +230,4 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - A pseudo-resistor with its gate on VDD conducts 6e-19 S at ss and -40 C on sky130A, so the floating gates have no solvable DC path (F8), and on ihp-sg13g2 it cannot carry the gate current of the QFG devices (F5).
      - high
      - Every floating gate is held by an element of N units in series on the gate of a replica of k diode units that carries I_PR from a chain of mirrors of IBIAS: the cutoff-pMOS kind (source and well on the bias end, a sink on the replica) or the same in nMOS (body on VSS, a source on the replica). The sizing code picks kind, length, N, k and the chain output of each gate from unit-device tables against five budgets at every corner (``doc/sizing.md``, QFG bias elements). Drawn on both kits as pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n and pr_ref_p, with devices in series added to the library. Three design changes came from the runs: the chain's last stage takes a wide diode and short outputs (fewer units for the same current); a fourth, pMOS, stage feeds the nMOS replicas at picoamperes (from the pMOS stage at 91 pA the corner of FG3 at tt was 118 Hz); and outputs stop at 4 units in series, because 16 gave sky130A arrays whose channels broke Magic's LU.2 and LU.3.
-     - ``sizing/sizes/budgets.md`` from ``python3 sizing/ota.py``: on sky130A FG1 and FG7 meet every budget (corners at tt of 0.65 and 0.92 Hz, C_T/G at most 0.34 s at -40 C, ff_hot corners 67 and 98 Hz); FG3 and FG9 miss headroom, since their bias ends span 0.03 to 0.64 V (F7), and FG9 the DC loop's 30 Hz; on ihp-sg13g2 every gate misses shift and ff_hot corner at today's C_T (F5). DRC, LVS, pex and rebuilt pass on all twelve cells (``signoff run ... --only drawn,rebuilt`` on both configurations), and our centroid, edge-dummy, ring and IHP rule checks pass; the sizing code's tests are in ``tests/test_elements.py``. On the extracted cells (``sizing/bias_element/characterisation.md``) r at 0 V at tt, 27 C reads 0.84 (sky130A pMOS kind), 0.99 (sky130A nMOS kind) and 1.00 (ihp-sg13g2 pMOS kind) of the hand figure N k UT/I_PR, 1/r reads 0.95 to 1.03 of the sizing code's G at tt on every cell, and the chain's outputs 0.97 to 1.09 of its I_PR at every corner; on ihp-sg13g2 a floating gate loaded by its element alone, without the QFG device's gate current, rests 0 to 6.3 mV below VB against 75 to 175 mV above it with the old pseudo-resistor. Not yet in the OTA; every miss stands in ``signoff/pending``
+     - ``sizing/sizes/budgets.md`` from ``python3 sizing/ota.py``: on sky130A FG1 and FG7 meet every budget (corners at tt of 0.65 and 0.92 Hz, C_T/G at most 0.34 s at -40 C, ff_hot corners 67 and 98 Hz); FG3 and FG9 miss headroom, since their bias ends span 0.03 to 0.64 V (F7), and FG9 the DC loop's 30 Hz; on ihp-sg13g2 every gate misses shift and ff_hot corner at today's C_T (F5). DRC, LVS, pex and rebuilt pass on all twelve cells (``signoff run ... --only drawn,rebuilt`` on both configurations), and our centroid, edge-dummy, ring and IHP rule checks pass; the sizing code's tests are in ``tests/test_elements.py``. On the extracted cells (``sizing/bias_element/characterisation.md``) r at 0 V at tt, 27 C reads 0.84 (sky130A pMOS kind), 0.99 (sky130A nMOS kind) and 1.00 (ihp-sg13g2 pMOS kind) of the hand figure N k UT/I_PR, 1/r reads 0.95 to 1.03 of the sizing code's G at tt on every cell, and the chain's outputs 0.98 to 1.10 of its I_PR at every corner; on ihp-sg13g2 a floating gate loaded by its element alone, without the QFG device's gate current, rests 0 to 6.3 mV below VB against 75 to 175 mV above it with the old pseudo-resistor. Not yet in the OTA; every miss stands in ``signoff/pending``

@@ -22,7 +22,6 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OUT = pathlib.Path(os.environ.get("OUT", "/tmp/baytiler-bias-char"))
 EXTRACTED = pathlib.Path(os.environ.get("EXTRACTED", OUT / "extracted"))
 CSV = HERE / "characterisation.csv"
-BUDGETS = REPO / "sizing" / "sizes" / "budgets.md"
 WORKERS = 4  # ngspice processes at once, one thread each
 TIMEOUT_S = 1800  # a run still going then is killed and reported as failed
 
@@ -435,40 +434,26 @@ def resolution(result):
     return ""
 
 
-# BUDGETS OF THE SIZING CODE
-# The per-gate tables of sizing/sizes/budgets.md, by kit, gate and corner.
-def read_budgets():
-    tables = {}
-    kit = gate = None
-    head = []
-    for line in BUDGETS.read_text().splitlines():
-        if line.startswith("## "):
-            kit, gate = line[3:].strip(), None
-        elif line.startswith("#### "):
-            gate = line[5:].split(":")[0].strip()
-        elif line.startswith("###"):
-            gate = None
-        elif gate and line.startswith("| corner |"):
-            head = [cell.strip() for cell in line.strip("|").split("|")]
-        elif not line.startswith("|"):
-            head = []
-        elif head and not line.startswith("|---"):
-            row = dict(zip(head, (cell.strip() for cell in line.strip("|").split("|"))))
-            tables.setdefault((kit, gate), {})[row["corner"]] = row
-    return tables
+# FIGURES OF THE SIZING CODE
+# The figures that sizing/sizes/budgets.md prints for a gate, computed again by the sizing code for the
+# element as drawn, at full precision.
+def sizing_figures(found, kit, gate, corner):
+    elements = found[kit]["elements"]
+    element = found[kit]["sizes"][gate]
+    candidate = bias.Candidate(element["kind"], float(element["l"]), element["series"], element["replicas"],
+                               element["output_series"])
+    floating = next(g for g in elements.gates if g.name == gate)
+    figures = elements.figures(floating, candidate, corner)
+    if figures is None:
+        raise RunFailed(f"the sizing code has no figures for {gate} of {KITS[kit]['name']} at {corner}")
+    return figures
 
 
-def budget(tables, kit, gate, corner, column):
-    try:
-        return float(tables[(KITS[kit]["name"], gate)][corner][column])
-    except (KeyError, ValueError):
-        return math.nan
-
-
-def mirror_drain(tables, kit, gate, corner):
+def mirror_drain(found, kit, gate, corner):
     """The drain at which the sizing code read the chain output: the replica gate from the output's rail
-    (headroom), held within the mirror table's drains of 0.1 to 0.3 V."""
-    return min(max(budget(tables, kit, gate, corner, "headroom (V)"), 0.1), 0.3)
+    (its headroom), held within the mirror table's drains of 0.1 to 0.3 V."""
+    kind = found[kit]["sizes"][gate]["kind"]
+    return min(max(sizing_figures(found, kit, gate, corner).headroom(kind), 0.1), 0.3)
 
 
 # REPORT
@@ -491,7 +476,6 @@ def relative(run):
 def analyse(found, sweeps, chains):
     rows = []  # kit, cell, gate, kind, section, temp, vdd, netlist, figure, value, unit, status, run
     lines = []
-    budgets = read_budgets()
 
     def add(kit, cell, gate, section, temp, vdd, netlist, figure, value, unit, status, run):
         kind = found[kit]["sizes"][gate]["kind"] if gate in found[kit]["sizes"] else ""
@@ -597,22 +581,21 @@ def analyse(found, sweeps, chains):
                        "ratio", f"within {HAND_BOUND:.0%}", "unit g UT/(I_PR/k), elements.csv N = 1", "run"], table)
 
     # SIZING CODE
-    lines += ["### 1/r at 0 V against G at tt of sizing/sizes/budgets.md", ""]
+    lines += ["### 1/r at 0 V against G at tt of the sizing code", ""]
     table = []
     for kit in KITS:
         for cell, gate in CELLS.items():
             key = (kit, cell, "merged", "tt", 27)
             run = sweeps[key]["run"]
             r = small(sweeps[key]["sweep"], 0) if not status[key].startswith(("failed", "below")) else math.nan
-            g = budget(budgets, kit, gate, "tt", "G (S)")
-            vb = budget(budgets, kit, gate, "tt", "VB (V)")
-            i_pr = budget(budgets, kit, gate, "tt", "I_PR (A)")
+            figures = sizing_figures(found, kit, gate, "tt")
+            g, vb, i_pr = figures.g, figures.vb, figures.i_pr
             base = (kit, cell, gate, "tt", 27, VDD, "merged")
-            add(*base, "G_budgets_tt", g, "S", "budgets.md", run)
-            add(*base, "inv_r_over_G_budgets", 1 / r / g, "", status[key], run)
+            add(*base, "G_sizing_tt", g, "S", "sizing code", run)
+            add(*base, "inv_r_over_G_sizing", 1 / r / g, "", status[key], run)
             table.append([KITS[kit]["name"], cell, f"{vb:.3f}", f"{found[kit]['vb'][gate]:.4f}", sci(i_pr),
                           sci(float(found[kit]["sizes"][gate]["i_pr_tt_a"])), sci(g), sci(1 / r), f"{1 / r / g:.3f}", f"{sweeps[key]['g_ac'] / g:.3f}", relative(run)])
-    lines += markdown(["kit", "cell", "budgets VB (V)", "run VB (V)", "budgets I_PR (A)", "run I_PR (A)", "budgets G (S)",
+    lines += markdown(["kit", "cell", "sizing VB (V)", "run VB (V)", "sizing I_PR (A)", "run I_PR (A)", "sizing G (S)",
                        "1/r at 0 V (S)", "ratio", "g_ac / G", "run"], table)
 
     # CHAIN
@@ -623,7 +606,7 @@ def analyse(found, sweeps, chains):
             result = chains[(kit, corner)]
             for port, role in result["outputs"].items():
                 gate = OUTPUT_GATES[port]
-                i_pr = budget(budgets, kit, gate, corner, "I_PR (A)")
+                i_pr = sizing_figures(found, kit, gate, corner).i_pr
                 base = (kit, "pr_ref_n+pr_ref_p", gate, process, temp, vdd, "merged")
                 if result["error"]:
                     add(*base, f"I_{port}", math.nan, "A", "failed: " + result["error"], result["run"])
@@ -632,13 +615,13 @@ def analyse(found, sweeps, chains):
                     continue
                 current = result["currents"][port]
                 add(*base, f"I_{port}", current, "A", "ok", result["run"])
-                add(*base, f"I_PR_budgets_{port}", i_pr, "A", "budgets.md", result["run"])
-                add(*base, f"I_{port}_over_I_PR_budgets", current / i_pr, "", "ok", result["run"])
+                add(*base, f"I_PR_sizing_{port}", i_pr, "A", "sizing code", result["run"])
+                add(*base, f"I_{port}_over_I_PR_sizing", current / i_pr, "", "ok", result["run"])
                 table.append([KITS[kit]["name"], corner, port, gate, role, sci(current), sci(i_pr),
-                              f"{current / i_pr:.3f}", f"{mirror_drain(budgets, kit, gate, corner):.2f}",
+                              f"{current / i_pr:.3f}", f"{mirror_drain(found, kit, gate, corner):.2f}",
                               relative(result["run"])])
-    lines += markdown(["kit", "corner", "output", "gate", "feeds", "I (A)", "budgets I_PR (A)", "ratio",
-                       "budgets' drain (V)", "run"], table)
+    lines += markdown(["kit", "corner", "output", "gate", "feeds", "I (A)", "sizing I_PR (A)", "ratio",
+                       "sizing drain (V)", "run"], table)
 
     lines += ["### Chain nodes (V from VSS)", ""]
     table = []

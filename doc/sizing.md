@@ -134,12 +134,12 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
 
 | kit | kind | cell | r at 0 V over N k UT/I_PR | 1/r over the sizing code's G |
 |---|---|---|---|---|
-| sky130A | pMOS | pr_m1 | 0.843 | within 0.949 to 1.028 on every cell of both kits |
+| sky130A | pMOS | pr_m1 | 0.843 | within 0.950 to 1.027 on every cell of both kits |
 | sky130A | nMOS | pr_m3 | 0.989 | |
 | ihp-sg13g2 | pMOS | pr_m1 | 1.003 | |
 
 - The hand figure holds within 25 % on both kinds. The sky130A pMOS kind reads 16 % low because each replica unit carries 0.44 pA, below the band where a unit follows I/UT, so the units' own leakage at VSG = 0 adds conductance. No nMOS element is drawn on ihp-sg13g2, where the code picked the pMOS kind for every gate.
-- The chain's outputs read 0.97 to 1.09 of the sizing code's I_PR at every corner, with each output held 0.3 V from its rail.
+- The chain's outputs read 0.98 to 1.10 of the sizing code's I_PR at every corner, with each output held 0.3 V from its rail.
 - On ihp-sg13g2 a floating gate loaded by its element alone rests 0 to 6.3 mV below VB, against 75 to 175 mV above it with the old pseudo-resistor and its gate on VDD. The QFG device's own gate current is not in these runs; with it the shift is the sizing code's, tens of mV to volts (Picks, above).
 
 ### The DC loop against loop_cm

@@ -171,51 +171,50 @@ At tt and 27 C (UT = 25.86 mV), with I_PR = i_pr_tt_a. The last column is g UT /
 
 ## 1/r at 0 V against the sizing code's G
 
-At tt and 27 C against G at tt of the per-gate tables in `sizing/sizes/budgets.md`, which the sizing code read from the unit-device tables at the chain's I_PR at tt. The run's VB and I_PR agree with that table's to its last digit.
+At tt and 27 C against G at tt that the sizing code computes for the drawn element (`Elements.figures` of `sizing/elements.py`, the figure that the per-gate tables of `sizing/sizes/budgets.md` print), from the unit-device tables at the chain's I_PR at tt. `characterise.py` calls the sizing code for it and stops where the code has no figure. The run's VB and I_PR agree with the code's to the digits printed.
 
 | kit | cell | G at tt (S) | 1/r at 0 V (S) | ratio | g_ac / G | run |
 |---|---|---|---|---|---|---|
-| sky130A | pr_m1 | 5.36e-12 | 5.1e-12 | 0.952 | 0.946 | sweep/sky130A_pr_m1_merged_tt_27 |
-| sky130A | pr_m3 | 3.46e-11 | 3.56e-11 | 1.028 | 1.016 | sweep/sky130A_pr_m3_merged_tt_27 |
-| sky130A | pr_m7 | 2.7e-12 | 2.56e-12 | 0.949 | 0.944 | sweep/sky130A_pr_m7_merged_tt_27 |
-| sky130A | pr_m9 | 2.44e-12 | 2.37e-12 | 0.972 | 0.967 | sweep/sky130A_pr_m9_merged_tt_27 |
-| ihp-sg13g2 | pr_m1 | 1.88e-10 | 1.85e-10 | 0.985 | 0.980 | sweep/ihp-sg13g2_pr_m1_merged_tt_27 |
-| ihp-sg13g2 | pr_m3 | 1.89e-10 | 1.86e-10 | 0.985 | 0.980 | sweep/ihp-sg13g2_pr_m3_merged_tt_27 |
-| ihp-sg13g2 | pr_m7 | 3.72e-10 | 3.66e-10 | 0.983 | 0.977 | sweep/ihp-sg13g2_pr_m7_merged_tt_27 |
-| ihp-sg13g2 | pr_m9 | 4.64e-11 | 4.61e-11 | 0.993 | 0.988 | sweep/ihp-sg13g2_pr_m9_merged_tt_27 |
+| sky130A | pr_m1 | 5.36e-12 | 5.1e-12 | 0.951 | 0.946 | sweep/sky130A_pr_m1_merged_tt_27 |
+| sky130A | pr_m3 | 3.46e-11 | 3.56e-11 | 1.027 | 1.015 | sweep/sky130A_pr_m3_merged_tt_27 |
+| sky130A | pr_m7 | 2.7e-12 | 2.56e-12 | 0.950 | 0.946 | sweep/sky130A_pr_m7_merged_tt_27 |
+| sky130A | pr_m9 | 2.44e-12 | 2.37e-12 | 0.973 | 0.969 | sweep/sky130A_pr_m9_merged_tt_27 |
+| ihp-sg13g2 | pr_m1 | 1.88e-10 | 1.85e-10 | 0.982 | 0.978 | sweep/ihp-sg13g2_pr_m1_merged_tt_27 |
+| ihp-sg13g2 | pr_m3 | 1.89e-10 | 1.86e-10 | 0.983 | 0.979 | sweep/ihp-sg13g2_pr_m3_merged_tt_27 |
+| ihp-sg13g2 | pr_m7 | 3.72e-10 | 3.66e-10 | 0.983 | 0.978 | sweep/ihp-sg13g2_pr_m7_merged_tt_27 |
+| ihp-sg13g2 | pr_m9 | 4.64e-11 | 4.61e-11 | 0.992 | 0.988 | sweep/ihp-sg13g2_pr_m9_merged_tt_27 |
 
-The drawn elements give the sizing code's G within 5.1% on every cell. The tables' g is a secant over 1 mV, 1.9% above the tangent at 27 C, which accounts for part of the 1 to 5% by which the pMOS kind reads below G.
+The drawn elements give the sizing code's G within 5.0% on every cell. The tables' g is a secant over 1 mV, 1.9% above the tangent at 27 C, which accounts for part of the 1 to 5% by which the pMOS kind reads below G.
 
 ## Chain at the corners of the limits
 
-Output current (A) of the joined chain, each output 0.3 V from its rail, with the ratio to the I_PR column of the same gate and corner in `sizing/sizes/budgets.md` in parentheses. S9 and S10 both compare with FG9, whose element FG10 shares.
+Output current (A) of the joined chain, each output 0.3 V from its rail, with the ratio to the sizing code's I_PR of the same gate and corner (the I_PR column of `sizing/sizes/budgets.md`) in parentheses. S9 and S10 both compare with FG9, whose element FG10 shares.
 
 sky130A (runs `chain/sky130A_<corner>`):
 
 | corner | section, VDD, temp | S1 | S7 | S9 | S10 | S3 |
 |---|---|---|---|---|---|---|
-| tt | tt, 0.80 V, 27 C | 3.59e-12 (1.008) | 3.59e-12 (1.008) | 3.59e-12 (1.011) | 3.59e-12 (1.011) | 1.97e-12 (1.083) |
-| ss_cold | ss, 0.76 V, -40 C | 3.23e-12 (0.997) | 3.23e-12 (0.997) | 3.23e-12 (1.025) | 3.23e-12 (1.025) | 1.59e-12 (1.015) |
-| ss_hot | ss, 0.76 V, 85 C | 4.2e-12 (0.993) | 4.2e-12 (0.993) | 4.2e-12 (0.998) | 4.2e-12 (0.998) | 2.11e-12 (1.050) |
-| ff_hot | ff, 0.84 V, 85 C | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 3.78e-11 (1.034) |
-| ff_cold | ff, 0.84 V, -40 C | 3.69e-12 (1.011) | 3.69e-12 (1.011) | 3.69e-12 (1.023) | 3.69e-12 (1.023) | 2.04e-12 (1.091) |
-| sf_cold | sf, 0.76 V, -40 C | 3.46e-12 (0.987) | 3.46e-12 (0.987) | 3.46e-12 (0.999) | 3.46e-12 (0.999) | 1.72e-12 (0.974) |
-| fs_cold | fs, 0.76 V, -40 C | 3.38e-12 (1.010) | 3.38e-12 (1.010) | 3.38e-12 (1.016) | 3.38e-12 (1.016) | 1.87e-12 (1.092) |
+| tt | tt, 0.80 V, 27 C | 3.59e-12 (1.007) | 3.59e-12 (1.007) | 3.59e-12 (1.011) | 3.59e-12 (1.011) | 1.97e-12 (1.082) |
+| ss_cold | ss, 0.76 V, -40 C | 3.23e-12 (0.998) | 3.23e-12 (0.998) | 3.23e-12 (1.024) | 3.23e-12 (1.024) | 1.59e-12 (1.012) |
+| ss_hot | ss, 0.76 V, 85 C | 4.2e-12 (0.994) | 4.2e-12 (0.994) | 4.2e-12 (0.998) | 4.2e-12 (0.998) | 2.11e-12 (1.052) |
+| ff_hot | ff, 0.84 V, 85 C | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 4.77e-12 (0.988) | 3.78e-11 (1.035) |
+| ff_cold | ff, 0.84 V, -40 C | 3.69e-12 (1.010) | 3.69e-12 (1.010) | 3.69e-12 (1.023) | 3.69e-12 (1.023) | 2.04e-12 (1.089) |
+| sf_cold | sf, 0.76 V, -40 C | 3.46e-12 (0.987) | 3.46e-12 (0.988) | 3.46e-12 (1.000) | 3.46e-12 (1.000) | 1.72e-12 (0.977) |
+| fs_cold | fs, 0.76 V, -40 C | 3.38e-12 (1.008) | 3.38e-12 (1.008) | 3.38e-12 (1.014) | 3.38e-12 (1.014) | 1.87e-12 (1.095) |
 
 ihp-sg13g2 (runs `chain/ihp-sg13g2_<corner>`):
 
 | corner | section, VDD, temp | S1 | S3 | S7 | S9 | S10 |
 |---|---|---|---|---|---|---|
-| tt | tt, 0.80 V, 27 C | 1.95e-11 (1.015) | 1.95e-11 (1.010) | 1.95e-11 (1.037) | 9.54e-12 (1.010) | 9.54e-12 (1.010) |
-| ss_cold | ss, 0.76 V, -40 C | 5.66e-12 (1.027) | 5.66e-12 (1.054) | 5.66e-12 (1.050) | 2.76e-12 (1.030) | 2.76e-12 (1.030) |
-| ss_hot | ss, 0.76 V, 85 C | 4.04e-11 (1.027) | 4.04e-11 (1.045) | 4.04e-11 (1.048) | 1.98e-11 (1.046) | 1.98e-11 (1.046) |
-| ff_hot | ff, 0.84 V, 85 C | 5.43e-10 (1.063) | 5.43e-10 (0.999) | 5.43e-10 (1.076) | 2.67e-10 (0.999) | 2.67e-10 (0.999) |
-| ff_cold | ff, 0.84 V, -40 C | 8.22e-12 (1.020) | 8.22e-12 (1.001) | 8.22e-12 (1.036) | 4.02e-12 (1.003) | 4.02e-12 (1.003) |
-| sf_cold | sf, 0.76 V, -40 C | 5.79e-12 (1.019) | 5.79e-12 (1.043) | 5.79e-12 (1.039) | 2.82e-12 (1.031) | 2.82e-12 (1.031) |
-| fs_cold | fs, 0.76 V, -40 C | 6.54e-12 (1.034) | 6.54e-12 (1.046) | 6.54e-12 (1.046) | 3.2e-12 (1.028) | 3.2e-12 (1.028) |
-
-- The drawn chain gives the sizing code's I_PR within 0.974 to 1.092 on sky130A and 0.999 to 1.076 on ihp-sg13g2.
-- The sizing code reads each output from `mirrors.csv` with its drain at the replica gate's distance from the rail (the headroom column of `budgets.md`), held within the table's 0.1 to 0.3 V. Where that is 0.3 V, as for S1 and S7 on sky130A at most corners, the ratio lies between 0.988 and 1.011. Where the sizing code read a lower drain, our 0.3 V gives more current, up to 9.2% (S3 on sky130A at fs_cold, read at 0.1 V). `characterise.py` prints that drain beside every ratio.
+| tt | tt, 0.80 V, 27 C | 1.95e-11 (1.015) | 1.95e-11 (1.011) | 1.95e-11 (1.034) | 9.54e-12 (1.010) | 9.54e-12 (1.010) |
+| ss_cold | ss, 0.76 V, -40 C | 5.66e-12 (1.028) | 5.66e-12 (1.053) | 5.66e-12 (1.050) | 2.76e-12 (1.032) | 2.76e-12 (1.032) |
+| ss_hot | ss, 0.76 V, 85 C | 4.04e-11 (1.027) | 4.04e-11 (1.045) | 4.04e-11 (1.049) | 1.98e-11 (1.043) | 1.98e-11 (1.043) |
+| ff_hot | ff, 0.84 V, 85 C | 5.43e-10 (1.064) | 5.43e-10 (0.999) | 5.43e-10 (1.076) | 2.67e-10 (0.999) | 2.67e-10 (0.999) |
+| ff_cold | ff, 0.84 V, -40 C | 8.22e-12 (1.019) | 8.22e-12 (1.001) | 8.22e-12 (1.037) | 4.02e-12 (1.002) | 4.02e-12 (1.002) |
+| sf_cold | sf, 0.76 V, -40 C | 5.79e-12 (1.019) | 5.79e-12 (1.042) | 5.79e-12 (1.039) | 2.82e-12 (1.031) | 2.82e-12 (1.031) |
+| fs_cold | fs, 0.76 V, -40 C | 6.54e-12 (1.034) | 6.54e-12 (1.046) | 6.54e-12 (1.046) | 3.2e-12 (1.026) | 3.2e-12 (1.026) |
+- The drawn chain gives the sizing code's I_PR within 0.977 to 1.095 on sky130A and 0.999 to 1.076 on ihp-sg13g2.
+- The sizing code reads each output from `mirrors.csv` with its drain at the replica gate's distance from the rail (the headroom column of `budgets.md`), held within the table's 0.1 to 0.3 V. Where that is 0.3 V, as for S1 and S7 on sky130A at most corners, the ratio lies between 0.977 and 1.012. Where the sizing code read a lower drain, our 0.3 V gives more current, up to 9.5% (S3 on sky130A at fs_cold, read at 0.1 V). `characterise.py` prints that drain beside every ratio.
 - The 0.3 V hold hides one miss of the design. On sky130A the sizing code puts the replica gate of FG9 0.259 V below VSS at ss_cold and 0.376 V below it at sf_cold (negative headroom in `budgets.md`), where no sink can hold it. There S9 and S10 would not carry the current in the table above.
 - On ihp-sg13g2 the diode of stage C (node CD) sits 0 to 120 mV above VSS (10 mV at tt, 0.4 mV at ff_hot), because the nMOS unit leaks about 1e-11 A at VGS = 0. The outputs then copy mostly leakage, and I_PR at ff_hot is 28 times that at tt. `mirrors.csv` holds the same leakage, so the ratios do not show it.
 
