@@ -39,9 +39,11 @@ def device_lines(letter, d, g, s, series=False):
 
 def description(kit, kind, w, l, devices, comment):
     counts = {letter: n for letter, (n, *_) in devices.items()}
-    bulk, ring = ("VSS", "ptap") if kind == "n" else (None, "ntap")
-    if bulk is None:
+    if kind == "n":
+        bulk, ring = "VSS", "ptap"
+    else:
         bulk = "VDD" if any(s == "VDD" for _, _, _, s, _ in devices.values()) else "VB"
+        ring = "ntap"
     lines = [f"# {line}" if line else "#" for line in comment]
     lines += ["# Written by cells/make_bias_cells.py from sizing/sizes; do not edit.",
               f'kit = "{kit}"', f'device = "{KITS[kit][kind]}"', "matched = false",
@@ -54,16 +56,15 @@ def description(kit, kind, w, l, devices, comment):
 
 def element_cell(kit, gate, element, alone):
     kind, n, k = element["kind"], element["series"], element["replicas"]
-    source = "VB"
     if alone:
-        devices = {"A": (n, "FG", "VG", source, True)}
+        devices = {"A": (n, "FG", "VG", "VB", True)}
         what = [f"The bias element of {gate} alone: device A, {n} units in series from the bias end VB to the",
                 "floating gate FG, its gate on VG."]
     else:
-        devices = {"A": (n, "FGA", "VG", source, True), "B": (n, "FGB", "VG", source, True)}
+        devices = {"A": (n, "FGA", "VG", "VB", True), "B": (n, "FGB", "VG", "VB", True)}
         what = [f"The bias element of the pair {gate}: devices A and B, {n} units in series each from the bias end",
                 "VB to the floating gates FGA and FGB, their gates on VG."]
-    devices["R"] = (k, "VG", "VG", source, False)
+    devices["R"] = (k, "VG", "VG", "VB", False)
     well = "its source and well on VB" if kind == "p" else "its source on VB and its body on VSS"
     feed = "a current sink" if kind == "p" else "a current source"
     comment = what + [f"R is the replica, {k} diode-connected units on VG, {well}, fed by {feed} of the",
