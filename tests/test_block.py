@@ -39,6 +39,10 @@ def test_good_block_instantiates_its_cells_in_port_order(tmp_path):
     ("bad_net", "instance[1].nets.VO1", "'O A' is not a net name"),
     ("no_instances", "instance", "needs at least one instance"),
     ("garbled", "toml", "not readable as TOML"),
+    ("kits_nokit", "instance[1].kits", "'nokit' is not a kit"),
+    ("kits_empty", "instance[1].kits", "give the kits as a list of kit names"),
+    ("kits_twice", "instance[1].kits", "a kit is listed twice"),
+    ("kits_name_twice", "instance[1].name", "'in' names two instances"),
     ("no_such_block", "file", "not found"),
 ])
 def test_refused_block_names_the_field_and_writes_nothing(tmp_path, case, field, words):
@@ -46,6 +50,15 @@ def test_refused_block_names_the_field_and_writes_nothing(tmp_path, case, field,
     assert result.returncode == 2
     assert f": {field}: " in result.stderr and words in result.stderr, result.stderr
     assert not path.exists()
+
+
+@pytest.mark.parametrize("kit, outputs", [("sky130A", "OA OB"), ("ihp-sg13g2", "OB OA")])
+def test_an_instance_of_one_kit_is_built_for_that_kit_only(tmp_path, kit, outputs):
+    result, path = netlist(tmp_path, "good_kits", kit=kit)
+    assert result.returncode == 0, result.stderr
+    text = path.read_text()
+    assert f"\nXld {outputs} VDD load_pair\n" in text
+    assert text.count("\nXld ") == 1
 
 
 def test_unknown_kit_is_refused(tmp_path):

@@ -16,3 +16,7 @@ write_case twice_named -e 's/name = "ld"/name = "in"/'
 write_case bad_net -e 's/VO1 = "OA"/VO1 = "O A"/'
 write_case no_instances -e '/^\[\[instance\]\]/,$d'
 { echo "# Written by make_block_cases.sh"; printf 'ports = ["A"\n[[instance]]\n'; } > garbled.toml
+write_case kits_nokit -e 's/^cell = "load_pair"/cell = "load_pair"\nkits = ["nokit"]/'
+write_case kits_empty -e 's/^cell = "load_pair"/cell = "load_pair"\nkits = []/'
+write_case kits_twice -e 's/^cell = "load_pair"/cell = "load_pair"\nkits = ["sky130A", "sky130A"]/'
+write_case kits_name_twice -e 's/^name = "ld"/name = "in"/' -e 's/^cell = "load_pair"/cell = "load_pair"\nkits = ["sky130A"]/'

@@ -1,0 +1,13 @@
+# Written by make_block_cases.sh
+ports = ["INA", "INB", "TAIL", "VDD", "VSS"]
+
+[[instance]]
+name = "in"
+cell = "input_pair"
+nets = { DA = "OA", GA = "INA", S = "TAIL", DB = "OB", GB = "INB", VSS = "VSS" }
+
+[[instance]]
+name = "ld"
+cell = "load_pair"
+kits = ["nokit"]
+nets = { VO1 = "OA", VO2 = "OB", VDD = "VDD" }

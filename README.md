@@ -13,15 +13,15 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 | bulk_pair | the bulk-driven pMOS error pair of the common-mode loop, a well per device |
 | mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred |
 | load_pair | M5/M6, the diode-connected pMOS loads of the first stage (sizes differ per kit) |
-| pseudo_res | the cutoff-pMOS pseudo-resistor pair that holds two floating gates, its well on the bias end |
+| pseudo_res | the cutoff-pMOS pseudo-resistor pair with its gate on a pin, its well on the bias end; a library primitive, which the OTA no longer uses (its floating gates sit on the QFG bias elements) |
 | cap_input | C_G and C_F1/C_F2 in one common MIM array |
 | cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and C_G9/C_G10 in a second common MIM array |
 
 The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (the bulk-driven pair, its mirrors and its active load, which hold the outputs at DC).
 
-The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks. They are not in the OTA yet.
+The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, and the OTA holds every floating gate with them.
 
-The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the wells of the error pair of its DC loop, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
+The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. An instance may carry `kits = [...]`, and is then built only for those kits, so that the description can wire a cell whose ports differ between the kits (an element of the nMOS kind has a VSS port); its name may then stand once for each kit. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the wells of the error pair of its DC loop, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
 
 Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
