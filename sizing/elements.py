@@ -1,6 +1,7 @@
 """Picks the bias element of every floating gate of the OTA from the unit-device tables, and budgets
 the DC loop that acts through the gates of M9/M10."""
 import csv
+import functools
 import itertools
 import math
 import pathlib
@@ -12,7 +13,7 @@ ROOT = HERE.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from baytiler.block import read_block  # noqa: E402
+from baytiler.block import instances_of, read_block  # noqa: E402
 from baytiler.description import read_description  # noqa: E402
 from baytiler.errors import BaytilerError  # noqa: E402
 from sizing.ota import Budget, SizingError, worst  # noqa: E402
@@ -20,6 +21,10 @@ from sizing.ota import Budget, SizingError, worst  # noqa: E402
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KINDS = ("p", "n")
+MISS_TIE = 0.1                  # shortfalls within this share of each other miss alike
+SHIFT = "gate shift by its own currents"
+HEADROOM = "replica headroom"
+HOLD = (SHIFT, HEADROOM)        # the budgets that hold a gate on its bias end
 
 
 def thermal_voltage(temp_c):
@@ -241,14 +246,14 @@ class FloatingGate:
 def read_gates(kit, plan, block_path=ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml", cells=ROOT / "cells"):
     """Each floating gate of the plan, with the capacitors and the QFG device that the block puts on it."""
     try:
-        block = read_block(block_path)
-        descriptions = {i.cell: read_description(cells / kit / f"{i.cell}.toml") for i in block.instances}
+        instances = instances_of(read_block(block_path), kit)
+        descriptions = {i.cell: read_description(cells / kit / f"{i.cell}.toml") for i in instances}
     except BaytilerError as error:
         raise SizingError(str(error)) from error
     gates = []
     for name, spec in plan["elements"]["gates"].items():
         gate = FloatingGate(name, spec["role"], spec["bias"], spec.get("dc_loop", False), "alone" in spec)
-        for instance in block.instances:
+        for instance in instances:
             description = descriptions[instance.cell]
             counts = description.unit_counts()
             for letter, terminals in description.devices.items():
@@ -431,11 +436,11 @@ class Elements:
         limits = self.limits
         cold = {c: f.tau for c, f in by_corner.items() if self.sizer.corners[c][2] == -40}
         out = [worst("C_T/G at -40 C", cold, limits["cold_tau_max_s"], "max", "s", "cold_tau_max_s"),
-               worst("gate shift by its own currents", {c: f.shift_mv for c, f in by_corner.items()},
+               worst(SHIFT, {c: f.shift_mv for c, f in by_corner.items()},
                      limits["shift_max_mv"], "max", "mV", "shift_max_mv"),
                Budget("high-pass corner at ff_hot", by_corner["ff_hot"].corner_hz, limits["hot_corner_max_hz"], "max",
                       "ff_hot", "Hz", "hot_corner_max_hz"),
-               worst("replica headroom", {c: f.headroom(candidate.kind) for c, f in by_corner.items()},
+               worst(HEADROOM, {c: f.headroom(candidate.kind) for c, f in by_corner.items()},
                      limits["headroom_min_v"], "min", "V", "headroom_min_v")]
         if gate.dc_loop and self.dc_loop is not None:
             for mode in ("common", "differential"):
@@ -470,7 +475,7 @@ class Elements:
     def pick(self, gate):
         """Of the candidates whose figures the tables hold at every corner, and whose I_PR at tt lies in
         the plan's bounds, the one that meets every budget with the lowest high-pass corner at tt;
-        where none meets them all, the one whose worst budget misses least. Also gives the candidates
+        where none meets them all, the one that compare_candidates puts first. Also gives the candidates
         judged and the count that the tables cannot judge at some corner."""
         units = {corner: self.stage_units(corner) for corner in self.sizer.corners}
         low, high = self.limits["i_pr_min_a"], self.limits["i_pr_max_a"]
@@ -499,7 +504,7 @@ class Elements:
             near = [t for t in met if t[1]["tt"].corner_hz <= max(bound, 1.05 * lowest)]
             best = min(near, key=lambda t: (self.gate_length(gate, t[0]), t[1]["tt"].corner_hz))
         else:
-            best = min(tried, key=lambda t: max(shortfall(b) for b in t[2]))
+            best = min(tried, key=functools.cmp_to_key(compare_candidates))
         return best, tried, untabled
 
 
@@ -508,6 +513,36 @@ def shortfall(budget):
     if budget.passed:
         return 0.0
     return abs(budget.margin) / abs(budget.limit) if budget.limit else math.inf
+
+
+
+
+def compare_candidates(first, second):
+    """Where no candidate meets every budget: the lesser misses of the budgets that hold the gate
+    (its shift, and the room of its replica, without which the element's conductance is not the
+    table's), then the lesser misses of the others (compare_misses), then the lower high-pass corner
+    at tt. Holding comes first because a gate far off its bias end leaves the OTA without its
+    operating point, where a high corner or a fast DC loop costs gain at low frequencies."""
+    holds = [[b for b in candidate[2] if b.name in HOLD] for candidate in (first, second)]
+    order = compare_misses(*holds)
+    if order:
+        return order
+    rest = [[b for b in candidate[2] if b.name not in HOLD] for candidate in (first, second)]
+    order = compare_misses(*rest)
+    if order:
+        return order
+    a, b = first[1]["tt"].corner_hz, second[1]["tt"].corner_hz
+    return (a > b) - (a < b)
+
+
+def compare_misses(first, second):
+    """Orders two candidates' budgets by their shortfalls, worst first. Where the worst miss alike
+    (a bias end without room at a cold corner misses about as much for every candidate of one
+    kind), the next worst decides, and so on."""
+    for a, b in zip(sorted(map(shortfall, first), reverse=True), sorted(map(shortfall, second), reverse=True)):
+        if abs(a - b) > MISS_TIE * max(a, b):
+            return -1 if a < b else 1
+    return 0
 
 
 def tt_reason(best, tried, bound):
@@ -621,6 +656,15 @@ def least_c_t(limits, by_corner):
     return current / (limits["shift_max_mv"] * 1e-3 * 2 * math.pi * limits["hot_corner_max_hz"])
 
 
+def least_conductance(picks):
+    """(G, gate, corner): the least conductance of any picked element at any corner. The benches'
+    gmin must stay a hundred times below it."""
+    if not picks:
+        raise SizingError("no element was picked, so no least conductance")
+    return min(((f.g, p.gate.name, corner) for p in picks for corner, f in p.by_corner.items()),
+               key=lambda entry: entry[0])
+
+
 def _sci(x):
     return f"{x:.3g}"
 
@@ -640,6 +684,9 @@ def report(elements, picks):
         lines.append(f"| {p.gate.name} | {p.gate.device} {p.gate.w:g}/{p.gate.l:g} | {p.candidate.label()} | "
                      f"{_sci(tt.i_pr)} | {tt.c_t * 1e15:.0f} | {least_c_t(elements.limits, p.by_corner) * 1e15:.0f} | "
                      f"{_sci(tt.corner_hz)} | {p.tried} | {p.untabled} |")
+    g, gate, corner = least_conductance(picks)
+    lines += ["", f"The least conductance of these elements is {_sci(g)} S ({gate} at {corner}). "
+                  f"Every bench of the OTA keeps gmin at or below {_sci(g / 100)} S, a hundred times less."]
     units = {corner: elements.stage_units(corner) for corner in sizer.corners}
     lines += ["", "| chain, current a diode unit (A) | " + " | ".join(sizer.corners) + " |",
               "|---|" + "---|" * len(sizer.corners)]
@@ -675,7 +722,9 @@ def report(elements, picks):
 
 
 def sizes_lines(elements, picks):
-    lines = ["[chain]", f"input_a = {elements.input_a:g}", f"w = {elements.kit_plan['unit_w']:g}",
+    g, gate, corner = least_conductance(picks)
+    lines = ["[elements]", f"least_g_s = {g:.3g}", f'least_g_at = "{gate} {corner}"', "",
+             "[chain]", f"input_a = {elements.input_a:g}", f"w = {elements.kit_plan['unit_w']:g}",
              f"l = {elements.kit_plan['chain_l']:g}", ""]
     for s in elements.stages:
         lines += [f"[chain.{s.name}]", f'kind = "{s.kind}"', f"diode = {s.diode}"]

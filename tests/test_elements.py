@@ -1,4 +1,5 @@
 import copy
+import functools
 import math
 import shutil
 import subprocess
@@ -176,7 +177,7 @@ def test_i_pr_outside_its_bounds_stops_and_names_the_bound(plan, stand_in):
 
 def test_main_writes_nothing_when_i_pr_is_out_of_reach(plan, tmp_path):
     changed = tmp_path / "plan.toml"
-    text = PLAN.read_text().replace("i_pr_max_a = 1e-9", "i_pr_max_a = 1e-15")
+    text = PLAN.read_text().replace("i_pr_max_a = 3e-9", "i_pr_max_a = 1e-15")
     assert text != PLAN.read_text()
     changed.write_text(text)
     out = tmp_path / "sizes"
@@ -296,3 +297,65 @@ def test_least_c_t_against_a_hand_figure(plan):
     by_corner = corners(ss_hot=figures(i_gate=6e-13, i_offset=-4e-13))
     # 1 pA within 10 mV asks 1e-10 S, which a 100 Hz corner allows on 1e-10/(2 pi 100) F
     assert bias.least_c_t(plan["elements"]["limits"], by_corner) == pytest.approx(1e-10 / (2 * math.pi * 100))
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_least_conductance_is_the_least_in_either_order(first):
+    low, high = figures(g=2e-12), figures(g=3e-12)
+    gate_a, gate_b = bias.FloatingGate("FG1", "m1", "vb1", False), bias.FloatingGate("FG9", "m9", "vdd-vsg", True)
+    pick_a = bias.Pick(gate_a, None, {"tt": high, "ss_cold": low if first else high}, [], "", 1, 0)
+    pick_b = bias.Pick(gate_b, None, {"tt": high, "sf_cold": high if first else low}, [], "", 1, 0)
+    g, gate, corner = bias.least_conductance([pick_a, pick_b])
+    assert g == 2e-12
+    assert (gate, corner) == (("FG1", "ss_cold") if first else ("FG9", "sf_cold"))
+
+
+def test_least_conductance_of_no_pick_fails():
+    with pytest.raises(bias.SizingError):
+        bias.least_conductance([])
+
+
+# RANKING WHERE NO CANDIDATE MEETS EVERY BUDGET
+def tried(corner_tt=1.0, **misses):
+    """A judged candidate whose budgets miss by the given shares of their limits (0: met)."""
+    names = {"shift": bias.SHIFT, "headroom": bias.HEADROOM, "corner": "high-pass corner at ff_hot",
+             "loop": "DC loop crossover, common mode"}
+    budgets = [ota.Budget(names[key], 10 * (1 + share), 10, "max", "tt") for key, share in misses.items()]
+    return None, {"tt": figures(g=corner_tt * 2 * math.pi * 1e-12)}, budgets
+
+
+def first_of(a, b):
+    return min([a, b], key=functools.cmp_to_key(bias.compare_candidates))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_holding_the_gate_comes_before_the_other_budgets(swap):
+    held = tried(shift=0, headroom=0, corner=50.0)
+    off = tried(shift=0.5, headroom=0, corner=0)
+    pair = (off, held) if swap else (held, off)
+    assert first_of(*pair) is held
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_misses_just_past_the_tie_are_ordered(swap):
+    # worst misses of 2.0 against 2.25: 11 % apart, so the lesser wins whatever comes next
+    less = tried(shift=0, corner=2.0, loop=1.9)
+    more = tried(shift=0, corner=2.25, loop=0)
+    pair = (more, less) if swap else (less, more)
+    assert first_of(*pair) is less
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_misses_within_the_tie_go_to_the_next_budget(swap):
+    # worst misses of 2.0 against 2.2: 9 % apart, so the next worst decides
+    a = tried(shift=0, corner=2.0, loop=1.9)
+    b = tried(shift=0, corner=2.2, loop=1.0)
+    pair = (b, a) if swap else (a, b)
+    assert first_of(*pair) is b
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_alike_misses_go_to_the_lower_corner_at_tt(swap):
+    low, high = tried(corner_tt=0.5, shift=0, corner=2.0), tried(corner_tt=3.0, shift=0, corner=2.0)
+    pair = (high, low) if swap else (low, high)
+    assert first_of(*pair) is low

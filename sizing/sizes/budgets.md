@@ -70,9 +70,11 @@ Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in s
 | gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) | high-pass corner at tt (Hz) | candidates judged | not in the tables |
 |---|---|---|---|---|---|---|---|---|
 | FG1 | nfet_01v8_lvt 48/1 | pMOS, L = 10 um, N = 4, k = 8, output of 4 | 3.56e-12 | 1324 | 0 | 0.645 | 96 | 0 |
-| FG3 | pfet_01v8_lvt 32/1 | nMOS, L = 20 um, N = 2, k = 1, output of 2 | 1.82e-12 | 289 | 119 | 19.1 | 96 | 0 |
+| FG3 | pfet_01v8_lvt 32/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.56e-12 | 289 | 0 | 1.35 | 48 | 0 |
 | FG7 | nfet_01v8_lvt 16/2 | pMOS, L = 10 um, N = 8, k = 8, output of 4 | 3.56e-12 | 464 | 0 | 0.924 | 96 | 0 |
-| FG9 | pfet_01v8_lvt 64/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.55e-12 | 798 | 0 | 0.486 | 96 | 0 |
+| FG9 | pfet_01v8_lvt 64/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.55e-12 | 798 | 0 | 0.486 | 48 | 0 |
+
+The least conductance of these elements is 2.06e-12 S (FG7 at ss_cold). Every bench of the OTA keeps gmin at or below 2.06e-14 S, a hundred times less.
 
 | chain, current a diode unit (A) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
@@ -96,30 +98,30 @@ Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in s
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
 | C_T/G at -40 C | 0.323 s | max 1 | 0.677 | ss_cold | met |
-| gate shift by its own currents | 0 mV | max 10 | 10 | ss_hot | met |
+| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
 | high-pass corner at ff_hot | 67.05 Hz | max 100 | 33 | ff_hot | met |
 | replica headroom | 0.2008 V | min 0.08 | 0.121 | sf_cold | met |
 
-#### FG3: nMOS, L = 20 um, N = 2, k = 1, output of 2
+#### FG3: pMOS, L = 20 um, N = 8, k = 8, output of 4
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.390 | 1.82e-12 | 3.46e-11 | 289 | 0.00834 | 0.049 | 19.1 | 0.172 |
-| ss_cold | 0.121 | 1.57e-12 | 3.58e-11 | 281 | 0.00783 | 0.000 | 20.3 | 0.334 |
-| ss_hot | 0.365 | 2.01e-12 | 2.74e-11 | 292 | 0.0107 | 27.230 | 14.9 | 0.219 |
-| ff_hot | 0.637 | 3.65e-11 | 5.79e-10 | 295 | 0.00051 | 1.287 | 312 | -0.081 |
-| ff_cold | 0.391 | 1.87e-12 | 4.13e-11 | 284 | 0.00687 | 0.000 | 23.2 | 0.145 |
-| sf_cold | 0.064 | 1.77e-12 | 4.16e-11 | 278 | 0.00669 | 0.000 | 23.8 | 0.461 |
-| fs_cold | 0.373 | 1.71e-12 | 3.7e-11 | 288 | 0.00778 | 0.000 | 20.5 | 0.028 |
+| tt | 0.390 | 3.56e-12 | 2.44e-12 | 289 | 0.118 | 0.000 | 1.35 | 0.318 |
+| ss_cold | 0.121 | 3.15e-12 | 2.31e-12 | 281 | 0.122 | 0.000 | 1.31 | -0.226 |
+| ss_hot | 0.365 | 4.23e-12 | 8.44e-12 | 292 | 0.0346 | 0.000 | 4.6 | 0.322 |
+| ff_hot | 0.637 | 4.83e-12 | 1.38e-10 | 295 | 0.00213 | 0.000 | 74.6 | 0.636 |
+| ff_cold | 0.391 | 3.63e-12 | 2.82e-12 | 284 | 0.101 | 0.000 | 1.58 | 0.240 |
+| sf_cold | 0.064 | 3.46e-12 | 2.6e-12 | 278 | 0.107 | 0.000 | 1.49 | -0.343 |
+| fs_cold | 0.373 | 3.35e-12 | 2.62e-12 | 288 | 0.11 | 0.000 | 1.45 | 0.288 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.007835 s | max 1 | 0.992 | ss_cold | met |
-| gate shift by its own currents | 27.23 mV | max 10 | -17.2 | ss_hot | NOT MET |
-| high-pass corner at ff_hot | 312.2 Hz | max 100 | -212 | ff_hot | NOT MET |
-| replica headroom | -0.08113 V | min 0.08 | -0.161 | ff_hot | NOT MET |
+| C_T/G at -40 C | 0.1216 s | max 1 | 0.878 | ss_cold | met |
+| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
+| high-pass corner at ff_hot | 74.58 Hz | max 100 | 25.4 | ff_hot | met |
+| replica headroom | -0.3432 V | min 0.08 | -0.423 | sf_cold | NOT MET |
 
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: replica headroom (81 of 81), gate shift by its own currents (46 of 81), high-pass corner at ff_hot (33 of 81).
+The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 
 #### FG7: pMOS, L = 10 um, N = 8, k = 8, output of 4
 
@@ -136,7 +138,7 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: r
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
 | C_T/G at -40 C | 0.2279 s | max 1 | 0.772 | ss_cold | met |
-| gate shift by its own currents | 0 mV | max 10 | 10 | ss_hot | met |
+| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
 | high-pass corner at ff_hot | 98 Hz | max 100 | 2 | ff_hot | met |
 | replica headroom | 0.1894 V | min 0.08 | 0.109 | sf_cold | met |
 
@@ -155,7 +157,7 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: r
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
 | C_T/G at -40 C | 0.3385 s | max 1 | 0.662 | ss_cold | met |
-| gate shift by its own currents | 0 mV | max 10 | 10 | ss_hot | met |
+| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
 | high-pass corner at ff_hot | 27.1 Hz | max 100 | 72.9 | ff_hot | met |
 | replica headroom | -0.3763 V | min 0.08 | -0.456 | sf_cold | NOT MET |
 | DC loop crossover, common mode | 1732 Hz | max 30 | -1.7e+03 | ff_hot | NOT MET |
@@ -228,107 +230,108 @@ I3/I1 = 0.55
 
 ### QFG bias elements
 
-Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in series into B; stage B pMOS, diode of 8, 8 in series into C; stage C nMOS, diode of 8, 2 in series into D; stage D pMOS, diode of 2; units 10 um long.
+Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in series into B; stage B pMOS, diode of 2, 2 in series into C; stage C nMOS, diode of 2; units 10 um long.
 
 | gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) | high-pass corner at tt (Hz) | candidates judged | not in the tables |
 |---|---|---|---|---|---|---|---|---|
-| FG1 | sg13_lv_nmos 8/1 | pMOS, L = 20 um, N = 4, k = 1, output of 2 | 1.92e-11 | 1150 | 1107 | 26.1 | 96 | 0 |
-| FG3 | sg13_lv_pmos 16/1 | pMOS, L = 20 um, N = 4, k = 1, output of 2 | 1.93e-11 | 301 | 3307 | 100 | 96 | 0 |
-| FG7 | sg13_lv_nmos 24/4 | pMOS, L = 10 um, N = 2, k = 1, output of 2 | 1.88e-11 | 916 | 15776 | 64.6 | 96 | 0 |
-| FG9 | sg13_lv_pmos 45/2 | pMOS, L = 20 um, N = 8, k = 1, output of 4 | 9.45e-12 | 1235 | 22713 | 5.99 | 96 | 0 |
+| FG1 | sg13_lv_nmos 8/1 | pMOS, L = 10 um, N = 8, k = 1, output of 4 | 1.8e-10 | 1150 | 1481 | 120 | 96 | 0 |
+| FG3 | sg13_lv_pmos 16/1 | nMOS, L = 10 um, N = 2, k = 8, output of 4 | 7.23e-10 | 301 | 4319 | 878 | 96 | 0 |
+| FG7 | sg13_lv_nmos 24/4 | nMOS, L = 10 um, N = 2, k = 2, output of 2 | 1.45e-09 | 916 | 22494 | 2.15e+03 | 96 | 0 |
+| FG9 | sg13_lv_pmos 45/2 | nMOS, L = 20 um, N = 2, k = 1, output of 2 | 1.44e-09 | 1235 | 32399 | 2.9e+03 | 96 | 0 |
+
+The least conductance of these elements is 7.71e-10 S (FG1 at ss_hot). Every bench of the OTA keeps gmin at or below 7.71e-12 S, a hundred times less.
 
 | chain, current a diode unit (A) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
 | stage A | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 |
-| stage B | 7.19e-10 | 6.97e-10 | 7.2e-10 | 7.39e-10 | 7.17e-10 | 7.02e-10 | 7.12e-10 |
-| stage C | 1.13e-11 | 1.09e-11 | 1.15e-11 | 1.17e-11 | 1.12e-11 | 1.1e-11 | 1.12e-11 |
-| stage D | 9.85e-12 | 2.82e-12 | 2.03e-11 | 2.72e-10 | 4.11e-12 | 2.86e-12 | 3.27e-12 |
+| stage B | 2.88e-09 | 2.79e-09 | 2.88e-09 | 2.96e-09 | 2.87e-09 | 2.81e-09 | 2.85e-09 |
+| stage C | 7.23e-10 | 6.97e-10 | 7.24e-10 | 7.46e-10 | 7.19e-10 | 7.04e-10 | 7.13e-10 |
 
-#### FG1: pMOS, L = 20 um, N = 4, k = 1, output of 2
-
-| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.398 | 1.92e-11 | 1.88e-10 | 1150 | 0.0061 | 10.575 | 26.1 | 0.207 |
-| ss_cold | 0.490 | 5.51e-12 | 7.01e-11 | 1151 | 0.0164 | 13.781 | 9.7 | 0.203 |
-| ss_hot | 0.412 | 3.93e-11 | 3.27e-10 | 1148 | 0.00351 | 2.844 | 45.3 | 0.209 |
-| ff_hot | 0.311 | 5.11e-10 | 3.8e-09 | 1150 | 0.000303 | 1.830 | 526 | 0.129 |
-| ff_cold | 0.390 | 8.06e-12 | 9.9e-11 | 1153 | 0.0116 | 42.370 | 13.7 | 0.213 |
-| sf_cold | 0.464 | 5.68e-12 | 7.02e-11 | 1151 | 0.0164 | 22.827 | 9.71 | 0.264 |
-| fs_cold | 0.414 | 6.32e-12 | 8.02e-11 | 1152 | 0.0144 | 37.368 | 11.1 | 0.152 |
-
-| budget | value | limit | margin | where | |
-|---|---|---|---|---|---|
-| C_T/G at -40 C | 0.01641 s | max 1 | 0.984 | ss_cold | met |
-| gate shift by its own currents | 42.37 mV | max 10 | -32.4 | ff_cold | NOT MET |
-| high-pass corner at ff_hot | 525.9 Hz | max 100 | -426 | ff_hot | NOT MET |
-| replica headroom | 0.129 V | min 0.08 | 0.049 | ff_hot | met |
-
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (90 of 90), high-pass corner at ff_hot (72 of 90), C_T/G at -40 C (8 of 90).
-
-#### FG3: pMOS, L = 20 um, N = 4, k = 1, output of 2
+#### FG1: pMOS, L = 10 um, N = 8, k = 1, output of 4
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.413 | 1.93e-11 | 1.89e-10 | 301 | 0.00159 | 39.342 | 100 | 0.223 |
-| ss_cold | 0.291 | 5.37e-12 | 6.84e-11 | 304 | 0.00444 | 43.232 | 35.8 | 0.005 |
-| ss_hot | 0.363 | 3.86e-11 | 3.21e-10 | 296 | 0.00092 | 9.661 | 173 | 0.161 |
-| ff_hot | 0.546 | 5.44e-10 | 4.02e-09 | 299 | 7.43e-05 | 5.166 | 2.14e+03 | 0.361 |
-| ff_cold | 0.471 | 8.21e-12 | 1.01e-10 | 308 | 0.00306 | 135.613 | 52.1 | 0.294 |
-| sf_cold | 0.366 | 5.55e-12 | 6.86e-11 | 307 | 0.00448 | 121.409 | 35.5 | 0.167 |
-| fs_cold | 0.316 | 6.25e-12 | 7.93e-11 | 305 | 0.00385 | 54.329 | 41.3 | 0.054 |
+| tt | 0.398 | 1.8e-10 | 8.7e-10 | 1150 | 0.00132 | 2.563 | 120 | 0.158 |
+| ss_cold | 0.490 | 1.63e-10 | 1.01e-09 | 1151 | 0.00114 | 1.070 | 140 | 0.138 |
+| ss_hot | 0.412 | 1.87e-10 | 7.71e-10 | 1148 | 0.00149 | 1.320 | 107 | 0.176 |
+| ff_hot | 0.311 | 4.28e-10 | 1.71e-09 | 1150 | 0.000672 | 3.803 | 237 | 0.163 |
+| ff_cold | 0.390 | 1.78e-10 | 1.1e-09 | 1153 | 0.00105 | 4.218 | 152 | 0.154 |
+| sf_cold | 0.464 | 1.68e-10 | 1.04e-09 | 1151 | 0.0011 | 1.824 | 144 | 0.199 |
+| fs_cold | 0.414 | 1.73e-10 | 1.07e-09 | 1152 | 0.00108 | 2.952 | 148 | 0.089 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.004482 s | max 1 | 0.996 | sf_cold | met |
-| gate shift by its own currents | 135.6 mV | max 10 | -126 | ff_cold | NOT MET |
-| high-pass corner at ff_hot | 2141 Hz | max 100 | -2.04e+03 | ff_hot | NOT MET |
-| replica headroom | 0.004599 V | min 0.08 | -0.0754 | ss_cold | NOT MET |
+| C_T/G at -40 C | 0.001137 s | max 1 | 0.999 | ss_cold | met |
+| gate shift by its own currents | 4.218 mV | max 7 | 2.78 | ff_cold | met |
+| high-pass corner at ff_hot | 237 Hz | max 100 | -137 | ff_hot | NOT MET |
+| replica headroom | 0.08898 V | min 0.08 | 0.00898 | fs_cold | met |
 
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (90 of 90), high-pass corner at ff_hot (88 of 90), replica headroom (39 of 90).
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (20 of 28), high-pass corner at ff_hot (20 of 28), replica headroom (10 of 28).
 
-#### FG7: pMOS, L = 10 um, N = 2, k = 1, output of 2
+#### FG3: nMOS, L = 10 um, N = 2, k = 8, output of 4
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.311 | 1.88e-11 | 3.72e-10 | 916 | 0.00246 | 73.657 | 64.6 | 0.142 |
-| ss_cold | 0.384 | 5.39e-12 | 1.38e-10 | 916 | 0.00666 | 66.505 | 23.9 | 0.113 |
-| ss_hot | 0.327 | 3.85e-11 | 6.34e-10 | 899 | 0.00142 | 19.750 | 112 | 0.150 |
-| ff_hot | 0.241 | 5.05e-10 | 7.91e-09 | 927 | 0.000117 | 12.534 | 1.36e+03 | 0.087 |
-| ff_cold | 0.297 | 7.93e-12 | 1.98e-10 | 948 | 0.00478 | 241.406 | 33.3 | 0.137 |
-| sf_cold | 0.361 | 5.57e-12 | 1.4e-10 | 924 | 0.00661 | 107.033 | 24.1 | 0.177 |
-| fs_cold | 0.319 | 6.25e-12 | 1.59e-10 | 938 | 0.00589 | 220.880 | 27 | 0.073 |
+| tt | 0.413 | 7.23e-10 | 1.66e-09 | 301 | 0.000181 | 4.429 | 878 | 0.293 |
+| ss_cold | 0.291 | 6.97e-10 | 1.87e-09 | 304 | 0.000163 | 1.572 | 979 | 0.263 |
+| ss_hot | 0.363 | 7.27e-10 | 1.57e-09 | 296 | 0.000189 | 1.952 | 843 | 0.327 |
+| ff_hot | 0.546 | 7.43e-10 | 3.42e-09 | 299 | 8.75e-05 | 5.561 | 1.82e+03 | 0.276 |
+| ff_cold | 0.471 | 7.18e-10 | 2.01e-09 | 308 | 0.000153 | 6.714 | 1.04e+03 | 0.243 |
+| sf_cold | 0.366 | 7.02e-10 | 1.9e-09 | 307 | 0.000162 | 4.341 | 981 | 0.204 |
+| fs_cold | 0.316 | 7.14e-10 | 2e-09 | 305 | 0.000153 | 2.144 | 1.04e+03 | 0.310 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.006657 s | max 1 | 0.993 | ss_cold | met |
-| gate shift by its own currents | 241.4 mV | max 10 | -231 | ff_cold | NOT MET |
-| high-pass corner at ff_hot | 1357 Hz | max 100 | -1.26e+03 | ff_hot | NOT MET |
-| replica headroom | 0.07321 V | min 0.08 | -0.00679 | fs_cold | NOT MET |
+| C_T/G at -40 C | 0.0001625 s | max 1 | 1 | ss_cold | met |
+| gate shift by its own currents | 6.714 mV | max 7 | 0.286 | ff_cold | met |
+| high-pass corner at ff_hot | 1818 Hz | max 100 | -1.72e+03 | ff_hot | NOT MET |
+| replica headroom | 0.2042 V | min 0.08 | 0.124 | sf_cold | met |
 
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (95 of 95), high-pass corner at ff_hot (79 of 95), replica headroom (11 of 95), C_T/G at -40 C (2 of 95).
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (48 of 48), high-pass corner at ff_hot (48 of 48), replica headroom (31 of 48).
 
-#### FG9: pMOS, L = 20 um, N = 8, k = 1, output of 4
+#### FG7: nMOS, L = 10 um, N = 2, k = 2, output of 2
+
+| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.311 | 1.45e-09 | 1.24e-08 | 916 | 7.41e-05 | 2.218 | 2.15e+03 | 0.345 |
+| ss_cold | 0.384 | 1.38e-09 | 1.38e-08 | 916 | 6.62e-05 | 0.664 | 2.41e+03 | 0.110 |
+| ss_hot | 0.327 | 1.45e-09 | 1.06e-08 | 899 | 8.49e-05 | 1.183 | 1.88e+03 | 0.297 |
+| ff_hot | 0.241 | 1.49e-09 | 1.67e-08 | 927 | 5.56e-05 | 5.936 | 2.86e+03 | 0.560 |
+| ff_cold | 0.297 | 1.44e-09 | 1.54e-08 | 948 | 6.16e-05 | 3.115 | 2.59e+03 | 0.387 |
+| sf_cold | 0.361 | 1.4e-09 | 1.42e-08 | 924 | 6.49e-05 | 1.052 | 2.45e+03 | 0.160 |
+| fs_cold | 0.319 | 1.42e-09 | 1.5e-08 | 938 | 6.26e-05 | 2.354 | 2.54e+03 | 0.257 |
+
+| budget | value | limit | margin | where | |
+|---|---|---|---|---|---|
+| C_T/G at -40 C | 6.616e-05 s | max 1 | 1 | ss_cold | met |
+| gate shift by its own currents | 5.936 mV | max 7 | 1.06 | ff_hot | met |
+| high-pass corner at ff_hot | 2860 Hz | max 100 | -2.76e+03 | ff_hot | NOT MET |
+| replica headroom | 0.1101 V | min 0.08 | 0.0301 | ss_cold | met |
+
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (92 of 92), high-pass corner at ff_hot (84 of 92), replica headroom (48 of 92).
+
+#### FG9: nMOS, L = 20 um, N = 2, k = 1, output of 2
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.367 | 9.45e-12 | 4.64e-11 | 1235 | 0.0266 | 1206.379 | 5.99 | 0.199 | 682 / 682 |
-| ss_cold | 0.254 | 2.68e-12 | 1.69e-11 | 1246 | 0.0739 | 1288.782 | 2.15 | -0.015 | 269 / 269 |
-| ss_hot | 0.308 | 1.89e-11 | 9.04e-11 | 1206 | 0.0133 | 291.630 | 11.9 | 0.132 | 1.24e+03 / 1.24e+03 |
-| ff_hot | 0.492 | 2.67e-10 | 1.07e-09 | 1231 | 0.00115 | 132.854 | 139 | 0.337 | 1.26e+04 / 1.26e+04 |
-| ff_cold | 0.436 | 4.01e-12 | 2.32e-11 | 1278 | 0.0551 | 3299.242 | 2.89 | 0.279 | 364 / 364 |
-| sf_cold | 0.328 | 2.74e-12 | 1.61e-11 | 1268 | 0.0787 | 3781.621 | 2.02 | 0.148 | 250 / 250 |
-| fs_cold | 0.277 | 3.11e-12 | 1.95e-11 | 1252 | 0.0643 | 1610.744 | 2.48 | 0.033 | 328 / 328 |
+| tt | 0.367 | 1.44e-09 | 2.25e-08 | 1235 | 5.49e-05 | 2.508 | 2.9e+03 | 0.249 | 3.3e+05 / 3.3e+05 |
+| ss_cold | 0.254 | 1.39e-09 | 2.62e-08 | 1246 | 4.76e-05 | 0.839 | 3.34e+03 | 0.234 | 4.18e+05 / 4.18e+05 |
+| ss_hot | 0.308 | 1.44e-09 | 1.93e-08 | 1206 | 6.26e-05 | 1.375 | 2.54e+03 | 0.281 | 2.64e+05 / 2.64e+05 |
+| ff_hot | 0.492 | 1.47e-09 | 2.09e-08 | 1231 | 5.89e-05 | 6.817 | 2.7e+03 | 0.246 | 2.45e+05 / 2.45e+05 |
+| ff_cold | 0.436 | 1.43e-09 | 2.78e-08 | 1278 | 4.6e-05 | 2.783 | 3.46e+03 | 0.206 | 4.37e+05 / 4.37e+05 |
+| sf_cold | 0.328 | 1.4e-09 | 2.65e-08 | 1268 | 4.79e-05 | 2.308 | 3.32e+03 | 0.175 | 4.11e+05 / 4.11e+05 |
+| fs_cold | 0.277 | 1.42e-09 | 2.76e-08 | 1252 | 4.54e-05 | 1.159 | 3.51e+03 | 0.278 | 4.65e+05 / 4.65e+05 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.07873 s | max 1 | 0.921 | sf_cold | met |
-| gate shift by its own currents | 3782 mV | max 10 | -3.77e+03 | sf_cold | NOT MET |
-| high-pass corner at ff_hot | 138.9 Hz | max 100 | -38.9 | ff_hot | NOT MET |
-| replica headroom | -0.01511 V | min 0.08 | -0.0951 | ss_cold | NOT MET |
-| DC loop crossover, common mode | 1.261e+04 Hz | max 30 | -1.26e+04 | ff_hot | NOT MET |
-| DC loop crossover, differential mode | 1.261e+04 Hz | max 30 | -1.26e+04 | ff_hot | NOT MET |
+| C_T/G at -40 C | 4.789e-05 s | max 1 | 1 | sf_cold | met |
+| gate shift by its own currents | 6.817 mV | max 7 | 0.183 | ff_hot | met |
+| high-pass corner at ff_hot | 2702 Hz | max 100 | -2.6e+03 | ff_hot | NOT MET |
+| replica headroom | 0.1748 V | min 0.08 | 0.0948 | sf_cold | met |
+| DC loop crossover, common mode | 4.652e+05 Hz | max 30 | -4.65e+05 | fs_cold | NOT MET |
+| DC loop crossover, differential mode | 4.652e+05 Hz | max 30 | -4.65e+05 | fs_cold | NOT MET |
 
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (41 of 41), DC loop crossover, common mode (41 of 41), DC loop crossover, differential mode (41 of 41), replica headroom (20 of 41), high-pass corner at ff_hot (11 of 41), C_T/G at -40 C (7 of 41).
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (94 of 94), DC loop crossover, common mode (94 of 94), DC loop crossover, differential mode (94 of 94), high-pass corner at ff_hot (85 of 94), replica headroom (48 of 94).
 
 | DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
