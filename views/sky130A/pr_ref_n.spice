@@ -1,5 +1,5 @@
 * pr_ref_n: written by baytiler from pr_ref_n.toml, not from the drawn shapes
-.subckt pr_ref_n IREF BD CD DD S1 S7 S9 S10 VSS
+.subckt pr_ref_n IREF BD CD S1 S3 S7 S9 S10 VSS
 XDUMMY_R0C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R0C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R0C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -27,6 +27,7 @@ XDUMMY_R0C23 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as
 XDUMMY_R0C24 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R0C25 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R0C26 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XDUMMY_R0C27 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R1C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R1C1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XC_R1C2 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -36,11 +37,11 @@ XJ_R1C5 J_2 CD J_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168
 XH_R1C6 H_2 CD H_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XG_R1C7 G_2 CD G_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XF_R1C8 F_2 CD F_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R1C9 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XC_R1C10 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XB_R1C11 B_5 IREF B_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R1C12 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XE_R1C13 E_1 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XE_R1C9 E_2 CD E_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R1C10 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XC_R1C11 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XB_R1C12 B_5 IREF B_6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R1C13 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R1C14 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XC_R1C15 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XB_R1C16 B_6 IREF B_7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -49,38 +50,40 @@ XJ_R1C18 J_3 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.16
 XH_R1C19 H_3 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XG_R1C20 G_3 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XF_R1C21 F_3 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R1C22 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XC_R1C23 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XB_R1C24 B_7 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R1C25 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XDUMMY_R1C26 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XE_R1C22 E_3 CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R1C23 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XC_R1C24 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XB_R1C25 B_7 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R1C26 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XDUMMY_R1C27 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R2C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R2C1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XB_R2C2 BD IREF B_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XC_R2C3 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R2C4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XF_R2C5 S1 CD F_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XG_R2C6 S7 CD G_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XH_R2C7 S9 CD H_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XJ_R2C8 S10 CD J_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R2C9 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XB_R2C10 B_1 IREF B_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XC_R2C11 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R2C12 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XE_R2C13 DD CD E_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XE_R2C5 S1 CD E_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XF_R2C6 S3 CD F_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XG_R2C7 S7 CD G_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XH_R2C8 S9 CD H_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XJ_R2C9 S10 CD J_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R2C10 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XB_R2C11 B_1 IREF B_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XC_R2C12 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R2C13 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R2C14 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XB_R2C15 B_2 IREF B_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XC_R2C16 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XA_R2C17 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XF_R2C18 F_1 CD F_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XG_R2C19 G_1 CD G_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XH_R2C20 H_1 CD H_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XJ_R2C21 J_1 CD J_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R2C22 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XB_R2C23 B_3 IREF B_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XC_R2C24 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XA_R2C25 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
-XDUMMY_R2C26 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XE_R2C18 E_1 CD E_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XF_R2C19 F_1 CD F_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XG_R2C20 G_1 CD G_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XH_R2C21 H_1 CD H_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XJ_R2C22 J_1 CD J_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R2C23 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XB_R2C24 B_3 IREF B_4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XC_R2C25 CD CD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XA_R2C26 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XDUMMY_R2C27 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R3C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R3C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R3C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
@@ -108,4 +111,5 @@ XDUMMY_R3C23 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as
 XDUMMY_R3C24 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R3C25 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 XDUMMY_R3C26 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
+XDUMMY_R3C27 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.168 as=0.168 pd=1.64 ps=1.64
 .ends pr_ref_n
