@@ -8,6 +8,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -143,3 +144,21 @@ def test_loop_cm_positive_feedback_prints_negative_figures(tmp_path):
     figures, _ = run_deck(tmp_path, "loop_cm.sp", GOOD + " gcm=-10u rcm=1meg ccm=159.15n")
     assert figures["cm_dc_db"] == pytest.approx(-20.0, abs=0.02)
     assert figures["cm_pm_deg"] < 0
+
+
+# SOLVER SETTINGS
+# gmin is stated once for each kit, in its configuration, a hundred times below the least
+# conductance of the QFG bias elements in the sizing code's output.
+@pytest.mark.parametrize("config, kit", [("qfg_ota_sky130", "sky130A"), ("qfg_ota_ihp", "ihp-sg13g2")])
+def test_gmin_stands_a_hundred_times_below_the_least_element(config, kit):
+    with open(ROOT / "signoff" / f"{config}.toml", "rb") as handle:
+        options = tomllib.load(handle)["spice"]["options"]
+    gmin = float(re.search(r"\bgmin=(\S+)", options).group(1))
+    with open(ROOT / "sizing" / "sizes" / f"{kit}.toml", "rb") as handle:
+        least = tomllib.load(handle)["elements"]["least_g_s"]
+    assert gmin <= least / 100
+
+
+def test_no_deck_sets_its_own_gmin():
+    for deck in BENCHES.glob("*.sp"):
+        assert not re.search(r"(?im)^\.options?\b.*\bgmin", deck.read_text()), deck.name

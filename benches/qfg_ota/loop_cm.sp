@@ -14,8 +14,8 @@ OTA common-mode loop: the balanced probe in both sense wires, injected in phase
 * negative. The loop acts through the pseudo-resistors of M9/M10,
 * so its crossover lies near the corner of FG9/FG10: the sweep starts at
 * 1 uHz. cm_dc_db is |T| at 1 uHz.
-* gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
-.option gmin=1e-18 abstol=1e-15
+* gmin and abstol come from the configuration's [spice] options, as in every
+* deck of the OTA (doc/ota_schematic.md, Solver settings).
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
@@ -28,8 +28,6 @@ vsp snp outp dc 0 ac 0.5
 vsn snn outn dc 0 ac 0.5
 isp 0 snp dc 0 ac 0
 isn 0 snn dc 0 ac 0
-.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
-+ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1
 op

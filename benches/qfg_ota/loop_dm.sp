@@ -28,8 +28,8 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * (about 2/(gm/ID) of the output devices at gm/ID 15 to 20). Otherwise 0. A
 * sample with no crossing gives pass = 0 and no ugf_mhz or pm_deg, which
 * mc_yield lists in may_fail (case O3 of the review table).
-* gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
-.option gmin=1e-18 abstol=1e-15
+* gmin and abstol come from the configuration's [spice] options, as in every
+* deck of the OTA (doc/ota_schematic.md, Solver settings).
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
@@ -47,8 +47,6 @@ ifs3 0 xdut.fg1 dc 0 ac 0
 ifs4 0 xdut.fg2 dc 0 ac 0
 ifs5 0 xdut.fg3 dc 0 ac 0
 ifs6 0 xdut.fg4 dc 0 ac 0
-.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
-+ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1
 set gain_min = 55

@@ -11,8 +11,8 @@ OTA offset: the differential output at DC in unity-gain feedback, which is the i
 * the input-referred offset equals it. offset_mv is V(OUTP) - V(OUTN) in mV,
 * with its sign. vo_dm_mv is V(VO1) - V(VO2), the first stage's own offset at
 * its outputs, kept to show that its devices stay in saturation.
-* gmin is 1e-18 S, as in every deck of the OTA (doc/ota_schematic.md).
-.option gmin=1e-18 abstol=1e-15
+* gmin and abstol come from the configuration's [spice] options, as in every
+* deck of the OTA (doc/ota_schematic.md, Solver settings).
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
@@ -22,8 +22,6 @@ cl1 outp 0 2p
 cl2 outn 0 2p
 vzp inn outp dc 0
 vzn inp outn dc 0
-.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
-+ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1
 op

@@ -1,7 +1,7 @@
 OTA operating point: supply current and the outputs' operating points
-* IBIAS is fed from the VDD node, so I(VDD) holds it as well. gmin is 1e-18 S,
-* four orders below the pseudo-resistors' conductance (doc/ota_schematic.md).
-.option gmin=1e-18 abstol=1e-15
+* IBIAS is fed from the VDD node, so I(VDD) holds it as well. gmin and abstol
+* come from the configuration's [spice] options (doc/ota_schematic.md, Solver
+* settings).
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ib vdd ibias 3u
@@ -11,8 +11,6 @@ vinn inn 0 {vdd/2}
 xdut inp inn outp outn outp outn vcm ibias vdd 0 qfg_ota
 cl1 outp 0 2p
 cl2 outn 0 2p
-.nodeset v(xdut.fg1)=0.6 v(xdut.fg2)=0.6 v(xdut.fg3)=0.4 v(xdut.fg4)=0.4 v(xdut.fg7)=0.5 v(xdut.fg8)=0.5
-+ v(xdut.fg9)=0.3 v(xdut.fg10)=0.3 v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1
 op
