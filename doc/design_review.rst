@@ -231,3 +231,8 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - high
      - Every floating gate is held by an element of N units in series on the gate of a replica of k diode units that carries I_PR from a chain of mirrors of IBIAS: the cutoff-pMOS kind (source and well on the bias end, a sink on the replica) or the same in nMOS (body on VSS, a source on the replica). The sizing code picks kind, length, N, k and the chain output of each gate from unit-device tables against five budgets at every corner (``doc/sizing.md``, QFG bias elements). Drawn on both kits as pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n and pr_ref_p, with devices in series added to the library. Three design changes came from the runs: the chain's last stage takes a wide diode and short outputs (fewer units for the same current); a fourth, pMOS, stage feeds the nMOS replicas at picoamperes (from the pMOS stage at 91 pA the corner of FG3 at tt was 118 Hz); and outputs stop at 4 units in series, because 16 gave sky130A arrays whose channels broke Magic's LU.2 and LU.3.
      - ``sizing/sizes/budgets.md`` from ``python3 sizing/ota.py``: on sky130A FG1 and FG7 meet every budget (corners at tt of 0.65 and 0.92 Hz, C_T/G at most 0.34 s at -40 C, ff_hot corners 67 and 98 Hz); FG3 and FG9 miss headroom, since their bias ends span 0.03 to 0.64 V (F7), and FG9 the DC loop's 30 Hz; on ihp-sg13g2 every gate misses shift and ff_hot corner at today's C_T (F5). DRC, LVS, pex and rebuilt pass on all twelve cells (``signoff run ... --only drawn,rebuilt`` on both configurations), and our centroid, edge-dummy, ring and IHP rule checks pass; the sizing code's tests are in ``tests/test_elements.py``. On the extracted cells (``sizing/bias_element/characterisation.md``) r at 0 V at tt, 27 C reads 0.84 (sky130A pMOS kind), 0.99 (sky130A nMOS kind) and 1.00 (ihp-sg13g2 pMOS kind) of the hand figure N k UT/I_PR, 1/r reads 0.95 to 1.03 of the sizing code's G at tt on every cell, and the chain's outputs 0.98 to 1.10 of its I_PR at every corner; on ihp-sg13g2 a floating gate loaded by its element alone, without the QFG device's gate current, rests 0 to 6.3 mV below VB against 75 to 175 mV above it with the old pseudo-resistor. Not yet in the OTA; every miss stands in ``signoff/pending``
+   * - R2
+     - With the QFG bias elements of R1 in the OTA as first picked, the nMOS element of FG3/FG4 held its gate 20 mV below VB3 at ss_hot on sky130A (its drain junction leaks into the substrate at 85 C), and fs_loop rose from 0.59 to 0.90 there. On ihp-sg13g2 the elements, fed at 9 to 19 pA, left the gates 35 to 510 mV off their bias ends against the gate current of the QFG devices (F5), and at five corners ngspice reached the operating point only by its transient fallback, with the outputs near ground. The sizing code's least miss also followed differences of a few mV in the replica's room at sf_cold, which every pMOS candidate lacks alike.
+     - high
+     - The elements are in the OTA on both kits, with the chain fed by one unit of bias_p (0.75 uA). On sky130A the plan allows FG3 and FG9 the pMOS kind alone, whose junctions leak into its own well: this kit's gates draw no current at -40 C, so a pMOS element whose sink has no room there (VB3 and VB9 near 0.05 V, F7) still holds its gate, at a lower conductance. On ihp-sg13g2 the chain ends at nanoamperes (stage B 5.8 nA, stage C 1.45 nA a unit), M3, M7 and M9 take the nMOS kind fed from stage B, and diode_n went from 3/4 to 4/4 um, because with the gates held M7/M8 carried 14.2 uA a side and idd reached 65.4 uA at ff_hot. The sizing code ranks candidates that miss by holding the gate first (shift and the replica's room), counts shortfalls within 10 % as alike, breaks ties on the corner at tt, and bounds the shift at 7 mV so that the OTA keeps 10 mV. The block description may give an instance for one kit (``kits``), because an nMOS element has a VSS port. gmin is stated once for each kit in its configuration (1e-16 S on sky130A, 1e-13 S on ihp-sg13g2).
+     - ``signoff run ... --only spec`` on both configurations: every bench reaches its operating point at all seven corners without the transient fallback, and every row is measured there. ``sizing/floating_gates/results.md``: every gate within 0.1 mV of its bias end on sky130A and 6.5 mV on ihp-sg13g2. On sky130A the gain at 1 kHz is 40.7, 40.5 and 23.6 dB at tt, ss_hot and ff_hot against 40.8, 40.6 and 28.3 before, because the DC loop now crosses at 109 Hz, 257 Hz and 2.45 kHz through the element of FG9, whose units leak at zero VSG at ff and 85 C; no candidate of the sizing code crosses below 30 Hz there (V1, the DC loop's next step). At ss_cold and sf_cold the elements of FG3 and FG9 conduct near 1.4e-16 S, so gmin is 1e-16 S there, and their settling after power-up is left to the startup bench. On ihp-sg13g2 the elements' corners run to 2.9 kHz at ff_hot and the DC loop crosses at 141 to 254 kHz, so loop_dm reads -8 to -16 dB at 1 kHz and pm_cm holds at ff_hot only; the topology must give these gates more C_T or less gate area (F5). Tests: ``tests/test_elements.py`` (ranking, least conductance), ``tests/test_block.py`` (``kits``), ``tests/test_benches.py`` (gmin against the sizes), ``tests/test_floating_gates.py``.

@@ -2,55 +2,94 @@
 
 The OTA is described once in `blocks/qfg_ota/qfg_ota.toml` as instances of our primitive cells and their nets, and `python3 -m baytiler block` writes its subcircuit with the subcircuits of its cells (`views/<kit>/qfg_ota.spice`, held equal to the rebuilt one). Every unit is its own instance of a kit device, no instance carries `m=`, and nothing inside the block is ideal. IBIAS (3 uA) and the 2 pF loads are the benches' own. The block is netlisted on both kits; this page holds the sky130A figures, and the ihp-sg13g2 ones stand in their own page.
 
-This is the second pass of the schematic. The first cut held the outputs at DC with a proportional loop: the error pair's currents, copied into diode-connected replicas of M9 above a floor from bias_n. Its loop gain was 2.9 dB at tt, which left the outputs 102 mV above VCM at ff_hot and 38.9 mV of offset sigma. The second pass gives the loop an active load (The DC loop, below). Sections that say "first cut" hold runs of the first pass, kept because the design has not changed where they look.
+This is the third pass of the schematic. The first cut held the outputs at DC with a proportional loop, and its loop gain of 2.9 dB at tt left the outputs 102 mV above VCM at ff_hot. The second pass gave the loop an active load (The DC loop, below). The third holds every floating gate with a QFG bias element (revision R1) in place of the pseudo-resistor with its gate on VDD, which conducted near 6e-19 S at ss_cold and left the OTA without an operating point at every -40 C corner (F8). Sections that say "first cut" or "second pass" hold runs of those passes, kept because the design has not changed where they look.
 
 ## Topology
 
 | part | cells | what it does |
 |---|---|---|
-| bias | bias_n, bias_p | IBIAS into an nMOS diode; every current is a copy of it (tail 12 uA, replicas and the common-mode tail) |
-| input | input_pair, cap_input, pseudo_res | M1/M2 with C_G from the inputs and C_F1/C_F2 from the opposite outputs; the floating gates held on VB1 |
+| bias | bias_n, bias_p | IBIAS into an nMOS diode; every current is a copy of it (tail 12 uA, replicas, the common-mode tail and the 0.75 uA into the elements' chain) |
+| input | input_pair, cap_input, pr_m1 | M1/M2 with C_G from the inputs and C_F1/C_F2 from the opposite outputs; the floating gates held on VB1 |
 | VB1 replica | rep_m1, tail_res | a copy of M1 at its current density, diode-connected, on a long triode nMOS that stands in for the tail's drain-source voltage (S4) |
-| first-stage load | load_pair, cross_pair, pseudo_res, rep_m3 | M5/M6 diodes and the cross-coupled M3/M4, whose gates are coupled through C_F3/C_F4 and held on the VB3 replica |
-| output | out_n, out_p, cap_output, pseudo_res, diode_n | M7/M8 and M9/M10, all four gates quasi-floating: coupled from VO1/VO2 through C_G5/C_G6 and C_G9/C_G10, held at DC on VB7 and on the DC loop's nodes VB9P and VB9N |
+| first-stage load | load_pair, cross_pair, pr_m3, rep_m3 | M5/M6 diodes and the cross-coupled M3/M4, whose gates are coupled through C_F3/C_F4 and held on the VB3 replica |
+| output | out_n, out_p, cap_output, pr_m7, pr_m9 (twice), diode_n | M7/M8 and M9/M10, all four gates quasi-floating: coupled from VO1/VO2 through C_G5/C_G6 and C_G9/C_G10, held at DC on VB7 and on the DC loop's nodes VB9P and VB9N |
+| QFG bias elements | pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n, pr_ref_p | each floating gate held on its bias end by N units in series, whose gates sit on a replica of k diode units at a reference current I_PR from a chain of mirrors of IBIAS (`doc/sizing.md`, QFG bias elements) |
 | DC loop of the outputs | cm_pair, cm_n, rep_m9 | a bulk-driven pMOS pair with halves whose wells are SNP, SNN (joined to OUTP, OUTN) and VCM; each output half's current, copied twice, pulls its node VB9P or VB9N down against twice half the reference half's current, copied through the diode of rep_m9: an active load, whose nodes set M9/M10 together (common mode) and apart (differential DC) |
 
 - M9/M10 do not take their gates from VO1/VO2. A gate on VO1 would copy M5 (L = 0.35 um, for B1) at another length, and F1 showed that the ratio moves 45 % across corners. Their gates are coupled from VO1/VO2 instead, so the stage stays class AB above the QFG corner.
-- The one pair that senses the outputs serves both loops that case S1 asked for. Its halves act on M9 and M10 separately, so a differential error moves them apart and a common-mode error moves them together. No diode return sets the outputs' common mode against the loop. The correction reaches the gates through the pseudo-resistors, so it acts below the QFG corner only.
-- The wells hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through a pseudo-resistor (S2). The wells of the output halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm can break the loop there.
+- The one pair that senses the outputs serves both loops that case S1 asked for. Its halves act on M9 and M10 separately, so a differential error moves them apart and a common-mode error moves them together. No diode return sets the outputs' common mode against the loop. The correction reaches the gates through the elements of FG9 and FG10, so it acts below their corner.
+- The wells hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through an element (S2). The wells of the output halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm can break the loop there.
 - The first stage carries no common-mode current, so the ratio of O5 does not move with the loop.
 - C_G9/C_G10 (600 fF) take the place of the sense capacitors in cap_output, which the well sensing does not need. The block holds 152 units of 50 fF.
 
+### The QFG bias elements in the OTA
+
+Every element on this kit is the pMOS kind, the sizing code's pick within the kinds that `sizing/plan.toml` allows (`sizing/sizes/sky130A.toml`):
+
+| gate | cell | element | replica | chain output | I_PR at tt |
+|---|---|---|---|---|---|
+| FG1/FG2 | pr_m1 | 4 units of 0.42/10 um in series | 8 units | 4 in series from stage C | 3.56 pA |
+| FG3/FG4 | pr_m3 | 8 units of 0.42/20 um | 8 units | 4 from stage C | 3.56 pA |
+| FG7/FG8 | pr_m7 | 8 units of 0.42/10 um | 8 units | 4 from stage C | 3.56 pA |
+| FG9, FG10 | pr_m9, once each | 8 units of 0.42/20 um | 8 units | 4 from stage C | 3.55 pA |
+
+- The replica's sink needs VG above VSS, so the pMOS kind fits bias ends high enough for it. VB3 and VB9 fall to 0.06 and 0.04 V at sf_cold and 0.10 and 0.07 V at ss_cold, because the pMOS diodes of the bias need 0.65 to 0.7 V there (F7). At those two corners the sinks of pr_m3 and pr_m9 have no room, VG rests on VSS, and the element holds its gate at the conductance that a VSG of VB gives (The floating gates, below).
+- The sizing code first took the nMOS kind for FG3/FG4, whose replica has room at the cold corners. In the OTA its drain junction leaks into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, where loop_dm's fs_loop rose from 0.59 to 0.90 (`sizing/floating_gates/run.py` and `signoff run ... --only spec` on that view, not committed). The pMOS kind's junctions leak into its own well on VB3, so the plan now allows FG3 the pMOS kind alone (review R2).
+- The chain takes 0.75 uA from one unit of bias_p (R, alone in the middle row of a three-row array, the only place where one unit is centred). Stage D of the plan feeds no replica on this kit, so `cells/make_bias_cells.py` leaves it out.
+
+## Solver settings
+
+Every bench takes gmin and abstol from the configuration's `[spice] options` (gmin 1e-16 S, abstol 1e-15 A), stated there once, and no deck sets its own. The sizing code's least element conductance on this kit is 2.06e-12 S (FG7 at ss_cold, `sizing/sizes/budgets.md`), so a gmin at or below 2e-14 S would stand a hundred times under it, and `tests/test_benches.py` holds that bound. That figure assumes a replica with room. Where the replica of FG3 or FG9 has none (ss_cold, sf_cold) the element conducts far less: `loop_cm` at ss_cold reads a crossover of 0.13 Hz with gmin 1e-14 S, 6.2 mHz with 1e-16, 2.6 mHz with 1e-17 and 2.0 mHz with 1e-18, which puts the element of FG9 near 1.4e-16 S (copies of the run decks, by hand). gmin is therefore 1e-16 S. At 1e-17 S the op bench needs ngspice's transient fallback at sf_cold, and at 1e-16 S every bench reaches its point by gmin stepping or directly. The gates of FG3 and FG9 are then held partly by gmin at ss_cold and sf_cold, and their settling time after power-up, C_T/G near 5,600 s for FG9, is F8's remainder.
+
+No deck carries a `.nodeset` any more. The old ones placed the floating gates for ngspice, and the elements now give every gate a DC path of its own.
+
 ## Figures on the schematic
 
-From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view (every bench at every corner of the locked limits, IBIAS 3 uA, 2 pF on each output, gmin 1e-18 S in every deck):
+From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view (every bench at every corner of the locked limits, IBIAS 3 uA, 2 pF on each output). No run of any bench needed ngspice's transient fallback.
 
-| corner | idd (uA) | OUTP (V) | output common mode against VCM (mV) | gain_db | ugf (MHz) | pm (deg) | fs_loop | cm_pm_deg |
+| corner | idd (uA) | OUTP (V) | output common mode against VCM (mV) | gain_db | ugf (MHz) | pm (deg) | fs_loop | DC loop, cm_dc_db | DC loop crossover | cm_pm_deg |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 48.7 | 0.386 | -14.0 | 40.7 | 6.84 | 47.3 | 0.589 | 40.8 | 109 Hz | 127.0 |
+| ss_hot | 48.2 | 0.366 | -13.6 | 40.5 | 5.60 | 49.9 | 0.592 | 41.1 | 257 Hz | 110.9 |
+| ff_hot | 53.4 | 0.396 | -24.4 | 23.6 | 4.47 | 68.8 | 0.191 | 34.5 | 2.45 kHz | 125.7 |
+| ss_cold | 39.5 | 0.361 | -19.0 | 43.7 | 6.90 | 44.8 | 0.629 | 36.8 | 6.1 mHz | 95.1 |
+| ff_cold | 48.1 | 0.406 | -13.9 | 41.6 | 8.51 | 44.5 | 0.621 | 40.6 | 268 Hz | 136.6 |
+| sf_cold | 32.1 | 0.342 | -38.3 | 39.3 | 6.34 | 42.7 | 0.501 | 24.7 | 0.46 mHz | 93.9 |
+| fs_cold | 45.5 | 0.346 | -33.6 | 43.2 | 7.67 | 44.8 | 0.632 | 32.3 | 92.1 Hz | 120.8 |
+
+- Every corner now has its operating point, and every row is measured at all seven. The second pass had none at the four -40 C corners (F8).
+- The outputs sit within 39 mV of VCM at every corner. The unity-gain frequency meets its row at every corner but ff_hot (4.47 MHz). The gain (55 dB) and the phase margin (55 degrees) are met at none, and pm_cm at all.
+- At tt and ss_hot the gain is within 0.13 dB of the second pass (40.8 and 40.6 dB), and at ff_hot it fell from 28.3 to 23.6 dB. The DC loop now crosses at 109 Hz at tt and 2.45 kHz at ff_hot, against 0.485 and 364 Hz through the old pseudo-resistors, and it acts on each output alone, so near 1 kHz it takes differential gain as well. The element of FG9 leaks through its units at a VSG near zero at ff and 85 C (VG9 0.6 mV below VB9P), which no element of the sizing code's candidates avoids (`sizing/sizes/budgets.md`, 1,732 Hz at ff_hot). The loop needs less transconductance (V1), which is the DC loop's next step.
+- At ff_hot M5 still leaks so much that it carries its current at a VSG of 65 mV, VO1 sits at 0.776 V and fs_loop falls to 0.19 (Where the gain goes).
+- idd stays under 60 uA at every corner (53.4 uA at ff_hot). The chain and its feed add 0.8 uA.
+- At sf_cold and ss_cold the DC loop's crossover falls to milliHertz, because the elements of FG9/FG10 have no room there (Solver settings).
+
+### The floating gates
+
+`python3 sizing/floating_gates/run.py sky130A` runs the op bench's circuit at every corner from the committed view with the configuration's solver settings (`sizing/floating_gates/results.md`). Every floating gate sits within 0.1 mV of its bias end at every corner, and every point is found directly or by gmin stepping. The room of each replica's sink is VG - VSS:
+
+| corner | VB1 | VB3 | VB7 | VB9P | room of pr_m1 | pr_m3 | pr_m7 | pr_m9 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48.0 | 0.386 | -14.0 | 40.8 | 6.84 | 47.2 | 0.590 | 114.3 |
-| ss_hot | 47.6 | 0.366 | -13.6 | 40.6 | 5.60 | 49.9 | 0.592 | 106.7 |
-| ff_hot | 52.6 | 0.396 | -24.4 | 28.3 | 4.48 | 68.8 | 0.198 | 97.9 |
-| ss_cold | 9.7 | 0.145 | -235 | -22.3 (no crossing) | | | | |
-| ff_cold | 27.0 | 0.024 | -396 | -79.8 (no crossing) | | | | |
-| sf_cold | 6.6 | 0.161 | -219 | -16.2 (no crossing) | | | | |
-| fs_cold | 19.7 | 0.000 (OUTN 0.670) | -45 | 23.5 | 3.29 | 80.2 | 0.091 | 93.0 |
+| tt | 0.646 | 0.355 | 0.545 | 0.312 | 0.604 | 0.286 | 0.503 | 0.244 |
+| ss_cold | 0.670 | 0.105 | 0.589 | 0.073 | 0.366 | 0.000 | 0.285 | 0.000 |
+| ss_hot | 0.655 | 0.334 | 0.538 | 0.290 | 0.636 | 0.297 | 0.519 | 0.253 |
+| ff_hot | 0.612 | 0.581 | 0.503 | 0.535 | 0.612 | 0.581 | 0.503 | 0.534 |
+| ff_cold | 0.634 | 0.351 | 0.559 | 0.313 | 0.511 | 0.203 | 0.436 | 0.165 |
+| sf_cold | 0.587 | 0.057 | 0.522 | 0.036 | 0.226 | 0.000 | 0.161 | 0.000 |
+| fs_cold | 0.680 | 0.331 | 0.606 | 0.296 | 0.627 | 0.252 | 0.553 | 0.218 |
 
-- At tt, ss_hot and ff_hot the outputs sit within 25 mV of VCM (the first cut: -28, -9 and +102 mV). The unity-gain frequency meets its row at tt and ss_hot; the gain (40.8 dB at tt against 55) and the phase margin (47 degrees against 55) do not.
-- At ff_hot the gain falls to 28.3 dB. The pMOS at L = 0.35 um leaks so much there that M5 carries its current at a VSG of 65 mV, VO1 sits at 0.775 V and fs_loop falls to 0.2 (Where the gain goes).
-- At every -40 C corner the operating point is not found: ngspice's gmin and source stepping fail, and its transient fallback leaves the floating gates where the ramp put them, so the figures of those rows (fs_cold's crossing among them, with its outputs on the rails) describe no settled circuit. The pseudo-resistors are near 1e16 to 1e18 ohm at -40 C (F8). In the same runs the pMOS bias diodes need 0.65 to 0.7 V at ss_cold, which leaves the nMOS copies below them under 0.1 V (F7). Both stand in `signoff/pending`.
-- idd stays under 60 uA at every corner (52.6 uA at ff_hot). The active load took 3 uA of floor current out and put 0.75 uA into the diode of rep_m9.
+- The kit's MOS models carry no gate current (`igcmod` and `igbmod` are 0), and at -40 C the junctions leak almost nothing, so a gate stays on its bias end even where its element has no room. The price is time: near 1.4e-16 S on 0.80 pF for FG9 at ss_cold.
+- At ff_hot every replica's VG sits within 1 mV of its bias end, because the units leak more at zero VSG than I_PR asks. The element's conductance there is its units' own, not I_PR's (The common-mode loop, below).
 
 ## The loop against the open-loop bench
 
-`signoff sim signoff/qfg_ota_sky130.toml loop_dm --corner tt --schematic` and the same for `open_loop` (inputs driven in antiphase, no feedback). `loop_dm` is a unity-gain loop with the double-injection probe in both wires, T = (Tv Ti - 1)/(Tv + Ti + 2). The probe's formula was checked on a single loop of known return ratio (a VCVS of -100 with 1 kohm out into 10 kohm, T = 90.91 by hand and 90.91 from the probe).
+`signoff sim signoff/qfg_ota_sky130.toml open_loop loop_dm --corner tt --schematic` (inputs driven in antiphase, no feedback, against the unity-gain loop with the double-injection probe in both wires, T = (Tv Ti - 1)/(Tv + Ti + 2)). The probe's formula was checked on a single loop of known return ratio (a VCVS of -100 with 1 kohm out into 10 kohm, T = 90.91 by hand and 90.91 from the probe).
 
 | corner | gain, loop_dm (dB) | gain, open loop (dB) | crossover, loop_dm (MHz) | crossover, open loop (MHz) | pm, loop_dm | pm, open loop |
 |---|---|---|---|---|---|---|
-| tt | 40.817 | 40.816 | 6.84 | 6.95 | 47.2 | 48.0 |
-| ss_hot | 40.633 | 40.633 | 5.60 | 5.68 | 49.9 | 50.7 |
-| ff_hot | 28.349 | 28.439 | 4.48 | 4.61 | 68.8 | 68.6 |
+| tt | 40.735 | 41.005 | 6.84 | 6.96 | 47.3 | 48.0 |
 
-The gain agrees within 0.1 dB and the crossover within 3 %, inside the 1 dB and 10 % asked. The first cut agreed as closely (41.893 against 41.890 dB and 6.83 against 6.95 MHz at tt). The inputs of the OTA are the C_G plates, so with OUTP on INN the feedback factor is one.
+The gain agrees within 0.3 dB and the crossover within 2 %, inside the 1 dB and 10 % asked. In the second pass the two agreed within 0.01 dB at tt. The DC loop now crosses at 109 Hz, and with the outputs fed back to the inputs in loop_dm its common-mode path also reaches M9 through the first stage, which the open-loop bench lacks. The inputs of the OTA are the C_G plates, so with OUTP on INN the feedback factor is one.
 
 ## Where the gain goes, and six trials (first cut)
 
@@ -98,9 +137,9 @@ The ratio rises past the sizing code's bound of 0.7 at tt and ss_hot, but no loc
 
 The outputs have no DC path from the floating gates, so the DC loop alone sets them. The first cut copied each output half's current into a diode-connected replica of M9 above a floor from bias_n. A diode has a low resistance, so the loop gain was the bulk pair's small transconductance times that resistance: 2.9 dB at tt, below 0 dB at ff_hot. The loop balanced where the pair's halves carried whatever current the floors and mirrors asked for, and with the weak body effect each 1 % of current took about 3.4 mV between the wells.
 
-The second pass takes the diodes and the floors out. rep_m9 is now a pMOS mirror: a diode R carries half the reference half's current (copied by G in cm_n) and A and B source twice that into VB9P and VB9N. cm_n pulls each node down with twice its output half's current. Each node is then a high-resistance node that balances where its half carries half the reference half's current, whatever the tail and the corner, and the pseudo-resistors carry its voltage to the gates of M9 and M10.
+The second pass takes the diodes and the floors out. rep_m9 is now a pMOS mirror: a diode R carries half the reference half's current (copied by G in cm_n) and A and B source twice that into VB9P and VB9N. cm_n pulls each node down with twice its output half's current. Each node is then a high-resistance node that balances where its half carries half the reference half's current, whatever the tail and the corner, and the elements of FG9 and FG10 carry its voltage to the gates of M9 and M10.
 
-| figure | first cut | active load |
+| figure | first cut | active load (second pass) |
 |---|---|---|
 | loop gain at 1 uHz, tt / ff_hot (dB) | 2.9 / below 0 | 40.8 / 34.5 |
 | output common mode against VCM, tt / ss_hot / ff_hot (mV) | -28 / -9 / +102 | -14.0 / -13.6 / -24.4 |
@@ -127,26 +166,27 @@ The mirrors weigh as much as the pair. The last trial comes within 1.4 mV of the
 
 ## The common-mode loop
 
-The wells of the DC loop's error pair are the block's pins SNP and SNN, which every bench joins to OUTP and OUTN (a user of the block does the same). `benches/qfg_ota/loop_cm.sp` puts the balanced probe of loop_dm in those two wires, between the outputs, which are this OTA's sense node, and the wells, and injects in phase in both, so that it opens the common-mode loop and leaves the differential one closed. From `signoff run signoff/qfg_ota_sky130.toml --only spec`:
+The wells of the DC loop's error pair are the block's pins SNP and SNN, which every bench joins to OUTP and OUTN (a user of the block does the same). `benches/qfg_ota/loop_cm.sp` puts the balanced probe of loop_dm in those two wires, between the outputs, which are this OTA's sense node, and the wells, and injects in phase in both, so that it opens the common-mode loop and leaves the differential one closed. The figures at every corner are in Figures on the schematic: pm_cm holds at every corner (93.9 degrees at least, sf_cold), and the crossover runs from 0.46 mHz at sf_cold to 2.45 kHz at ff_hot.
 
-| corner | cm_dc_db (|T| at 1 uHz) | crossover | cm_pm_deg |
+The loop acts through the elements of FG9/FG10, so its crossover is the loop gain times their pole. Through the old pseudo-resistors (near 1.4e-14 S at tt, almost all drain junction) it crossed at 0.485 Hz at tt and 364 Hz at ff_hot in the second pass. The elements conduct I_PR/(N k UT) at tt (about 2.4e-12 S), and at 85 C their units leak at zero VSG, so the crossover is 109 Hz at tt and 2.45 kHz at ff_hot.
+
+The sizing code gives the loop gain at DC and the crossover through the element's pole (`sizing/sizes/budgets.md`, FG9). At tt, against loop_cm:
+
+| figure | sizing code | loop_cm | loop_cm with the inputs on VCM |
 |---|---|---|---|
-| tt | 40.8 | 0.485 Hz | 114.3 |
-| ss_hot | 41.1 | 175 Hz | 106.7 |
-| ff_hot | 34.5 | 364 Hz | 97.9 |
-| ss_cold, ff_cold, sf_cold | below 0 dB, no operating point (F8) | none | |
-| fs_cold | 47.2, no operating point (F8) | 0.4 mHz | 93.0 |
+| loop gain at DC (dB) | 40.3 | 40.8 | 40.8 |
+| crossover (Hz) | 50.3 | 109 | 35.6 |
 
-The loop acts through the pseudo-resistors of M9/M10, so its crossover moves with them, from below 1 Hz at tt to hundreds of Hz at 85 C. The first cut's loop read 2.9 dB at tt, crossed at 2.36 mHz with 134.4 degrees, and had no crossing at ff_hot.
+- The gain agrees within 0.5 dB, so a factor of 2 in it would show.
+- The crossover reads 2.2 times the code's in loop_cm. loop_cm keeps the outputs fed back to the inputs, so a common-mode step at the outputs also reaches the floating gates of M1/M2 through C_G, moves the tail and VO1/VO2 in common mode, and comes to FG9 through C_G9 above the corner of FG1. With the inputs held on VCM instead (a copy of the run deck with `vfp` and `vfn` on VCM, by hand) that path is open and the crossover is 35.6 Hz, 0.71 times the code's. The code models the loop through FG9 alone.
+- In the second pass the code's one-pole estimate read 0.29 Hz against 0.485 Hz, 0.6 times, for the same reason.
 
-Hand estimate at tt, from the devices' small-signal values of an operating point on the schematic (the loop_cm deck of that run with `@m...[gm]`, `[gmbs]`, `[gds]`, `[gbd]` and `[cgg]` printed, run by hand):
+Hand estimate at tt of the second pass, from the devices' small-signal values of an operating point on the schematic (the loop_cm deck of that run with `@m...[gm]`, `[gmbs]`, `[gds]`, `[gbd]` and `[cgg]` printed, run by hand), kept for the loop gain, which the elements did not change:
 
 - A common-mode step on both wells changes each unit of the output halves by gmbs (0.515 uS a unit) less its share of the tail, which the fixed tail spreads over all sixteen units: each output half (four units) moves by 2 gmbs and the reference half (eight units) by -4 gmbs.
 - At VB9P, cm_n pulls down with twice the output half's change, 4 gmbs, and rep_m9 sources the reference half's change (half of it copied by G, twice that by A), -4 gmbs: 8 gmbs = 4.12 uS in all.
 - VB9P is loaded by the output conductance of four rep_m9 units (0.111 uS each) and sixteen cm_n copies (0.037 uS each), 1.04 uS, so it moves 3.96 V a volt.
 - Sixteen M9 units (10.1 uS each) drive the output against four M7 units (0.375 uS each) and sixteen M9 units (0.216 uS each): 32.6 V a volt. T0 = 129 (42.2 dB), against 40.8 dB from the probe.
-- The pole is that of FG9. The four pseudo-resistor devices on it conduct 4 (gbd + gds) = 1.42e-14 S, almost all through their drain junctions (gbd 3.52e-15 S a device against a channel gds of 2.1e-17 S at a VSG of -0.49 V), across C_G9 plus the gates of M9 and of the pseudo-resistors, 0.80 pF: f_p = 2.80 mHz. A single pseudo-resistor device with 0.785 pF alone, on the same models, has its pole at 2.87 mHz, as 4 (gbd + gds)/(2 pi C) gives.
-- One pole puts the crossover at T0 f_p = 0.36 Hz, against 0.485 Hz from the probe (0.74 times).
 
 The bench's logic is tested on a stand-in with a common-mode loop of 20 dB and a pole at 1 Hz (`tests/test_benches.py`): it reads 20.0 dB, a crossover within 1 % of the hand 9.95 Hz and a margin of 95.7 degrees, and a loop of 0.9 gives no crossover and a void run.
 
@@ -159,10 +199,11 @@ The architecture's bench injects current into FG1 and FG2 until the differential
 | run | offset_mv | V(VO1) - V(VO2) (mV) | output common mode against VCM (mV) |
 |---|---|---|---|
 | tt, no mismatch | 0.001 (first cut) | 0.000 | -14.0 |
-| tt, 40 samples | -61.9 to +64.2, sigma 30.3 | -9.5 to +9.1, sigma 3.9 | -71.6 to +38.9, sigma 26.2 |
+| tt, 40 samples | -38.0 to +67.8, sigma 27.9 | -8.8 to +8.7, sigma 4.4 | -77.0 to +36.2, sigma 24.4 |
+| tt, 40 samples, second pass | -61.9 to +64.2, sigma 30.3 | -9.5 to +9.1, sigma 3.9 | -71.6 to +38.9, sigma 26.2 |
 | tt, 40 samples, first cut | -79.1 to +88.4, sigma 38.9 | -9.5 to +9.2, sigma 3.9 | -232.8 to +108.4, sigma 79.2 |
 
-The row asks for 4 mV sigma. The first stage's own offset (3.9 mV sigma at VO1/VO2) stays in the first stage; the output difference is the DC loop's (F9 of the review table, and The DC loop above).
+The row asks for 4 mV sigma. The elements took the sigma from 30.3 to 27.9 mV, with the same seeds. The first stage's own offset (4.4 mV sigma at VO1/VO2) stays in the first stage; the output difference is the DC loop's (F9 of the review table, and The DC loop above).
 
 The bench's logic is tested on stand-in OTAs of known offset (`tests/test_benches.py`): output shifts of +2 and -1 mV give +3.000 mV, and the reverse gives -3.000 mV.
 
@@ -174,16 +215,18 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each o
 
 | corner | pass, mean | gain_db | ugf (MHz) | pm (deg) | fs_loop | OUTP (V) |
 |---|---|---|---|---|---|---|
-| ss_hot | 0 | 38.8 to 44.1 | 5.35 to 5.97 | 47.1 to 55.2 | 0.54 to 0.70 | 0.31 to 0.43 |
-| ss_cold | 0 | -86.7 to -20.9, no crossing (F8) | | | | 0.00 to 0.18 |
+| ss_hot | 0 | 38.0 to 43.1 | 5.21 to 5.98 | 44.2 to 54.8 | 0.49 to 0.68 | 0.31 to 0.42 |
+| ss_cold | 0 | 40.1 to 54.3 | 6.28 to 7.50 | -43.2 to 51.2 | 0.49 to 0.76 | 0.32 to 0.40 |
 
-Every sample at ss_hot misses gain_dm, and most miss pm_dm. `tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin, fs_loop and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
+Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, fs_loop or the swing. At ss_cold every sample now has its operating point (the second pass found none, F8). One sample there reads a margin of -43.2 degrees, whose loop we did not look at further. In the second pass the samples at ss_hot read 38.8 to 44.1 dB. `tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin, fs_loop and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
 
 ## Not built or not run
 
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
 - The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
 - The sizing code does not size the DC loop (cm_pair, cm_n, rep_m9) or count its gain and mismatch; its cells follow the first cut's ratios by hand.
-- An operating point at any -40 C corner (F8), and so every figure there.
+- A DC loop that crosses below 30 Hz. Through the elements it crosses at 109 Hz at tt and 2.45 kHz at ff_hot, where it costs 4.7 dB of gain at 1 kHz against the second pass.
+- A replica with room for FG3/FG4 and FG9/FG10 at ss_cold and sf_cold (F7), and so the settling of those gates after power-up, which the startup bench will read.
+- The sizing code's crossover of the DC loop counts the path through FG9 alone, not the common-mode path through the first stage that loop_cm closes.
 - The OTA's layout, extraction and every row after extraction.
 - The benches cmrr, psrr, noise, slew and icmr.

@@ -86,27 +86,36 @@ Revision R1 holds every floating gate by an element of N units in series from it
 | kind, unit length, N, k and chain output of every floating gate, with every budget at every corner | `python3 sizing/ota.py` (through `sizing/elements.py`) | `sizing/sizes/<kit>.toml`, section QFG bias elements of `sizing/sizes/budgets.md` |
 | the cells of the elements and the chain | `python3 cells/make_bias_cells.py` | `cells/<kit>/pr_m1`, `pr_m3`, `pr_m7`, `pr_m9`, `pr_ref_n`, `pr_ref_p` |
 
-The cells pr_m1, pr_m3 and pr_m7 hold the pairs of gates FG1/FG2, FG3/FG4 and FG7/FG8 with one replica each. M9 and M10 sit on bias ends of their own (VB9P, VB9N), so pr_m9 holds one gate and its replica, and the OTA will place it twice. pr_ref_n and pr_ref_p are the two halves of the chain. They are not in the OTA yet, which still holds its floating gates with the old pseudo_res and its gate on VDD.
+The cells pr_m1, pr_m3 and pr_m7 hold the pairs of gates FG1/FG2, FG3/FG4 and FG7/FG8 with one replica each. M9 and M10 sit on bias ends of their own (VB9P, VB9N), so pr_m9 holds one gate and its replica, and the OTA places it twice. pr_ref_n and pr_ref_p are the two halves of the chain. A cell of the nMOS kind has a VSS port for its body, so where the kinds differ between the kits the block description gives the instance once for each kit.
 
 ### How the code picks
 
 - For every floating gate it reads from the block description the capacitors on the gate and the QFG device whose gate it is. C_T is their sum, with the device's gate capacitance at its current density from the gm/ID tables.
 - The bias end at each corner follows the device's own density: VB1 = VGS1 + 0.1 V (the tail copy), VB3 = VDD - VSG3, VB7 = VGS7 and VB9 = VDD - VSG9.
-- The chain is fixed in `sizing/plan.toml`: 0.75 uA into an nMOS diode of 16 units (stage A), outputs of 8 units in series into a pMOS diode of 8 (B), then into an nMOS diode of 8 (C) and a pMOS diode of 2 (D), all of 10 um units. The replicas of the pMOS kind hang on stage C and those of the nMOS kind on stage D, each through an output of 2 or 4 units in series. Each stage's current at each corner comes from the mirror table, so the chain's leakage at 85 C and the excess share of a sky130A stack are counted.
-- The candidates are every kind, unit length (10 or 20 um), N (2, 4 or 8), k (1, 2, 4 or 8) and chain output (2 or 4 units). For each, at every corner, the element table gives the replica's gate and the element's G and offset current at I_PR/k, the gate table gives the QFG device's gate current at its VGS, and the code judges:
+- The chain is fixed for each kit in `sizing/plan.toml`, all of 10 um units, from 0.75 uA into an nMOS diode of 16 units (stage A). The replicas of the pMOS kind hang on the last nMOS stage and those of the nMOS kind on the last pMOS stage, each through an output of 2 or 4 units in series. Each stage's current at each corner comes from the mirror table, so the chain's leakage at 85 C and the excess share of a sky130A stack are counted.
+
+| kit | stage B (pMOS) | stage C (nMOS) | stage D (pMOS) |
+|---|---|---|---|
+| sky130A | diode of 8, fed by 8 in series, 0.70 nA a unit | diode of 8, fed by 8 in series, 13 pA | diode of 2, fed by 2 in series, 3.5 pA |
+| ihp-sg13g2 | diode of 2, fed by 8 in series, 5.8 nA | diode of 2, fed by 2 in series, 1.45 nA | none |
+
+- The candidates are every kind that the plan allows the gate (both, unless it names them), unit length (10 or 20 um), N (2, 4 or 8), k (1, 2, 4 or 8) and chain output (2 or 4 units), whose I_PR at tt lies between 1e-14 A and the element table's 3e-9 A. For each, at every corner, the element table gives the replica's gate and the element's G and offset current at I_PR/k, the gate table gives the QFG device's gate current at its VGS, and the code judges:
 
 | budget | limit |
 |---|---|
 | C_T/G at every -40 C corner | at most 1 s |
-| shift of the gate, (\|gate current\| + \|offset current\|)/G, at every corner | at most 10 mV |
+| shift of the gate, (\|gate current\| + \|offset current\|)/G, at every corner | at most 7 mV |
 | high-pass corner G/(2 pi C_T) at ff_hot | at most 100 Hz |
 | room of the sink (pMOS kind, VG above VSS) or source (nMOS kind, VDD above VG) | at least 0.08 V |
 | crossover of the DC loop in both modes, gates that the loop drives, every corner | at most 30 Hz |
 
-- Of the candidates that meet every budget, it takes the least gate length of element, replica and chain output among those with a corner at tt below the thesis's 1 Hz (below it a lower corner buys nothing), or else among those within 5 % of the lowest corner. Where none meets every budget, it takes the one whose worst budget misses least and prints why no lower corner at tt was reached.
+- The shift's bound is 7 mV so that the gate sits within 10 mV in the OTA. A pick of 9.6 mV held FG3 11.0 mV off VB3 at ff_hot on ihp-sg13g2 (`sizing/floating_gates/run.py`, not committed).
+- Of the candidates that meet every budget, it takes the least gate length of element, replica and chain output among those with a corner at tt below the thesis's 1 Hz (below it a lower corner buys nothing), or else among those within 5 % of the lowest corner.
+- Where none meets every budget, it first compares the budgets that hold the gate, its shift and its replica's room, then the others, each time worst miss first. Shortfalls within 10 % of each other count as alike, and the next worst decides. Of candidates that miss alike, the lowest corner at tt wins. Holding comes first because a gate far off its bias end leaves the OTA without its operating point, where a high corner or a fast DC loop costs gain at low frequencies. Without the 10 % the picks followed differences of a few mV in the replica's room at sf_cold, which every pMOS candidate lacks alike.
 - The two currents of the shift are added as magnitudes, which is the worst case whatever their signs.
 - A candidate that the tables cannot judge at some corner is counted and printed, not chosen.
 - Outputs stop at 4 units in series and stage outputs at 8. Each unit in series adds a routing track to the chain's array, and with 16 units the sky130A arrays grew so tall that Magic's LU.2 and LU.3 (diffusion within 15 um of the tap ring) failed on pr_ref_n and pr_ref_p.
+- The report ends with the least conductance of the picked elements at any corner, which the benches' gmin must stay a hundred times below (`tests/test_benches.py` holds it).
 
 ### Picks
 
@@ -115,18 +124,18 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
 | kit | gate | element | I_PR at tt | C_T at tt | corner at tt | budgets missed (worst value, corner) |
 |---|---|---|---|---|---|---|
 | sky130A | FG1 | pMOS, 10 um, N = 4, k = 8 | 3.56 pA | 1324 fF | 0.65 Hz | none |
-| sky130A | FG3 | nMOS, 20 um, N = 2, k = 1 | 1.82 pA | 289 fF | 19.1 Hz | shift 27.2 mV (ss_hot), ff_hot corner 312 Hz, headroom -0.081 V (ff_hot) |
+| sky130A | FG3 | pMOS, 20 um, N = 8, k = 8 | 3.56 pA | 289 fF | 1.35 Hz | headroom -0.343 V (sf_cold) |
 | sky130A | FG7 | pMOS, 10 um, N = 8, k = 8 | 3.56 pA | 464 fF | 0.92 Hz | none |
 | sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 1,732 Hz (ff_hot) |
-| ihp-sg13g2 | FG1 | pMOS, 20 um, N = 4, k = 1 | 19.2 pA | 1150 fF | 26.1 Hz | shift 42.4 mV (ff_cold), ff_hot corner 526 Hz |
-| ihp-sg13g2 | FG3 | pMOS, 20 um, N = 4, k = 1 | 19.3 pA | 301 fF | 100 Hz | shift 136 mV (ff_cold), ff_hot corner 2,141 Hz, headroom 0.005 V (ss_cold) |
-| ihp-sg13g2 | FG7 | pMOS, 10 um, N = 2, k = 1 | 18.8 pA | 916 fF | 64.6 Hz | shift 241 mV (ff_cold), ff_hot corner 1,357 Hz, headroom 0.073 V (fs_cold) |
-| ihp-sg13g2 | FG9 | pMOS, 20 um, N = 8, k = 1 | 9.45 pA | 1235 fF | 5.99 Hz | shift 3.78 V (sf_cold), ff_hot corner 139 Hz, headroom -0.015 V (ss_cold), DC loop crossover 12.6 kHz (ff_hot) |
+| ihp-sg13g2 | FG1 | pMOS, 10 um, N = 8, k = 1 | 180 pA | 1150 fF | 120 Hz | ff_hot corner 237 Hz |
+| ihp-sg13g2 | FG3 | nMOS, 10 um, N = 2, k = 8 | 723 pA | 301 fF | 878 Hz | ff_hot corner 1,818 Hz |
+| ihp-sg13g2 | FG7 | nMOS, 10 um, N = 2, k = 2 | 1.45 nA | 916 fF | 2.15 kHz | ff_hot corner 2,860 Hz |
+| ihp-sg13g2 | FG9 | nMOS, 20 um, N = 2, k = 1 | 1.44 nA | 1235 fF | 2.90 kHz | ff_hot corner 2,702 Hz, DC loop crossover 465 kHz (fs_cold) |
 
-- On sky130A the elements of M1/M2 and M7/M8 meet every budget, with corners at tt of 0.65 and 0.92 Hz, below the thesis's 1 Hz.
-- The gates of M3/M4 and M9/M10 sit on bias ends that span 0.064 to 0.637 V (VB3) and 0.031 to 0.592 V (VB9) over the corners, because the pMOS diodes need 0.7 V at sf_cold and 0.2 V at ff_hot (F7). A pMOS replica has no room at the cold end and an nMOS one none at ff_hot, so no kind meets the headroom budget at every corner. The sky130A nMOS kind also leaks 0.37 pA from each drain diffusion into the substrate at 85 C, and its replica collapses below about 0.3 pA a unit, so the shift at ss_hot and the ff_hot corner cannot both hold at C_T = 289 fF. The bias of the pMOS gates must change before these elements can meet their budgets (F7).
-- Today's DC loop (40 dB at tt) crosses above 30 Hz with any element whose G holds the other budgets. Its loop gain is printed in both modes at every corner. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
-- On ihp-sg13g2 no gate meets its budgets. The gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C) needs a G that the 100 Hz corner at ff_hot forbids at today's C_T. The least C_T at which both bounds could hold, if G stayed the same at every corner, is 1,107 fF for FG1 (1,150 fF drawn), 3,307 fF for FG3 (301 fF), 15,776 fF for FG7 (916 fF) and 22,713 fF for FG9 (1,235 fF). G of a real element moves by ten times or more from -40 to 85 C, so even FG1 misses. C_T must grow several times or the QFG devices' gate area shrink (F5).
+- On sky130A the plan allows FG3 and FG9 the pMOS kind alone. Their bias ends fall to 0.06 and 0.03 V at sf_cold, because the pMOS diodes need 0.7 V there (F7), so no pMOS replica has room at the cold end. Left free, the code took the nMOS kind for both. In the OTA the nMOS kind's drain junction leaked into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, and for FG9 the code's own figures put the DC loop's crossover at tt at 730 Hz with the nMOS kind against 50 Hz with the pMOS one. This kit's gates draw no current at -40 C, so a pMOS element without room still holds its gate, at a far lower conductance (`doc/ota_schematic.md`, The floating gates).
+- Today's DC loop (40 dB at tt) crosses above 30 Hz with any element whose G holds the other budgets, because at ff and 85 C the units leak at zero VSG more than I_PR asks. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
+- On ihp-sg13g2 the gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C, up to 140 pA out of M9's gates in the OTA) asks conductances near 1e-8 S at ff_hot. The chain therefore ends at nanoamperes on this kit, and every gate meets its shift, at most 6.8 mV (FG9 at ff_hot), and its replica's room. Their corners at ff_hot then run from 237 Hz to 2.9 kHz, and the DC loop crosses at hundreds of kHz. The least C_T at which the shift and a 100 Hz corner could both hold, if G stayed the same at every corner, is 1.5 pF for FG1 (1.15 drawn), 4.3 pF for FG3 (0.30), 22.5 pF for FG7 (0.92) and 32.4 pF for FG9 (1.24) (F5).
+- The first picks on ihp-sg13g2 hung every replica on a stage of 11 pA and left the gates 35 to 510 mV off their bias ends in the OTA, with the outputs near ground at five corners.
 
 ### The drawn elements against the hand figure and the sizing code
 
@@ -173,5 +182,5 @@ The gain agrees within 0.5 dB at tt and ss_hot, so a factor of 2 in it would sho
 
 - The sf and fs sections for the pseudo-resistor, and the QFG bench at any section but tt.
 - Any run of the whole OTA. The budgets are computed from unit devices, and loop_dm and the other benches will check them.
-- The mirror branch counts and the replicas' own units are not sized by the code yet. The bias network is drawn with the OTA. The QFG bias elements and their chain are sized by the code (QFG bias elements, above), but the OTA does not use them yet.
+- The mirror branch counts and the replicas' own units are not sized by the code yet. The bias network is drawn with the OTA. The QFG bias elements and their chain are sized by the code (QFG bias elements, above).
 - The element pick was not run against Monte Carlo samples of the chain or the element.
