@@ -26,7 +26,7 @@ Budgets
      - 55 dB is not reached within the positive-feedback bound at L = 1 um.
      - high
      - Stage-by-stage gain budget at ff_hot, long output devices.
-     - the gain budget of ``sizing/ota.py`` at ff_hot, not met (45.1 dB on sky130A, 41.5 dB on ihp-sg13g2, ``doc/sizing.md``); loop_dm at ff_hot is not yet
+     - the gain budget of ``sizing/ota.py`` at ff_hot, not met (42.5 dB on sky130A, 37.1 dB on ihp-sg13g2 with each output gate weighed by its coupling, ``doc/sizing.md``); loop_dm at ff_hot is not yet
    * - B3
      - A gate-driven CMFB error pair has no bias point at VDD/2.
      - high

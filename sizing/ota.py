@@ -311,7 +311,8 @@ class Sizer:
         load = s["m5"]["gm"] * (1 - s["ratio"]) + s["m1"]["gds"] + s["m3"]["gds"] + s["m5"]["gds"]
         a1 = s["att"] * s["m1"]["gm"] / load
         alpha7 = self.c["c_g5"] / (self.c["c_g5"] + m7["cgg"])
-        a2 = (m9["gm"] + alpha7 * m7["gm"]) / (m7["gds"] + m9["gds"])
+        alpha9 = self.c["c_g9"] / (self.c["c_g9"] + m9["cgg"])
+        a2 = (alpha9 * m9["gm"] + alpha7 * m7["gm"]) / (m7["gds"] + m9["gds"])
         return 20 * math.log10(a1 * a2) if load > 0 else math.inf
 
     def dc_gain(self, roles, i3, corner):

@@ -43,3 +43,25 @@ def test_bias_cells_are_what_the_generator_writes(tmp_path):
     for path in written:
         committed = ROOT / "cells" / path.parent.name / path.name
         assert committed.read_text() == path.read_text(), committed
+
+
+# The plan's capacitors are those drawn in the block, within 1 % (the ihp-sg13g2 unit is 50.1 fF).
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+def test_plan_capacitors_are_the_drawn_ones(kit):
+    from baytiler.block import instances_of, read_block
+    with open(PLAN, "rb") as handle:
+        planned = tomllib.load(handle)["capacitors"]
+    drawn = {}
+    for instance in instances_of(read_block(ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml"), kit):
+        description = read_description(ROOT / "cells" / kit / f"{instance.cell}.toml")
+        if description.device.kind != "mim":
+            continue
+        counts = description.unit_counts()
+        for letter, terminals in description.devices.items():
+            pair = frozenset((instance.nets[terminals.top], instance.nets[terminals.bottom]))
+            drawn[pair] = drawn.get(pair, 0) + counts[letter] * description.unit_c_ff()
+    between = {"c_g": ("FG1", "INP"), "c_f1": ("FG1", "VO2"), "c_f3": ("FG3", "VO2"), "c_g5": ("FG7", "VO1"),
+               "c_g9": ("FG9", "VO1"), "c_c": ("VO1", "OUTP")}
+    assert set(planned) == set(between)
+    for name, nets in between.items():
+        assert drawn.get(frozenset(nets)) == pytest.approx(planned[name], rel=0.01), name

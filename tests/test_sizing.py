@@ -81,6 +81,25 @@ def test_ratio_matches_a_hand_calculation(plan, tables):
     assert 5 < m1["gm"] / sizer.i1 < 1 / ota.UT_27
 
 
+def test_output_stage_gain_weighs_each_gate_by_its_coupling(plan, tables):
+    # M7 and M9 count by C_G over their gate's capacitance; the output conductance is theirs alone
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    i3 = share * sizer.i1
+    stage = sizer.first_stage(roles, i3, "tt", sizer.i11_floor)
+    m7, m9 = sizer.op(roles["m7"], sizer.i_out, "tt"), sizer.op(roles["m9"], sizer.i_out, "tt")
+    load = stage["m5"]["gm"] * (1 - stage["ratio"]) + stage["m1"]["gds"] + stage["m3"]["gds"] + stage["m5"]["gds"]
+    a1 = stage["att"] * stage["m1"]["gm"] / load
+    a2 = (600e-15 / (600e-15 + m9["cgg"]) * m9["gm"] + 300e-15 / (300e-15 + m7["cgg"]) * m7["gm"]) / \
+        (m7["gds"] + m9["gds"])
+    assert sizer.gain_db(roles, i3, "tt") == pytest.approx(20 * math.log10(a1 * a2), rel=1e-9)
+    # a larger C_G9 raises the gain, towards M9 at full weight
+    more = copy.deepcopy(plan)
+    more["capacitors"]["c_g9"] = 1e9
+    wide = ota.Sizer("sky130A", more, tables["sky130A"], ota.read_pseudo_res(PSEUDO_RES))
+    full = (m9["gm"] + 300e-15 / (300e-15 + m7["cgg"]) * m7["gm"]) / (m7["gds"] + m9["gds"])
+    assert wide.gain_db(roles, i3, "tt") == pytest.approx(20 * math.log10(a1 * full), rel=1e-6)
+
+
 def test_qfg_corner_takes_the_least_r(plan, tables):
     sizer, *_ = sized("sky130A", plan, tables)
     corner, where = sizer.qfg_corner(1e-12, 27)

@@ -20,7 +20,7 @@ The tables were checked by hand at one point (`sizing/gmid/README.md`). For the 
 - I3/I1 is the largest step from 0.3 to 0.85 that keeps the first-stage ratio at or below 0.7 at every corner, its 3 sigma value below 1 at -40 C and I5 at or above 0.15 I1.
 - The first-stage ratio is (alpha3 gm3 + a gm1)/gm5 with a = C_F1/C_T, alpha3 = C_F3/(C_F3 + Cgg3) and I5 = I1 - I3 + I11 at the floor of I11 (1 uA).
 - Its 3 sigma value scales the ratio by I5/(I5 - 3 sigma_I5), where sigma_I5 combines the tail mirror's error on I1 and the pMOS mirror's on I3, each (gm/ID) A_VT/sqrt(WL) times the square root of 2.
-- The gain at ff_hot is A1 A2 with A1 = (C_G/C_T) gm1/(gm5 (1 - ratio) + gds1 + gds3 + gds5) and A2 = (gm9 + alpha7 gm7)/(gds7 + gds9).
+- The gain at ff_hot is A1 A2 with A1 = (C_G/C_T) gm1/(gm5 (1 - ratio) + gds1 + gds3 + gds5) and A2 = (alpha9 gm9 + alpha7 gm7)/(gds7 + gds9). Each output device counts by the coupling of its gate, alpha7 = C_G5/(C_G5 + Cgg7) and alpha9 = C_G9/(C_G9 + Cgg9), because both gates are quasi-floating (revision R4). The capacitors are the plan's, which `tests/test_sizes_drawn.py` holds to the drawn ones within 1 %.
 - The offset estimate refers the floating-gate offset of M1, M5 and M3 (A_VT of the architecture) to the input by C_T/C_G. The DC output offset is 3 sigma of it times the DC gain from the floating gates, where the QFG couplings are open and M7/M8 are diode-returned.
 - The MIM area is read from the pin views of `cap_input` and `cap_output`.
 - The QFG corner is 1/(2 pi r C_T) with the least r at 0 V over the sections at that temperature, from the extracted pseudo-resistor.
@@ -55,14 +55,14 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`), at the corner that dec
 | VSG5 + 0.2 V (B1) | at most VDD | 40 mV spare | sf_cold | 102 mV spare | ss_cold |
 | M1 drain-source with the tail at 0.1 V (B1) | at least 0.12 V | 0.140 V | sf_cold | 0.202 V | ss_cold |
 | feed of the VB1 replica (S4) | at least 0.1 V | 0.110 V | fs_cold | 0.270 V | ss_cold |
-| gain at ff_hot (B2) | at least 55 dB | **45.1 dB** | ff_hot | **41.5 dB** | ff_hot |
+| gain at ff_hot (B2) | at least 55 dB | **42.5 dB** | ff_hot | **37.1 dB** | ff_hot |
 | input offset sigma estimate (B4) | at most 3 mV | 1.78 mV | tt | 1.41 mV | tt |
 | DC output offset at 3 sigma (O1) | at most 0.2 V | 6.2 mV | sf_cold | 4.7 mV | ff_hot |
 | MIM area (B5) | at most 7,600 um2 | **20,459 um2** | drawn | **28,219 um2** | drawn |
 | QFG corner at 27 C | below 1 Hz | 0.22 Hz | ff | 0.075 Hz | ff |
 
 - The B1 headroom is checked at ss_cold, sf_cold and fs_cold. The skewed sections are named the other way round on the two kits (sky130A `sf` is a slow pMOS, ihp-sg13g2 `mos_sf` a fast one), so fs_cold is the slow-pMOS corner on ihp-sg13g2.
-- The gain budget is not met on either kit. At ff_hot A1 is 2.8 on sky130A and 2.5 on ihp-sg13g2, and A2 is 65 and 47 (with M1 at 16/1 on sky130A; at 48/1 the lower C_G/C_T takes 0.2 dB more). A1 is held down by the ratio bound, and A2 by the intrinsic gain of the devices (gm/gds of 80 to 85 at L = 2 um on sky130A, 40 for sg13_lv_nmos at L = 4 um). This is the first attempt; longer output devices and the ratio's margin are what is left.
+- The gain budget is not met on either kit. At ff_hot A1 is 2.8 on sky130A and 2.5 on ihp-sg13g2, and A2 is 48 and 29. A1 is held down by the ratio bound, and A2 by the intrinsic gain of the devices (gm/gds of 80 to 85 at L = 2 um on sky130A, 40 for sg13_lv_nmos at L = 4 um) and by the gates' coupling (alpha7 0.65 and alpha9 0.53 on sky130A, 0.32 and 0.49 on ihp-sg13g2). Before alpha9 was counted, M9 weighed in at full coupling and the budget read 45.1 and 41.5 dB. Against loop_dm at tt on the sky130A schematic the code now reads 42.1 dB against 40.7 dB (`doc/ota_schematic.md`, Figures on the schematic), where it read 44.7 dB. At ff_hot the schematic's operating point is not the code's (M5 leaks there) and the DC loop takes gain at 1 kHz, so the two are not compared there.
 - The DC output offset assumes the diode return of M7/M8. Case S1 of the second review found that this return fights the CMFB on sky130A, and the servo that replaces it will set its own DC gain.
 - The area is the two drawn arrays (`doc/capacitors.md`).
 
@@ -70,7 +70,7 @@ Other figures of the same run:
 
 | figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-| gain at tt | 44.7 dB | 41.5 dB |
+| gain at tt | 42.1 dB | 37.2 dB |
 | C_G/C_T of M1, tt | 0.755 | 0.872 |
 | QFG corner at 85 C, ff | 15.4 Hz | 1.65 Hz |
 | output-stage corner at 85 C with 1 + gm7/gds (S3), ff | 2,021 Hz | 70 Hz |

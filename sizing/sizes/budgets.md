@@ -24,7 +24,7 @@ I3/I1 = 0.5
 | VSG5 + headroom against VDD | -0.04038 V | max 0 | 0.0404 | sf_cold | met |
 | M1 drain-source | 0.1404 V | min 0.12 | 0.0204 | sf_cold | met |
 | pMOS feed of the VB1 replica | 0.1101 V | min 0.1 | 0.0101 | fs_cold | met |
-| gain at ff_hot | 45.08 dB | min 55 | -9.92 | ff_hot | NOT MET |
+| gain at ff_hot | 42.48 dB | min 55 | -12.5 | ff_hot | NOT MET |
 | input offset sigma estimate | 1.775 mV | max 3 | 1.22 | tt | met |
 | DC output offset at 3 sigma | 0.006168 V | max 0.2 | 0.194 | sf_cold | met |
 | MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
@@ -32,9 +32,9 @@ I3/I1 = 0.5
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 44.69 dB | tt |
+| gain at tt | 42.11 dB | tt |
 | first-stage ratio at tt | 0.5922  | tt |
-| gain at ff_hot | 45.08 dB | ff_hot |
+| gain at ff_hot | 42.48 dB | ff_hot |
 | first-stage ratio at ff_hot | 0.6268  | ff_hot |
 | QFG attenuation C_G/C_T of M1 | 0.7554  | tt |
 | C_T of M1's floating gate | 1324 fF | tt |
@@ -192,7 +192,7 @@ I3/I1 = 0.55
 | VSG5 + headroom against VDD | -0.1016 V | max 0 | 0.102 | ss_cold | met |
 | M1 drain-source | 0.2016 V | min 0.12 | 0.0816 | ss_cold | met |
 | pMOS feed of the VB1 replica | 0.2703 V | min 0.1 | 0.17 | ss_cold | met |
-| gain at ff_hot | 41.46 dB | min 55 | -13.5 | ff_hot | NOT MET |
+| gain at ff_hot | 37.11 dB | min 55 | -17.9 | ff_hot | NOT MET |
 | input offset sigma estimate | 1.406 mV | max 3 | 1.59 | tt | met |
 | DC output offset at 3 sigma | 0.004713 V | max 0.2 | 0.195 | ff_hot | met |
 | MIM area | 2.822e+04 um2 | max 7600 | -2.06e+04 | drawn | NOT MET |
@@ -200,9 +200,9 @@ I3/I1 = 0.55
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 41.46 dB | tt |
+| gain at tt | 37.18 dB | tt |
 | first-stage ratio at tt | 0.6101  | tt |
-| gain at ff_hot | 41.46 dB | ff_hot |
+| gain at ff_hot | 37.11 dB | ff_hot |
 | first-stage ratio at ff_hot | 0.6248  | ff_hot |
 | QFG attenuation C_G/C_T of M1 | 0.8717  | tt |
 | C_T of M1's floating gate | 1147 fF | tt |
