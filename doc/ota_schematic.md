@@ -112,6 +112,27 @@ Trials on copies of the schematic view, run by `signoff sim ... loop_dm --schema
 - ff_hot stays lowest in every trial, 35.5 dB at best. There the first stage is lost before the output stage counts: M5 (64/0.35 um, short for the headroom of B1 at the cold corners) leaks so much at ff and 85 C that it carries its 6 uA at a VSG of 65 mV, and fs_loop falls to 0.2.
 - So gain_dm is not reached by resizing this schematic. The ff_hot first stage needs a load that keeps its gain at ff and 85 C without losing the cold headroom, and the sizing code's budget must count the gate coupling of this schematic: it weighs gm7 by C_G5 against the gate (0.30 here) but takes gm9 at full weight, as for the architecture's M9 with its gate on VO1, where this schematic couples it through C_G9 (0.71).
 
+## Toward more gain: first trials of revision R2
+
+Revision R2 chooses the gain topology by runs. These are the first trials, on sky130A only, through temporary configurations on copies of the committed schematic view (not committed). Each row is `signoff sim <copy of signoff/qfg_ota_sky130.toml> op loop_dm loop_cm --corner C --schematic` at tt, ss_hot, ff_hot, ss_cold and sf_cold. The trials marked "held" replace the elements of FG9/FG10 by an ideal 1e15 ohm to VB9P and VB9N, which puts the DC loop's crossover near 20 uHz, so that loop_dm's gain at 1 kHz reads the amplifier without the DC loop. That is a study bound, not a design.
+
+| trial | sized by | gain_db tt | ss_hot | ff_hot | ss_cold | sf_cold | pm tt (deg) | fs_loop tt |
+|---|---|---|---|---|---|---|---|---|
+| as committed | the sizing code | 40.7 | 40.5 | 23.6 | 43.7 | 39.4 | 47.3 | 0.589 |
+| as committed, held | the sizing code | 41.9 | 41.8 | 29.0 | 43.9 | 39.4 | 47.3 | 0.589 |
+| C: C_G5 x 3, C_G9 x 2 | the sizing code's gain for 900 and 1200 fF | 44.3 | 43.8 | 28.8 | 46.6 | 42.4 | 51.0 | 0.589 |
+| C, held | | 45.1 | 44.6 | 32.6 | 46.7 | 42.4 | 51.0 | 0.589 |
+| A: M3 and M5 of one unit and gm/ID, L = 0.35 um | the sizing code with M5 given M3's unit and gm/ID (share 0.4, M3 16/0.35, M5 24/0.35 at M3's density, the VB3 replica 10/0.35) | 38.5 | 39.3 | 28.3 | 40.4 | 38.8 | 51.5 | 0.514 |
+| A, held | | 39.7 | 40.3 | 33.6 | 40.6 | 38.8 | 51.4 | 0.515 |
+| B, nMOS side only, held | by hand from the gm/ID tables: a 4/1 cascode unit above each M7 unit (32/1 a side, gm/ID 20 at 12 uA), VC7 from one bias_p unit into a 0.42/4 diode | 46.5 | 46.0 | 33.9 | 48.1 | 43.7 | 43.6 | 0.589 |
+
+- Held, the committed schematic reads 41.9 dB at tt, and the sizing code 42.1 dB (0.2 dB apart). The DC loop takes 1.2 dB of it at tt and 5.4 dB at ff_hot.
+- C buys 3.2 dB at tt for 1.2 pF more a side (48 more MIM units, about 3,900 um2 on arrays already over their budget), as the sizing code's alpha7 and alpha9 give (44.4 dB at tt from the code, 45.1 held). ff_hot stays low, because M5 leaks there.
+- A tracks its ratio over the corners (fs_loop 0.37 at ff_hot against 0.19) and lifts ff_hot to 33.6 dB held, but it loses 2.2 dB at tt, and the sizing code puts VSG5 + 0.2 V 2 mV over VDD and M1's drain-source at 0.098 V at sf_cold (B1). At L = 0.5 and 1 um the code gains up to 3 dB at tt and misses B1 by 80 and 135 mV.
+- B on its nMOS side adds 4.6 dB at tt with M7's drain at 0.11 to 0.18 V and VC7 at 0.61 to 0.69 V at the four corners probed (tt, ss_cold, sf_cold, ff_hot; the op decks of the trial with these nodes printed, by hand), which leaves its pMOS feed 0.07 V at ss_cold. Its phase margin falls to 43.6 degrees at tt, and the compensation has not been derived again for it.
+- The pMOS side of B was not run. By the gm/ID tables a pMOS cascode at 12 uA needs a VSG of 0.63 V at sf_cold even at 512/1 um (0.66 V at 256/1), and M9 below it 0.12 V, so its gate would sit at 0.01 V against VSS at 0.76 V (F7). A replica bias has no room for it at sf_cold and ss_cold.
+- None of these reaches 55 dB at ff_hot, where the first stage's load leaks. The study goes on with the pMOS bias (F7), which every cascode and replica on this kit meets at the cold corners, and with the DC loop of R3, which a cascode makes faster by its own gain.
+
 ## The first stage's positive feedback
 
 loop_dm prints fs_loop, the return ratio of the first-stage outputs at 1 kHz: C_F1/C_F2 feed VO2/VO1 back onto the input floating gates and C_F3/C_F4 onto the gates of the cross-coupled M3/M4, and the first stage latches when the ratio reaches 1. With both outputs held on 1 F, the deck injects a differential current at VO1/VO2, then at FG1/FG2, then at FG3/FG4, and solves the three runs for the direct gains of the two paths (the deck's comment gives the algebra). `tests/test_benches.py` checks the algebra on stand-ins whose ratio is set through one path, the other, or both, at 0.99 and 1.01.
