@@ -324,38 +324,22 @@ def tried(corner_tt=1.0, **misses):
     return None, {"tt": figures(g=corner_tt * 2 * math.pi * 1e-12)}, budgets
 
 
-def first_of(a, b):
-    return min([a, b], key=functools.cmp_to_key(bias.compare_candidates))
+# (winner, loser) for each rule, each given in both orders
+RANKED = {
+    # holding the gate comes before the other budgets
+    "hold first": (tried(shift=0, headroom=0, corner=50.0), tried(shift=0.5, headroom=0, corner=0)),
+    # worst misses of 2.0 against 2.25, 11 % apart: the lesser wins whatever comes next
+    "just past the tie": (tried(shift=0, corner=2.0, loop=1.9), tried(shift=0, corner=2.25, loop=0)),
+    # worst misses of 2.2 against 2.0, 9 % apart: they miss alike and the next worst decides
+    "within the tie": (tried(shift=0, corner=2.2, loop=1.0), tried(shift=0, corner=2.0, loop=1.9)),
+    # alike misses go to the lower corner at tt
+    "lower corner": (tried(corner_tt=0.5, shift=0, corner=2.0), tried(corner_tt=3.0, shift=0, corner=2.0)),
+}
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_holding_the_gate_comes_before_the_other_budgets(swap):
-    held = tried(shift=0, headroom=0, corner=50.0)
-    off = tried(shift=0.5, headroom=0, corner=0)
-    pair = (off, held) if swap else (held, off)
-    assert first_of(*pair) is held
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_misses_just_past_the_tie_are_ordered(swap):
-    # worst misses of 2.0 against 2.25: 11 % apart, so the lesser wins whatever comes next
-    less = tried(shift=0, corner=2.0, loop=1.9)
-    more = tried(shift=0, corner=2.25, loop=0)
-    pair = (more, less) if swap else (less, more)
-    assert first_of(*pair) is less
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_misses_within_the_tie_go_to_the_next_budget(swap):
-    # worst misses of 2.0 against 2.2: 9 % apart, so the next worst decides
-    a = tried(shift=0, corner=2.0, loop=1.9)
-    b = tried(shift=0, corner=2.2, loop=1.0)
-    pair = (b, a) if swap else (a, b)
-    assert first_of(*pair) is b
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_alike_misses_go_to_the_lower_corner_at_tt(swap):
-    low, high = tried(corner_tt=0.5, shift=0, corner=2.0), tried(corner_tt=3.0, shift=0, corner=2.0)
-    pair = (high, low) if swap else (low, high)
-    assert first_of(*pair) is low
+@pytest.mark.parametrize("rule", list(RANKED))
+def test_ranking_where_no_candidate_meets_every_budget(rule, swap):
+    winner, loser = RANKED[rule]
+    pair = (loser, winner) if swap else (winner, loser)
+    assert min(pair, key=functools.cmp_to_key(bias.compare_candidates)) is winner
