@@ -134,7 +134,7 @@ Revision R2 chooses the gain topology by runs. These are the first trials, on sk
 - B on its nMOS side adds 4.6 dB at tt with M7's drain at 0.11 to 0.18 V and VC7 at 0.61 to 0.69 V at the four corners probed (tt, ss_cold, sf_cold, ff_hot; the op decks of the trial with these nodes printed, by hand), which leaves its pMOS feed 0.07 V at ss_cold. Its phase margin falls to 43.6 degrees at tt, and the compensation has not been derived again for it.
 - The pMOS side of B was not run. By the gm/ID tables a pMOS cascode at 12 uA needs a VSG of 0.63 V at sf_cold even at 512/1 um (0.66 V at 256/1), and M9 below it 0.12 V, so its gate would sit at 0.01 V against VSS at 0.76 V (F7). A replica bias has no room for it at sf_cold and ss_cold.
 - On ihp-sg13g2 a hold of 1e15 ohm leaves FG9 to its gate current (20 to 120 pA), and the outputs fall to ground, so the trials there hold FG9/FG10 by an ideal 1e12 H instead: a short at DC that carries the gate current and, with C_T, resonates near 0.15 Hz. On sky130A that hold reads 41.889 dB at tt against 41.892 dB with the resistor. Held so, the ihp-sg13g2 schematic reads 28.9 dB at tt, 29.8 at ss_hot, 24.4 at ff_hot, 30.1 at ss_cold and 28.6 at sf_cold, against the sizing code's 37.2 dB at tt, and trial C reads 34.1 dB at tt. The element of FG7/FG8 on this kit has its corner at 2.15 kHz at tt (`doc/ota_schematic_ihp.md`, The floating gates), so at 1 kHz M7 has lost most of its coupling, which the code's gain does not count.
-- Together they add up: C with B's nMOS side reads 48.7 dB at tt, and with A as well the least corner rises to 41.1 dB (ff_hot) while tt falls to 46.4. These are the three attempts so far, and none reaches 55 dB at any corner. At 0.76 V the first stage keeps about 8 dB under the ratio bound, and the output stage's resistance is that of M9 once M7 is cascoded, whose length the cold headroom holds at 1 um. The study goes on with the pMOS bias (F7), which every cascode and replica on this kit meets at the cold corners, and with the DC loop of R3, which a cascode makes faster by its own gain.
+- Together they add up: C with B's nMOS side reads 48.7 dB at tt, and with A as well the least corner rises to 41.1 dB (ff_hot) while tt falls to 46.4. These are the three attempts so far, and none reaches 55 dB at any of the five corners run. At 0.76 V the first stage keeps about 8 dB under the ratio bound, and the output stage's resistance is that of M9 once M7 is cascoded, whose length the cold headroom holds at 1 um. The study goes on with the pMOS bias (F7), which every cascode and replica on this kit meets at the cold corners, and with the DC loop of R3, which a cascode makes faster by its own gain.
 
 ## The first stage's positive feedback
 
