@@ -27,9 +27,6 @@ KITS = {
 ELEMENTS = ("Xpr1", "Xpr3", "Xpr7", "Xpr9p", "Xpr9n")
 LIMIT_MV = 10.0
 RUNS_AT_ONCE = 4
-# ngspice's own iteration counts bound a run. A run that hangs all the same is
-# killed after this long and counts as failed.
-HANG_S = 900
 
 # Each source runs from the net to the pin, so its current flows into the pin.
 # Every run reads the output stage's supply pins.
@@ -269,11 +266,9 @@ def run(kit, name, corner, options, view, found, probed):
     (folder / "qfg_ota.spice").write_text(netlist(view, probed))
     (folder / "op.sp").write_text(deck(kit, name, corner, options, found, probed))
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit, PDK_ROOT=str(PDK_ROOT))
+    # ngspice's own iteration counts bound the run, not a clock
     try:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=HANG_S)
-    except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"{folder}: ngspice ran past {HANG_S} s and was killed") from error
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=env, capture_output=True, text=True)
     except OSError as error:
         raise MeasureError(f"{folder}: ngspice did not start ({error})") from error
     log = result.stdout + result.stderr
