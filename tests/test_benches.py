@@ -50,6 +50,16 @@ def test_sample_without_a_crossing_gives_pass_zero_and_no_error(tmp_path):
     assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
 
 
+def test_phase_margin_is_read_on_the_branch_of_the_phase_at_1khz(tmp_path):
+    # Two all-pass sections near 1.6 Hz turn the phase by -360 degrees below 1 kHz and leave
+    # the magnitude alone: the margin is that of the plain stand-in.
+    plain, _ = run_deck(tmp_path / "plain", "loop_dm.sp", GOOD)
+    turned, log = run_deck(tmp_path / "turned", "loop_dm.sp", GOOD + " tap=0.1")
+    assert "rror" not in log
+    assert turned["gain_db"] == pytest.approx(plain["gain_db"], abs=0.01)
+    assert turned["pm_deg"] == pytest.approx(plain["pm_deg"], abs=0.5)
+
+
 @pytest.mark.parametrize("params, figure, lo, hi, passes", [
     ("gm=1m r=556.9k c=14.3p", "gain_db", 54.8, 55.0, 0),
     ("gm=1m r=568.9k c=14.3p", "gain_db", 55.0, 55.2, 1),

@@ -7,9 +7,11 @@ OTA differential loop: unity-gain feedback, balanced double-injection probe in b
 * dominant pole, and is printed negative when the loop has the positive-
 * feedback sign there.
 * ugf_mhz is where |T| falls through 0 dB for the last time. pm_deg is 180
-* degrees less the distance of the phase there from the phase at low
-* frequency, either way (ngspice's phase is continuous). A loop that never
-* crosses 0 dB prints neither.
+* degrees less the distance of the phase there from the negative-feedback
+* phase at 1 kHz, the multiple of 360 degrees nearest the phase there:
+* ngspice's phase is continuous from 1 Hz, and a loop whose phase turns by
+* whole turns below 1 kHz would otherwise read a margin 360 degrees off. A loop
+* that never crosses 0 dB prints neither.
 * fs_loop: the first stage's positive-feedback ratio at 1 kHz, with both
 * outputs held on 1 F and the probe's sources off. A differential current is
 * injected at VO1/VO2, then at FG1/FG2, then at FG3/FG4 (the sources ifs*).
@@ -77,6 +79,9 @@ let phase = 180/pi*cph(t)
 let sense = real(t)
 meas ac gain_abs find mag at=1e3
 meas ac sense_1k find sense at=1e3
+meas ac phase_1k find phase at=1e3
+let branch = 360*floor(phase_1k/360 + 0.5)
+set branch_s = "$&branch"
 if sense_1k > 0
   let gain_db = gain_abs
 else
@@ -114,7 +119,7 @@ if crosses > 0
   meas ac ugf_hz when mag=0 fall=last
   meas ac phase_ugf find phase at=ugf_hz
   let ugf_mhz = ugf_hz/1e6
-  let pm_deg = 180 - abs(phase_ugf)
+  let pm_deg = 180 - abs(phase_ugf - $branch_s)
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
   if ugf_mhz < $ugf_min_mhz

@@ -14,6 +14,9 @@
 * In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
 * gain is A(s) over that second pole, with the negative-feedback sign, or
 * with the positive one when sign is -1.
+* Two all-pass sections of time constant tap (1 s x tap) follow the gain
+* node through a buffer: flat in magnitude, each turns the phase by -180 degrees about
+* 1/(2 pi tap). Left at 1e-15, they act far above the sweep.
 * The floating-gate nodes and first-stage outputs of the real OTA (fg1 to
 * fg10, vo1, vo2) exist in qfg_ota_nodes as resistors to VSS, so that the
 * benches' nodesets and probes find them; run_stand_in.sh puts both in qfg_ota.
@@ -21,7 +24,7 @@
 * VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
 * first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
 * unless the parameters are given.
-.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n
+.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n tap=1e-15
 ca INP a 1p
 ra a VSS 1e12
 cb INN b 1p
@@ -33,8 +36,15 @@ vsp VCM sp dc {-shiftp}
 vsn VCM sn dc {-shiftn}
 ecp xp sp m VSS -1
 ecn xn sn m VSS -1
-ep op xp n VSS 0.5
-en on xn n VSS -0.5
+ebuf nb VSS n VSS 1
+rap1 nb l1 1
+cap1 l1 VSS {tap}
+eap1 n1 VSS poly(2) l1 VSS n VSS 0 2 -1
+rap2 n1 l2 1
+cap2 l2 VSS {tap}
+eap2 n2 VSS poly(2) l2 VSS n1 VSS 0 2 -1
+ep op xp n2 VSS 0.5
+en on xn n2 VSS -0.5
 gcp VSS m SNP VCM {gcm/2}
 gcn VSS m SNN VCM {gcm/2}
 rm m VSS {rcm}

@@ -134,7 +134,7 @@ Revision R2 chooses the gain topology by runs. These are the first trials, on sk
 - B on its nMOS side adds 4.6 dB at tt with M7's drain at 0.11 to 0.18 V and VC7 at 0.61 to 0.69 V at the four corners probed (tt, ss_cold, sf_cold, ff_hot; the op decks of the trial with these nodes printed, by hand), which leaves its pMOS feed 0.07 V at ss_cold. Its phase margin falls to 43.6 degrees at tt, and the compensation has not been derived again for it.
 - The pMOS side of B was not run. By the gm/ID tables a pMOS cascode at 12 uA needs a VSG of 0.63 V at sf_cold even at 512/1 um (0.66 V at 256/1), and M9 below it 0.12 V, so its gate would sit at 0.01 V against VSS at 0.76 V (F7). A replica bias has no room for it at sf_cold and ss_cold.
 - On ihp-sg13g2 a hold of 1e15 ohm leaves FG9 to its gate current (20 to 120 pA), and the outputs fall to ground, so the trials there hold FG9/FG10 by an ideal 1e12 H instead: a short at DC that carries the gate current and, with C_T, resonates near 0.15 Hz. On sky130A that hold reads 41.889 dB at tt against 41.892 dB with the resistor. Held so, the ihp-sg13g2 schematic reads 28.9 dB at tt, 29.8 at ss_hot, 24.4 at ff_hot, 30.1 at ss_cold and 28.6 at sf_cold, against the sizing code's 37.2 dB at tt, and trial C reads 34.1 dB at tt. The element of FG7/FG8 on this kit has its corner at 2.15 kHz at tt (`doc/ota_schematic_ihp.md`, The floating gates), so at 1 kHz M7 has lost most of its coupling, which the code's gain does not count.
-- On ihp-sg13g2, whose pMOS needs less VSG at the cold corners, B fits on both sides. A trial with a cascode of 48/1 um a side above M7 (12 units of 4/1, gates on VC7 from one bias_p unit into an sg13_lv_nmos diode of 0.5/4) and of 90/1 um a side below M9 (24 units of 3.75/1, gates on VC9 from one bias_n unit through an sg13_lv_pmos diode of 0.5/2), sized by hand from the gm/ID tables and held by 1e12 H, reads 58.1 dB at tt, 57.0 at ss_hot, 53.2 at ff_hot, 60.6 at ss_cold and 59.1 at sf_cold, against 28.9 dB at tt held without it. M7 keeps 0.13 to 0.20 V and M9 0.16 to 0.21 V across them, and each cascode 0.21 to 0.24 V, at tt, ss_cold and ff_hot (the op decks with these nodes printed, by hand). VC9 sits at 0.14 V at ss_cold, which is the room of its sink. The loop's phase margin there is about 12 degrees at tt, read by hand from the phase at the crossover (-527.6 degrees, which is -167.6 on the branch of the phase at 1 kHz); loop_dm printed -347.6, because in the held trial the loop's phase at 1 Hz lies on another branch. The compensation was not derived again, and the DC loop's gain rose from 39 to 65 dB with the cascodes (V2).
+- On ihp-sg13g2, whose pMOS needs less VSG at the cold corners, B fits on both sides. A trial with a cascode of 48/1 um a side above M7 (12 units of 4/1, gates on VC7 from one bias_p unit into an sg13_lv_nmos diode of 0.5/4) and of 90/1 um a side below M9 (24 units of 3.75/1, gates on VC9 from one bias_n unit through an sg13_lv_pmos diode of 0.5/2), sized by hand from the gm/ID tables and held by 1e12 H, reads 58.1 dB at tt, 57.0 at ss_hot, 53.2 at ff_hot, 60.6 at ss_cold and 59.1 at sf_cold, against 28.9 dB at tt held without it. M7 keeps 0.13 to 0.20 V and M9 0.16 to 0.21 V across them, and each cascode 0.21 to 0.24 V, at tt, ss_cold and ff_hot (the op decks with these nodes printed, by hand). VC9 sits at 0.14 V at ss_cold, which is the room of its sink. The loop's phase margin there is about 12 degrees at tt, read by hand from the phase at the crossover (-527.6 degrees, which is -167.6 on the branch of the phase at 1 kHz); loop_dm then printed -347.6, because in the held trial the loop's phase at 1 Hz lies on another branch. loop_dm now reads the margin on the branch of the phase at 1 kHz, where the gain is read and the loop's sign is known (`tests/test_benches.py` turns a stand-in's phase by two whole turns below 1 kHz and reads the plain stand-in's margin). The compensation was not derived again, and the DC loop's gain rose from 39 to 65 dB with the cascodes (V2).
 - Together they add up: C with B's nMOS side reads 48.7 dB at tt, and with A as well the least corner rises to 41.1 dB (ff_hot) while tt falls to 46.4. These are the three attempts so far, and none reaches 55 dB at any of the five corners run. At 0.76 V the first stage keeps about 8 dB under the ratio bound, and the output stage's resistance is that of M9 once M7 is cascoded, whose length the cold headroom holds at 1 um. The study goes on with the pMOS bias (F7), which every cascode and replica on this kit meets at the cold corners, and with the DC loop of R3, which a cascode makes faster by its own gain.
 
 ## The first stage's positive feedback
