@@ -241,9 +241,9 @@ From `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 samples at each o
 | corner | pass, mean | gain_db | ugf (MHz) | pm (deg) | fs_loop | OUTP (V) |
 |---|---|---|---|---|---|---|
 | ss_hot | 0 | 38.0 to 43.1 | 5.21 to 5.98 | 44.2 to 54.8 | 0.49 to 0.68 | 0.31 to 0.42 |
-| ss_cold | 0 | 40.1 to 54.3 | 6.28 to 7.50 | -43.2 to 51.2 | 0.49 to 0.76 | 0.32 to 0.40 |
+| ss_cold | 0 | 40.1 to 54.3 | 6.28 to 7.50 | 35.8 to 51.2 | 0.49 to 0.76 | 0.32 to 0.40 |
 
-Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, fs_loop or the swing. At ss_cold every sample now has its operating point (the second pass found none, F8). One sample there reads a margin of -43.2 degrees, whose loop we did not look at further. In the second pass the samples at ss_hot read 38.8 to 44.1 dB. `tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin, fs_loop and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
+Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, fs_loop or the swing. At ss_cold every sample now has its operating point (the second pass found none, F8). One sample there first read a margin of -43.2 degrees. Its phase at the crossover lay a turn away from its phase at 1 kHz, and with loop_dm's margin now read on the branch of the phase at 1 kHz it reads 43.2 degrees (the CI run of the last commit); the other samples did not move. In the second pass the samples at ss_hot read 38.8 to 44.1 dB. `tests/test_benches.py` runs the deck on stand-in OTAs: a loop of -6 dB at every frequency gives pass = 0 with no error (O3), and gain, crossover, phase margin, fs_loop and each output's distance from each rail are set just past their limits on either side, with OUTP and OUTN out of range in turn. The stand-in of 80 dB with a pole at 995 Hz reads 76.97 dB at 1 kHz, the hand value, and a crossover within 3 % of 9.95 MHz. The same tests found that loop_dm printed a positive gain for a loop of the positive-feedback sign below 0 dB; it now prints the negative of the magnitude in dB whenever the sign is positive feedback.
 
 ## Not built or not run
 
