@@ -515,8 +515,6 @@ def shortfall(budget):
     return abs(budget.margin) / abs(budget.limit) if budget.limit else math.inf
 
 
-
-
 def compare_candidates(first, second):
     """Where no candidate meets every budget: the lesser misses of the budgets that hold the gate
     (its shift, and the room of its replica, without which the element's conductance is not the

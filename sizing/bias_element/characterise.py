@@ -38,9 +38,6 @@ WINDOW = 5  # sweep steps either side for r
 AGREE = 0.2  # sweep r at 0 V against 1/g_ac
 HAND_BOUND = 0.25
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-
 KITS = {
     "sky130": {
         "name": "sky130A",
@@ -67,10 +64,6 @@ class RunFailed(Exception):
 
 
 RUNS = {}  # folder -> [seconds, error] of every ngspice run
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
 # DESIGN
@@ -555,7 +548,7 @@ def analyse(found, sweeps, chains):
     lines += markdown(["kit", "cell", "section", "temp (C)", "R at -0.1 V", "R at +0.1 V", "r at 0 V", "run"], table)
 
     # HAND FIGURE
-    ut = thermal_voltage(27)
+    ut = bias.thermal_voltage(27)
     lines += ["### r at 0 V against N k UT / I_PR, tt, 27 C", ""]
     table = []
     for kit in KITS:

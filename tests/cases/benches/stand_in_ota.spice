@@ -14,12 +14,12 @@
 * In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
 * gain is A(s) over that second pole, with the negative-feedback sign, or
 * with the positive one when sign is -1.
-* Two all-pass sections of time constant tap (1 s x tap) follow the gain
-* node through a buffer: flat in magnitude, each turns the phase by -180 degrees about
-* 1/(2 pi tap). Left at 1e-15, they act far above the sweep.
+* Two all-pass sections follow the gain node through a buffer, each of
+* 1 ohm and tap farad: flat in magnitude, each turns the phase by -180
+* degrees about 1/(2 pi tap). Left at 1e-15, they act far above the sweep.
 * The floating-gate nodes and first-stage outputs of the real OTA (fg1 to
 * fg10, vo1, vo2) exist in qfg_ota_nodes as resistors to VSS, so that the
-* benches' nodesets and probes find them; run_stand_in.sh puts both in qfg_ota.
+* benches' probes find them; run_stand_in.sh puts both in qfg_ota.
 * There VO2 drives FG1 and VO1 drives FG2 with a gain of 1, and FG1 pulls on
 * VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
 * first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
