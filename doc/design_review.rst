@@ -26,7 +26,7 @@ Budgets
      - 55 dB is not reached within the positive-feedback bound at L = 1 um.
      - high
      - Stage-by-stage gain budget at ff_hot, long output devices.
-     - the gain budget of ``sizing/ota.py`` at ff_hot, not met (42.5 dB on sky130A, 37.1 dB on ihp-sg13g2 with each output gate weighed by its coupling, ``doc/sizing.md``); loop_dm at ff_hot is not yet
+     - revision R2 below: the gain budget of ``sizing/ota.py`` at every corner and at 1 kHz with the elements' corners, and loop_dm on trial schematics at five corners (``doc/ota_schematic.md``, The gain topology of revision R2); not met on either kit
    * - B3
      - A gate-driven CMFB error pair has no bias point at VDD/2.
      - high
@@ -79,7 +79,7 @@ Ordinary operation
      - The latch bound is set on I3, but M5 also carries the CMFB current.
      - medium
      - Bound on the ratio at the smallest I11, floor current in M11/M12.
-     - the ratio budget of ``sizing/ota.py`` at the floor of I11 and its tests just past 0.7 (``tests/test_sizing.py``); fs_loop in loop_dm and mc_yield (0.590 at tt on the sky130A schematic against the sizing code's 0.592, ``doc/ota_schematic.md``), its algebra tested on stand-ins at 0.99 and 1.01 (``tests/test_benches.py``). The OTA schematic has no M11/M12: the first stage carries no common-mode current
+     - the ratio budget of ``sizing/ota.py`` at every corner and its tests just past 0.7 (``tests/test_sizing.py``); fs_loop in loop_dm and mc_yield, its algebra tested on stand-ins at 0.99 and 1.01 (``tests/test_benches.py``). The OTA schematic has no M11/M12: the first stage carries no common-mode current, so the sizing code now takes I5 = I1 - I3 with no floor, and reads every device at its own drain-source (0.591 at tt against 0.589 from loop_dm on the held first-cut schematic, ``doc/ota_schematic.md``, The sizing code against the trials)
 
 Limits, errors and mode changes
 -------------------------------
@@ -231,8 +231,13 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - high
      - Every floating gate is held by an element of N units in series on the gate of a replica of k diode units that carries I_PR from a chain of mirrors of IBIAS: the cutoff-pMOS kind (source and well on the bias end, a sink on the replica) or the same in nMOS (body on VSS, a source on the replica). The sizing code picks kind, length, N, k and the chain output of each gate from unit-device tables against five budgets at every corner (``doc/sizing.md``, QFG bias elements). Drawn on both kits as pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n and pr_ref_p, with devices in series added to the library. Three design changes came from the runs: the chain's last stage takes a wide diode and short outputs (fewer units for the same current); a fourth, pMOS, stage feeds the nMOS replicas at picoamperes (from the pMOS stage at 91 pA the corner of FG3 at tt was 118 Hz); and outputs stop at 4 units in series, because 16 gave sky130A arrays whose channels broke Magic's LU.2 and LU.3.
      - ``sizing/sizes/budgets.md`` from ``python3 sizing/ota.py``: on sky130A FG1 and FG7 meet every budget (corners at tt of 0.65 and 0.92 Hz, C_T/G at most 0.34 s at -40 C, ff_hot corners 67 and 98 Hz); FG3 and FG9 miss headroom, since their bias ends span 0.03 to 0.64 V (F7), and FG9 the DC loop's 30 Hz; on ihp-sg13g2 every gate misses shift and ff_hot corner at today's C_T (F5). DRC, LVS, pex and rebuilt pass on all twelve cells (``signoff run ... --only drawn,rebuilt`` on both configurations), and our centroid, edge-dummy, ring and IHP rule checks pass; the sizing code's tests are in ``tests/test_elements.py``. On the extracted cells (``sizing/bias_element/characterisation.md``) r at 0 V at tt, 27 C reads 0.84 (sky130A pMOS kind), 0.99 (sky130A nMOS kind) and 1.00 (ihp-sg13g2 pMOS kind) of the hand figure N k UT/I_PR, 1/r reads 0.95 to 1.03 of the sizing code's G at tt on every cell, and the chain's outputs 0.98 to 1.10 of its I_PR at every corner; on ihp-sg13g2 a floating gate loaded by its element alone, without the QFG device's gate current, rests 0 to 6.3 mV below VB against 75 to 175 mV above it with the old pseudo-resistor. Not yet in the OTA; every miss stands in ``signoff/pending``
-   * - R2
+   * - R1b
      - With the QFG bias elements of R1 in the OTA as first picked, the nMOS element of FG3/FG4 held its gate 20 mV below VB3 at ss_hot on sky130A (its drain junction leaks into the substrate at 85 C), and fs_loop rose from 0.59 to 0.90 there. On ihp-sg13g2 the elements, fed at 9 to 19 pA, left the gates 35 to 510 mV off their bias ends against the gate current of the QFG devices (F5), and at five corners ngspice reached the operating point only by its transient fallback, with the outputs near ground. The sizing code's least miss also followed differences of a few mV in the replica's room at sf_cold, which every pMOS candidate lacks alike.
      - high
      - The elements are in the OTA on both kits, with the chain fed by one unit of bias_p (0.75 uA). On sky130A the plan allows FG3 and FG9 the pMOS kind alone, whose junctions leak into its own well: this kit's gates draw no current at -40 C, so a pMOS element whose sink has no room there (VB3 and VB9 near 0.05 V, F7) still holds its gate, at a lower conductance. On ihp-sg13g2 the chain ends at nanoamperes (stage B 5.8 nA, stage C 1.45 nA a unit), M3, M7 and M9 take the nMOS kind fed from stage B, and diode_n went from 3/4 to 4/4 um, because with the gates held M7/M8 carried 14.2 uA a side and idd reached 65.4 uA at ff_hot. The sizing code ranks candidates that miss by holding the gate first (shift and the replica's room), counts shortfalls within 10 % as alike, breaks ties on the corner at tt, and bounds the shift at 7 mV so that the OTA keeps 10 mV. The block description may give an instance for one kit (``kits``), because an nMOS element has a VSS port. gmin is stated once for each kit in its configuration (1e-16 S on sky130A, 1e-13 S on ihp-sg13g2).
      - ``signoff run ... --only spec`` on both configurations: every bench reaches its operating point at all seven corners without the transient fallback, and every row is measured there. ``sizing/floating_gates/results.md``: every gate within 0.1 mV of its bias end on sky130A and 6.5 mV on ihp-sg13g2. On sky130A the gain at 1 kHz is 40.7, 40.5 and 23.6 dB at tt, ss_hot and ff_hot against 40.8, 40.6 and 28.3 before, because the DC loop now crosses at 109 Hz, 257 Hz and 2.45 kHz through the element of FG9, whose units leak at zero VSG at ff and 85 C; no candidate of the sizing code crosses below 30 Hz there (V1, the DC loop's next step). At ss_cold and sf_cold the elements of FG3 and FG9 conduct near 1.4e-16 S, so gmin is 1e-16 S there, and their settling after power-up is left to the startup bench. On ihp-sg13g2 the elements' corners run to 2.9 kHz at ff_hot and the DC loop crosses at 141 to 254 kHz, so loop_dm reads -8 to -16 dB at 1 kHz and pm_cm holds at ff_hot only; the topology must give these gates more C_T or less gate area (F5). Tests: ``tests/test_elements.py`` (ranking, least conductance), ``tests/test_block.py`` (``kits``), ``tests/test_benches.py`` (gmin against the sizes), ``tests/test_floating_gates.py``.
+   * - R2
+     - The first cut's gain budget tops at 45.1 dB on sky130A and 41.5 dB on ihp-sg13g2 at ff_hot, and the sky130A schematic reads 40.7 dB at tt and 23.6 dB at ff_hot against 55 dB. Resizing reaches 48.9 dB at tt at best. The output stage loses its drive in the gate coupling and its resistance in the short lengths that headroom forces, and the first-stage load M5 (64/0.35 um) leaks at ff and 85 C until it carries its current at a VSG of 65 mV and the first stage has no gain.
+     - high
+     - Chosen by runs on trial schematics, each sized by the sizing code: a cascode on each side of the output stage, whose gate sits on a diode of the cascode's kind fed by one unit of bias_p (nMOS side) or bias_n (pMOS side) at k times the cascode's current over W/L, so that the device under it keeps the difference of two gate-source voltages, which follows the corner; C_G5/C_G6 of 900 fF and C_G9/C_G10 of 1200 fF; a first-stage load that tracks M3 (M5 of M3's unit, length and current density, 0.5 um and gm/ID 18 on sky130A, 1 um on ihp-sg13g2); and on sky130A M9 of 480/1 um, the first gm/ID step whose gate node keeps the DC loop's sink 0.1 V at sf_cold. The sizing code now models the cascodes (output conductance, headroom of every device under a cascode, the diodes' feeds and sinks, the output's range about VCM), the tracking load, the first stage with each device at its own drain-source and no floor current under M5, M5's saturation, the gain at 1 kHz with each gate's element corner, a unity-gain frequency, and the DC loop's gain raised by the cascodes (V2).
+     - Trials through temporary configurations (``doc/ota_schematic.md``, The gain topology of revision R2), loop_dm with FG9/FG10 held to take the DC loop out: sky130A 59.2, 58.0, 48.7, 59.1 and 55.2 dB at tt, ss_hot, ff_hot, ss_cold and sf_cold; ihp-sg13g2 62.6, 60.6, 56.8, 65.8 and 64.2 dB. Not met: 55 dB at ff_hot on sky130A after four attempts (41.0, 21.6, 42.8 and 48.7 dB at the least corner), because a diode of this kit's pMOS keeps either B1 at sf_cold or saturation at ff_hot and not both; 58 dB at ff_hot on ihp-sg13g2 (56.8 dB, FG3's element corner near 1.4 kHz there, F5); the phase margin (14 to 37 degrees on sky130A and 12 to 20 on ihp-sg13g2 over the chosen trials' corners; a 14 kohm resistor in series with C_C gives 52.6 degrees at tt in a trial); and the DC loop, whose gain rose from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, so that with its elements in place it crosses at 10.5 kHz at ff_hot on sky130A with pm_cm of -9.8 degrees, and takes the ihp-sg13g2 gain at 1 kHz to -3.7 dB (V2, the DC loop's step). The sizing code against loop_dm at tt and ff_hot on the chosen sky130A trial: 57.4 and 52.0 dB against 59.2 and 48.7 dB, fs_loop 0.641 and 0.469 against 0.692 and 0.478. Tests in ``tests/test_sizing.py``; the drawn block is the next step, so four capacitor cases, three first-stage cell cases and the ihp-sg13g2 element of FG3 in ``tests/test_sizes_drawn.py`` stand as listed misses.

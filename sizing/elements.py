@@ -614,6 +614,13 @@ class DcLoop:
         gm9, gds9, _ = self._op(self.out_p, "A", self.sizer.i_out, corner, 0.4)
         _, gds7, _ = self._op(self.out_n, "A", self.sizer.i_out, corner, 0.4)
         a_out = gm9 / (gds7 + gds9)
+        # A cascode raises the output's resistance for the loop as for the signal (review V2): the
+        # drawn stage's gain is taken up by the ratio of the plain to the cascoded output conductance
+        # of the sizing code's roles.
+        roles = getattr(self.sizer, "roles", {})
+        if "mc7" in roles or "mc9" in roles:
+            plain = sum(self.sizer.op(roles[name], self.sizer.i_out, corner)["gds"] for name in ("m7", "m9"))
+            a_out *= plain / self.sizer.output_stage(roles, corner)["g_out"]
         mean = (pair["A"] + pair["B"]) / total
         modes = {"common": pull * pair["A"] * gmbs * (1 - mean) + push * pair["C"] * gmbs * mean,
                  "differential": pull * pair["A"] * gmbs}

@@ -38,7 +38,7 @@ MIRROR_SERIES = (1, 2, 4, 8, 16)
 DRAINS = (0.1, 0.3)  # output drain from its rail
 
 GATE_W = 10.0
-GATE_VOLTAGES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)  # |VGS|
+GATE_VOLTAGES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)  # |VGS|
 GATE_DRAIN = 0.3  # |VDS|
 
 # KITS

@@ -64,7 +64,7 @@ def gates():
         for device in devices:
             for l in (1, 2, 4):
                 for process, temp in SECTIONS:
-                    for step in range(2, 9):
+                    for step in range(1, 9):         # |VGS| 0.1 to 0.8 V, as sizing/bias_element/run.py sweeps
                         vgs = step / 10
                         lines.append(f"{kit},{device},{l},10,{process},{temp},{vgs:.1f},0.3,"
                                      f"{GATE_AREA[kit] * vgs:.4g},1")

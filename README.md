@@ -23,6 +23,8 @@ The QFG bias elements of revision R1 are drawn on both kits, each a pair of elem
 
 The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. An instance may carry `kits = [...]`, and is then built only for those kits, so that the description can wire a cell whose ports differ between the kits (an element of the nMOS kind has a VSS port); its name may then stand once for each kit. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the wells of the error pair of its DC loop, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
 
+The sizing code (`python3 sizing/ota.py`, "Sizing of the QFG OTA") sizes the gain topology of revision R2, chosen on trial schematics: a cascode on each side of the output stage, larger coupling capacitors onto the output gates and a first-stage load that tracks the cross-coupled pair. The drawn block is still the first cut's; the sizes that it does not follow yet stand as listed misses in `tests/test_sizes_drawn.py`.
+
 Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
 ## Commands

@@ -34,7 +34,7 @@ Every element on this kit is the pMOS kind, the sizing code's pick within the ki
 | FG9, FG10 | pr_m9, once each | 8 units of 0.42/20 um | 8 units | 4 from stage C | 3.55 pA |
 
 - The replica's sink needs VG above VSS, so the pMOS kind fits bias ends high enough for it. VB3 and VB9 fall to 0.06 and 0.04 V at sf_cold and 0.10 and 0.07 V at ss_cold, because the pMOS diodes of the bias need 0.65 to 0.7 V there (F7). At those two corners the sinks of pr_m3 and pr_m9 have no room, VG rests on VSS, and the element holds its gate at the conductance that a VSG of VB gives (The floating gates, below).
-- The sizing code first took the nMOS kind for FG3/FG4, whose replica has room at the cold corners. In the OTA its drain junction leaks into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, where loop_dm's fs_loop rose from 0.59 to 0.90 (`sizing/floating_gates/run.py` and `signoff run ... --only spec` on that view, not committed). The pMOS kind's junctions leak into its own well on VB3, so the plan now allows FG3 the pMOS kind alone (review R2).
+- The sizing code first took the nMOS kind for FG3/FG4, whose replica has room at the cold corners. In the OTA its drain junction leaks into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, where loop_dm's fs_loop rose from 0.59 to 0.90 (`sizing/floating_gates/run.py` and `signoff run ... --only spec` on that view, not committed). The pMOS kind's junctions leak into its own well on VB3, so the plan now allows FG3 the pMOS kind alone (review R1b).
 - The chain takes 0.75 uA from one unit of bias_p (R, alone in the middle row of a three-row array, the only place where one unit is centred). Stage D of the plan feeds no replica on this kit, so `cells/make_bias_cells.py` leaves it out.
 
 ## Solver settings
@@ -136,6 +136,64 @@ Revision R2 chooses the gain topology by runs. These are the first trials, on sk
 - On ihp-sg13g2 a hold of 1e15 ohm leaves FG9 to its gate current (20 to 120 pA), and the outputs fall to ground, so the trials there hold FG9/FG10 by an ideal 1e12 H instead: a short at DC that carries the gate current and, with C_T, resonates near 0.15 Hz. On sky130A that hold reads 41.889 dB at tt against 41.892 dB with the resistor. Held so, the ihp-sg13g2 schematic reads 28.9 dB at tt, 29.8 at ss_hot, 24.4 at ff_hot, 30.1 at ss_cold and 28.6 at sf_cold, against the sizing code's 37.2 dB at tt, and trial C reads 34.1 dB at tt. The element of FG7/FG8 on this kit has its corner at 2.15 kHz at tt (`doc/ota_schematic_ihp.md`, The floating gates), so at 1 kHz M7 has lost most of its coupling, which the code's gain does not count.
 - On ihp-sg13g2, whose pMOS needs less VSG at the cold corners, B fits on both sides. A trial with a cascode of 48/1 um a side above M7 (12 units of 4/1, gates on VC7 from one bias_p unit into an sg13_lv_nmos diode of 0.5/4) and of 90/1 um a side below M9 (24 units of 3.75/1, gates on VC9 from one bias_n unit through an sg13_lv_pmos diode of 0.5/2), sized by hand from the gm/ID tables and held by 1e12 H, reads 58.1 dB at tt, 57.0 at ss_hot, 53.2 at ff_hot, 60.6 at ss_cold and 59.1 at sf_cold, against 28.9 dB at tt held without it. M7 keeps 0.13 to 0.20 V and M9 0.16 to 0.21 V across them, and each cascode 0.21 to 0.24 V, at tt, ss_cold and ff_hot (the op decks with these nodes printed, by hand). VC9 sits at 0.14 V at ss_cold, which is the room of its sink. The loop's phase margin there is about 12 degrees at tt, read by hand from the phase at the crossover (-527.6 degrees, which is -167.6 on the branch of the phase at 1 kHz); loop_dm then printed -347.6, because in the held trial the loop's phase at 1 Hz lies on another branch. loop_dm now reads the margin on the branch of the phase at 1 kHz, where the gain is read and the loop's sign is known (`tests/test_benches.py` turns a stand-in's phase by two whole turns below 1 kHz and reads the plain stand-in's margin). The compensation was not derived again, and the DC loop's gain rose from 39 to 65 dB with the cascodes (V2).
 - Together they add up: C with B's nMOS side reads 48.7 dB at tt, and with A as well the least corner rises to 41.1 dB (ff_hot) while tt falls to 46.4. These are the three attempts so far, and none reaches 55 dB at any of the five corners run. At 0.76 V the first stage keeps about 8 dB under the ratio bound, and the output stage's resistance is that of M9 once M7 is cascoded, whose length the cold headroom holds at 1 um. The study goes on with the pMOS bias (F7), which every cascode and replica on this kit meets at the cold corners, and with the DC loop of R3, which a cascode makes faster by its own gain.
+
+## The gain topology of revision R2
+
+The second round of trials takes every candidate's devices from the sizing code (`python3 sizing/ota.py` on a copy of `sizing/plan.toml` with the candidate's topology; `doc/sizing.md`), and runs them on copies of the committed schematic view at tt, ss_hot, ff_hot, ss_cold and sf_cold with `signoff sim <copy of the configuration> op loop_dm loop_cm --corner C --schematic`, four corners at a time (a study script in /tmp, not committed). Each copy replaces out_n and out_p by the code's M7 and M9 units, puts the code's cascode units between them and the outputs, feeds each cascode gate from one unit of bias_p (VC7) or bias_n (VC9) into the code's diode, adds MIM units of the kit's cap_output to C_G5/C_G6 and C_G9/C_G10, resizes diode_n in the drawn ratio to M7, and for a tracking load replaces load_pair, cross_pair and rep_m3 (the replica rounded to whole units). "Held" again puts FG9/FG10 on 1e15 ohm (sky130A) or 1e12 H (ihp-sg13g2) to VB9P and VB9N, so that loop_dm reads the amplifier without the DC loop. No run needed ngspice's transient fallback.
+
+| trial | kit | gain_db tt | ss_hot | ff_hot | ss_cold | sf_cold | pm tt (deg) | ugf tt (MHz) | fs_loop tt | DC loop gain tt (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| committed, held | sky130A | 41.9 | | 29.0 | | | 47.3 | 6.84 | 0.589 | 40.8 |
+| cascodes both sides (Bnp), held | sky130A | 51.0 | 50.2 | 35.5 | 52.8 | 47.6 | 20.3 | 5.35 | 0.589 | 55.8 |
+| Bnp, C_G5/C_G9 900/1200 fF (C), held | sky130A | 56.3 | 55.1 | 41.0 | 57.9 | 52.9 | 29.1 | 6.06 | 0.589 | 55.8 |
+| Bnp and C, elements of FG9/FG10 in | sky130A | 53.9 | 52.3 | 35.8 | 57.1 | 52.2 | 29.1 | 6.06 | 0.589 | 55.7 |
+| Bnp, C, tracking load at L = 1 um, gm/ID 15, held | sky130A | 56.0 | 53.8 | 51.5 | 29.5 | 21.6 | 29.7 | 6.03 | 0.534 | 55.8 |
+| Bnp, C, tracking load at L = 0.5 um, gm/ID 15, held | sky130A | 55.6 | 54.3 | 49.3 | 50.9 | 42.8 | 30.7 | 6.07 | 0.560 | 55.8 |
+| **Bnp, C, tracking load at L = 0.5 um, gm/ID 18, held** | sky130A | **59.2** | **58.0** | **48.7** | **59.1** | **55.2** | 24.6 | 6.24 | 0.692 | 55.8 |
+| Bnp, held | ihp-sg13g2 | 56.9 | 54.9 | 51.8 | 59.7 | 58.2 | 5.6 | 6.04 | 0.514 | 64.4 |
+| Bnp and C, held | ihp-sg13g2 | 61.6 | 59.8 | 56.0 | 64.6 | 63.0 | 18.7 | 6.48 | 0.514 | 64.4 |
+| Bnp and C, elements of FG9/FG10 in | ihp-sg13g2 | -3.7 | -0.6 | -8.2 | -2.1 | -4.3 | 18.6 | 6.48 | 0.514 | 64.2 |
+| **Bnp, C, tracking load at L = 1 um, gm/ID 17, held** | ihp-sg13g2 | **62.6** | **60.6** | **56.8** | **65.8** | **64.2** | 16.6 | 6.54 | 0.534 | 64.4 |
+| Bnp, C, tracking load at L = 0.5 um, gm/ID 20, held | ihp-sg13g2 | 60.8 | 59.0 | 55.6 | 63.7 | 62.3 | 9.3 | 7.02 | 0.540 | 64.4 |
+
+The code's sizes of the two trials in bold are those of `sizing/sizes/`: on sky130A M7 60/2 um (15 units), M9 480/1 um (120 units), the nMOS cascode 28/1 um with a 0.7/4 um diode at k = 10, the pMOS cascode 300/0.5 um with a 12.5/2 um diode at k = 6, M3 64/0.5 and M5 80/0.5 um; on ihp-sg13g2 M7 44/4 um, M9 45/2 um as drawn, the cascodes 20/1 and 60/1 um with diodes of 0.31/4 and 0.75/2 um at k = 16 and 10, and M5 16/1 um beside M3's 16/1. idd stays at or below 52.1 uA (sky130A) and 54.8 uA (ihp-sg13g2) at every corner of every cascoded trial.
+
+### The choice
+
+Both kits take the same topology: a cascode on each side of the output stage, the larger coupling capacitors, and the tracking first-stage load.
+
+- The cascodes give the most. On sky130A they add 9.1 dB at tt to the held committed schematic, and C another 5.3 dB. On ihp-sg13g2 they take the held gain from 28.9 to 56.9 dB at tt (the committed view's 28.9 dB is in Toward more gain), and C adds 4.7 dB.
+- The pMOS cascode fits on sky130A, which the first trials' table reading did not allow, because the code puts it wide and short (300/0.5 um at gm/ID 18) and biases it from a diode of its own kind. The diode's VSG follows the corner, so VC9 is 0.35 V at tt and 0.035 V at sf_cold in the code (the sink of VC9 misses its 0.1 V by 65 mV there). In the trial VC9 reads 0.031 V at sf_cold, and the chosen trial reads 55.2 dB there.
+- The tracking load keeps the first stage alive at ff_hot on sky130A: fs_loop 0.48 there against 0.19 with the 0.35 um diode, and 48.7 dB against 41.0. At L = 1 um M5 takes so much VSG at the cold corners (B1) that the first stage collapses there (fs_loop 0.03 at sf_cold, 21.6 dB). At L = 0.5 um the gm/ID 18 step (lower density) keeps sf_cold at 55.2 dB where gm/ID 15 reads 42.8 dB. On ihp-sg13g2 the tracking load adds 0.8 dB at ff_hot and 1.0 dB at tt.
+- C costs 24 more MIM units a side (1.2 pF a side; 48 units, about 3,900 um2 on sky130A at 81 um2 a site) on arrays already over the area budget, for 4.7 to 5.3 dB.
+
+### What the choice does not reach
+
+- sky130A, ff_hot: 48.7 dB held against 55 dB. M5 of this kit's pMOS cannot keep both its VSG below VDD less 0.2 V at sf_cold (B1) and above its saturation at ff_hot: over the corners its VSG at one current density spans more than that window (`sizing/sizes/budgets.md`, M5 diode's VSG over its saturation, -69 mV at ff_hot). Four attempts at the least corner: 41.0 dB (diode load, ff_hot), 21.6 dB (tracking at 1 um, sf_cold), 42.8 dB (tracking at 0.5 um and gm/ID 15, sf_cold) and 48.7 dB (the choice, ff_hot). The row stays unmet with 48.7 dB as the best figure.
+- ihp-sg13g2, ff_hot: 56.8 dB held against the aim of 58 dB, above the row's 55 dB. The element of FG3/FG4 has its corner near 1.4 kHz at ff_hot (F5), so at 1 kHz C_F3 couples less and fs_loop falls to 0.27 there.
+- The phase margin: 14 to 37 degrees on sky130A and 12 to 20 degrees on ihp-sg13g2 over the five corners of the chosen trials, against 55 degrees. The cascodes' source nodes (M9's 480 um drain and the pMOS cascode's source) and the wider output devices bring poles near the crossover. A resistor in series with C_C, tried on a copy of the chosen sky130A trial (an ideal resistor in the study copy; the build would use a kit resistor), gives at tt 30.2, 38.2, 48.8, 52.6 and 46.9 degrees for 2, 5, 10, 14 and 20 kohm (crossover 6.2 to 9.1 MHz); with 10 kohm 54.1, 55.9, 44.2 and 34.8 degrees at ss_hot, ff_hot, ss_cold and sf_cold. The compensation is derived in the next step, when the stage is drawn.
+- The DC loop: the cascodes raise its gain from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, as review case V2 foresaw (the sizing code reads 56.4 and 63.3 dB). With the elements of FG9/FG10 in place it crosses at 43 Hz at tt and 10.5 kHz at ff_hot on sky130A, where pm_cm falls to -9.8 degrees, and it takes 2.4 dB at tt and 5.2 dB at ff_hot from the gain at 1 kHz; on ihp-sg13g2 it crosses near 120 kHz and holds the gain at 1 kHz below 0 dB. A DC loop whose crossover stays under 30 Hz in both modes (revision R3) must come before this topology can meet the row.
+- The offset and mc_yield rows were not run on the trials.
+
+### The sizing code against the trials
+
+loop_dm on the trials against the sizing code's figures for the same devices (`sizing/sizes/budgets.md` for the chosen ones; the others from the code on the trial's plan, with I3 of the drawn first stage where it is kept):
+
+| trial | corner | gain, code (dB) | gain, loop_dm (dB) | ratio, code | fs_loop | ugf, code (MHz) | ugf, loop_dm (MHz) |
+|---|---|---|---|---|---|---|---|
+| committed, held | tt | 43.1 | 41.9 | 0.591 | 0.589 | 7.42 | 6.84 |
+| Bnp and C, held | tt | 56.4 | 56.3 | 0.591 | 0.589 | 7.52 | 6.06 |
+| Bnp and C, held | ff_hot | 52.0 | 41.0 | 0.431 | 0.193 | 6.68 | 4.02 |
+| Bnp, C, tracking at 0.5 um and gm/ID 15, held | tt | 55.7 | 55.6 | 0.564 | 0.560 | | 6.07 |
+| Bnp, C, tracking at 0.5 um and gm/ID 15, held | ff_hot | 50.6 | 49.3 | 0.389 | 0.469 | | 5.74 |
+| **the choice, held** | tt | 57.4 | 59.2 | 0.641 | 0.692 | 7.52 | 6.24 |
+| **the choice, held** | ff_hot | 52.0 | 48.7 | 0.469 | 0.478 | 6.68 | 5.51 |
+
+- On the chosen trial the code reads 1.8 dB low at tt and 3.3 dB high at ff_hot, outside the 1.5 dB asked, and its ratio 7 % low at tt (2 % at ff_hot). At tt the trial's op (the run deck of op with the devices' operating points printed, by hand) puts M1 at 5.6 uA and M5 at 2.96 uA, against the code's 6 and 3.3 uA: the tail mirror at its drain of 0.17 V copies 11.2 uA for 12, which the code does not model (it takes the bias network as ideal, `baytiler:study:bias_sizing`). With the trial's currents the ratio by hand is 0.711 against 0.692 from loop_dm.
+- At ff_hot M5 is out of saturation in every trial (a VSG of 65 mV in the diode-load trials on sky130A), and M3 beside it on VO1 is too: in the diode-load trial M3 carries 1.9 uA of its 3 uA and M5 3.8 uA (the ff_hot op printed by hand), and the ratio by hand from those devices is 0.20 against 0.19 from loop_dm. The code's tables stop at VDS = 0.1 V and do not follow a device below it, so the code flags the case by its saturation budget of M5 instead of reading its gain.
+- The first trials with the diode load and with the tracking load at gm/ID 15 agree within 0.1 dB and 1 % at tt; the earlier model's floor current under M5 (1 uA of M11/M12, which the schematic does not have) is gone.
+- The unity-gain frequency is a one-pole estimate with the output stage's share of C_C: 8 % high on the committed view at tt and 20 % to 24 % high on the cascoded trials, whose extra poles it leaves out.
+- On ihp-sg13g2 the code reads 66.3 dB at tt for the chosen trial's devices with no element corners, against 62.6 dB from loop_dm. For the Bnp and C trial it reads 67.9 dB with no element corners and 56.4 dB with the corners of FG1, FG3 and FG7 counted at 1 kHz (120 Hz, 882 Hz and 2.15 kHz at tt, FG9 held), against 61.6 dB; the trial lies between the two. The elements' conductances in the OTA are not those of the table that the code reads them from, which this step did not resolve.
 
 ## The first stage's positive feedback
 
@@ -248,7 +306,8 @@ Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, f
 ## Not built or not run
 
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
-- The sizing code still assumes M11/M12 floor currents in the first stage, which this schematic does not have.
+- The topology of revision R2 on the drawn block (cascodes, their diodes, C_G5/C_G9 of 900 and 1200 fF, the tracking load, M9 of 480/1 um on sky130A) and its compensation. The committed view is still the first cut's, so every figure above the section The gain topology of revision R2 is the first cut's.
+- The sizing code's first stage in the bias network's real currents (the tail mirror copies 11.2 uA for 12 at tt in the chosen trial), and below VDS = 0.1 V, where M5 and M3 sit at ff_hot.
 - The sizing code does not size the DC loop (cm_pair, cm_n, rep_m9) or count its gain and mismatch; its cells follow the first cut's ratios by hand.
 - A DC loop that crosses below 30 Hz. Through the elements it crosses at 109 Hz at tt and 2.45 kHz at ff_hot, where it costs 4.7 dB of gain at 1 kHz against the second pass.
 - A replica with room for FG3/FG4 and FG9/FG10 at ss_cold and sf_cold (F7), and so the settling of those gates after power-up, which the startup bench will read.

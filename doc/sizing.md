@@ -16,32 +16,43 @@ The tables were checked by hand at one point (`sizing/gmid/README.md`). For the 
 
 - Each role's width is its current over the current density at its gm/ID target (tt, 27 C), rounded to whole units of the drawn unit. Pairs drawn as ABBA over BAAB rows take their units in steps of four.
 - M1 takes the first of its gm/ID steps (20 to 24) at which the VB1 replica (an M1 diode copy on a tail copy at 0.1 V, case S4) leaves 0.1 V for the pMOS mirror that feeds it, at ss_cold, sf_cold and fs_cold.
-- At every other corner a device of that width is read back at its current density, which gives VGS, gm, gds and the gate capacitance. Below the swept range (the leaky sky130A pMOS at 0.35 um in ff at 85 C) the code holds gm/ID and lowers VGS by 1/(gm/ID) a neper of current.
+- M9 takes the first of its gm/ID steps at which its gate node, VDD less VSG9, keeps 0.1 V above VSS at every corner for the DC loop's sink there (on sky130A gm/ID 18, 480/1 um; the first cut's 64/1 um left VB9P at 0.036 V at sf_cold).
+- At every other corner a device of that width is read back at its current density, which gives VGS, gm, gds and the gate capacitance. Below the swept range (the leaky sky130A pMOS at 0.35 um in ff at 85 C) the code holds gm/ID and lowers VGS by 1/(gm/ID) a neper of current. A device away from its role's VDS is read between the tables' steps of 0.1, 0.2 and 0.4 V (gm/gds in log, the rest linearly) and held at the first or last step outside them.
+- The kit's topology (`[kits.<kit>.topology]` in the plan, revision R2) may give:
+  - `load = "tracking"`: M5 takes M3's unit, length and current density, so that gm3/gm5 is a ratio of counts at every corner;
+  - `cascode_n` and `cascode_p`: a cascode above M7 (roles mc7) and below M9 (mc9), whose gate sits on a diode of the cascode's kind (dc7, dc9) fed by `feed_units` units of bias_p or bias_n (0.75 uA each) at `k` times the cascode's current over W/L, with the diode's length `diode_l`. The device under the cascode keeps the difference of the diode's and the cascode's gate-source voltages, which follows the corner.
+  A kit may also give its own capacitors (`[kits.<kit>.capacitors]`).
 - I3/I1 is the largest step from 0.3 to 0.85 that keeps the first-stage ratio at or below 0.7 at every corner, its 3 sigma value below 1 at -40 C and I5 at or above 0.15 I1.
-- The first-stage ratio is (alpha3 gm3 + a gm1)/gm5 with a = C_F1/C_T, alpha3 = C_F3/(C_F3 + Cgg3) and I5 = I1 - I3 + I11 at the floor of I11 (1 uA).
+- The first stage is read with each device at its own drain-source: M5 a diode at its VSG, M3 beside it on VO1, M1 from VO1 down to the tail at 0.1 V. I5 = I1 - I3 (the schematic has no floor current under M5; the first cut's code took 1 uA of M11/M12 there). The ratio is (alpha3 gm3 + a gm1)/(gm5 + gds5 + gds3 + gds1), with a = C_F1/C_T and alpha3 = C_F3/(C_F3 + Cgg3), which is what loop_dm's fs_loop reads.
 - Its 3 sigma value scales the ratio by I5/(I5 - 3 sigma_I5), where sigma_I5 combines the tail mirror's error on I1 and the pMOS mirror's on I3, each (gm/ID) A_VT/sqrt(WL) times the square root of 2.
-- The gain at ff_hot is A1 A2 with A1 = (C_G/C_T) gm1/(gm5 (1 - ratio) + gds1 + gds3 + gds5) and A2 = (alpha9 gm9 + alpha7 gm7)/(gds7 + gds9). Each output device counts by the coupling of its gate, alpha7 = C_G5/(C_G5 + Cgg7) and alpha9 = C_G9/(C_G9 + Cgg9), because both gates are quasi-floating (revision R4). The capacitors are the plan's, which `tests/test_sizes_drawn.py` holds to the drawn ones within 1 %.
+- The gain is A1 A2 with A1 = (C_G/C_T) gm1/((gm5 + gds5 + gds3 + gds1)(1 - ratio)) and A2 = (alpha9 gm9 + alpha7 gm7)/g_out. Each output device counts by the coupling of its gate, alpha7 = C_G5/(C_G5 + Cgg7) and alpha9 = C_G9/(C_G9 + Cgg9), because both gates are quasi-floating (revision R4). g_out is gds7 + gds9, and under a cascode of gm_c and gds_c each device's gds becomes gds gds_c/(gds + gds_c + gm_c), the body effect left out. The capacitors are the plan's, which `tests/test_sizes_drawn.py` holds to the drawn ones within 1 %.
+- The gain at 1 kHz, where the rows read it, also takes each floating gate's coupling through the high-pass of its element, j f/fc/(1 + j f/fc), with fc from the element that the code picks for that gate (QFG bias elements, below): FG1 for the input and C_F1, FG3 for C_F3, FG7 and FG9 for the output stage.
+- The unity-gain frequency is where (C_G/C_T) gm1/(2 pi f C_C) times A2/(1 + A2) of the output stage into 2 pF falls to one.
 - The offset estimate refers the floating-gate offset of M1, M5 and M3 (A_VT of the architecture) to the input by C_T/C_G. The DC output offset is 3 sigma of it times the DC gain from the floating gates, where the QFG couplings are open and M7/M8 are diode-returned.
 - The MIM area is read from the pin views of `cap_input` and `cap_output`.
 - The QFG corner is 1/(2 pi r C_T) with the least r at 0 V over the sections at that temperature, from the extracted pseudo-resistor.
+- A device leaves triode at max(4 UT, 2/(gm/ID)) of drain-source at its corner, which the saturation budgets below read.
 
 ## Sizes
 
-From `python3 sizing/ota.py` (`sizing/sizes/<kit>.toml`). The drawn input, cross, load and bulk-driven pairs follow them, and the mirrors their unit, which `tests/test_sizes_drawn.py` holds. On sky130A that took the input pair from 8/1 to 48/1 um, the cross pair from 16/1 to 32/1 um and the bulk-driven pair from 8/1 to 16/1 um a device.
+From `python3 sizing/ota.py` (`sizing/sizes/<kit>.toml`), for the topology of revision R2 (`doc/ota_schematic.md`, The gain topology of revision R2). The drawn block is still the first cut's: the input, cross, load and bulk-driven pairs follow the sizes and the mirrors their unit, which `tests/test_sizes_drawn.py` holds, except the first-stage cells that R2 changes (M3 and M5 on sky130A, M5 on ihp-sg13g2), the larger C_G5/C_G9 and the ihp-sg13g2 element of FG3, which stand there as listed misses until the next step draws them.
 
 | role | sky130A W/L (um) | units | ihp-sg13g2 W/L (um) | units | I (uA) |
 |---|---|---|---|---|---|
 | M1/M2 | 48/1 | 24 | 8/1 | 4 | 6 |
-| M3/M4 | 32/1 | 8 | 16/1 | 4 | 3.0 and 3.3 |
-| M5/M6 | 64/0.35 | 8 | 20/0.5 | 4 | 6 |
-| M7/M8 | 16/2 | 4 | 24/4 | 6 | 12 |
-| M9/M10 | 72/2 | 9 | 45/2 | 9 | 12 |
+| M3/M4 | 64/0.5 | 16 | 16/1 | 4 | 2.7 |
+| M5/M6 | 80/0.5 | 20 | 16/1 | 4 | 3.3 |
+| M7/M8 | 60/2 | 15 | 44/4 | 11 | 12 |
+| nMOS cascode | 28/1 | 7 | 20/1 | 5 | 12 |
+| its diode (VC7) | 0.7/4, k = 10 | 1 | 0.31/4, k = 16 | 1 | 0.75 |
+| M9/M10 | 480/1 | 120 | 45/2 | 9 | 12 |
+| pMOS cascode | 300/0.5 | 75 | 60/1 | 15 | 12 |
+| its diode (VC9) | 12.5/2, k = 6 | 1 | 0.75/2, k = 10 | 1 | 0.75 |
 | tail mirror | 10/2 | 5 | 8/2 | 4 | 12 |
-| pMOS mirror | 20/2 | 10 | 8/2 | 4 | I3 |
-| M11/M12 | 2/2 | 1 | 2/2 | 1 | 2 at most |
+| pMOS mirror | 18/2 | 9 | 6/2 | 3 | I3 |
 | bulk-driven pair | 16/1 | 8 | 8/1 | 4 | 1.5 |
 
-I3/I1 is 0.5 on sky130A and 0.55 on ihp-sg13g2.
+I3/I1 is 0.45 on both kits (0.5 and 0.55 as drawn). C_G5/C_G6 are 900 fF and C_G9/C_G10 1200 fF on both kits (300 and 600 fF as drawn). On ihp-sg13g2 M5 takes M3's four units at 3.3 uA against M3's 2.7 uA, because the pair's step of four rounds the count; it tracks within that ratio.
 
 ## Budgets
 
@@ -49,31 +60,45 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`), at the corner that dec
 
 | budget | limit | sky130A | where | ihp-sg13g2 | where |
 |---|---|---|---|---|---|
-| first-stage ratio (O5) | at most 0.7 | 0.651 | sf_cold | 0.625 | ff_hot |
-| ratio at 3 sigma of mirror mismatch, -40 C (L2) | below 1 | 0.751 | sf_cold | 0.652 | fs_cold |
-| I5/I1 | at least 0.15 | 0.667 | tt | 0.617 | tt |
-| VSG5 + 0.2 V (B1) | at most VDD | 40 mV spare | sf_cold | 102 mV spare | ss_cold |
-| M1 drain-source with the tail at 0.1 V (B1) | at least 0.12 V | 0.140 V | sf_cold | 0.202 V | ss_cold |
-| feed of the VB1 replica (S4) | at least 0.1 V | 0.110 V | fs_cold | 0.270 V | ss_cold |
-| gain at ff_hot (B2) | at least 55 dB | **42.5 dB** | ff_hot | **37.1 dB** | ff_hot |
-| input offset sigma estimate (B4) | at most 3 mV | 1.78 mV | tt | 1.41 mV | tt |
-| DC output offset at 3 sigma (O1) | at most 0.2 V | 6.2 mV | sf_cold | 4.7 mV | ff_hot |
+| first-stage ratio (O5) | at most 0.7 | 0.666 | ss_cold | 0.684 | ff_cold |
+| ratio at 3 sigma of mirror mismatch, -40 C (L2) | below 1 | 0.788 | ff_cold | 0.756 | ff_cold |
+| I5/I1 | at least 0.15 | 0.55 | tt | 0.55 | tt |
+| VSG5 + 0.2 V (B1) | at most VDD | **5 mV over** | sf_cold | 92 mV spare | ss_cold |
+| M1 drain-source with the tail at 0.1 V (B1) | at least 0.12 V | **0.095 V** | sf_cold | 0.193 V | ss_cold |
+| feed of the VB1 replica (S4) | at least 0.1 V | 0.114 V | fs_cold | 0.270 V | ss_cold |
+| gain, least corner (B2) | at least 58 dB | **52.0 dB** | ff_hot | 64.9 dB | ss_hot |
+| gain at 1 kHz with the elements, least corner | at least 58 dB | **51.9 dB** | ff_hot | **50.1 dB** | ss_cold |
+| M5's VSG over its saturation | at least 0 | **-69 mV** | ff_hot | 170 mV | ff_hot |
+| room of M9's gate node | at least 0.1 V | 0.126 V | sf_cold | 0.250 V | ss_cold |
+| output range below VCM | at least 0.05 V | 0.116 V | ss_hot | 0.053 V | ss_hot |
+| output range above VCM | at least 0.05 V | 0.073 V | ss_hot | 0.069 V | ss_hot |
+| M7's drain-source over its saturation | at least 0 | 3 mV | fs_cold | 31 mV | ss_cold |
+| pMOS feed of the VC7 diode | at least 0.1 V | **0.070 V** | fs_cold | 0.256 V | ss_hot |
+| M9's drain-source over its saturation | at least 0 | 52 mV | sf_cold | 17 mV | ff_cold |
+| nMOS sink of the VC9 diode | at least 0.1 V | **0.035 V** | sf_cold | 0.155 V | ss_cold |
+| input offset sigma estimate (B4) | at most 3 mV | 1.50 mV | tt | 1.31 mV | tt |
+| DC output offset at 3 sigma (O1) | at most 0.2 V | 6.3 mV | ss_cold | 4.7 mV | ff_hot |
 | MIM area (B5) | at most 7,600 um2 | **20,459 um2** | drawn | **28,219 um2** | drawn |
 | QFG corner at 27 C | below 1 Hz | 0.22 Hz | ff | 0.075 Hz | ff |
 
 - The B1 headroom is checked at ss_cold, sf_cold and fs_cold. The skewed sections are named the other way round on the two kits (sky130A `sf` is a slow pMOS, ihp-sg13g2 `mos_sf` a fast one), so fs_cold is the slow-pMOS corner on ihp-sg13g2.
-- The gain budget is not met on either kit. At ff_hot A1 is 2.8 on sky130A and 2.5 on ihp-sg13g2, and A2 is 48 and 29. A1 is held down by the ratio bound, and A2 by the intrinsic gain of the devices (gm/gds of 80 to 85 at L = 2 um on sky130A, 40 for sg13_lv_nmos at L = 4 um) and by the gates' coupling (alpha7 0.65 and alpha9 0.53 on sky130A, 0.32 and 0.49 on ihp-sg13g2). Before alpha9 was counted, M9 weighed in at full coupling and the budget read 45.1 and 41.5 dB. Against loop_dm at tt on the sky130A schematic the code now reads 42.1 dB against 40.7 dB (`doc/ota_schematic.md`, Figures on the schematic), where it read 44.7 dB. At ff_hot the schematic's operating point is not the code's (M5 leaks there) and the DC loop takes gain at 1 kHz, so the two are not compared there.
+- The gain limit is 58 dB at every corner, the row's 55 dB and 3 dB for the layout and the DC loop (revision R2). On sky130A it misses at ff_hot, where M5 leaves saturation (-69 mV); at L = 0.5 um no current density of this kit's pMOS keeps both M5's saturation at ff_hot and B1 at sf_cold, which misses by 5 mV. The headroom of the cascodes' diodes misses at the cold corners (VC7's feed at fs_cold, VC9's sink at sf_cold), where the pMOS needs 0.6 V and more (F7). On ihp-sg13g2 every headroom budget is met and the gain reads 64.9 dB at its least corner without the elements, but at 1 kHz with the elements' corners it falls to 50.1 dB: the elements of FG3, FG7 and FG9 there have corners of 0.8 to 3.5 kHz (F5).
+- Against loop_dm on the trial schematics at tt on sky130A the code's gain agrees within 0.1 dB for the cascoded stage with the diode load, and reads 1.8 dB low for the chosen topology, whose tail mirror copies 11.2 uA for 12 in the trial; at ff_hot M5 and M3 are out of saturation and the code does not follow them (`doc/ota_schematic.md`, The sizing code against the trials).
 - The DC output offset assumes the diode return of M7/M8. Case S1 of the second review found that this return fights the CMFB on sky130A, and the servo that replaces it will set its own DC gain.
-- The area is the two drawn arrays (`doc/capacitors.md`).
+- The area is the two drawn arrays (`doc/capacitors.md`); revision R2's larger C_G5/C_G9 add 48 units on each kit, which the drawn arrays do not hold yet.
 
 Other figures of the same run:
 
 | figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-| gain at tt | 42.1 dB | 37.2 dB |
-| C_G/C_T of M1, tt | 0.755 | 0.872 |
-| QFG corner at 85 C, ff | 15.4 Hz | 1.65 Hz |
-| output-stage corner at 85 C with 1 + gm7/gds (S3), ff | 2,021 Hz | 70 Hz |
+| gain at tt | 57.4 dB | 66.3 dB |
+| gain at ff_hot | 52.0 dB | 68.5 dB |
+| first-stage ratio at tt / ff_hot | 0.641 / 0.469 | 0.684 / 0.680 |
+| unity-gain frequency at tt | 7.5 MHz | 7.0 MHz |
+| C_G/C_T of M1, tt | 0.758 | 0.873 |
+| QFG corner at 85 C, ff | 15.5 Hz | 1.65 Hz |
+| output-stage corner at 85 C with 1 + gm7/gds (S3), ff | 401 Hz | 35 Hz |
+| DC loop's gain at tt (both modes) | 56.4 dB | 63.3 dB |
 
 ## QFG bias elements
 
@@ -124,17 +149,17 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
 | kit | gate | element | I_PR at tt | C_T at tt | corner at tt | budgets missed (worst value, corner) |
 |---|---|---|---|---|---|---|
 | sky130A | FG1 | pMOS, 10 um, N = 4, k = 8 | 3.56 pA | 1324 fF | 0.65 Hz | none |
-| sky130A | FG3 | pMOS, 20 um, N = 8, k = 8 | 3.56 pA | 289 fF | 1.35 Hz | headroom -0.343 V (sf_cold) |
+| sky130A | FG3 | pMOS, 20 um, N = 8, k = 8 | 3.56 pA | 287 fF | 1.36 Hz | headroom -0.338 V (sf_cold) |
 | sky130A | FG7 | pMOS, 10 um, N = 8, k = 8 | 3.56 pA | 464 fF | 0.92 Hz | none |
-| sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 1,732 Hz (ff_hot) |
+| sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 11.7 kHz (ff_hot) |
 | ihp-sg13g2 | FG1 | pMOS, 10 um, N = 8, k = 1 | 180 pA | 1150 fF | 120 Hz | ff_hot corner 237 Hz |
-| ihp-sg13g2 | FG3 | nMOS, 10 um, N = 2, k = 8 | 723 pA | 301 fF | 878 Hz | ff_hot corner 1,818 Hz |
+| ihp-sg13g2 | FG3 | nMOS, 20 um, N = 2, k = 8 | 722 pA | 297 fF | 877 Hz | ff_hot corner 1,397 Hz |
 | ihp-sg13g2 | FG7 | nMOS, 10 um, N = 2, k = 2 | 1.45 nA | 916 fF | 2.15 kHz | ff_hot corner 2,860 Hz |
-| ihp-sg13g2 | FG9 | nMOS, 20 um, N = 2, k = 1 | 1.44 nA | 1235 fF | 2.90 kHz | ff_hot corner 2,702 Hz, DC loop crossover 465 kHz (fs_cold) |
+| ihp-sg13g2 | FG9 | nMOS, 20 um, N = 2, k = 1 | 1.44 nA | 1235 fF | 2.90 kHz | ff_hot corner 2,702 Hz, DC loop crossover 6.4 MHz (ff_cold) |
 
 - On sky130A the plan allows FG3 and FG9 the pMOS kind alone. Their bias ends fall to 0.06 and 0.03 V at sf_cold, because the pMOS diodes need 0.7 V there (F7), so no pMOS replica has room at the cold end. Left free, the code took the nMOS kind for both. In the OTA the nMOS kind's drain junction leaked into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, and for FG9 the code's own figures put the DC loop's crossover at tt at 730 Hz with the nMOS kind against 50 Hz with the pMOS one. This kit's gates draw no current at -40 C, so a pMOS element without room still holds its gate, at a far lower conductance (`doc/ota_schematic.md`, The floating gates).
-- Today's DC loop (40 dB at tt) crosses above 30 Hz with any element whose G holds the other budgets, because at ff and 85 C the units leak at zero VSG more than I_PR asks. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
-- On ihp-sg13g2 the gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C, up to 140 pA out of M9's gates in the OTA) asks conductances near 1e-8 S at ff_hot. The chain therefore ends at nanoamperes on this kit, and every gate meets its shift, at most 6.8 mV (FG9 at ff_hot), and its replica's room. Their corners at ff_hot then run from 237 Hz to 2.9 kHz, and the DC loop crosses at hundreds of kHz. The least C_T at which the shift and a 100 Hz corner could both hold, if G stayed the same at every corner, is 1.5 pF for FG1 (1.15 drawn), 4.3 pF for FG3 (0.30), 22.5 pF for FG7 (0.92) and 32.4 pF for FG9 (1.24) (F5).
+- The DC loop crosses above 30 Hz with any element whose G holds the other budgets, because at ff and 85 C the units leak at zero VSG more than I_PR asks. With the cascodes of revision R2 its gain at tt is 56.4 dB on sky130A and 63.3 dB on ihp-sg13g2 (40 dB for the first cut), so the crossover moves up by the same factor (V2): 11.7 kHz at ff_hot on sky130A, against 10.5 kHz from loop_cm on the chosen trial. On ihp-sg13g2 the code's one-pole figure (6.4 MHz) lies above the loop's other poles, and loop_cm on the trial reads about 120 kHz. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
+- On ihp-sg13g2 the gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C, up to 140 pA out of M9's gates in the OTA) asks conductances near 1e-8 S at ff_hot. The chain therefore ends at nanoamperes on this kit, and every gate meets its shift, at most 6.8 mV (FG9 at ff_hot), and its replica's room. Their corners at ff_hot then run from 237 Hz to 2.9 kHz (FG3 takes L = 20 um now that I3 is 2.7 uA; the drawn pr_m3 has 10 um units for the drawn 3.3 uA), and the DC loop crosses at hundreds of kHz. The least C_T at which the shift and a 100 Hz corner could both hold, if G stayed the same at every corner, is 1.5 pF for FG1 (1.15 drawn), 4.3 pF for FG3 (0.30), 22.5 pF for FG7 (0.92) and 32.4 pF for FG9 (1.24) (F5).
 - The first picks on ihp-sg13g2 hung every replica on a stage of 11 pA and left the gates 35 to 510 mV off their bias ends in the OTA, with the outputs near ground at five corners.
 
 ### The drawn elements against the hand figure and the sizing code

@@ -14,7 +14,7 @@ Revision R1 holds every floating gate of the OTA by an element of N units in ser
 - `sky130/element.spice` and `ihp/element.spice` hold one operating point with FG on VB and a second one with FG 1 mV above it. `run.py` types out the circuits of a deck into `circuits.spice`, 14 currents by 4 lengths of element, 56 circuits and 266 units a deck. Each circuit has its own replica, so that no element's gate current loads another replica. The models load once per kit, kind, L, section, temperature and VB.
 - VB is the node of reference in the element decks, and VSS sits at -VB. The pMOS kind runs at VB = 0.5 V only. Its source, well, replica and element all sit on VB or between VB and FG, the sink is ideal, and neither kit's pMOS model has a junction from the well to the substrate, so only differences to VB enter.
 - `sky130/mirror.spice` and `ihp/mirror.spice` hold 19 currents by 5 output lengths (95 circuits, 684 units a deck) with every output drain 0.1 V and then 0.3 V from its rail. The rail (VSS for the nMOS kind, VDD for the pMOS kind) is the node of reference, and the pMOS wells sit on VDD. No device reaches the other rail, so the section's supply (0.80 V at tt, 0.76 V at ss, sf and fs, 0.84 V at ff) does not enter the circuit. `mirrors.csv` records it in `vdd_v` for the headroom of the diode.
-- `sky130/gate.spice` and `ihp/gate.spice` hold one 10 um wide device of each kind at every length of roles m1, m3, m7 and m9 in `sizing/plan.toml` (1 and 2 um on sky130A, 1, 2 and 4 um on ihp-sg13g2, every length on both kinds), with source on bulk, \|VDS\| = 0.3 V and \|VGS\| swept from 0.2 to 0.8 V in 0.1 V steps.
+- `sky130/gate.spice` and `ihp/gate.spice` hold one 10 um wide device of each kind at every length of roles m1, m3, m7 and m9 in `sizing/plan.toml` (1 and 2 um on sky130A, 1, 2 and 4 um on ihp-sg13g2, every length on both kinds), with source on bulk, \|VDS\| = 0.3 V and \|VGS\| swept from 0.1 to 0.8 V in 0.1 V steps (from 0.2 V until the first stage of revision R2 put M3 at 0.195 V at ff_hot; the rerun moved 41 ihp-sg13g2 rows, by at most 5 % where the gate current is a few fA per um2 at 0.2 V, and left the sky130A rows as they were).
 - Every deck sets `gmin=1e-30 reltol=1e-4 itl1=200 itl2=100 gminsteps=27 srcsteps=10`. abstol is 1e-24 A in the sky130A element and gate decks and 1e-18 A in the sky130A mirror deck. BSIM4 rounds the currents at a free node in steps of about 5e-20 A at -40 C, so a mirror deck never met 1e-24 A there. The full mirror deck at ss, -40 C with 1e-18 A agrees with the same circuits run a current at a time at 1e-24 A within 0.06%. abstol is 1e-14 A on ihp-sg13g2 as in `sizing/pseudo_res`.
 - Every operating point tries three ways in turn, each bounded by the counts. The first is spice3 gmin stepping in decades from 1e-3 S down to gmin with no direct Newton start, the second the same in half decades, the third a direct Newton start before the decades. A start from all nodes on the reference leaves a replica with almost no conductance, and its first Newton step lands where PSP returns nan. The decks give `optran` a zero step, so ngspice never falls back on a transient operating point. No log of the run holds `Transient op`.
 - An operating point that fails takes its whole deck with it. `run.py` then runs the deck again a current at a time, and a failing current a circuit at a time. A circuit that fails on its own is recorded with `converged` = 0 and nan where a value is missing. Where only the second point of an element failed, its row keeps `v_gate_v` and `i_offset_a`.

@@ -2,66 +2,111 @@
 
 ## sky130A
 
-I3/I1 = 0.5
+I3/I1 = 0.45
 
 | role | device | W (um) | L (um) | units | I (uA) | gm/ID at tt |
 |---|---|---|---|---|---|---|
 | m1 | nfet_01v8_lvt | 48 | 1 | 24 | 6 | 23 |
-| m5 | pfet_01v8_lvt | 64 | 0.35 | 8 | 6 | 17 |
-| m7 | nfet_01v8_lvt | 16 | 2 | 4 | 12 | 15 |
-| m9 | pfet_01v8_lvt | 72 | 2 | 9 | 12 | 12 |
+| m5 | pfet_01v8_lvt | 80 | 0.5 | 20 | 3.3 | 18 |
+| m7 | nfet_01v8_lvt | 60 | 2 | 15 | 12 | 20 |
+| m9 | pfet_01v8_lvt | 480 | 1 | 120 | 12 | 18 |
 | mirror_n | nfet_01v8_lvt | 10 | 2 | 5 | 12 | 12 |
-| m11 | nfet_01v8_lvt | 2 | 2 | 1 | 2 | 12 |
 | m13 | pfet_01v8_lvt | 16 | 1 | 8 | 1.5 | 15 |
-| m3 | pfet_01v8_lvt | 32 | 1 | 8 | 3 | 15 |
-| mirror_p | pfet_01v8_lvt | 20 | 2 | 10 | 3 | 12 |
+| mc7 | nfet_01v8_lvt | 28 | 1 | 7 | 12 | 20 |
+| dc7 | nfet_01v8_lvt | 0.7 | 4 | 1 | 0.75 | 9.5 |
+| mc9 | pfet_01v8_lvt | 300 | 0.5 | 75 | 12 | 18 |
+| dc9 | pfet_01v8_lvt | 12.5 | 2 | 1 | 0.75 | 15.2 |
+| m3 | pfet_01v8_lvt | 64 | 0.5 | 16 | 2.7 | 18 |
+| mirror_p | pfet_01v8_lvt | 18 | 2 | 9 | 2.7 | 12 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| first-stage ratio at the floor of I11 | 0.6512  | max 0.7 | 0.0488 | sf_cold | met |
-| ratio at 3 sigma of mirror mismatch | 0.7509  | max 1 | 0.249 | sf_cold | met |
-| I5 over I1 | 0.6667  | min 0.15 | 0.517 | tt | met |
-| VSG5 + headroom against VDD | -0.04038 V | max 0 | 0.0404 | sf_cold | met |
-| M1 drain-source | 0.1404 V | min 0.12 | 0.0204 | sf_cold | met |
-| pMOS feed of the VB1 replica | 0.1101 V | min 0.1 | 0.0101 | fs_cold | met |
-| gain at ff_hot | 42.48 dB | min 55 | -12.5 | ff_hot | NOT MET |
-| input offset sigma estimate | 1.775 mV | max 3 | 1.22 | tt | met |
-| DC output offset at 3 sigma | 0.006168 V | max 0.2 | 0.194 | sf_cold | met |
+| first-stage ratio | 0.6655  | max 0.7 | 0.0345 | ss_cold | met |
+| ratio at 3 sigma of mirror mismatch | 0.7877  | max 1 | 0.212 | ff_cold | met |
+| I5 over I1 | 0.55  | min 0.15 | 0.4 | tt | met |
+| VSG5 + headroom against VDD | 0.005214 V | max 0 | -0.00521 | sf_cold | NOT MET |
+| M1 drain-source | 0.09479 V | min 0.12 | -0.0252 | sf_cold | NOT MET |
+| pMOS feed of the VB1 replica | 0.1138 V | min 0.1 | 0.0138 | fs_cold | met |
+| gain, least corner | 52.02 dB | min 58 | -5.98 | ff_hot | NOT MET |
+| M5 diode's VSG over its saturation | -0.06861 V | min 0 | -0.0686 | ff_hot | NOT MET |
+| room of M9's gate node | 0.1261 V | min 0.1 | 0.0261 | sf_cold | met |
+| output range below VCM | 0.1164 V | min 0.05 | 0.0664 | ss_hot | met |
+| output range above VCM | 0.07287 V | min 0.05 | 0.0229 | ss_hot | met |
+| M7 drain-source over its saturation | 0.003475 V | min 0 | 0.00347 | fs_cold | met |
+| pMOS feed of the VC7 diode | 0.06987 V | min 0.1 | -0.0301 | fs_cold | NOT MET |
+| M9 drain-source over its saturation | 0.05189 V | min 0 | 0.0519 | sf_cold | met |
+| nMOS sink of the VC9 diode | 0.03497 V | min 0.1 | -0.065 | sf_cold | NOT MET |
+| input offset sigma estimate | 1.5 mV | max 3 | 1.5 | tt | met |
+| DC output offset at 3 sigma | 0.006257 V | max 0.2 | 0.194 | ss_cold | met |
 | MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
-| QFG high-pass corner at 27 C | 0.2242 Hz | max 1 | 0.776 | ff, r = 5.36e+11 ohm | met |
+| QFG high-pass corner at 27 C | 0.2249 Hz | max 1 | 0.775 | ff, r = 5.36e+11 ohm | met |
+| gain at 1 kHz with the elements, least corner | 51.92 dB | min 58 | -6.08 | ff_hot | NOT MET |
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 42.11 dB | tt |
-| first-stage ratio at tt | 0.5922  | tt |
-| gain at ff_hot | 42.48 dB | ff_hot |
-| first-stage ratio at ff_hot | 0.6268  | ff_hot |
-| QFG attenuation C_G/C_T of M1 | 0.7554  | tt |
-| C_T of M1's floating gate | 1324 fF | tt |
-| QFG high-pass corner at 85 C | 15.42 Hz | ff, r = 7.8e+09 ohm |
-| output-stage corner at 85 C, with 1 + gm7/gds | 2021 Hz | ss_hot devices, factor 45.7, ff, r = 7.8e+09 ohm |
+| gain at tt | 57.43 dB | tt |
+| first-stage ratio at tt | 0.6412  | tt |
+| unity-gain frequency at tt | 7.515 MHz | tt |
+| gain at ff_hot | 52.02 dB | ff_hot |
+| first-stage ratio at ff_hot | 0.469  | ff_hot |
+| unity-gain frequency at ff_hot | 6.683 MHz | ff_hot |
+| QFG attenuation C_G/C_T of M1 | 0.7579  | tt |
+| C_T of M1's floating gate | 1319 fF | tt |
+| QFG high-pass corner at 85 C | 15.47 Hz | ff, r = 7.8e+09 ohm |
+| output-stage corner at 85 C, with 1 + gm7/gds | 401.3 Hz | ss_hot devices, factor 28.7, ff, r = 7.8e+09 ohm |
+
+Output stage, with M9 at the first gm/ID step whose gate node keeps its room:
+
+| corner | gain (dB) | first-stage ratio | VDS of M7 (V) | VC7 (V) | VSD of M9 (V) | VC9 (V) | VSG of M9 (V) | output range (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 57.4 | 0.641 | 0.121 | 0.639 | 0.185 | 0.350 | 0.333 | 0.224 to 0.504 |
+| ss_cold | 57.0 | 0.665 | 0.096 | 0.686 | 0.151 | 0.091 | 0.576 | 0.185 to 0.510 |
+| ss_hot | 55.1 | 0.625 | 0.140 | 0.650 | 0.184 | 0.324 | 0.312 | 0.264 to 0.453 |
+| ff_hot | 52.0 | 0.469 | 0.139 | 0.595 | 0.217 | 0.586 | 0.116 | 0.263 to 0.500 |
+| ff_cold | 59.5 | 0.663 | 0.097 | 0.634 | 0.181 | 0.352 | 0.383 | 0.184 to 0.558 |
+| sf_cold | 55.8 | 0.646 | 0.100 | 0.629 | 0.149 | 0.035 | 0.634 | 0.188 to 0.514 |
+| fs_cold | 58.5 | 0.650 | 0.092 | 0.690 | 0.183 | 0.332 | 0.319 | 0.180 to 0.476 |
+
+| M9 gm/ID tried | W (um) | least room of its gate node | where | enough |
+|---|---|---|---|---|
+| 12 | 36 | -0.005 V | sf_cold | no |
+| 14 | 72 | 0.038 V | sf_cold | no |
+| 16 | 156 | 0.081 V | sf_cold | no |
+| 18 | 480 | 0.137 V | sf_cold | yes |
 
 | M1 gm/ID tried | W (um) | feed of the VB1 replica | where | enough |
 |---|---|---|---|---|
-| 20 | 16 | 0.066 V | fs_cold | no |
-| 21 | 16 | 0.066 V | fs_cold | no |
-| 22 | 32 | 0.094 V | fs_cold | no |
-| 23 | 48 | 0.110 V | fs_cold | yes |
+| 20 | 16 | 0.069 V | fs_cold | no |
+| 21 | 16 | 0.069 V | fs_cold | no |
+| 22 | 32 | 0.098 V | fs_cold | no |
+| 23 | 48 | 0.114 V | fs_cold | yes |
 
 | I3/I1 tried | worst ratio | worst ratio at 3 sigma, -40 C | within bounds |
 |---|---|---|---|
-| 0.3 | 0.386 | 0.427 | yes |
-| 0.35 | 0.443 | 0.495 | yes |
-| 0.4 | 0.506 | 0.571 | yes |
-| 0.45 | 0.568 | 0.647 | yes |
-| 0.5 | 0.651 | 0.751 | yes |
-| 0.55 | 0.745 | 0.872 | no |
-| 0.6 | 0.848 | 1.009 | no |
-| 0.65 | 0.964 | 1.173 | no |
-| 0.7 | 1.103 | 1.377 | no |
-| 0.75 | 1.227 | 1.584 | no |
-| 0.8 | 1.441 | 1.939 | no |
-| 0.85 | 1.726 | 2.439 | no |
+| 0.3 | 0.422 | 0.478 | yes |
+| 0.35 | 0.500 | 0.575 | yes |
+| 0.4 | 0.567 | 0.659 | yes |
+| 0.45 | 0.665 | 0.788 | yes |
+| 0.5 | 0.748 | 0.904 | no |
+| 0.55 | 0.878 | 1.090 | no |
+| 0.6 | 0.991 | 1.271 | no |
+| 0.65 | 1.173 | 1.575 | no |
+| 0.7 | 1.342 | 1.920 | no |
+| 0.75 | 1.621 | 2.565 | no |
+| 0.8 | 1.915 | 3.555 | no |
+| 0.85 | 2.434 | 6.529 | no |
+
+Gain at 1 kHz with the elements' high-pass corners:
+
+| corner | gain (dB) | first-stage ratio | corners of FG1, FG3, FG7, FG9 (Hz) |
+|---|---|---|---|
+| tt | 57.4 | 0.641 | 0.645, 1.36, 0.924, 0.486 |
+| ss_cold | 57.0 | 0.665 | 0.493, 1.31, 0.698, 0.47 |
+| ss_hot | 55.1 | 0.625 | 1.49, 4.62, 3.56, 1.67 |
+| ff_hot | 51.9 | 0.468 | 67, 75, 98, 27.1 |
+| ff_cold | 59.5 | 0.663 | 0.647, 1.59, 0.918, 0.563 |
+| sf_cold | 55.8 | 0.646 | 0.569, 1.49, 0.805, 0.533 |
+| fs_cold | 58.5 | 0.650 | 0.625, 1.46, 0.885, 0.519 |
 
 ### QFG bias elements
 
@@ -70,7 +115,7 @@ Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in s
 | gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) | high-pass corner at tt (Hz) | candidates judged | not in the tables |
 |---|---|---|---|---|---|---|---|---|
 | FG1 | nfet_01v8_lvt 48/1 | pMOS, L = 10 um, N = 4, k = 8, output of 4 | 3.56e-12 | 1324 | 0 | 0.645 | 96 | 0 |
-| FG3 | pfet_01v8_lvt 32/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.56e-12 | 289 | 0 | 1.35 | 48 | 0 |
+| FG3 | pfet_01v8_lvt 32/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.56e-12 | 287 | 0 | 1.36 | 48 | 0 |
 | FG7 | nfet_01v8_lvt 16/2 | pMOS, L = 10 um, N = 8, k = 8, output of 4 | 3.56e-12 | 464 | 0 | 0.924 | 96 | 0 |
 | FG9 | pfet_01v8_lvt 64/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.55e-12 | 798 | 0 | 0.486 | 48 | 0 |
 
@@ -106,20 +151,20 @@ The least conductance of these elements is 2.06e-12 S (FG7 at ss_cold). Every be
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.390 | 3.56e-12 | 2.44e-12 | 289 | 0.118 | 0.000 | 1.35 | 0.318 |
-| ss_cold | 0.121 | 3.15e-12 | 2.31e-12 | 281 | 0.122 | 0.000 | 1.31 | -0.226 |
-| ss_hot | 0.365 | 4.23e-12 | 8.44e-12 | 292 | 0.0346 | 0.000 | 4.6 | 0.322 |
-| ff_hot | 0.637 | 4.83e-12 | 1.38e-10 | 295 | 0.00213 | 0.000 | 74.6 | 0.636 |
-| ff_cold | 0.391 | 3.63e-12 | 2.82e-12 | 284 | 0.101 | 0.000 | 1.58 | 0.240 |
-| sf_cold | 0.064 | 3.46e-12 | 2.6e-12 | 278 | 0.107 | 0.000 | 1.49 | -0.343 |
-| fs_cold | 0.373 | 3.35e-12 | 2.62e-12 | 288 | 0.11 | 0.000 | 1.45 | 0.288 |
+| tt | 0.397 | 3.56e-12 | 2.44e-12 | 287 | 0.117 | 0.000 | 1.36 | 0.325 |
+| ss_cold | 0.127 | 3.15e-12 | 2.31e-12 | 280 | 0.121 | 0.000 | 1.31 | -0.220 |
+| ss_hot | 0.372 | 4.23e-12 | 8.44e-12 | 291 | 0.0345 | 0.000 | 4.62 | 0.329 |
+| ff_hot | 0.645 | 4.83e-12 | 1.38e-10 | 294 | 0.00212 | 0.000 | 75 | 0.644 |
+| ff_cold | 0.396 | 3.63e-12 | 2.82e-12 | 283 | 0.1 | 0.000 | 1.59 | 0.245 |
+| sf_cold | 0.070 | 3.46e-12 | 2.6e-12 | 277 | 0.107 | 0.000 | 1.49 | -0.338 |
+| fs_cold | 0.379 | 3.35e-12 | 2.62e-12 | 286 | 0.109 | 0.000 | 1.46 | 0.294 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.1216 s | max 1 | 0.878 | ss_cold | met |
+| C_T/G at -40 C | 0.1211 s | max 1 | 0.879 | ss_cold | met |
 | gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
-| high-pass corner at ff_hot | 74.58 Hz | max 100 | 25.4 | ff_hot | met |
-| replica headroom | -0.3432 V | min 0.08 | -0.423 | sf_cold | NOT MET |
+| high-pass corner at ff_hot | 75.01 Hz | max 100 | 25 | ff_hot | met |
+| replica headroom | -0.3379 V | min 0.08 | -0.418 | sf_cold | NOT MET |
 
 The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 
@@ -146,13 +191,13 @@ The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.350 | 3.55e-12 | 2.44e-12 | 798 | 0.328 | 0.000 | 0.486 | 0.278 | 50.3 / 50.3 |
-| ss_cold | 0.087 | 3.15e-12 | 2.31e-12 | 782 | 0.338 | 0.000 | 0.47 | -0.259 | 59.9 / 59.9 |
-| ss_hot | 0.321 | 4.21e-12 | 8.43e-12 | 806 | 0.0956 | 0.000 | 1.67 | 0.278 | 180 / 180 |
-| ff_hot | 0.592 | 4.83e-12 | 1.38e-10 | 813 | 0.00587 | 0.000 | 27.1 | 0.592 | 1.73e+03 / 1.73e+03 |
-| ff_cold | 0.355 | 3.61e-12 | 2.8e-12 | 792 | 0.283 | 0.000 | 0.563 | 0.204 | 57.1 / 57.1 |
-| sf_cold | 0.031 | 3.46e-12 | 2.6e-12 | 775 | 0.298 | 0.000 | 0.533 | -0.376 | 70 / 70 |
-| fs_cold | 0.336 | 3.33e-12 | 2.61e-12 | 801 | 0.307 | 0.000 | 0.519 | 0.252 | 48.7 / 48.7 |
+| tt | 0.350 | 3.55e-12 | 2.44e-12 | 798 | 0.328 | 0.000 | 0.486 | 0.278 | 319 / 319 |
+| ss_cold | 0.087 | 3.15e-12 | 2.31e-12 | 782 | 0.338 | 0.000 | 0.47 | -0.259 | 331 / 331 |
+| ss_hot | 0.321 | 4.21e-12 | 8.43e-12 | 806 | 0.0956 | 0.000 | 1.67 | 0.278 | 957 / 957 |
+| ff_hot | 0.592 | 4.83e-12 | 1.38e-10 | 813 | 0.00587 | 0.000 | 27.1 | 0.592 | 1.17e+04 / 1.17e+04 |
+| ff_cold | 0.355 | 3.61e-12 | 2.8e-12 | 792 | 0.283 | 0.000 | 0.563 | 0.204 | 419 / 419 |
+| sf_cold | 0.031 | 3.46e-12 | 2.6e-12 | 775 | 0.298 | 0.000 | 0.533 | -0.376 | 383 / 383 |
+| fs_cold | 0.336 | 3.33e-12 | 2.61e-12 | 801 | 0.307 | 0.000 | 0.519 | 0.252 | 329 / 329 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
@@ -160,54 +205,84 @@ The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 | gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
 | high-pass corner at ff_hot | 27.1 Hz | max 100 | 72.9 | ff_hot | met |
 | replica headroom | -0.3763 V | min 0.08 | -0.456 | sf_cold | NOT MET |
-| DC loop crossover, common mode | 1732 Hz | max 30 | -1.7e+03 | ff_hot | NOT MET |
-| DC loop crossover, differential mode | 1732 Hz | max 30 | -1.7e+03 | ff_hot | NOT MET |
+| DC loop crossover, common mode | 1.168e+04 Hz | max 30 | -1.16e+04 | ff_hot | NOT MET |
+| DC loop crossover, differential mode | 1.168e+04 Hz | max 30 | -1.16e+04 | ff_hot | NOT MET |
 
 | DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| common mode | 40.3 | 42.1 | 40.7 | 36.1 | 40.1 | 42.4 | 39.5 |
-| differential mode | 40.3 | 42.1 | 40.7 | 36.1 | 40.1 | 42.4 | 39.5 |
+| common mode | 56.4 | 57.0 | 55.2 | 52.7 | 57.4 | 57.1 | 56.0 |
+| differential mode | 56.4 | 57.0 | 55.2 | 52.7 | 57.4 | 57.1 | 56.0 |
 
 ## ihp-sg13g2
 
-I3/I1 = 0.55
+I3/I1 = 0.45
 
 | role | device | W (um) | L (um) | units | I (uA) | gm/ID at tt |
 |---|---|---|---|---|---|---|
 | m1 | sg13_lv_nmos | 8 | 1 | 4 | 6 | 20 |
-| m5 | sg13_lv_pmos | 20 | 0.5 | 4 | 6 | 20 |
-| m7 | sg13_lv_nmos | 24 | 4 | 6 | 12 | 15 |
+| m5 | sg13_lv_pmos | 16 | 1 | 4 | 3.3 | 20.1 |
+| m7 | sg13_lv_nmos | 44 | 4 | 11 | 12 | 18 |
 | m9 | sg13_lv_pmos | 45 | 2 | 9 | 12 | 15 |
 | mirror_n | sg13_lv_nmos | 8 | 2 | 4 | 12 | 12 |
-| m11 | sg13_lv_nmos | 2 | 2 | 1 | 2 | 12 |
 | m13 | sg13_lv_pmos | 8 | 1 | 4 | 1.5 | 20 |
-| m3 | sg13_lv_pmos | 16 | 1 | 4 | 3.3 | 17 |
-| mirror_p | sg13_lv_pmos | 8 | 2 | 4 | 3.3 | 12 |
+| mc7 | sg13_lv_nmos | 20 | 1 | 5 | 12 | 20 |
+| dc7 | sg13_lv_nmos | 0.31 | 4 | 1 | 0.75 | 7.9 |
+| mc9 | sg13_lv_pmos | 60 | 1 | 15 | 12 | 20 |
+| dc9 | sg13_lv_pmos | 0.75 | 2 | 1 | 0.75 | 8.9 |
+| m3 | sg13_lv_pmos | 16 | 1 | 4 | 2.7 | 17 |
+| mirror_p | sg13_lv_pmos | 6 | 2 | 3 | 2.7 | 12 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| first-stage ratio at the floor of I11 | 0.6248  | max 0.7 | 0.0752 | ff_hot | met |
-| ratio at 3 sigma of mirror mismatch | 0.6522  | max 1 | 0.348 | fs_cold | met |
-| I5 over I1 | 0.6167  | min 0.15 | 0.467 | tt | met |
-| VSG5 + headroom against VDD | -0.1016 V | max 0 | 0.102 | ss_cold | met |
-| M1 drain-source | 0.2016 V | min 0.12 | 0.0816 | ss_cold | met |
-| pMOS feed of the VB1 replica | 0.2703 V | min 0.1 | 0.17 | ss_cold | met |
-| gain at ff_hot | 37.11 dB | min 55 | -17.9 | ff_hot | NOT MET |
-| input offset sigma estimate | 1.406 mV | max 3 | 1.59 | tt | met |
-| DC output offset at 3 sigma | 0.004713 V | max 0.2 | 0.195 | ff_hot | met |
+| first-stage ratio | 0.684  | max 0.7 | 0.016 | ff_cold | met |
+| ratio at 3 sigma of mirror mismatch | 0.7562  | max 1 | 0.244 | ff_cold | met |
+| I5 over I1 | 0.55  | min 0.15 | 0.4 | tt | met |
+| VSG5 + headroom against VDD | -0.09246 V | max 0 | 0.0925 | ss_cold | met |
+| M1 drain-source | 0.1925 V | min 0.12 | 0.0725 | ss_cold | met |
+| pMOS feed of the VB1 replica | 0.27 V | min 0.1 | 0.17 | ss_cold | met |
+| gain, least corner | 64.85 dB | min 58 | 6.85 | ss_hot | met |
+| M5 diode's VSG over its saturation | 0.1703 V | min 0 | 0.17 | ff_hot | met |
+| room of M9's gate node | 0.2499 V | min 0.1 | 0.15 | ss_cold | met |
+| output range below VCM | 0.05269 V | min 0.05 | 0.00269 | ss_hot | met |
+| output range above VCM | 0.06883 V | min 0.05 | 0.0188 | ss_hot | met |
+| M7 drain-source over its saturation | 0.03071 V | min 0 | 0.0307 | ss_cold | met |
+| pMOS feed of the VC7 diode | 0.2559 V | min 0.1 | 0.156 | ss_hot | met |
+| M9 drain-source over its saturation | 0.01657 V | min 0 | 0.0166 | ff_cold | met |
+| nMOS sink of the VC9 diode | 0.155 V | min 0.1 | 0.055 | ss_cold | met |
+| input offset sigma estimate | 1.306 mV | max 3 | 1.69 | tt | met |
+| DC output offset at 3 sigma | 0.004724 V | max 0.2 | 0.195 | ff_hot | met |
 | MIM area | 2.822e+04 um2 | max 7600 | -2.06e+04 | drawn | NOT MET |
-| QFG high-pass corner at 27 C | 0.07501 Hz | max 1 | 0.925 | ff, r = 1.85e+12 ohm | met |
+| QFG high-pass corner at 27 C | 0.07508 Hz | max 1 | 0.925 | ff, r = 1.85e+12 ohm | met |
+| gain at 1 kHz with the elements, least corner | 50.06 dB | min 58 | -7.94 | ss_cold | NOT MET |
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 37.18 dB | tt |
-| first-stage ratio at tt | 0.6101  | tt |
-| gain at ff_hot | 37.11 dB | ff_hot |
-| first-stage ratio at ff_hot | 0.6248  | ff_hot |
-| QFG attenuation C_G/C_T of M1 | 0.8717  | tt |
-| C_T of M1's floating gate | 1147 fF | tt |
-| QFG high-pass corner at 85 C | 1.648 Hz | ff, r = 8.42e+10 ohm |
-| output-stage corner at 85 C, with 1 + gm7/gds | 69.64 Hz | ss_hot devices, factor 33.1, ff, r = 8.42e+10 ohm |
+| gain at tt | 66.27 dB | tt |
+| first-stage ratio at tt | 0.6839  | tt |
+| unity-gain frequency at tt | 7.04 MHz | tt |
+| gain at ff_hot | 68.53 dB | ff_hot |
+| first-stage ratio at ff_hot | 0.6798  | ff_hot |
+| unity-gain frequency at ff_hot | 6.096 MHz | ff_hot |
+| QFG attenuation C_G/C_T of M1 | 0.8726  | tt |
+| C_T of M1's floating gate | 1146 fF | tt |
+| QFG high-pass corner at 85 C | 1.649 Hz | ff, r = 8.42e+10 ohm |
+| output-stage corner at 85 C, with 1 + gm7/gds | 34.59 Hz | ss_hot devices, factor 34.1, ff, r = 8.42e+10 ohm |
+
+Output stage, with M9 at the first gm/ID step whose gate node keeps its room:
+
+| corner | gain (dB) | first-stage ratio | VDS of M7 (V) | VC7 (V) | VSD of M9 (V) | VC9 (V) | VSG of M9 (V) | output range (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.3 | 0.684 | 0.171 | 0.458 | 0.162 | 0.253 | 0.437 | 0.275 to 0.534 |
+| ss_cold | 65.9 | 0.678 | 0.125 | 0.504 | 0.138 | 0.155 | 0.510 | 0.205 to 0.540 |
+| ss_hot | 64.9 | 0.678 | 0.204 | 0.504 | 0.188 | 0.176 | 0.456 | 0.327 to 0.449 |
+| ff_hot | 68.5 | 0.680 | 0.217 | 0.414 | 0.183 | 0.365 | 0.351 | 0.340 to 0.534 |
+| ff_cold | 68.2 | 0.684 | 0.137 | 0.416 | 0.135 | 0.338 | 0.409 | 0.217 to 0.623 |
+| sf_cold | 66.4 | 0.678 | 0.130 | 0.482 | 0.137 | 0.230 | 0.435 | 0.210 to 0.540 |
+| fs_cold | 67.2 | 0.682 | 0.135 | 0.437 | 0.139 | 0.179 | 0.486 | 0.215 to 0.538 |
+
+| M9 gm/ID tried | W (um) | least room of its gate node | where | enough |
+|---|---|---|---|---|
+| 15 | 45 | 0.254 V | ss_cold | yes |
 
 | M1 gm/ID tried | W (um) | feed of the VB1 replica | where | enough |
 |---|---|---|---|---|
@@ -215,18 +290,30 @@ I3/I1 = 0.55
 
 | I3/I1 tried | worst ratio | worst ratio at 3 sigma, -40 C | within bounds |
 |---|---|---|---|
-| 0.3 | 0.340 | 0.359 | yes |
-| 0.35 | 0.387 | 0.407 | yes |
-| 0.4 | 0.438 | 0.459 | yes |
-| 0.45 | 0.494 | 0.517 | yes |
-| 0.5 | 0.556 | 0.580 | yes |
-| 0.55 | 0.625 | 0.652 | yes |
-| 0.6 | 0.703 | 0.735 | no |
-| 0.65 | 0.793 | 0.835 | no |
-| 0.7 | 0.898 | 0.958 | no |
-| 0.75 | 1.033 | 1.112 | no |
-| 0.8 | 1.200 | 1.310 | no |
-| 0.85 | 1.415 | 1.577 | no |
+| 0.3 | 0.396 | 0.425 | yes |
+| 0.35 | 0.454 | 0.489 | yes |
+| 0.4 | 0.608 | 0.666 | yes |
+| 0.45 | 0.684 | 0.756 | yes |
+| 0.5 | 0.772 | 0.860 | no |
+| 0.55 | 0.877 | 0.982 | no |
+| 0.6 | 1.001 | 1.132 | no |
+| 0.65 | 1.149 | 1.323 | no |
+| 0.7 | 1.332 | 1.587 | no |
+| 0.75 | 1.567 | 1.964 | no |
+| 0.8 | 1.906 | 2.563 | no |
+| 0.85 | 2.412 | 3.707 | no |
+
+Gain at 1 kHz with the elements' high-pass corners:
+
+| corner | gain (dB) | first-stage ratio | corners of FG1, FG3, FG7, FG9 (Hz) |
+|---|---|---|---|
+| tt | 51.7 | 0.530 | 120, 877, 2.15e+03, 2.9e+03 |
+| ss_cold | 50.1 | 0.498 | 140, 1e+03, 2.41e+03, 3.34e+03 |
+| ss_hot | 51.6 | 0.537 | 107, 821, 1.88e+03, 2.54e+03 |
+| ff_hot | 51.6 | 0.426 | 237, 1.4e+03, 2.86e+03, 2.7e+03 |
+| ff_cold | 51.7 | 0.493 | 152, 1.05e+03, 2.59e+03, 3.46e+03 |
+| sf_cold | 50.5 | 0.498 | 144, 1e+03, 2.45e+03, 3.32e+03 |
+| fs_cold | 50.7 | 0.490 | 148, 1.05e+03, 2.54e+03, 3.51e+03 |
 
 ### QFG bias elements
 
@@ -235,7 +322,7 @@ Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in s
 | gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) | high-pass corner at tt (Hz) | candidates judged | not in the tables |
 |---|---|---|---|---|---|---|---|---|
 | FG1 | sg13_lv_nmos 8/1 | pMOS, L = 10 um, N = 8, k = 1, output of 4 | 1.8e-10 | 1150 | 1481 | 120 | 96 | 0 |
-| FG3 | sg13_lv_pmos 16/1 | nMOS, L = 10 um, N = 2, k = 8, output of 4 | 7.23e-10 | 301 | 4319 | 878 | 96 | 0 |
+| FG3 | sg13_lv_pmos 16/1 | nMOS, L = 20 um, N = 2, k = 8, output of 4 | 7.22e-10 | 297 | 3962 | 877 | 96 | 0 |
 | FG7 | sg13_lv_nmos 24/4 | nMOS, L = 10 um, N = 2, k = 2, output of 2 | 1.45e-09 | 916 | 22494 | 2.15e+03 | 96 | 0 |
 | FG9 | sg13_lv_pmos 45/2 | nMOS, L = 20 um, N = 2, k = 1, output of 2 | 1.44e-09 | 1235 | 32399 | 2.9e+03 | 96 | 0 |
 
@@ -268,26 +355,26 @@ The least conductance of these elements is 7.71e-10 S (FG1 at ss_hot). Every ben
 
 The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (20 of 28), high-pass corner at ff_hot (20 of 28), replica headroom (10 of 28).
 
-#### FG3: nMOS, L = 10 um, N = 2, k = 8, output of 4
+#### FG3: nMOS, L = 20 um, N = 2, k = 8, output of 4
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.413 | 7.23e-10 | 1.66e-09 | 301 | 0.000181 | 4.429 | 878 | 0.293 |
-| ss_cold | 0.291 | 6.97e-10 | 1.87e-09 | 304 | 0.000163 | 1.572 | 979 | 0.263 |
-| ss_hot | 0.363 | 7.27e-10 | 1.57e-09 | 296 | 0.000189 | 1.952 | 843 | 0.327 |
-| ff_hot | 0.546 | 7.43e-10 | 3.42e-09 | 299 | 8.75e-05 | 5.561 | 1.82e+03 | 0.276 |
-| ff_cold | 0.471 | 7.18e-10 | 2.01e-09 | 308 | 0.000153 | 6.714 | 1.04e+03 | 0.243 |
-| sf_cold | 0.366 | 7.02e-10 | 1.9e-09 | 307 | 0.000162 | 4.341 | 981 | 0.204 |
-| fs_cold | 0.316 | 7.14e-10 | 2e-09 | 305 | 0.000153 | 2.144 | 1.04e+03 | 0.310 |
+| tt | 0.423 | 7.22e-10 | 1.63e-09 | 297 | 0.000181 | 4.193 | 877 | 0.273 |
+| ss_cold | 0.300 | 6.97e-10 | 1.89e-09 | 300 | 0.000159 | 1.425 | 1e+03 | 0.251 |
+| ss_hot | 0.373 | 7.27e-10 | 1.5e-09 | 292 | 0.000194 | 1.881 | 821 | 0.307 |
+| ff_hot | 0.556 | 7.4e-10 | 2.59e-09 | 295 | 0.000114 | 6.737 | 1.4e+03 | 0.258 |
+| ff_cold | 0.480 | 7.18e-10 | 2.01e-09 | 304 | 0.000151 | 6.257 | 1.05e+03 | 0.225 |
+| sf_cold | 0.373 | 7.01e-10 | 1.91e-09 | 303 | 0.000159 | 4.094 | 1e+03 | 0.193 |
+| fs_cold | 0.323 | 7.13e-10 | 2e-09 | 301 | 0.000151 | 1.966 | 1.05e+03 | 0.295 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.0001625 s | max 1 | 1 | ss_cold | met |
-| gate shift by its own currents | 6.714 mV | max 7 | 0.286 | ff_cold | met |
-| high-pass corner at ff_hot | 1818 Hz | max 100 | -1.72e+03 | ff_hot | NOT MET |
-| replica headroom | 0.2042 V | min 0.08 | 0.124 | sf_cold | met |
+| C_T/G at -40 C | 0.0001591 s | max 1 | 1 | ss_cold | met |
+| gate shift by its own currents | 6.737 mV | max 7 | 0.263 | ff_hot | met |
+| high-pass corner at ff_hot | 1397 Hz | max 100 | -1.3e+03 | ff_hot | NOT MET |
+| replica headroom | 0.1926 V | min 0.08 | 0.113 | sf_cold | met |
 
-The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (48 of 48), high-pass corner at ff_hot (48 of 48), replica headroom (31 of 48).
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (46 of 46), high-pass corner at ff_hot (46 of 46), replica headroom (30 of 46).
 
 #### FG7: nMOS, L = 10 um, N = 2, k = 2, output of 2
 
@@ -314,13 +401,13 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: g
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.367 | 1.44e-09 | 2.25e-08 | 1235 | 5.49e-05 | 2.508 | 2.9e+03 | 0.249 | 3.3e+05 / 3.3e+05 |
-| ss_cold | 0.254 | 1.39e-09 | 2.62e-08 | 1246 | 4.76e-05 | 0.839 | 3.34e+03 | 0.234 | 4.18e+05 / 4.18e+05 |
-| ss_hot | 0.308 | 1.44e-09 | 1.93e-08 | 1206 | 6.26e-05 | 1.375 | 2.54e+03 | 0.281 | 2.64e+05 / 2.64e+05 |
-| ff_hot | 0.492 | 1.47e-09 | 2.09e-08 | 1231 | 5.89e-05 | 6.817 | 2.7e+03 | 0.246 | 2.45e+05 / 2.45e+05 |
-| ff_cold | 0.436 | 1.43e-09 | 2.78e-08 | 1278 | 4.6e-05 | 2.783 | 3.46e+03 | 0.206 | 4.37e+05 / 4.37e+05 |
-| sf_cold | 0.328 | 1.4e-09 | 2.65e-08 | 1268 | 4.79e-05 | 2.308 | 3.32e+03 | 0.175 | 4.11e+05 / 4.11e+05 |
-| fs_cold | 0.277 | 1.42e-09 | 2.76e-08 | 1252 | 4.54e-05 | 1.159 | 3.51e+03 | 0.278 | 4.65e+05 / 4.65e+05 |
+| tt | 0.367 | 1.44e-09 | 2.25e-08 | 1235 | 5.49e-05 | 2.508 | 2.9e+03 | 0.249 | 4.26e+06 / 4.26e+06 |
+| ss_cold | 0.254 | 1.39e-09 | 2.62e-08 | 1246 | 4.76e-05 | 0.839 | 3.34e+03 | 0.234 | 5.11e+06 / 5.11e+06 |
+| ss_hot | 0.308 | 1.44e-09 | 1.93e-08 | 1206 | 6.26e-05 | 1.375 | 2.54e+03 | 0.281 | 3.17e+06 / 3.17e+06 |
+| ff_hot | 0.492 | 1.47e-09 | 2.09e-08 | 1231 | 5.89e-05 | 6.817 | 2.7e+03 | 0.246 | 4.23e+06 / 4.23e+06 |
+| ff_cold | 0.436 | 1.43e-09 | 2.78e-08 | 1278 | 4.6e-05 | 2.783 | 3.46e+03 | 0.206 | 6.43e+06 / 6.43e+06 |
+| sf_cold | 0.328 | 1.4e-09 | 2.65e-08 | 1268 | 4.79e-05 | 2.308 | 3.32e+03 | 0.175 | 5.19e+06 / 5.19e+06 |
+| fs_cold | 0.277 | 1.42e-09 | 2.76e-08 | 1252 | 4.54e-05 | 1.159 | 3.51e+03 | 0.278 | 6.2e+06 / 6.2e+06 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
@@ -328,12 +415,12 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: g
 | gate shift by its own currents | 6.817 mV | max 7 | 0.183 | ff_hot | met |
 | high-pass corner at ff_hot | 2702 Hz | max 100 | -2.6e+03 | ff_hot | NOT MET |
 | replica headroom | 0.1748 V | min 0.08 | 0.0948 | sf_cold | met |
-| DC loop crossover, common mode | 4.652e+05 Hz | max 30 | -4.65e+05 | fs_cold | NOT MET |
-| DC loop crossover, differential mode | 4.652e+05 Hz | max 30 | -4.65e+05 | fs_cold | NOT MET |
+| DC loop crossover, common mode | 6.43e+06 Hz | max 30 | -6.43e+06 | ff_cold | NOT MET |
+| DC loop crossover, differential mode | 6.43e+06 Hz | max 30 | -6.43e+06 | ff_cold | NOT MET |
 
 The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (94 of 94), DC loop crossover, common mode (94 of 94), DC loop crossover, differential mode (94 of 94), high-pass corner at ff_hot (85 of 94), replica headroom (48 of 94).
 
 | DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| common mode | 41.1 | 41.9 | 40.3 | 39.2 | 42.0 | 41.8 | 42.4 |
-| differential mode | 41.1 | 41.9 | 40.3 | 39.2 | 42.0 | 41.8 | 42.4 |
+| common mode | 63.3 | 63.7 | 61.9 | 63.9 | 65.4 | 63.9 | 64.9 |
+| differential mode | 63.3 | 63.7 | 61.9 | 63.9 | 65.4 | 63.9 | 64.9 |
