@@ -305,3 +305,49 @@ def test_a_cascode_without_its_role_fails(plan, tables):
     del changed["kits"]["sky130A"]["roles"]["mc9"]
     with pytest.raises(ota.SizingError, match="mc9"):
         sized("sky130A", changed, tables)
+
+
+# THE GAIN AT 1 KHZ WITH THE ELEMENTS' CORNERS
+def test_gain_at_1khz_with_far_corners_is_the_plain_gain(plan, tables):
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    i3 = share * sizer.i1
+    far = {gate: 1e-6 for gate in ("FG1", "FG3", "FG7", "FG9")}
+    gain, ratio = sizer.gain_at(roles, i3, "tt", 1e3, far)
+    assert gain == pytest.approx(sizer.gain_db(roles, i3, "tt"), abs=1e-6)
+    assert ratio == pytest.approx(sizer.first_stage(roles, i3, "tt")["ratio"], rel=1e-6)
+
+
+def test_an_output_gate_with_its_corner_at_1khz_loses_its_share(plan, tables):
+    # FG7 and FG9 both at 1 kHz: the output stage's drive falls by |j/(1 + j)| = 1/sqrt(2), 3.01 dB
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    i3 = share * sizer.i1
+    corners = {"FG1": 1e-6, "FG3": 1e-6, "FG7": 1e3, "FG9": 1e3}
+    gain, _ = sizer.gain_at(roles, i3, "tt", 1e3, corners)
+    assert sizer.gain_db(roles, i3, "tt") - gain == pytest.approx(20 * math.log10(math.sqrt(2)), abs=1e-6)
+    # FG9 alone at 1 kHz costs less than both
+    alone, _ = sizer.gain_at(roles, i3, "tt", 1e3, dict(corners, FG7=1e-6))
+    assert gain < alone < sizer.gain_db(roles, i3, "tt")
+
+
+def test_gain_at_1khz_needs_an_element_on_every_gate(plan, tables):
+    from types import SimpleNamespace
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    picks = [SimpleNamespace(gate=SimpleNamespace(name=name), by_corner={}) for name in ("FG1", "FG3", "FG9")]
+    with pytest.raises(ota.SizingError, match="FG7"):
+        ota.gain_at_1khz(sizer, roles, share * sizer.i1, picks)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_gain_at_1khz_budget_takes_the_least_corner_in_either_order(plan, tables, order):
+    from types import SimpleNamespace
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    sizer.corners = {c: sizer.corners[c] for c in order}
+    low = SimpleNamespace(corner_hz=1e-6)
+    high = SimpleNamespace(corner_hz=5e3)             # FG7 at ff_hot: 5 kHz takes gain at 1 kHz
+    picks = [SimpleNamespace(gate=SimpleNamespace(name=name),
+                             by_corner={c: (high if (name, c) == ("FG7", "ff_hot") else low) for c in order})
+             for name in ("FG1", "FG3", "FG7", "FG9")]
+    budget, lines = ota.gain_at_1khz(sizer, roles, share * sizer.i1, picks)
+    assert budget.where == "ff_hot"
+    assert budget.value < sizer.gain_db(roles, share * sizer.i1, "ff_hot")
+    assert len(lines) == 4 + len(order)

@@ -189,7 +189,7 @@ loop_dm on the trials against the sizing code's figures for the same devices (`s
 | **the choice, held** | tt | 57.4 | 59.2 | 0.641 | 0.692 | 7.52 | 6.24 |
 | **the choice, held** | ff_hot | 52.0 | 48.7 | 0.469 | 0.478 | 6.68 | 5.51 |
 
-- On the chosen trial the code reads 1.8 dB low at tt and 3.3 dB high at ff_hot, outside the 1.5 dB asked, and its ratio 7 % low at tt (2 % at ff_hot). At tt the trial's op (the run deck of op with the devices' operating points printed, by hand) puts M1 at 5.6 uA and M5 at 2.96 uA, against the code's 6 and 3.3 uA: the tail mirror at its drain of 0.17 V copies 11.2 uA for 12, which the code does not model (it takes the bias network as ideal, `baytiler:study:bias_sizing`). With the trial's currents the ratio by hand is 0.711 against 0.692 from loop_dm.
+- On the chosen trial the code reads 1.8 dB low at tt and 3.3 dB high at ff_hot, outside the 1.5 dB asked, and its ratio 7 % low at tt (2 % at ff_hot). At tt the trial's op (the run deck of op with the devices' operating points printed, by hand) puts M1 at 5.6 uA and M5 at 2.96 uA, against the code's 6 and 3.3 uA: the tail mirror at its drain of 0.17 V copies 11.2 uA for 12, which the code does not model (it takes the bias network as ideal, `baytiler:study:bias_sizing`). With the trial's currents the ratio by hand is 0.711 against 0.692 from loop_dm. A tail current lowered by the mirror's gds/ID times the difference of its drain voltages was tried in the code and not kept: with the tail at the plan's 0.1 V (0.167 V in the trial) it gives 5.38 uA for M1 against 5.6, reads 60.8 dB at tt for the chosen trial (1.5 dB high) and 59.2 dB for the diode-load trial against 56.3 dB, so it traded one miss for another.
 - At ff_hot M5 is out of saturation in every trial (a VSG of 65 mV in the diode-load trials on sky130A), and M3 beside it on VO1 is too: in the diode-load trial M3 carries 1.9 uA of its 3 uA and M5 3.8 uA (the ff_hot op printed by hand), and the ratio by hand from those devices is 0.20 against 0.19 from loop_dm. The code's tables stop at VDS = 0.1 V and do not follow a device below it, so the code flags the case by its saturation budget of M5 instead of reading its gain.
 - The first trials with the diode load and with the tracking load at gm/ID 15 agree within 0.1 dB and 1 % at tt; the earlier model's floor current under M5 (1 uA of M11/M12, which the schematic does not have) is gone.
 - The unity-gain frequency is a one-pole estimate with the output stage's share of C_C: 8 % high on the committed view at tt and 20 % to 24 % high on the cascoded trials, whose extra poles it leaves out.
