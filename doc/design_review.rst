@@ -240,4 +240,4 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - The first cut's gain budget tops at 45.1 dB on sky130A and 41.5 dB on ihp-sg13g2 at ff_hot, and the sky130A schematic reads 40.7 dB at tt and 23.6 dB at ff_hot against 55 dB. Resizing reaches 48.9 dB at tt at best. The output stage loses its drive in the gate coupling and its resistance in the short lengths that headroom forces, and the first-stage load M5 (64/0.35 um) leaks at ff and 85 C until it carries its current at a VSG of 65 mV and the first stage has no gain.
      - high
      - Chosen by runs on trial schematics, each sized by the sizing code: a cascode on each side of the output stage, whose gate sits on a diode of the cascode's kind fed by one unit of bias_p (nMOS side) or bias_n (pMOS side) at k times the cascode's current over W/L, so that the device under it keeps the difference of two gate-source voltages, which follows the corner; C_G5/C_G6 of 900 fF and C_G9/C_G10 of 1200 fF; a first-stage load that tracks M3 (M5 of M3's unit, length and current density, 0.5 um and gm/ID 18 on sky130A, 1 um on ihp-sg13g2); and on sky130A M9 of 480/1 um, the first gm/ID step whose gate node keeps the DC loop's sink 0.1 V at sf_cold. The sizing code now models the cascodes (output conductance, headroom of every device under a cascode, the diodes' feeds and sinks, the output's range about VCM), the tracking load, the first stage with each device at its own drain-source and no floor current under M5, M5's saturation, the gain at 1 kHz with each gate's element corner, a unity-gain frequency, and the DC loop's gain raised by the cascodes (V2).
-     - Trials through temporary configurations (``doc/ota_schematic.md``, The gain topology of revision R2), loop_dm with FG9/FG10 held to take the DC loop out: sky130A 59.2, 58.0, 48.7, 59.1 and 55.2 dB at tt, ss_hot, ff_hot, ss_cold and sf_cold; ihp-sg13g2 62.6, 60.6, 56.8, 65.8 and 64.2 dB. Not met: 55 dB at ff_hot on sky130A after four attempts (41.0, 21.6, 42.8 and 48.7 dB at the least corner), because a diode of this kit's pMOS keeps either B1 at sf_cold or saturation at ff_hot and not both; 58 dB at ff_hot on ihp-sg13g2 (56.8 dB, FG3's element corner near 1.4 kHz there, F5); the phase margin (14 to 37 degrees on sky130A and 12 to 20 on ihp-sg13g2 over the chosen trials' corners; a 14 kohm resistor in series with C_C gives 52.6 degrees at tt in a trial); and the DC loop, whose gain rose from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, so that with its elements in place it crosses at 10.5 kHz at ff_hot on sky130A with pm_cm of -9.8 degrees, and takes the ihp-sg13g2 gain at 1 kHz to -3.7 dB (V2, the DC loop's step). The sizing code against loop_dm at tt and ff_hot on the chosen sky130A trial: 57.4 and 52.0 dB against 59.2 and 48.7 dB, fs_loop 0.641 and 0.469 against 0.692 and 0.478. Tests in ``tests/test_sizing.py``; the drawn block is the next step, so four capacitor cases, three first-stage cell cases and the ihp-sg13g2 element of FG3 in ``tests/test_sizes_drawn.py`` stand as listed misses.
+     - Trials through temporary configurations (``doc/ota_schematic.md``, The gain topology of revision R2), loop_dm with FG9/FG10 held to take the DC loop out: at the committed sizes sky130A 59.3, 58.1, 48.8, 59.2 and 55.2 dB at tt, ss_hot, ff_hot, ss_cold and sf_cold; ihp-sg13g2 61.4, 59.9, 56.0, 64.6 and 63.1 dB. Not met: 55 dB at ff_hot on sky130A after four attempts (41.0, 21.6, 42.8 and 48.7 dB at the least corner, 48.8 dB at the committed sizes), because a diode of this kit's pMOS keeps either B1 at sf_cold or saturation at ff_hot and not both; 58 dB at ff_hot on ihp-sg13g2 (56.0 dB, FG3's element corner near 1.4 kHz there, F5); the phase margin (14 to 37 degrees on sky130A and 16 to 24 on ihp-sg13g2 over the corners of the trials at the committed sizes; a 14 kohm resistor in series with C_C gives 52.6 degrees at tt in a trial); and the DC loop, whose gain rose from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, so that with its elements in place it crosses at 10.5 kHz at ff_hot on sky130A with pm_cm of -9.8 degrees, and takes the ihp-sg13g2 gain at 1 kHz to -3.7 dB (V2, the DC loop's step). The sizing code against loop_dm at tt and ff_hot on the chosen sky130A trial: 57.5 and 52.1 dB against 59.3 and 48.8 dB, fs_loop 0.641 and 0.469 against 0.692 and 0.481. Tests in ``tests/test_sizing.py``; the drawn block is the next step, so four capacitor cases, three first-stage cell cases and the ihp-sg13g2 element of FG3 in ``tests/test_sizes_drawn.py`` stand as listed misses.

@@ -149,30 +149,32 @@ The second round of trials takes every candidate's devices from the sizing code 
 | Bnp and C, elements of FG9/FG10 in | sky130A | 53.9 | 52.3 | 35.8 | 57.1 | 52.2 | 29.1 | 6.06 | 0.589 | 55.7 |
 | Bnp, C, tracking load at L = 1 um, gm/ID 15, held | sky130A | 56.0 | 53.8 | 51.5 | 29.5 | 21.6 | 29.7 | 6.03 | 0.534 | 55.8 |
 | Bnp, C, tracking load at L = 0.5 um, gm/ID 15, held | sky130A | 55.6 | 54.3 | 49.3 | 50.9 | 42.8 | 30.7 | 6.07 | 0.560 | 55.8 |
-| **Bnp, C, tracking load at L = 0.5 um, gm/ID 18, held** | sky130A | **59.2** | **58.0** | **48.7** | **59.1** | **55.2** | 24.6 | 6.24 | 0.692 | 55.8 |
+| Bnp, C, tracking load at L = 0.5 um, gm/ID 18, held | sky130A | 59.2 | 58.0 | 48.7 | 59.1 | 55.2 | 24.6 | 6.24 | 0.692 | 55.8 |
+| **the same at the committed sizes, held** | sky130A | **59.3** | **58.1** | **48.8** | **59.2** | **55.2** | 24.7 | 6.26 | 0.692 | 55.8 |
 | Bnp, held | ihp-sg13g2 | 56.9 | 54.9 | 51.8 | 59.7 | 58.2 | 5.6 | 6.04 | 0.514 | 64.4 |
 | Bnp and C, held | ihp-sg13g2 | 61.6 | 59.8 | 56.0 | 64.6 | 63.0 | 18.7 | 6.48 | 0.514 | 64.4 |
 | Bnp and C, elements of FG9/FG10 in | ihp-sg13g2 | -3.7 | -0.6 | -8.2 | -2.1 | -4.3 | 18.6 | 6.48 | 0.514 | 64.2 |
-| **Bnp, C, tracking load at L = 1 um, gm/ID 17, held** | ihp-sg13g2 | **62.6** | **60.6** | **56.8** | **65.8** | **64.2** | 16.6 | 6.54 | 0.534 | 64.4 |
+| Bnp, C, tracking load at L = 1 um, gm/ID 17, held | ihp-sg13g2 | 62.6 | 60.6 | 56.8 | 65.8 | 64.2 | 16.6 | 6.54 | 0.534 | 64.4 |
+| **the same at the committed sizes, held** | ihp-sg13g2 | **61.4** | **59.9** | **56.0** | **64.6** | **63.1** | 20.5 | 6.31 | 0.475 | 64.4 |
 | Bnp, C, tracking load at L = 0.5 um, gm/ID 20, held | ihp-sg13g2 | 60.8 | 59.0 | 55.6 | 63.7 | 62.3 | 9.3 | 7.02 | 0.540 | 64.4 |
 
-The code's sizes of the two trials in bold are those of `sizing/sizes/`: on sky130A M7 60/2 um (15 units), M9 480/1 um (120 units), the nMOS cascode 28/1 um with a 0.7/4 um diode at k = 10, the pMOS cascode 300/0.5 um with a 12.5/2 um diode at k = 6, M3 64/0.5 and M5 80/0.5 um; on ihp-sg13g2 M7 44/4 um, M9 45/2 um as drawn, the cascodes 20/1 and 60/1 um with diodes of 0.31/4 and 0.75/2 um at k = 16 and 10, and M5 16/1 um beside M3's 16/1. idd stays at or below 52.1 uA (sky130A) and 54.8 uA (ihp-sg13g2) at every corner of every cascoded trial.
+The trials before the two in bold took the cascodes' unit counts unrounded (28/1 and 300/0.5 um on sky130A, 20/1 and 60/1 um on ihp-sg13g2). The rows in bold are the committed sizes of `sizing/sizes/`, whose cascodes take the steps of a drawn pair (four or eight units) with k set again so that the headroom budgets hold as before: on sky130A M7 60/2 um (15 units), M9 480/1 um (120 units), the nMOS cascode 32/1 um with a 0.73/4 um diode at k = 11, the pMOS cascode 288/0.5 um with a 12/2 um diode at k = 6, M3 64/0.5 and M5 80/0.5 um (I3 2.67 uA with the VB3 replica at nine units); on ihp-sg13g2 M7 44/4 um, M9 45/2 um as drawn, the cascodes 16/1 and 64/1 um with diodes of 0.33/4 and 0.8/2 um at k = 12 and 10, and M5 16/1 um beside M3's 16/1 (I3 2.7 uA with the VB3 replica at two units of 4.44/1). The ihp-sg13g2 trial before it kept the drawn replica's I3 of 3.0 uA. idd stays at or below 52.1 uA (sky130A) and 54.8 uA (ihp-sg13g2) at every corner of every cascoded trial.
 
 ### The choice
 
 Both kits take the same topology: a cascode on each side of the output stage, the larger coupling capacitors, and the tracking first-stage load.
 
 - The cascodes give the most. On sky130A they add 9.1 dB at tt to the held committed schematic, and C another 5.3 dB. On ihp-sg13g2 they take the held gain from 28.9 to 56.9 dB at tt (the committed view's 28.9 dB is in Toward more gain), and C adds 4.7 dB.
-- The pMOS cascode fits on sky130A, which the first trials' table reading did not allow, because the code puts it wide and short (300/0.5 um at gm/ID 18) and biases it from a diode of its own kind. The diode's VSG follows the corner, so VC9 is 0.35 V at tt and 0.035 V at sf_cold in the code (the sink of VC9 misses its 0.1 V by 65 mV there). In the trial VC9 reads 0.031 V at sf_cold, and the chosen trial reads 55.2 dB there.
-- The tracking load keeps the first stage alive at ff_hot on sky130A: fs_loop 0.48 there against 0.19 with the 0.35 um diode, and 48.7 dB against 41.0. At L = 1 um M5 takes so much VSG at the cold corners (B1) that the first stage collapses there (fs_loop 0.03 at sf_cold, 21.6 dB). At L = 0.5 um the gm/ID 18 step (lower density) keeps sf_cold at 55.2 dB where gm/ID 15 reads 42.8 dB. On ihp-sg13g2 the tracking load adds 0.8 dB at ff_hot and 1.0 dB at tt.
+- The pMOS cascode fits on sky130A, which the first trials' table reading did not allow, because the code puts it wide and short (288/0.5 um at gm/ID 18) and biases it from a diode of its own kind. The diode's VSG follows the corner, so VC9 is 0.35 V at tt and 0.035 V at sf_cold in the code (the sink of VC9 misses its 0.1 V by 65 mV there). In the trial VC9 reads 0.031 V at sf_cold, and the chosen trial reads 55.2 dB there.
+- The tracking load keeps the first stage alive at ff_hot on sky130A: fs_loop 0.48 there against 0.19 with the 0.35 um diode, and 48.8 dB against 41.0. At L = 1 um M5 takes so much VSG at the cold corners (B1) that the first stage collapses there (fs_loop 0.03 at sf_cold, 21.6 dB). At L = 0.5 um the gm/ID 18 step (lower density) keeps sf_cold at 55.2 dB where gm/ID 15 reads 42.8 dB. On ihp-sg13g2 the tracking load adds 0.8 dB at ff_hot and 1.0 dB at tt at the drawn I3 of 3.0 uA; at the code's 2.7 uA it reads as the diode load did (56.0 dB at ff_hot).
 - C costs 24 more MIM units a side (1.2 pF a side; 48 units, about 3,900 um2 on sky130A at 81 um2 a site) on arrays already over the area budget, for 4.7 to 5.3 dB.
 
 ### What the choice does not reach
 
-- sky130A, ff_hot: 48.7 dB held against 55 dB. M5 of this kit's pMOS cannot keep both its VSG below VDD less 0.2 V at sf_cold (B1) and above its saturation at ff_hot: over the corners its VSG at one current density spans more than that window (`sizing/sizes/budgets.md`, M5 diode's VSG over its saturation, -69 mV at ff_hot). Four attempts at the least corner: 41.0 dB (diode load, ff_hot), 21.6 dB (tracking at 1 um, sf_cold), 42.8 dB (tracking at 0.5 um and gm/ID 15, sf_cold) and 48.7 dB (the choice, ff_hot). The row stays unmet with 48.7 dB as the best figure.
-- ihp-sg13g2, ff_hot: 56.8 dB held against the aim of 58 dB, above the row's 55 dB. The element of FG3/FG4 has its corner near 1.4 kHz at ff_hot (F5), so at 1 kHz C_F3 couples less and fs_loop falls to 0.27 there.
-- The phase margin: 14 to 37 degrees on sky130A and 12 to 20 degrees on ihp-sg13g2 over the five corners of the chosen trials, against 55 degrees. The cascodes' source nodes (M9's 480 um drain and the pMOS cascode's source) and the wider output devices bring poles near the crossover. A resistor in series with C_C, tried on a copy of the chosen sky130A trial (an ideal resistor in the study copy; the build would use a kit resistor), gives at tt 30.2, 38.2, 48.8, 52.6 and 46.9 degrees for 2, 5, 10, 14 and 20 kohm (crossover 6.2 to 9.1 MHz); with 10 kohm 54.1, 55.9, 44.2 and 34.8 degrees at ss_hot, ff_hot, ss_cold and sf_cold. The compensation is derived in the next step, when the stage is drawn.
-- The DC loop: the cascodes raise its gain from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, as review case V2 foresaw (the sizing code reads 56.4 and 63.3 dB). With the elements of FG9/FG10 in place it crosses at 43 Hz at tt and 10.5 kHz at ff_hot on sky130A, where pm_cm falls to -9.8 degrees, and it takes 2.4 dB at tt and 5.2 dB at ff_hot from the gain at 1 kHz; on ihp-sg13g2 it crosses near 120 kHz and holds the gain at 1 kHz below 0 dB. A DC loop whose crossover stays under 30 Hz in both modes (revision R3) must come before this topology can meet the row.
+- sky130A, ff_hot: 48.8 dB held against 55 dB. M5 of this kit's pMOS cannot keep both its VSG below VDD less 0.2 V at sf_cold (B1) and above its saturation at ff_hot: over the corners its VSG at one current density spans more than that window (`sizing/sizes/budgets.md`, M5 diode's VSG over its saturation, -69 mV at ff_hot). Four attempts at the least corner: 41.0 dB (diode load, ff_hot), 21.6 dB (tracking at 1 um, sf_cold), 42.8 dB (tracking at 0.5 um and gm/ID 15, sf_cold) and 48.7 dB (the choice, ff_hot; 48.8 dB at the committed sizes). The row stays unmet with 48.8 dB as the best figure.
+- ihp-sg13g2, ff_hot: 56.0 dB held at the committed sizes against the aim of 58 dB, above the row's 55 dB. The element of FG3/FG4 has its corner near 1.4 kHz at ff_hot (F5), so at 1 kHz C_F3 couples less and fs_loop falls to 0.24 there.
+- The phase margin: 14 to 37 degrees on sky130A and 16 to 24 degrees on ihp-sg13g2 over the five corners of the trials at the committed sizes, against 55 degrees. The cascodes' source nodes (M9's 480 um drain and the pMOS cascode's source) and the wider output devices bring poles near the crossover. A resistor in series with C_C, tried on a copy of the chosen sky130A trial (an ideal resistor in the study copy; the build would use a kit resistor), gives at tt 30.2, 38.2, 48.8, 52.6 and 46.9 degrees for 2, 5, 10, 14 and 20 kohm (crossover 6.2 to 9.1 MHz); with 10 kohm 54.1, 55.9, 44.2 and 34.8 degrees at ss_hot, ff_hot, ss_cold and sf_cold. The compensation is derived in the next step, when the stage is drawn.
+- The DC loop: the cascodes raise its gain from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, as review case V2 foresaw (the sizing code reads 56.4 and 61.4 dB at the committed sizes). With the elements of FG9/FG10 in place it crosses at 43 Hz at tt and 10.5 kHz at ff_hot on sky130A, where pm_cm falls to -9.8 degrees, and it takes 2.4 dB at tt and 5.2 dB at ff_hot from the gain at 1 kHz; on ihp-sg13g2 it crosses near 120 kHz and holds the gain at 1 kHz below 0 dB. A DC loop whose crossover stays under 30 Hz in both modes (revision R3) must come before this topology can meet the row.
 - The offset and mc_yield rows were not run on the trials.
 
 ### The sizing code against the trials
@@ -186,14 +188,14 @@ loop_dm on the trials against the sizing code's figures for the same devices (`s
 | Bnp and C, held | ff_hot | 52.0 | 41.0 | 0.431 | 0.193 | 6.68 | 4.02 |
 | Bnp, C, tracking at 0.5 um and gm/ID 15, held | tt | 55.7 | 55.6 | 0.564 | 0.560 | | 6.07 |
 | Bnp, C, tracking at 0.5 um and gm/ID 15, held | ff_hot | 50.6 | 49.3 | 0.389 | 0.469 | | 5.74 |
-| **the choice, held** | tt | 57.4 | 59.2 | 0.641 | 0.692 | 7.52 | 6.24 |
-| **the choice, held** | ff_hot | 52.0 | 48.7 | 0.469 | 0.478 | 6.68 | 5.51 |
+| **the choice at the committed sizes, held** | tt | 57.5 | 59.3 | 0.641 | 0.692 | 7.52 | 6.26 |
+| **the choice at the committed sizes, held** | ff_hot | 52.1 | 48.8 | 0.469 | 0.481 | 6.69 | 5.55 |
 
-- On the chosen trial the code reads 1.8 dB low at tt and 3.3 dB high at ff_hot, outside the 1.5 dB asked, and its ratio 7 % low at tt (2 % at ff_hot). At tt the trial's op (the run deck of op with the devices' operating points printed, by hand) puts M1 at 5.6 uA and M5 at 2.96 uA, against the code's 6 and 3.3 uA: the tail mirror at its drain of 0.17 V copies 11.2 uA for 12, which the code does not model (it takes the bias network as ideal, `baytiler:study:bias_sizing`). With the trial's currents the ratio by hand is 0.711 against 0.692 from loop_dm. A tail current lowered by the mirror's gds/ID times the difference of its drain voltages was tried in the code and not kept: with the tail at the plan's 0.1 V (0.167 V in the trial) it gives 5.38 uA for M1 against 5.6, reads 60.8 dB at tt for the chosen trial (1.5 dB high) and 59.2 dB for the diode-load trial against 56.3 dB, so it traded one miss for another.
+- On the chosen trial the code reads 1.8 dB low at tt and 3.3 dB high at ff_hot, outside the 1.5 dB asked, and its ratio 7 % low at tt (2.5 % at ff_hot). At tt the trial's op (the run deck of op with the devices' operating points printed, by hand) puts M1 at 5.6 uA and M5 at 2.96 uA, against the code's 6 and 3.3 uA: the tail mirror at its drain of 0.17 V copies 11.2 uA for 12, which the code does not model (it takes the bias network as ideal, `baytiler:study:bias_sizing`). With the trial's currents the ratio by hand is 0.711 against 0.692 from loop_dm. A tail current lowered by the mirror's gds/ID times the difference of its drain voltages was tried in the code and not kept: with the tail at the plan's 0.1 V (0.167 V in the trial) it gives 5.38 uA for M1 against 5.6, reads 60.8 dB at tt for the chosen trial (1.5 dB high) and 59.2 dB for the diode-load trial against 56.3 dB, so it traded one miss for another.
 - At ff_hot M5 is out of saturation in every trial (a VSG of 65 mV in the diode-load trials on sky130A), and M3 beside it on VO1 is too: in the diode-load trial M3 carries 1.9 uA of its 3 uA and M5 3.8 uA (the ff_hot op printed by hand), and the ratio by hand from those devices is 0.20 against 0.19 from loop_dm. The code's tables stop at VDS = 0.1 V and do not follow a device below it, so the code flags the case by its saturation budget of M5 instead of reading its gain.
 - The first trials with the diode load and with the tracking load at gm/ID 15 agree within 0.1 dB and 1 % at tt; the earlier model's floor current under M5 (1 uA of M11/M12, which the schematic does not have) is gone.
 - The unity-gain frequency is a one-pole estimate with the output stage's share of C_C: 8 % high on the committed view at tt and 20 % to 24 % high on the cascoded trials, whose extra poles it leaves out.
-- On ihp-sg13g2 the code reads 66.3 dB at tt for the chosen trial's devices with no element corners, against 62.6 dB from loop_dm. For the Bnp and C trial it reads 67.9 dB with no element corners and 56.4 dB with the corners of FG1, FG3 and FG7 counted at 1 kHz (120 Hz, 882 Hz and 2.15 kHz at tt, FG9 held), against 61.6 dB; the trial lies between the two. The elements' conductances in the OTA are not those of the table that the code reads them from, which this step did not resolve.
+- On ihp-sg13g2 the code reads 64.2 dB at tt for the committed sizes with no element corners, against 61.4 dB from loop_dm. For the Bnp and C trial it reads 67.9 dB with no element corners and 56.4 dB with the corners of FG1, FG3 and FG7 counted at 1 kHz (120 Hz, 882 Hz and 2.15 kHz at tt, FG9 held), against 61.6 dB; the trial lies between the two. The elements' conductances in the OTA are not those of the table that the code reads them from, which this step did not resolve.
 
 ## The first stage's positive feedback
 

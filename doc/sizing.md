@@ -43,11 +43,11 @@ From `python3 sizing/ota.py` (`sizing/sizes/<kit>.toml`), for the topology of re
 | M3/M4 | 64/0.5 | 16 | 16/1 | 4 | 2.7 |
 | M5/M6 | 80/0.5 | 20 | 16/1 | 4 | 3.3 |
 | M7/M8 | 60/2 | 15 | 44/4 | 11 | 12 |
-| nMOS cascode | 28/1 | 7 | 20/1 | 5 | 12 |
-| its diode (VC7) | 0.7/4, k = 10 | 1 | 0.31/4, k = 16 | 1 | 0.75 |
+| nMOS cascode | 32/1 | 8 | 16/1 | 4 | 12 |
+| its diode (VC7) | 0.73/4, k = 11 | 1 | 0.33/4, k = 12 | 1 | 0.75 |
 | M9/M10 | 480/1 | 120 | 45/2 | 9 | 12 |
-| pMOS cascode | 300/0.5 | 75 | 60/1 | 15 | 12 |
-| its diode (VC9) | 12.5/2, k = 6 | 1 | 0.75/2, k = 10 | 1 | 0.75 |
+| pMOS cascode | 288/0.5 | 72 | 64/1 | 16 | 12 |
+| its diode (VC9) | 12/2, k = 6 | 1 | 0.8/2, k = 10 | 1 | 0.75 |
 | tail mirror | 10/2 | 5 | 8/2 | 4 | 12 |
 | pMOS mirror | 18/2 | 9 | 6/2 | 3 | I3 |
 | bulk-driven pair | 16/1 | 8 | 8/1 | 4 | 1.5 |
@@ -66,23 +66,23 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`), at the corner that dec
 | VSG5 + 0.2 V (B1) | at most VDD | **5 mV over** | sf_cold | 92 mV spare | ss_cold |
 | M1 drain-source with the tail at 0.1 V (B1) | at least 0.12 V | **0.095 V** | sf_cold | 0.193 V | ss_cold |
 | feed of the VB1 replica (S4) | at least 0.1 V | 0.114 V | fs_cold | 0.270 V | ss_cold |
-| gain, least corner (B2) | at least 58 dB | **52.0 dB** | ff_hot | 64.9 dB | ss_hot |
-| gain at 1 kHz with the elements, least corner | at least 58 dB | **51.9 dB** | ff_hot | **50.1 dB** | ss_cold |
+| gain, least corner (B2) | at least 58 dB | **52.1 dB** | ff_hot | 64.0 dB | ss_hot |
+| gain at 1 kHz with the elements, least corner | at least 58 dB | **52.0 dB** | ff_hot | **49.2 dB** | ss_cold |
 | M5's VSG over its saturation | at least 0 | **-69 mV** | ff_hot | 170 mV | ff_hot |
 | room of M9's gate node | at least 0.1 V | 0.126 V | sf_cold | 0.250 V | ss_cold |
-| output range below VCM | at least 0.05 V | 0.116 V | ss_hot | 0.053 V | ss_hot |
+| output range below VCM | at least 0.05 V | 0.113 V | ss_hot | 0.074 V | ss_hot |
 | output range above VCM | at least 0.05 V | 0.073 V | ss_hot | 0.069 V | ss_hot |
-| M7's drain-source over its saturation | at least 0 | 3 mV | fs_cold | 31 mV | ss_cold |
-| pMOS feed of the VC7 diode | at least 0.1 V | **0.070 V** | fs_cold | 0.256 V | ss_hot |
-| M9's drain-source over its saturation | at least 0 | 52 mV | sf_cold | 17 mV | ff_cold |
-| nMOS sink of the VC9 diode | at least 0.1 V | **0.035 V** | sf_cold | 0.155 V | ss_cold |
+| M7's drain-source over its saturation | at least 0 | 5 mV | fs_cold | 16 mV | ss_cold |
+| pMOS feed of the VC7 diode | at least 0.1 V | **0.073 V** | fs_cold | 0.263 V | ss_cold |
+| M9's drain-source over its saturation | at least 0 | 52 mV | sf_cold | 13 mV | ff_cold |
+| nMOS sink of the VC9 diode | at least 0.1 V | **0.033 V** | sf_cold | 0.162 V | ss_cold |
 | input offset sigma estimate (B4) | at most 3 mV | 1.50 mV | tt | 1.31 mV | tt |
 | DC output offset at 3 sigma (O1) | at most 0.2 V | 6.3 mV | ss_cold | 4.7 mV | ff_hot |
 | MIM area (B5) | at most 7,600 um2 | **20,459 um2** | drawn | **28,219 um2** | drawn |
 | QFG corner at 27 C | below 1 Hz | 0.22 Hz | ff | 0.075 Hz | ff |
 
 - The B1 headroom is checked at ss_cold, sf_cold and fs_cold. The skewed sections are named the other way round on the two kits (sky130A `sf` is a slow pMOS, ihp-sg13g2 `mos_sf` a fast one), so fs_cold is the slow-pMOS corner on ihp-sg13g2.
-- The gain limit is 58 dB at every corner, the row's 55 dB and 3 dB for the layout and the DC loop (revision R2). On sky130A it misses at ff_hot, where M5 leaves saturation (-69 mV); at L = 0.5 um no current density of this kit's pMOS keeps both M5's saturation at ff_hot and B1 at sf_cold, which misses by 5 mV. The headroom of the cascodes' diodes misses at the cold corners (VC7's feed at fs_cold, VC9's sink at sf_cold), where the pMOS needs 0.6 V and more (F7). On ihp-sg13g2 every headroom budget is met and the gain reads 64.9 dB at its least corner without the elements, but at 1 kHz with the elements' corners it falls to 50.1 dB: the elements of FG3, FG7 and FG9 there have corners of 0.8 to 3.5 kHz (F5).
+- The gain limit is 58 dB at every corner, the row's 55 dB and 3 dB for the layout and the DC loop (revision R2). On sky130A it misses at ff_hot, where M5 leaves saturation (-69 mV); at L = 0.5 um no current density of this kit's pMOS keeps both M5's saturation at ff_hot and B1 at sf_cold, which misses by 5 mV. The headroom of the cascodes' diodes misses at the cold corners (VC7's feed at fs_cold, VC9's sink at sf_cold), where the pMOS needs 0.6 V and more (F7). On ihp-sg13g2 every headroom budget is met and the gain reads 64.0 dB at its least corner without the elements, but at 1 kHz with the elements' corners it falls to 49.2 dB: the elements of FG3, FG7 and FG9 there have corners of 0.8 to 3.5 kHz (F5).
 - Against loop_dm on the trial schematics at tt on sky130A the code's gain agrees within 0.1 dB for the cascoded stage with the diode load, and reads 1.8 dB low for the chosen topology, whose tail mirror copies 11.2 uA for 12 in the trial; at ff_hot M5 and M3 are out of saturation and the code does not follow them (`doc/ota_schematic.md`, The sizing code against the trials).
 - The DC output offset assumes the diode return of M7/M8. Case S1 of the second review found that this return fights the CMFB on sky130A, and the servo that replaces it will set its own DC gain.
 - The area is the two drawn arrays (`doc/capacitors.md`); revision R2's larger C_G5/C_G9 add 48 units on each kit, which the drawn arrays do not hold yet.
@@ -91,14 +91,14 @@ Other figures of the same run:
 
 | figure | sky130A | ihp-sg13g2 |
 |---|---|---|
-| gain at tt | 57.4 dB | 66.3 dB |
-| gain at ff_hot | 52.0 dB | 68.5 dB |
+| gain at tt | 57.5 dB | 64.2 dB |
+| gain at ff_hot | 52.1 dB | 67.5 dB |
 | first-stage ratio at tt / ff_hot | 0.641 / 0.469 | 0.684 / 0.680 |
 | unity-gain frequency at tt | 7.5 MHz | 7.0 MHz |
 | C_G/C_T of M1, tt | 0.758 | 0.873 |
 | QFG corner at 85 C, ff | 15.5 Hz | 1.65 Hz |
 | output-stage corner at 85 C with 1 + gm7/gds (S3), ff | 401 Hz | 35 Hz |
-| DC loop's gain at tt (both modes) | 56.4 dB | 63.3 dB |
+| DC loop's gain at tt (both modes) | 56.4 dB | 61.4 dB |
 
 ## QFG bias elements
 
@@ -151,14 +151,14 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`).
 | sky130A | FG1 | pMOS, 10 um, N = 4, k = 8 | 3.56 pA | 1324 fF | 0.65 Hz | none |
 | sky130A | FG3 | pMOS, 20 um, N = 8, k = 8 | 3.56 pA | 287 fF | 1.36 Hz | headroom -0.338 V (sf_cold) |
 | sky130A | FG7 | pMOS, 10 um, N = 8, k = 8 | 3.56 pA | 464 fF | 0.92 Hz | none |
-| sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 11.7 kHz (ff_hot) |
+| sky130A | FG9 | pMOS, 20 um, N = 8, k = 8 | 3.55 pA | 798 fF | 0.49 Hz | headroom -0.376 V (sf_cold), DC loop crossover 11.8 kHz (ff_hot) |
 | ihp-sg13g2 | FG1 | pMOS, 10 um, N = 8, k = 1 | 180 pA | 1150 fF | 120 Hz | ff_hot corner 237 Hz |
 | ihp-sg13g2 | FG3 | nMOS, 20 um, N = 2, k = 8 | 722 pA | 297 fF | 877 Hz | ff_hot corner 1,397 Hz |
 | ihp-sg13g2 | FG7 | nMOS, 10 um, N = 2, k = 2 | 1.45 nA | 916 fF | 2.15 kHz | ff_hot corner 2,860 Hz |
-| ihp-sg13g2 | FG9 | nMOS, 20 um, N = 2, k = 1 | 1.44 nA | 1235 fF | 2.90 kHz | ff_hot corner 2,702 Hz, DC loop crossover 6.4 MHz (ff_cold) |
+| ihp-sg13g2 | FG9 | nMOS, 20 um, N = 2, k = 1 | 1.44 nA | 1235 fF | 2.90 kHz | ff_hot corner 2,702 Hz, DC loop crossover 5.8 MHz (ff_cold) |
 
 - On sky130A the plan allows FG3 and FG9 the pMOS kind alone. Their bias ends fall to 0.06 and 0.03 V at sf_cold, because the pMOS diodes need 0.7 V there (F7), so no pMOS replica has room at the cold end. Left free, the code took the nMOS kind for both. In the OTA the nMOS kind's drain junction leaked into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, and for FG9 the code's own figures put the DC loop's crossover at tt at 730 Hz with the nMOS kind against 50 Hz with the pMOS one. This kit's gates draw no current at -40 C, so a pMOS element without room still holds its gate, at a far lower conductance (`doc/ota_schematic.md`, The floating gates).
-- The DC loop crosses above 30 Hz with any element whose G holds the other budgets, because at ff and 85 C the units leak at zero VSG more than I_PR asks. With the cascodes of revision R2 its gain at tt is 56.4 dB on sky130A and 63.3 dB on ihp-sg13g2 (40 dB for the first cut), so the crossover moves up by the same factor (V2): 11.7 kHz at ff_hot on sky130A, against 10.5 kHz from loop_cm on the chosen trial. On ihp-sg13g2 the code's one-pole figure (6.4 MHz) lies above the loop's other poles, and loop_cm on the trial reads about 120 kHz. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
+- The DC loop crosses above 30 Hz with any element whose G holds the other budgets, because at ff and 85 C the units leak at zero VSG more than I_PR asks. With the cascodes of revision R2 its gain at tt is 56.4 dB on sky130A and 61.4 dB on ihp-sg13g2 (40 dB for the first cut), so the crossover moves up by the same factor (V2): 11.8 kHz at ff_hot on sky130A, against 10.5 kHz from loop_cm on a trial of the same output stage. On ihp-sg13g2 the code's one-pole figure (5.8 MHz) lies above the loop's other poles, and loop_cm on the trial reads about 120 kHz. Revision R3 and V1 ask a loop of lower transconductance, which the next steps size.
 - On ihp-sg13g2 the gate current of the thin-oxide QFG devices (2.2 pA/um2 for the nMOS at \|VGS\| = 0.5 V, tt, 27 C, five to six times more at ff, 85 C, up to 140 pA out of M9's gates in the OTA) asks conductances near 1e-8 S at ff_hot. The chain therefore ends at nanoamperes on this kit, and every gate meets its shift, at most 6.8 mV (FG9 at ff_hot), and its replica's room. Their corners at ff_hot then run from 237 Hz to 2.9 kHz (FG3 takes L = 20 um now that I3 is 2.7 uA; the drawn pr_m3 has 10 um units for the drawn 3.3 uA), and the DC loop crosses at hundreds of kHz. The least C_T at which the shift and a 100 Hz corner could both hold, if G stayed the same at every corner, is 1.5 pF for FG1 (1.15 drawn), 4.3 pF for FG3 (0.30), 22.5 pF for FG7 (0.92) and 32.4 pF for FG9 (1.24) (F5).
 - The first picks on ihp-sg13g2 hung every replica on a stage of 11 pA and left the gates 35 to 510 mV off their bias ends in the OTA, with the outputs near ground at five corners.
 

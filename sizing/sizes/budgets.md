@@ -12,10 +12,10 @@ I3/I1 = 0.45
 | m9 | pfet_01v8_lvt | 480 | 1 | 120 | 12 | 18 |
 | mirror_n | nfet_01v8_lvt | 10 | 2 | 5 | 12 | 12 |
 | m13 | pfet_01v8_lvt | 16 | 1 | 8 | 1.5 | 15 |
-| mc7 | nfet_01v8_lvt | 28 | 1 | 7 | 12 | 20 |
-| dc7 | nfet_01v8_lvt | 0.7 | 4 | 1 | 0.75 | 9.5 |
-| mc9 | pfet_01v8_lvt | 300 | 0.5 | 75 | 12 | 18 |
-| dc9 | pfet_01v8_lvt | 12.5 | 2 | 1 | 0.75 | 15.2 |
+| mc7 | nfet_01v8_lvt | 32 | 1 | 8 | 12 | 20 |
+| dc7 | nfet_01v8_lvt | 0.73 | 4 | 1 | 0.75 | 9.7 |
+| mc9 | pfet_01v8_lvt | 288 | 0.5 | 72 | 12 | 18 |
+| dc9 | pfet_01v8_lvt | 12 | 2 | 1 | 0.75 | 15.1 |
 | m3 | pfet_01v8_lvt | 64 | 0.5 | 16 | 2.7 | 18 |
 | mirror_p | pfet_01v8_lvt | 18 | 2 | 9 | 2.7 | 12 |
 
@@ -27,29 +27,29 @@ I3/I1 = 0.45
 | VSG5 + headroom against VDD | 0.005214 V | max 0 | -0.00521 | sf_cold | NOT MET |
 | M1 drain-source | 0.09479 V | min 0.12 | -0.0252 | sf_cold | NOT MET |
 | pMOS feed of the VB1 replica | 0.1138 V | min 0.1 | 0.0138 | fs_cold | met |
-| gain, least corner | 52.02 dB | min 58 | -5.98 | ff_hot | NOT MET |
+| gain, least corner | 52.12 dB | min 58 | -5.88 | ff_hot | NOT MET |
 | M5 diode's VSG over its saturation | -0.06861 V | min 0 | -0.0686 | ff_hot | NOT MET |
 | room of M9's gate node | 0.1261 V | min 0.1 | 0.0261 | sf_cold | met |
-| output range below VCM | 0.1164 V | min 0.05 | 0.0664 | ss_hot | met |
-| output range above VCM | 0.07287 V | min 0.05 | 0.0229 | ss_hot | met |
-| M7 drain-source over its saturation | 0.003475 V | min 0 | 0.00347 | fs_cold | met |
-| pMOS feed of the VC7 diode | 0.06987 V | min 0.1 | -0.0301 | fs_cold | NOT MET |
-| M9 drain-source over its saturation | 0.05189 V | min 0 | 0.0519 | sf_cold | met |
-| nMOS sink of the VC9 diode | 0.03497 V | min 0.1 | -0.065 | sf_cold | NOT MET |
+| output range below VCM | 0.1131 V | min 0.05 | 0.0631 | ss_hot | met |
+| output range above VCM | 0.07261 V | min 0.05 | 0.0226 | ss_hot | met |
+| M7 drain-source over its saturation | 0.00538 V | min 0 | 0.00538 | fs_cold | met |
+| pMOS feed of the VC7 diode | 0.07334 V | min 0.1 | -0.0267 | fs_cold | NOT MET |
+| M9 drain-source over its saturation | 0.05209 V | min 0 | 0.0521 | sf_cold | met |
+| nMOS sink of the VC9 diode | 0.03277 V | min 0.1 | -0.0672 | sf_cold | NOT MET |
 | input offset sigma estimate | 1.5 mV | max 3 | 1.5 | tt | met |
 | DC output offset at 3 sigma | 0.006257 V | max 0.2 | 0.194 | ss_cold | met |
 | MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.2249 Hz | max 1 | 0.775 | ff, r = 5.36e+11 ohm | met |
-| gain at 1 kHz with the elements, least corner | 51.92 dB | min 58 | -6.08 | ff_hot | NOT MET |
+| gain at 1 kHz with the elements, least corner | 52.01 dB | min 58 | -5.99 | ff_hot | NOT MET |
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 57.43 dB | tt |
+| gain at tt | 57.52 dB | tt |
 | first-stage ratio at tt | 0.6412  | tt |
-| unity-gain frequency at tt | 7.515 MHz | tt |
-| gain at ff_hot | 52.02 dB | ff_hot |
+| unity-gain frequency at tt | 7.517 MHz | tt |
+| gain at ff_hot | 52.12 dB | ff_hot |
 | first-stage ratio at ff_hot | 0.469  | ff_hot |
-| unity-gain frequency at ff_hot | 6.683 MHz | ff_hot |
+| unity-gain frequency at ff_hot | 6.685 MHz | ff_hot |
 | QFG attenuation C_G/C_T of M1 | 0.7579  | tt |
 | C_T of M1's floating gate | 1319 fF | tt |
 | QFG high-pass corner at 85 C | 15.47 Hz | ff, r = 7.8e+09 ohm |
@@ -59,13 +59,13 @@ Output stage, with M9 at the first gm/ID step whose gate node keeps its room:
 
 | corner | gain (dB) | first-stage ratio | VDS of M7 (V) | VC7 (V) | VSD of M9 (V) | VC9 (V) | VSG of M9 (V) | output range (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 57.4 | 0.641 | 0.121 | 0.639 | 0.185 | 0.350 | 0.333 | 0.224 to 0.504 |
-| ss_cold | 57.0 | 0.665 | 0.096 | 0.686 | 0.151 | 0.091 | 0.576 | 0.185 to 0.510 |
-| ss_hot | 55.1 | 0.625 | 0.140 | 0.650 | 0.184 | 0.324 | 0.312 | 0.264 to 0.453 |
-| ff_hot | 52.0 | 0.469 | 0.139 | 0.595 | 0.217 | 0.586 | 0.116 | 0.263 to 0.500 |
-| ff_cold | 59.5 | 0.663 | 0.097 | 0.634 | 0.181 | 0.352 | 0.383 | 0.184 to 0.558 |
-| sf_cold | 55.8 | 0.646 | 0.100 | 0.629 | 0.149 | 0.035 | 0.634 | 0.188 to 0.514 |
-| fs_cold | 58.5 | 0.650 | 0.092 | 0.690 | 0.183 | 0.332 | 0.319 | 0.180 to 0.476 |
+| tt | 57.5 | 0.641 | 0.123 | 0.635 | 0.186 | 0.347 | 0.333 | 0.227 to 0.503 |
+| ss_cold | 57.0 | 0.665 | 0.098 | 0.682 | 0.151 | 0.088 | 0.576 | 0.185 to 0.510 |
+| ss_hot | 55.2 | 0.625 | 0.143 | 0.646 | 0.184 | 0.321 | 0.312 | 0.267 to 0.453 |
+| ff_hot | 52.1 | 0.469 | 0.142 | 0.590 | 0.217 | 0.583 | 0.116 | 0.266 to 0.499 |
+| ff_cold | 59.5 | 0.663 | 0.099 | 0.630 | 0.182 | 0.350 | 0.383 | 0.184 to 0.558 |
+| sf_cold | 55.9 | 0.646 | 0.102 | 0.626 | 0.149 | 0.033 | 0.634 | 0.188 to 0.513 |
+| fs_cold | 58.5 | 0.650 | 0.094 | 0.687 | 0.183 | 0.330 | 0.319 | 0.180 to 0.476 |
 
 | M9 gm/ID tried | W (um) | least room of its gate node | where | enough |
 |---|---|---|---|---|
@@ -100,12 +100,12 @@ Gain at 1 kHz with the elements' high-pass corners:
 
 | corner | gain (dB) | first-stage ratio | corners of FG1, FG3, FG7, FG9 (Hz) |
 |---|---|---|---|
-| tt | 57.4 | 0.641 | 0.645, 1.36, 0.924, 0.486 |
+| tt | 57.5 | 0.641 | 0.645, 1.36, 0.924, 0.486 |
 | ss_cold | 57.0 | 0.665 | 0.493, 1.31, 0.698, 0.47 |
-| ss_hot | 55.1 | 0.625 | 1.49, 4.62, 3.56, 1.67 |
-| ff_hot | 51.9 | 0.468 | 67, 75, 98, 27.1 |
+| ss_hot | 55.2 | 0.625 | 1.49, 4.62, 3.56, 1.67 |
+| ff_hot | 52.0 | 0.468 | 67, 75, 98, 27.1 |
 | ff_cold | 59.5 | 0.663 | 0.647, 1.59, 0.918, 0.563 |
-| sf_cold | 55.8 | 0.646 | 0.569, 1.49, 0.805, 0.533 |
+| sf_cold | 55.9 | 0.646 | 0.569, 1.49, 0.805, 0.533 |
 | fs_cold | 58.5 | 0.650 | 0.625, 1.46, 0.885, 0.519 |
 
 ### QFG bias elements
@@ -191,12 +191,12 @@ The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.350 | 3.55e-12 | 2.44e-12 | 798 | 0.328 | 0.000 | 0.486 | 0.278 | 319 / 319 |
-| ss_cold | 0.087 | 3.15e-12 | 2.31e-12 | 782 | 0.338 | 0.000 | 0.47 | -0.259 | 331 / 331 |
-| ss_hot | 0.321 | 4.21e-12 | 8.43e-12 | 806 | 0.0956 | 0.000 | 1.67 | 0.278 | 957 / 957 |
-| ff_hot | 0.592 | 4.83e-12 | 1.38e-10 | 813 | 0.00587 | 0.000 | 27.1 | 0.592 | 1.17e+04 / 1.17e+04 |
+| tt | 0.350 | 3.55e-12 | 2.44e-12 | 798 | 0.328 | 0.000 | 0.486 | 0.278 | 322 / 322 |
+| ss_cold | 0.087 | 3.15e-12 | 2.31e-12 | 782 | 0.338 | 0.000 | 0.47 | -0.259 | 332 / 332 |
+| ss_hot | 0.321 | 4.21e-12 | 8.43e-12 | 806 | 0.0956 | 0.000 | 1.67 | 0.278 | 966 / 966 |
+| ff_hot | 0.592 | 4.83e-12 | 1.38e-10 | 813 | 0.00587 | 0.000 | 27.1 | 0.592 | 1.18e+04 / 1.18e+04 |
 | ff_cold | 0.355 | 3.61e-12 | 2.8e-12 | 792 | 0.283 | 0.000 | 0.563 | 0.204 | 419 / 419 |
-| sf_cold | 0.031 | 3.46e-12 | 2.6e-12 | 775 | 0.298 | 0.000 | 0.533 | -0.376 | 383 / 383 |
+| sf_cold | 0.031 | 3.46e-12 | 2.6e-12 | 775 | 0.298 | 0.000 | 0.533 | -0.376 | 384 / 384 |
 | fs_cold | 0.336 | 3.33e-12 | 2.61e-12 | 801 | 0.307 | 0.000 | 0.519 | 0.252 | 329 / 329 |
 
 | budget | value | limit | margin | where | |
@@ -205,13 +205,13 @@ The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
 | gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
 | high-pass corner at ff_hot | 27.1 Hz | max 100 | 72.9 | ff_hot | met |
 | replica headroom | -0.3763 V | min 0.08 | -0.456 | sf_cold | NOT MET |
-| DC loop crossover, common mode | 1.168e+04 Hz | max 30 | -1.16e+04 | ff_hot | NOT MET |
-| DC loop crossover, differential mode | 1.168e+04 Hz | max 30 | -1.16e+04 | ff_hot | NOT MET |
+| DC loop crossover, common mode | 1.179e+04 Hz | max 30 | -1.18e+04 | ff_hot | NOT MET |
+| DC loop crossover, differential mode | 1.179e+04 Hz | max 30 | -1.18e+04 | ff_hot | NOT MET |
 
 | DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| common mode | 56.4 | 57.0 | 55.2 | 52.7 | 57.4 | 57.1 | 56.0 |
-| differential mode | 56.4 | 57.0 | 55.2 | 52.7 | 57.4 | 57.1 | 56.0 |
+| common mode | 56.4 | 57.0 | 55.3 | 52.8 | 57.4 | 57.2 | 56.0 |
+| differential mode | 56.4 | 57.0 | 55.3 | 52.8 | 57.4 | 57.2 | 56.0 |
 
 ## ihp-sg13g2
 
@@ -225,10 +225,10 @@ I3/I1 = 0.45
 | m9 | sg13_lv_pmos | 45 | 2 | 9 | 12 | 15 |
 | mirror_n | sg13_lv_nmos | 8 | 2 | 4 | 12 | 12 |
 | m13 | sg13_lv_pmos | 8 | 1 | 4 | 1.5 | 20 |
-| mc7 | sg13_lv_nmos | 20 | 1 | 5 | 12 | 20 |
-| dc7 | sg13_lv_nmos | 0.31 | 4 | 1 | 0.75 | 7.9 |
-| mc9 | sg13_lv_pmos | 60 | 1 | 15 | 12 | 20 |
-| dc9 | sg13_lv_pmos | 0.75 | 2 | 1 | 0.75 | 8.9 |
+| mc7 | sg13_lv_nmos | 16 | 1 | 4 | 12 | 20 |
+| dc7 | sg13_lv_nmos | 0.33 | 4 | 1 | 0.75 | 8.1 |
+| mc9 | sg13_lv_pmos | 64 | 1 | 16 | 12 | 20 |
+| dc9 | sg13_lv_pmos | 0.8 | 2 | 1 | 0.75 | 9.1 |
 | m3 | sg13_lv_pmos | 16 | 1 | 4 | 2.7 | 17 |
 | mirror_p | sg13_lv_pmos | 6 | 2 | 3 | 2.7 | 12 |
 
@@ -240,29 +240,29 @@ I3/I1 = 0.45
 | VSG5 + headroom against VDD | -0.09246 V | max 0 | 0.0925 | ss_cold | met |
 | M1 drain-source | 0.1925 V | min 0.12 | 0.0725 | ss_cold | met |
 | pMOS feed of the VB1 replica | 0.27 V | min 0.1 | 0.17 | ss_cold | met |
-| gain, least corner | 64.85 dB | min 58 | 6.85 | ss_hot | met |
+| gain, least corner | 63.95 dB | min 58 | 5.95 | ss_hot | met |
 | M5 diode's VSG over its saturation | 0.1703 V | min 0 | 0.17 | ff_hot | met |
-| room of M9's gate node | 0.2499 V | min 0.1 | 0.15 | ss_cold | met |
-| output range below VCM | 0.05269 V | min 0.05 | 0.00269 | ss_hot | met |
-| output range above VCM | 0.06883 V | min 0.05 | 0.0188 | ss_hot | met |
-| M7 drain-source over its saturation | 0.03071 V | min 0 | 0.0307 | ss_cold | met |
-| pMOS feed of the VC7 diode | 0.2559 V | min 0.1 | 0.156 | ss_hot | met |
-| M9 drain-source over its saturation | 0.01657 V | min 0 | 0.0166 | ff_cold | met |
-| nMOS sink of the VC9 diode | 0.155 V | min 0.1 | 0.055 | ss_cold | met |
+| room of M9's gate node | 0.2498 V | min 0.1 | 0.15 | ss_cold | met |
+| output range below VCM | 0.07425 V | min 0.05 | 0.0243 | ss_hot | met |
+| output range above VCM | 0.07324 V | min 0.05 | 0.0232 | ss_hot | met |
+| M7 drain-source over its saturation | 0.01563 V | min 0 | 0.0156 | ss_cold | met |
+| pMOS feed of the VC7 diode | 0.2627 V | min 0.1 | 0.163 | ss_cold | met |
+| M9 drain-source over its saturation | 0.01328 V | min 0 | 0.0133 | ff_cold | met |
+| nMOS sink of the VC9 diode | 0.1615 V | min 0.1 | 0.0615 | ss_cold | met |
 | input offset sigma estimate | 1.306 mV | max 3 | 1.69 | tt | met |
 | DC output offset at 3 sigma | 0.004724 V | max 0.2 | 0.195 | ff_hot | met |
 | MIM area | 2.822e+04 um2 | max 7600 | -2.06e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.07508 Hz | max 1 | 0.925 | ff, r = 1.85e+12 ohm | met |
-| gain at 1 kHz with the elements, least corner | 50.06 dB | min 58 | -7.94 | ss_cold | NOT MET |
+| gain at 1 kHz with the elements, least corner | 49.16 dB | min 58 | -8.84 | ss_cold | NOT MET |
 
 | figure | value | where |
 |---|---|---|
-| gain at tt | 66.27 dB | tt |
+| gain at tt | 64.19 dB | tt |
 | first-stage ratio at tt | 0.6839  | tt |
-| unity-gain frequency at tt | 7.04 MHz | tt |
-| gain at ff_hot | 68.53 dB | ff_hot |
+| unity-gain frequency at tt | 7.02 MHz | tt |
+| gain at ff_hot | 67.46 dB | ff_hot |
 | first-stage ratio at ff_hot | 0.6798  | ff_hot |
-| unity-gain frequency at ff_hot | 6.096 MHz | ff_hot |
+| unity-gain frequency at ff_hot | 6.083 MHz | ff_hot |
 | QFG attenuation C_G/C_T of M1 | 0.8726  | tt |
 | C_T of M1's floating gate | 1146 fF | tt |
 | QFG high-pass corner at 85 C | 1.649 Hz | ff, r = 8.42e+10 ohm |
@@ -272,13 +272,13 @@ Output stage, with M9 at the first gm/ID step whose gate node keeps its room:
 
 | corner | gain (dB) | first-stage ratio | VDS of M7 (V) | VC7 (V) | VSD of M9 (V) | VC9 (V) | VSG of M9 (V) | output range (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 66.3 | 0.684 | 0.171 | 0.458 | 0.162 | 0.253 | 0.437 | 0.275 to 0.534 |
-| ss_cold | 65.9 | 0.678 | 0.125 | 0.504 | 0.138 | 0.155 | 0.510 | 0.205 to 0.540 |
-| ss_hot | 64.9 | 0.678 | 0.204 | 0.504 | 0.188 | 0.176 | 0.456 | 0.327 to 0.449 |
-| ff_hot | 68.5 | 0.680 | 0.217 | 0.414 | 0.183 | 0.365 | 0.351 | 0.340 to 0.534 |
-| ff_cold | 68.2 | 0.684 | 0.137 | 0.416 | 0.135 | 0.338 | 0.409 | 0.217 to 0.623 |
-| sf_cold | 66.4 | 0.678 | 0.130 | 0.482 | 0.137 | 0.230 | 0.435 | 0.210 to 0.540 |
-| fs_cold | 67.2 | 0.682 | 0.135 | 0.437 | 0.139 | 0.179 | 0.486 | 0.215 to 0.538 |
+| tt | 64.2 | 0.684 | 0.153 | 0.450 | 0.158 | 0.260 | 0.437 | 0.257 to 0.538 |
+| ss_cold | 65.0 | 0.678 | 0.110 | 0.497 | 0.134 | 0.162 | 0.510 | 0.195 to 0.545 |
+| ss_hot | 63.9 | 0.678 | 0.182 | 0.495 | 0.183 | 0.184 | 0.456 | 0.306 to 0.453 |
+| ff_hot | 67.5 | 0.680 | 0.194 | 0.404 | 0.178 | 0.373 | 0.351 | 0.318 to 0.538 |
+| ff_cold | 67.3 | 0.684 | 0.122 | 0.409 | 0.132 | 0.344 | 0.409 | 0.206 to 0.628 |
+| sf_cold | 65.4 | 0.678 | 0.114 | 0.476 | 0.133 | 0.236 | 0.436 | 0.199 to 0.545 |
+| fs_cold | 66.2 | 0.682 | 0.119 | 0.431 | 0.135 | 0.185 | 0.486 | 0.203 to 0.544 |
 
 | M9 gm/ID tried | W (um) | least room of its gate node | where | enough |
 |---|---|---|---|---|
@@ -307,13 +307,13 @@ Gain at 1 kHz with the elements' high-pass corners:
 
 | corner | gain (dB) | first-stage ratio | corners of FG1, FG3, FG7, FG9 (Hz) |
 |---|---|---|---|
-| tt | 51.7 | 0.530 | 120, 877, 2.15e+03, 2.9e+03 |
-| ss_cold | 50.1 | 0.498 | 140, 1e+03, 2.41e+03, 3.34e+03 |
-| ss_hot | 51.6 | 0.537 | 107, 821, 1.88e+03, 2.54e+03 |
-| ff_hot | 51.6 | 0.426 | 237, 1.4e+03, 2.86e+03, 2.7e+03 |
-| ff_cold | 51.7 | 0.493 | 152, 1.05e+03, 2.59e+03, 3.46e+03 |
-| sf_cold | 50.5 | 0.498 | 144, 1e+03, 2.45e+03, 3.32e+03 |
-| fs_cold | 50.7 | 0.490 | 148, 1.05e+03, 2.54e+03, 3.51e+03 |
+| tt | 49.6 | 0.530 | 120, 877, 2.15e+03, 2.9e+03 |
+| ss_cold | 49.2 | 0.498 | 140, 1e+03, 2.41e+03, 3.34e+03 |
+| ss_hot | 50.7 | 0.537 | 107, 821, 1.88e+03, 2.54e+03 |
+| ff_hot | 50.5 | 0.426 | 237, 1.4e+03, 2.86e+03, 2.7e+03 |
+| ff_cold | 50.8 | 0.493 | 152, 1.05e+03, 2.59e+03, 3.46e+03 |
+| sf_cold | 49.5 | 0.498 | 144, 1e+03, 2.45e+03, 3.32e+03 |
+| fs_cold | 49.7 | 0.490 | 148, 1.05e+03, 2.54e+03, 3.51e+03 |
 
 ### QFG bias elements
 
@@ -401,13 +401,13 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: g
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.367 | 1.44e-09 | 2.25e-08 | 1235 | 5.49e-05 | 2.508 | 2.9e+03 | 0.249 | 4.26e+06 / 4.26e+06 |
-| ss_cold | 0.254 | 1.39e-09 | 2.62e-08 | 1246 | 4.76e-05 | 0.839 | 3.34e+03 | 0.234 | 5.11e+06 / 5.11e+06 |
-| ss_hot | 0.308 | 1.44e-09 | 1.93e-08 | 1206 | 6.26e-05 | 1.375 | 2.54e+03 | 0.281 | 3.17e+06 / 3.17e+06 |
-| ff_hot | 0.492 | 1.47e-09 | 2.09e-08 | 1231 | 5.89e-05 | 6.817 | 2.7e+03 | 0.246 | 4.23e+06 / 4.23e+06 |
-| ff_cold | 0.436 | 1.43e-09 | 2.78e-08 | 1278 | 4.6e-05 | 2.783 | 3.46e+03 | 0.206 | 6.43e+06 / 6.43e+06 |
-| sf_cold | 0.328 | 1.4e-09 | 2.65e-08 | 1268 | 4.79e-05 | 2.308 | 3.32e+03 | 0.175 | 5.19e+06 / 5.19e+06 |
-| fs_cold | 0.277 | 1.42e-09 | 2.76e-08 | 1252 | 4.54e-05 | 1.159 | 3.51e+03 | 0.278 | 6.2e+06 / 6.2e+06 |
+| tt | 0.367 | 1.44e-09 | 2.25e-08 | 1235 | 5.49e-05 | 2.508 | 2.9e+03 | 0.249 | 3.4e+06 / 3.4e+06 |
+| ss_cold | 0.254 | 1.39e-09 | 2.62e-08 | 1246 | 4.76e-05 | 0.839 | 3.34e+03 | 0.234 | 4.64e+06 / 4.64e+06 |
+| ss_hot | 0.308 | 1.44e-09 | 1.93e-08 | 1206 | 6.26e-05 | 1.375 | 2.54e+03 | 0.281 | 2.91e+06 / 2.91e+06 |
+| ff_hot | 0.492 | 1.47e-09 | 2.09e-08 | 1231 | 5.89e-05 | 6.817 | 2.7e+03 | 0.246 | 3.78e+06 / 3.78e+06 |
+| ff_cold | 0.436 | 1.43e-09 | 2.78e-08 | 1278 | 4.6e-05 | 2.783 | 3.46e+03 | 0.206 | 5.84e+06 / 5.84e+06 |
+| sf_cold | 0.328 | 1.4e-09 | 2.65e-08 | 1268 | 4.79e-05 | 2.308 | 3.32e+03 | 0.175 | 4.67e+06 / 4.67e+06 |
+| fs_cold | 0.277 | 1.42e-09 | 2.76e-08 | 1252 | 4.54e-05 | 1.159 | 3.51e+03 | 0.278 | 5.59e+06 / 5.59e+06 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
@@ -415,12 +415,12 @@ The corner at tt stays above 1 Hz: every candidate with a lower corner misses: g
 | gate shift by its own currents | 6.817 mV | max 7 | 0.183 | ff_hot | met |
 | high-pass corner at ff_hot | 2702 Hz | max 100 | -2.6e+03 | ff_hot | NOT MET |
 | replica headroom | 0.1748 V | min 0.08 | 0.0948 | sf_cold | met |
-| DC loop crossover, common mode | 6.43e+06 Hz | max 30 | -6.43e+06 | ff_cold | NOT MET |
-| DC loop crossover, differential mode | 6.43e+06 Hz | max 30 | -6.43e+06 | ff_cold | NOT MET |
+| DC loop crossover, common mode | 5.837e+06 Hz | max 30 | -5.84e+06 | ff_cold | NOT MET |
+| DC loop crossover, differential mode | 5.837e+06 Hz | max 30 | -5.84e+06 | ff_cold | NOT MET |
 
 The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (94 of 94), DC loop crossover, common mode (94 of 94), DC loop crossover, differential mode (94 of 94), high-pass corner at ff_hot (85 of 94), replica headroom (48 of 94).
 
 | DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| common mode | 63.3 | 63.7 | 61.9 | 63.9 | 65.4 | 63.9 | 64.9 |
-| differential mode | 63.3 | 63.7 | 61.9 | 63.9 | 65.4 | 63.9 | 64.9 |
+| common mode | 61.4 | 62.9 | 61.2 | 62.9 | 64.5 | 63.0 | 64.0 |
+| differential mode | 61.4 | 62.9 | 61.2 | 62.9 | 64.5 | 63.0 | 64.0 |
