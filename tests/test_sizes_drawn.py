@@ -48,6 +48,19 @@ def test_drawn_cell_follows_the_sizes(kit, name, role):
         assert sizes["w"] == pytest.approx(sizes["units"] * role["unit_w"])
 
 
+# The diodes that set the cascodes' gates are drawn at the sizing code's W and L (dc7, dc9), in
+# units of one width.
+@pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
+@pytest.mark.parametrize("role, cell", [("dc7", "diode_vc7"), ("dc9", "diode_vc9")])
+def test_cascode_diodes_follow_the_sizes(kit, role, cell):
+    with open(ROOT / "sizing" / "sizes" / f"{kit}.toml", "rb") as handle:
+        sizes = tomllib.load(handle)[role]
+    description = read_description(ROOT / "cells" / kit / f"{cell}.toml")
+    assert description.device.name == sizes["device"]
+    assert description.l == round(sizes["l"] * 1000)
+    assert sum(description.unit_counts().values()) * description.w == round(sizes["w"] * 1000)
+
+
 # The bias elements and their chain are typed out from the sizes by cells/make_bias_cells.py. The
 # element of FG3/FG4 on ihp-sg13g2 is drawn for I3 = 3.3 uA, the drawn first stage's; the sizing
 # code now takes I3 = 2.7 uA and a longer element (L = 20 um), which is drawn with the rest of

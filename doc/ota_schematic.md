@@ -308,7 +308,7 @@ Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, f
 ## Not built or not run
 
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
-- The topology of revision R2 on the drawn block (cascodes, their diodes, C_G5/C_G9 of 900 and 1200 fF, the tracking load, M9 of 480/1 um on sky130A) and its compensation. The committed view is still the first cut's, so every figure above the section The gain topology of revision R2 is the first cut's.
+- The topology of revision R2 in the block (cascodes, their diodes and feeds, C_G5/C_G9 of 900 and 1200 fF, the tracking load, M9 of 480/1 um on sky130A) and its compensation. The cascode pairs casc_n and casc_p and the diodes diode_vc7 and diode_vc9 are drawn on both kits at the committed sizes, with DRC, LVS, pex and rebuilt passing (`signoff run ... --only drawn,rebuilt` on both configurations) and our centroid, ring and wide-metal checks; the sky130A casc_p first had four rows and broke Magic's LU.3, and has two. The committed view is still the first cut's, so every figure above the section The gain topology of revision R2 is the first cut's.
 - The sizing code's first stage in the bias network's real currents (the tail mirror copies 11.2 uA for 12 at tt in the chosen trial), and below VDS = 0.1 V, where M5 and M3 sit at ff_hot.
 - The sizing code does not size the DC loop (cm_pair, cm_n, rep_m9) or count its gain and mismatch; its cells follow the first cut's ratios by hand.
 - A DC loop that crosses below 30 Hz. Through the elements it crosses at 109 Hz at tt and 2.45 kHz at ff_hot, where it costs 4.7 dB of gain at 1 kHz against the second pass.

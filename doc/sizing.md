@@ -35,7 +35,7 @@ The tables were checked by hand at one point (`sizing/gmid/README.md`). For the 
 
 ## Sizes
 
-From `python3 sizing/ota.py` (`sizing/sizes/<kit>.toml`), for the topology of revision R2 (`doc/ota_schematic.md`, The gain topology of revision R2). The drawn block is still the first cut's: the input, cross, load and bulk-driven pairs follow the sizes and the mirrors their unit, which `tests/test_sizes_drawn.py` holds, except the first-stage cells that R2 changes (M3 and M5 on sky130A, M5 on ihp-sg13g2), the larger C_G5/C_G9 and the ihp-sg13g2 element of FG3, which stand there as listed misses until the next step draws them.
+From `python3 sizing/ota.py` (`sizing/sizes/<kit>.toml`), for the topology of revision R2 (`doc/ota_schematic.md`, The gain topology of revision R2). The drawn block is still the first cut's: the input, cross, load and bulk-driven pairs follow the sizes and the mirrors their unit, which `tests/test_sizes_drawn.py` holds, except the first-stage cells that R2 changes (M3 and M5 on sky130A, M5 on ihp-sg13g2), the larger C_G5/C_G9 and the ihp-sg13g2 element of FG3, which stand there as listed misses until the next step draws them. The new cells of the cascodes (casc_n, casc_p) and their diodes (diode_vc7, diode_vc9) are drawn and follow the sizes, which the same tests hold, but are not in the block yet.
 
 | role | sky130A W/L (um) | units | ihp-sg13g2 W/L (um) | units | I (uA) |
 |---|---|---|---|---|---|
