@@ -218,6 +218,23 @@ The fault of this step doubles C_F1/C_F2. Run on a copy of the first cut's schem
 
 The ratio rises past the sizing code's bound of 0.7 at tt and ss_hot, but no locked row reads that bound: fs_loop gates only mc_yield's pass, at 1, and gain_dm already fails as drawn. The fault therefore stays in `signoff/pending` with these figures rather than as a `[[fault]]` entry whose row would fail with or without it.
 
+For revision R2 the fault was run again on copies of the two trials at the committed sizes (FG9/FG10 held), with the C_F units of cap_input repeated (`signoff sim ... loop_dm` on each copy, by a study script; not committed). Figures as drawn in brackets:
+
+| kit | corner | fs_loop | gain_db | ugf (MHz) | pm (deg) |
+|---|---|---|---|---|---|
+| sky130A | tt | 0.829 (0.692) | 63.6 (59.3) | 6.08 (6.26) | 23.6 (24.7) |
+| sky130A | ss_hot | 0.823 (0.691) | 62.2 (58.1) | 5.15 (5.31) | 28.4 (28.8) |
+| sky130A | ff_hot | 0.584 (0.481) | 50.1 (48.8) | 5.41 (5.55) | 36.6 (37.1) |
+| sky130A | ss_cold | 0.817 (0.676) | 63.5 (59.2) | 5.68 (5.84) | 15.6 (17.6) |
+| sky130A | sf_cold | 0.723 (0.592) | 58.0 (55.2) | 5.09 (5.19) | 10.9 (14.4) |
+| ihp-sg13g2 | tt | 0.603 (0.475) | 62.4 (61.4) | 6.09 (6.31) | 19.5 (20.5) |
+| ihp-sg13g2 | ss_hot | 0.632 (0.509) | 60.9 (59.9) | 5.00 (5.19) | 23.6 (24.2) |
+| ihp-sg13g2 | ff_hot | 0.364 (0.244) | 56.6 (56.0) | 5.77 (5.97) | 21.3 (22.3) |
+| ihp-sg13g2 | ss_cold | 0.645 (0.513) | 65.7 (64.6) | 6.54 (6.79) | 15.1 (16.4) |
+| ihp-sg13g2 | sf_cold | 0.596 (0.465) | 64.1 (63.1) | 6.88 (7.13) | 16.0 (17.4) |
+
+The sizing code reads the ratio 0.641 to 0.767 at tt on sky130A and 0.684 to 0.803 on ihp-sg13g2, over the plan's 0.7 at every corner of ihp-sg13g2 and at every corner but ff_hot (0.563) of sky130A (`python3 sizing/ota.py` on a copy of the plan with c_f1 doubled, at the committed sizes). Again no locked row fails on the fault alone: fs_loop stays below 1, and gain_dm and pm_dm fail as drawn. It stays in `signoff/pending` with these figures.
+
 ## The DC loop
 
 The outputs have no DC path from the floating gates, so the DC loop alone sets them. The first cut copied each output half's current into a diode-connected replica of M9 above a floor from bias_n. A diode has a low resistance, so the loop gain was the bulk pair's small transconductance times that resistance: 2.9 dB at tt, below 0 dB at ff_hot. The loop balanced where the pair's halves carried whatever current the floors and mirrors asked for, and with the weak body effect each 1 % of current took about 3.4 mV between the wells.
