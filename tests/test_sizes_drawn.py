@@ -21,7 +21,7 @@ def roles_with_cells():
 
 # The first-stage load of revision R2 tracks M3 (M5 of M3's unit and length at M3's
 # density), and the sizing code's first stage now has no floor current under M5, which
-# moves I3/I1 from 0.5 to 0.45. Those cells are redrawn with the rest of R2 in the next
+# moves I3/I1 to 0.45 (0.5 and 0.55 drawn). Those cells are redrawn with the rest of R2 in the next
 # step; until then these cases are listed misses (signoff/pending, cell:qfg_ota).
 NOT_REDRAWN = {("sky130A", "m3"), ("sky130A", "m5"), ("ihp-sg13g2", "m5")}
 
