@@ -22,7 +22,7 @@ def roles_with_cells():
 # The first-stage load of revision R2 tracks M3 (M5 of M3's unit and length at M3's
 # density), and the sizing code's first stage now has no floor current under M5, which
 # moves I3/I1 to 0.45 (0.5 and 0.55 drawn). Those cells are redrawn with the rest of R2 in the next
-# step; until then these cases are listed misses (signoff/pending, cell:qfg_ota).
+# step; until then these cases are listed misses (signoff/pending, baytiler:test:sizes_drawn).
 NOT_REDRAWN = {("sky130A", "m3"), ("sky130A", "m5"), ("ihp-sg13g2", "m5")}
 
 
@@ -94,7 +94,7 @@ def test_bias_cells_are_what_the_generator_writes(typed, committed):
 # The plan's capacitors are those drawn in the block, within 1 % (the ihp-sg13g2 unit is 50.1 fF). A
 # kit's own capacitors stand in for the plan's. C_G5/C_G6 and C_G9/C_G10 of revision R2 (900 and
 # 1200 fF on both kits) are not drawn yet: the block is built for them in the next step, and until
-# then those four cases are listed misses (signoff/pending, cell:qfg_ota).
+# then those four cases are listed misses (signoff/pending, baytiler:test:sizes_drawn).
 BETWEEN = {"c_g": ("FG1", "INP"), "c_f1": ("FG1", "VO2"), "c_f3": ("FG3", "VO2"), "c_g5": ("FG7", "VO1"),
            "c_g9": ("FG9", "VO1"), "c_c": ("VO1", "OUTP")}
 NOT_DRAWN = pytest.mark.xfail(strict=True, reason="revision R2's coupling capacitors are not drawn yet")
