@@ -351,3 +351,16 @@ def test_gain_at_1khz_budget_takes_the_least_corner_in_either_order(plan, tables
     assert budget.where == "ff_hot"
     assert budget.value < sizer.gain_db(roles, share * sizer.i1, "ff_hot")
     assert len(lines) == 4 + len(order)
+
+
+@pytest.mark.parametrize("past, passes", [(1e-6, False), (-1e-6, True)])
+def test_gain_at_1khz_budget_fails_just_past_its_limit(plan, tables, past, passes):
+    from types import SimpleNamespace
+    sizer, share, roles, _ = sized("sky130A", plan, tables)
+    corner = SimpleNamespace(corner_hz=1.0)
+    picks = [SimpleNamespace(gate=SimpleNamespace(name=name), by_corner={c: corner for c in sizer.corners})
+             for name in ("FG1", "FG3", "FG7", "FG9")]
+    first, _ = ota.gain_at_1khz(sizer, roles, share * sizer.i1, picks)
+    sizer.limits = dict(sizer.limits, gain_min_db=first.value + past)
+    again, _ = ota.gain_at_1khz(sizer, roles, share * sizer.i1, picks)
+    assert again.passed is passes
