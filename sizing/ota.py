@@ -470,16 +470,28 @@ class Sizer:
         out["g_out"] = out["g7"] + out["g9"]
         return out
 
-    def gain_db(self, roles, i3, corner):
-        s = self.first_stage(roles, i3, corner)
-        o = self.output_stage(roles, corner)
+    def output_drive(self, o, h7=1, h9=1):
+        """The output stage's transconductance from VO1: each device by the coupling of its gate,
+        alpha = C_G/(C_G + Cgg), and by its element's high-pass h where one is given."""
         m7, m9 = o["m7"], o["m9"]
-        load = s["g_vo1"] * (1 - s["ratio"])
-        a1 = s["att"] * s["m1"]["gm"] / load
         alpha7 = self.c["c_g5"] / (self.c["c_g5"] + m7["cgg"])
         alpha9 = self.c["c_g9"] / (self.c["c_g9"] + m9["cgg"])
-        a2 = (alpha9 * m9["gm"] + alpha7 * m7["gm"]) / o["g_out"]
-        return 20 * math.log10(a1 * a2) if load > 0 else math.inf
+        return alpha9 * h9 * m9["gm"] + alpha7 * h7 * m7["gm"]
+
+    def _gain(self, roles, i3, corner, h):
+        """A1 A2, the positive feedback over VO1's conductance, and VO1's net load, with h(gate) the
+        coupling factor of each floating gate's element (1 at DC-free frequencies)."""
+        s = self.first_stage(roles, i3, corner)
+        o = self.output_stage(roles, corner)
+        feedback = s["alpha3"] * h("FG3") * s["m3"]["gm"] + s["a"] * h("FG1") * s["m1"]["gm"]
+        load = s["g_vo1"] - feedback
+        a1 = s["att"] * h("FG1") * s["m1"]["gm"] / load
+        a2 = self.output_drive(o, h("FG7"), h("FG9")) / o["g_out"]
+        return a1 * a2, feedback / s["g_vo1"], load
+
+    def gain_db(self, roles, i3, corner):
+        gain, _, load = self._gain(roles, i3, corner, lambda gate: 1)
+        return 20 * math.log10(gain) if load > 0 else math.inf
 
     def gain_at(self, roles, i3, corner, f, corners_hz):
         """Gain and first-stage ratio at f (Hz) with each floating gate's coupling high-passed by its
@@ -488,25 +500,15 @@ class Sizer:
         def h(gate):
             x = 1j * f / corners_hz[gate]
             return x / (1 + x)
-        s = self.first_stage(roles, i3, corner)
-        o = self.output_stage(roles, corner)
-        m7, m9 = o["m7"], o["m9"]
-        feedback = s["alpha3"] * h("FG3") * s["m3"]["gm"] + s["a"] * h("FG1") * s["m1"]["gm"]
-        a1 = s["att"] * h("FG1") * s["m1"]["gm"] / (s["g_vo1"] - feedback)
-        alpha7 = self.c["c_g5"] / (self.c["c_g5"] + m7["cgg"])
-        alpha9 = self.c["c_g9"] / (self.c["c_g9"] + m9["cgg"])
-        a2 = (alpha9 * h("FG9") * m9["gm"] + alpha7 * h("FG7") * m7["gm"]) / o["g_out"]
-        return 20 * math.log10(abs(a1 * a2)), abs(feedback / s["g_vo1"])
+        gain, ratio, _ = self._gain(roles, i3, corner, h)
+        return 20 * math.log10(abs(gain)), abs(ratio)
 
     def ugf_hz(self, roles, i3, corner, c_load=2e-12):
         """The loop's crossover in unity feedback: (C_G/C_T) gm1 into C_C, times A2/(1 + A2) of the output
         stage driving C_L at that frequency (the Miller capacitor's share of its own loading), solved
         by bisection in log f between 10 kHz and 1 GHz."""
         s = self.first_stage(roles, i3, corner)
-        o = self.output_stage(roles, corner)
-        m7, m9 = o["m7"], o["m9"]
-        gm_out = self.c["c_g9"] / (self.c["c_g9"] + m9["cgg"]) * m9["gm"] + \
-            self.c["c_g5"] / (self.c["c_g5"] + m7["cgg"]) * m7["gm"]
+        gm_out = self.output_drive(self.output_stage(roles, corner))
 
         def loop(f):
             a2 = gm_out / (2 * math.pi * f * c_load)
