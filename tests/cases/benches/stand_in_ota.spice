@@ -4,12 +4,23 @@
 * nodes held by 1e12 ohm, so no DC reaches the gain stage. A differential
 * transconductor gm on those nodes drives R||C, so the open-loop gain is
 * A(s) = gm R/(1 + s R C) above the 0.16 Hz coupling corner. OUTP sits at
-* VCM + shiftp + A(s)(INP - INN)/2 and OUTN at VCM + shiftn - A(s)(INP - INN)/2,
+* VDD/2 + shiftp + A(s)(INP - INN)/2 and OUTN at VDD/2 + shiftn - A(s)(INP - INN)/2,
 * each through ro (1 kohm unless given), whose pole with the 2 pF load is the
-* second pole of the loop. A common-mode loop runs from the average of SNP
+* second pole of the loop. The outputs are referred to VDD/2 and not to VCM,
+* so that a step of VCM reaches them through the common-mode loop alone.
+* A common-mode loop runs from the average of SNP
 * and SNN against VCM through gcm into rcm||ccm, whose voltage both outputs
 * lose, so its gain is gcm rcm with a pole at 1/(2 pi rcm ccm) (none unless
-* gcm is given). Each input also has 1 pF to VSS, so that the
+* gcm is given). A negative rcm with a negative gcm keeps the gain's sign and
+* puts the pole in the right half-plane. The node of that pole is clamped
+* at +-VDD/2 by 1 S beyond it, so that an output which runs away ends on a
+* rail as in an OTA, and not at an unbounded voltage.
+* A differential servo runs from SNP - SNN against zero through gsv into
+* rsv||csv, whose voltage OUTP loses and OUTN gains by half each, so its gain
+* is gsv rsv with a pole at 1/(2 pi rsv csv) (none unless gsv is given).
+* In the unity-gain wiring the main loop is closed too, so above the coupling
+* corner it divides the servo's loop gain by 1 + A(s).
+* Each input also has 1 pF to VSS, so that the
 * probe's current injection divides between the two sides of the break.
 * In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
 * gain is A(s) over that second pole, with the negative-feedback sign, or
@@ -24,7 +35,7 @@
 * VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
 * first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
 * unless the parameters are given.
-.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n tap=1e-15
+.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n gsv=0 rsv=1meg csv=1n tap=1e-15
 ca INP a 1p
 ra a VSS 1e12
 cb INN b 1p
@@ -32,10 +43,11 @@ rbb b VSS 1e12
 gd VSS n a b {gm*sign}
 rn n VSS {r}
 cn n VSS {c}
-vsp VCM sp dc {-shiftp}
-vsn VCM sn dc {-shiftn}
-ecp xp sp m VSS -1
-ecn xn sn m VSS -1
+ehalf half VSS VDD VSS 0.5
+vsp half sp dc {-shiftp}
+vsn half sn dc {-shiftn}
+ecp xp sp poly(2) m VSS d VSS 0 -1 -0.5
+ecn xn sn poly(2) m VSS d VSS 0 -1 0.5
 ebuf nb VSS n VSS 1
 rap1 nb l1 1
 cap1 l1 VSS {tap}
@@ -49,6 +61,10 @@ gcp VSS m SNP VCM {gcm/2}
 gcn VSS m SNN VCM {gcm/2}
 rm m VSS {rcm}
 cm m VSS {ccm}
+bclamp m VSS i = max(v(m) - v(VDD)/2, 0) + min(v(m) + v(VDD)/2, 0)
+gsp VSS d SNP SNN {gsv}
+rd d VSS {rsv}
+cd d VSS {csv}
 rop op OUTP {ro}
 ron on OUTN {ro}
 rb IBIAS VSS 100k
