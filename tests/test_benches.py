@@ -100,7 +100,7 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
     assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp"])
+@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
@@ -110,7 +110,7 @@ def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert "rror" in log
-    assert not re.search(r"^(pass|offset_mv|gain_db) = \S", log, re.M)
+    assert not re.search(r"^\w+ = \S", log, re.M)
 
 
 @pytest.mark.parametrize("fsk, fsk3, ratio, passes", [
@@ -154,6 +154,78 @@ def test_loop_cm_positive_feedback_prints_negative_figures(tmp_path):
     figures, _ = run_deck(tmp_path, "loop_cm.sp", GOOD + " gcm=-10u rcm=1meg ccm=159.15n")
     assert figures["cm_dc_db"] == pytest.approx(-20.0, abs=0.02)
     assert figures["cm_pm_deg"] < 0
+
+
+# DIFFERENTIAL SERVO
+# The stand-in's main loop has A0 = gm R = 9 with its pole at 1.1 MHz, and its servo a pole at
+# 1/(2 pi 1 Mohm 159.15 nF) = 1.000 Hz. In the unity-gain wiring the main loop is closed, and
+# above the 0.16 Hz coupling corner of the inputs it divides the servo's gain by 1 + A0 = 10.
+SERVO = "gm=1m r=9k c=16p rsv=1meg csv=159.15n"
+
+
+def ngspice_error(log):
+    return bool(re.search(r"^\s*Error\b", log, re.M))
+
+
+def spec_row(name):
+    with open(ROOT / "signoff" / "qfg_ota_sky130.toml", "rb") as handle:
+        return next(row for row in tomllib.load(handle)["spec"] if row["name"] == name)
+
+
+def meets(name, value):
+    row = spec_row(name)
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def test_loop_servo_reads_the_stand_in_servo_as_by_hand(tmp_path):
+    # gsv rsv = 1000 (60 dB at 1 uHz, below the coupling corner), so T = 100/(1 + jf/1 Hz) above
+    # it: |T| = 1 at sqrt(100^2 - 1) = 99.995 Hz, where the servo's pole turns the phase by
+    # -atan(99.995) = -89.427 degrees. The division's lag (1 + jf/0.159 Hz)/(1 + jf/0.0159 Hz)
+    # adds atan(628.3) - atan(6283) = -0.082 degrees there, so the margin is 90.49 degrees.
+    figures, log = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=1m")
+    assert not ngspice_error(log)
+    assert figures["servo_dc_db"] == pytest.approx(60.0, abs=0.02)
+    assert figures["servo_ugf_hz"] == pytest.approx(99.995, rel=0.01)
+    assert figures["servo_pm_deg"] == pytest.approx(90.49, abs=0.5)
+
+
+@pytest.mark.parametrize("params, figure, lo, hi, passes", [
+    ("gsv=1.99m", "servo_ugf_hz", 198.5, 199.5, True),
+    ("gsv=2.01m", "servo_ugf_hz", 200.5, 201.5, False),
+    ("gsv=1.155m ro=3.06g", "servo_pm_deg", 60.3, 60.8, True),
+    ("gsv=1.167m ro=3.19g", "servo_pm_deg", 59.2, 59.7, False),
+])
+def test_loop_servo_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
+    # Crossover: T = K/(1 + jf/1 Hz) with K = gsv 1 Mohm/10, so |T| = 1 at sqrt(K^2 - 1) Hz,
+    # 198.997 Hz for K = 199 and 200.998 Hz for K = 201.
+    # Margin: ro and the 3 pF on each output (the load and the input's 1 pF) give a pole that
+    # the main loop pushes out by 1 + A0, to 10/(2 pi ro 3 pF) = 173.4 Hz for 3.06 Gohm and
+    # 166.3 Hz for 3.19 Gohm. K = 115.5 and 116.7 put the crossover at 100 Hz, where the margin
+    # is 180 - 89.43 - 0.08 - atan(100/173.4) = 60.52 and 180 - 89.43 - 0.08 - atan(100/166.3) =
+    # 59.47 degrees.
+    figures, log = run_deck(tmp_path, "loop_servo.sp", f"{SERVO} {params}")
+    assert not ngspice_error(log)
+    assert lo <= figures[figure] <= hi
+    assert meets({"servo_ugf_hz": "servo_ugf", "servo_pm_deg": "servo_pm"}[figure], figures[figure]) == passes
+
+
+def test_loop_servo_positive_feedback_prints_negative_figures(tmp_path):
+    # gsv of the wrong sign: T(0) = -1000, so the gain and the margin are printed negative
+    # and the margin fails its row.
+    figures, _ = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=-1m")
+    assert figures["servo_dc_db"] == pytest.approx(-60.0, abs=0.02)
+    assert figures["servo_pm_deg"] == pytest.approx(-89.51, abs=0.5)
+    assert not meets("servo_pm", figures["servo_pm_deg"])
+
+
+@pytest.mark.parametrize("gsv, crossing", [("0.9u", False), ("1.1u", True)])
+def test_loop_servo_just_below_and_above_unity(tmp_path, gsv, crossing):
+    # gsv rsv of 0.9 is the servo's largest gain, at DC, so |T| never reaches 0 dB: no crossover,
+    # no margin, and ngspice says why, so the run is void. 1.1 crosses near the coupling corner.
+    figures, log = run_deck(tmp_path, "loop_servo.sp", f"{SERVO} gsv={gsv}")
+    assert ("servo_ugf_hz" in figures) == crossing
+    assert ("servo_pm_deg" in figures) == crossing
+    assert ngspice_error(log) != crossing
 
 
 # SOLVER SETTINGS
