@@ -100,7 +100,7 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
     assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp"])
+@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp", "cm_step.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
@@ -164,6 +164,7 @@ SERVO = "gm=1m r=9k c=16p rsv=1meg csv=159.15n"
 
 
 def ngspice_error(log):
+    # The figure cm_error_mv holds the word too.
     return bool(re.search(r"^\s*Error\b", log, re.M))
 
 
@@ -226,6 +227,91 @@ def test_loop_servo_just_below_and_above_unity(tmp_path, gsv, crossing):
     assert ("servo_ugf_hz" in figures) == crossing
     assert ("servo_pm_deg" in figures) == crossing
     assert ngspice_error(log) != crossing
+
+
+# COMMON-MODE STEP
+# VCM steps from VDD/2 - 50 mV to VDD/2. The stand-in's common-mode loop has K = gcm rcm = 9
+# and tau = rcm ccm, so it closes with a time constant tau/(1 + K) and leaves an error of
+# (shiftp + shiftn)/2/(1 + K) against VCM. Each output ends at VDD/2 + shift - K times that
+# error, 0.38 V + 0.55 shiftp - 0.45 shiftn for OUTP at 0.76 V. Just after the step the common
+# mode lies 50 mV x K/(1 + K) = 45 mV below its final value, whatever the shifts.
+CM_LOOP = "gm=1m r=10meg c=16p gcm=9u rcm=1meg"
+RAILED = "an output ends within 0.1 V of a rail"
+
+
+def test_cm_step_reads_the_stand_in_loop_as_by_hand(tmp_path):
+    # tau = 10 us, so the loop closes with 1 us, and the 45 mV fall to 10 mV after
+    # 1 us x ln(4.5) = 1.504 us. The shifts average 20 mV, so the error is 2 mV.
+    figures, log = run_deck(tmp_path, "cm_step.sp", CM_LOOP + " ccm=10p shiftp=0.03 shiftn=0.01")
+    assert not ngspice_error(log)
+    assert figures["cm_error_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["cm_settle_us"] == pytest.approx(1.504, rel=0.01)
+    assert figures["outp_end_v"] == pytest.approx(0.392, abs=1e-4)
+    assert figures["outn_end_v"] == pytest.approx(0.372, abs=1e-4)
+    assert meets("cm_error", figures["cm_error_mv"])
+
+
+def test_cm_step_right_half_plane_pole_fails_the_run(tmp_path):
+    # gcm and rcm both negative: T(s) = 9/(1 - s 10 us), whose closed loop has a pole at
+    # +1e6 /s, so both outputs run to the clamp of the stand-in, on a rail.
+    figures, log = run_deck(tmp_path, "cm_step.sp", "gm=1m r=10meg c=16p gcm=-9u rcm=-1meg ccm=10p")
+    assert RAILED in log
+    assert "cm_error_mv" not in figures and "cm_settle_us" not in figures
+    assert min(figures["outp_end_v"], figures["outn_end_v"]) < 0.1 or \
+        max(figures["outp_end_v"], figures["outn_end_v"]) > 0.66
+
+
+@pytest.mark.parametrize("shift, error_mv, passes", [
+    (0.101, 10.1, False),
+    (0.099, 9.9, True),
+    (-0.101, -10.1, False),
+    (-0.099, -9.9, True),
+])
+def test_cm_error_just_past_each_limit(tmp_path, shift, error_mv, passes):
+    # Both shifts equal, so the error is shift/(1 + K) = shift/10.
+    figures, log = run_deck(tmp_path, "cm_step.sp", f"{CM_LOOP} ccm=10p shiftp={shift} shiftn={shift}")
+    assert not ngspice_error(log)
+    assert figures["cm_error_mv"] == pytest.approx(error_mv, abs=0.01)
+    assert meets("cm_error", figures["cm_error_mv"]) == passes
+
+
+@pytest.mark.parametrize("params, output, volts, railed", [
+    ("shiftp=-0.51091", "outp_end_v", 0.099, True),
+    ("shiftp=-0.50727", "outp_end_v", 0.101, False),
+    ("shiftp=0.51091", "outp_end_v", 0.661, True),
+    ("shiftp=0.50727", "outp_end_v", 0.659, False),
+    ("shiftn=-0.51091", "outn_end_v", 0.099, True),
+    ("shiftn=-0.50727", "outn_end_v", 0.101, False),
+    ("shiftn=0.51091", "outn_end_v", 0.661, True),
+    ("shiftn=0.50727", "outn_end_v", 0.659, False),
+])
+def test_cm_step_output_at_a_rail_fails_the_run(tmp_path, params, output, volts, railed):
+    # One shift alone: that output ends at 0.38 V + 0.55 shift, the other at 0.38 V - 0.45 shift,
+    # so only the first comes near a rail (0.1 V from VSS, or from VDD at 0.76 V).
+    figures, log = run_deck(tmp_path, "cm_step.sp", f"{CM_LOOP} ccm=10p {params}")
+    assert figures[output] == pytest.approx(volts, abs=2e-4)
+    assert (RAILED in log) == railed
+    assert ("cm_error_mv" in figures) != railed
+    assert ngspice_error(log) == railed
+
+
+@pytest.mark.parametrize("ccm, drift_mv, settled", [("190p", 0.975, True), ("200p", 1.049, False)])
+def test_cm_step_still_moving_at_the_end_fails_the_run(tmp_path, ccm, drift_mv, settled):
+    # tau/(1 + K) of 19 and 20 us: over the last 5 us (45 to 50 us after the step) the common
+    # mode moves 45 mV x (exp(-45/19) - exp(-50/19)) = 0.975 mV and 45 mV x (exp(-2.25) -
+    # exp(-2.5)) = 1.049 mV, against 1 mV.
+    figures, log = run_deck(tmp_path, "cm_step.sp", f"{CM_LOOP} ccm={ccm}")
+    assert figures["cm_drift_mv"] == pytest.approx(drift_mv, abs=0.005)
+    assert ("cm_error_mv" in figures) == settled
+    assert ngspice_error(log) != settled
+
+
+def test_cm_step_measure_that_finds_nothing_fails_the_run(tmp_path):
+    # No common-mode loop: the outputs never follow VCM, so the common mode never leaves the
+    # band around its final value, the settling measure finds nothing and the run is void.
+    figures, log = run_deck(tmp_path, "cm_step.sp", "gm=1m r=10meg c=16p")
+    assert "settle_at" in log and ngspice_error(log)
+    assert "cm_settle_us" not in figures
 
 
 # SOLVER SETTINGS
