@@ -211,8 +211,9 @@ def test_loop_servo_just_past_each_limit(tmp_path, params, figure, lo, hi, passe
 
 
 def test_loop_servo_positive_feedback_prints_negative_figures(tmp_path):
-    # gsv of the wrong sign: T(0) = -1000, so the gain and the margin are printed negative
-    # and the margin fails its row.
+    # gsv of the wrong sign: T(0) = -1000, whose phase runs from 180 to 90.49 degrees at the
+    # crossover, so the margin is 180 - 90.49 = 89.51 degrees, printed as -89.51, which fails
+    # its row, and the gain is printed as -60 dB.
     figures, _ = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=-1m")
     assert figures["servo_dc_db"] == pytest.approx(-60.0, abs=0.02)
     assert figures["servo_pm_deg"] == pytest.approx(-89.51, abs=0.5)

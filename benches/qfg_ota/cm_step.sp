@@ -6,8 +6,8 @@ OTA common-mode step: VCM stepped by 50 mV in unity-gain feedback, the outputs' 
 * whatever the OTA's output resistance, and the run ends at the VCM of the
 * other benches. A current step into the outputs would move them by an amount
 * that depends on the loop under test.
-* The transient starts from the operating point (no uic). It runs 50 us after
-* the step, which is long enough for the common-mode loop to settle.
+* The transient starts from the operating point (no uic) and runs 50 us after
+* the step, the time that we allow the common-mode loop to settle in.
 * cm_error_mv is the outputs' common mode against VCM at the end, with its sign.
 * cm_settle_us is the time after the step from which the common mode stays
 * within 10 mV of its value at the end. A common mode that never leaves that

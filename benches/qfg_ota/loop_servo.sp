@@ -15,8 +15,8 @@ OTA differential servo loop: the balanced probe in both sense wires, injected in
 * reads it. When T has the positive-feedback sign at 1 uHz, servo_dc_db and
 * servo_pm_deg are printed negative. A loop that never crosses 0 dB has no
 * servo_ugf_hz, and the lines that use it void the run.
-* The servo's pole lies near 1 Hz and its crossover near 100 Hz, so the sweep
-* starts at 1 uHz, at 50 points a decade to read the crossover within 0.1 %.
+* The servo's pole lies near 1 Hz, so the sweep starts at 1 uHz as loop_cm's
+* does, at 50 points a decade to read the crossover within 0.1 %.
 * gmin and abstol come from the configuration's [spice] options, as in every
 * deck of the OTA (doc/ota_schematic.md, Solver settings).
 vdd vdd 0 {vdd}
