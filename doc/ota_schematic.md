@@ -292,6 +292,52 @@ Hand estimate at tt of the second pass, from the devices' small-signal values of
 
 The bench's logic is tested on a stand-in with a common-mode loop of 20 dB and a pole at 1 Hz (`tests/test_benches.py`): it reads 20.0 dB, a crossover within 1 % of the hand 9.95 Hz and a margin of 95.7 degrees, and a loop of 0.9 gives no crossover and a void run.
 
+## The differential servo and the common-mode step
+
+The DC loop is being split into two loops. A fast common-mode loop will act on both sides alike, and a slow differential servo will act on the two sides in opposite senses through FG9/FG10, whose bias elements give it a pole near 1 Hz. Both sense the outputs through SNP and SNN, so a bench can break either loop at those pins. Two benches read them on sky130A. The locked limits hold no row for either loop, so the three rows below are our own, written beside the locked rows in the sky130A configuration. The ihp-sg13g2 configuration does not run these benches yet.
+
+| bench | wiring and stimulus | figures |
+|---|---|---|
+| loop_servo | unity-gain feedback, the balanced probe of loop_cm in the SNP and SNN wires injected in antiphase, swept from 1 uHz at 50 points a decade | servo_dc_db (at 1 uHz), servo_ugf_hz (the last fall through 0 dB), servo_pm_deg |
+| cm_step | unity-gain feedback as in loop_dm, VCM stepped from VDD/2 - 50 mV to VDD/2 in 1 ns at 1 us, 50 us of transient after the step from the operating point | cm_error_mv, cm_settle_us (10 mV band), outp_end_v, outn_end_v, cm_drift_mv (over the last 5 us) |
+
+| row | figure | limit |
+|---|---|---|
+| servo_ugf | loop_servo.servo_ugf_hz | at most 200 Hz |
+| servo_pm | loop_servo.servo_pm_deg | at least 60 deg |
+| cm_error | cm_step.cm_error_mv | -10 to +10 mV |
+
+- loop_servo opens the servo's loop and leaves the common-mode loop and the feedback wires closed. Above the coupling corner of the inputs the OTA's own differential loop is closed as well and divides the servo's loop gain, as it does for a user of the OTA in unity gain. servo_dc_db and servo_pm_deg are printed negative when the loop has the positive-feedback sign at 1 uHz, and a loop that never crosses 0 dB voids the run.
+- cm_step steps VCM and not a current into the outputs. The loop must then move the outputs by 50 mV whatever their output resistance, and the run ends at the VCM of the other benches.
+- A cm_step run is void when an output ends within 0.1 V of either rail, when the common mode moves by more than 1 mV over the last 5 us, or when it never leaves the band after the step, so that the settling measure finds nothing.
+
+### On the committed schematic
+
+From `signoff sim signoff/qfg_ota_sky130.toml loop_servo cm_step --corner tt,ss_cold,ss_hot,ff_hot,ff_cold,sf_cold,fs_cold --schematic`, one run of each bench at each corner of the locked limits. The committed DC loop is still the one that acts through FG9/FG10 in both modes, so these are its figures and not those of the two new loops. The common mode's move is its value at the end of the transient less its value at the operating point, both read from the run's log. OUTP and OUTN end within 0.01 mV of each other at every corner.
+
+| corner | servo_dc_db | servo_ugf_hz | servo_pm_deg | cm_error_mv | cm_settle_us | OUTP at the end (V) | move of the common mode (mV) | cm_drift_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40.97 | 0.748 | 29.0 | -40.3 | 5.58 | 0.360 | 23.7 | 0.446 |
+| ss_cold | 36.96 | 0.00428 | 39.9 | void | void | 0.317 | 5.2 | 0.061 |
+| ss_hot | 41.30 | 2.35 | 37.7 | -38.8 | 7.40 | 0.341 | 24.7 | 0.567 |
+| ff_hot | 34.72 | 72.6 | 32.9 | -41.5 | 9.31 | 0.378 | 33.3 | 0.628 |
+| ff_cold | 40.79 | 0.880 | 31.3 | -37.2 | 5.05 | 0.383 | 26.6 | 0.415 |
+| sf_cold | 24.84 | 0.000471 | 88.6 | -35.1 | 18.9 | 0.345 | 49.5 | 0.002 |
+| fs_cold | 32.47 | 0.391 | 20.8 | -72.8 | 3.26 | 0.307 | 12.2 | 0.418 |
+
+- servo_ugf is met at every corner, and servo_pm at sf_cold alone. The schematic has no servo of its own, and its DC loop's differential path crosses far below loop_cm's common-mode crossover (0.748 against 109 Hz at tt).
+- cm_error is missed at every corner where it is measured. Within the 50 us the outputs follow VCM by 5.2 to 49.5 mV of the 50 mV, so the error holds the unsettled part of the step beside the DC error of the op bench (-14.0 mV at tt, Figures on the schematic). At ss_cold the common mode never leaves the 10 mV band around its value at the end, so the settling measure finds nothing and the run is void.
+- At tt the common mode moves 0.446 mV over the last 5 us, under the 1 mV at which cm_step voids the run, although the DC loop crosses at 109 Hz there. That test catches a loop still moving fast at the end of the window and not a slow tail, so on this schematic cm_settle_us is read against a common mode that is still on its way.
+- `signoff run signoff/qfg_ota_sky130.toml --only spec`, run after these benches were added, printed the same figures for both benches at every corner, and its spec group is open with every failed item on the pending list.
+- We searched every run log of both benches, in both runs, for "transient". The only hits are ngspice's heading "Initial Transient Solution" above cm_step's operating point, so no run needed the transient fallback.
+
+### Tests of the benches' logic
+
+`python3 -m pytest -q tests/test_benches.py` runs both decks on the stand-in OTAs, which now carry a differential servo of their own (a gain and a pole from SNP - SNN back onto the outputs in antiphase) and a common-mode pole that may lie in the right half-plane, clamped so that a runaway ends on a rail.
+
+- loop_servo on a servo of 60 dB with a pole at 1 Hz, behind a main loop of gain 9 that divides it by 10 above the coupling corner, reads 60.0 dB, 99.998 Hz against the hand 99.995 Hz and 90.50 degrees against the hand 90.49. Crossovers near 199 and 201 Hz and margins of 60.57 and 59.53 degrees fall on either side of the rows. A servo of the wrong sign prints -60.0 dB and a margin of -89.5 degrees, and a servo of 0.9 never crosses and voids the run.
+- cm_step on a loop of 9 that closes with 1 us reads 2.00 mV and 1.5035 us against the hand 2 mV and 1.504 us. Errors of 9.9 and 10.1 mV in both signs fall on either side of the row. A pole in the right half-plane drives both outputs to a rail and voids the run, as does each output in turn at 0.099 V from VSS or from VDD, while 0.101 V does not. Drifts of 0.975 and 1.049 mV over the last 5 us fall on either side of the 1 mV, and a stand-in without a common-mode loop leaves the settling measure with nothing to find and voids the run.
+
 ## Offset
 
 `benches/qfg_ota/offset.sp`, from `signoff run signoff/qfg_ota_sky130.toml --only spec` (40 fixed-seed mismatch samples at tt, the row offset_sigma).
@@ -333,3 +379,4 @@ Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, f
 - The sizing code's crossover of the DC loop counts the path through FG9 alone, not the common-mode path through the first stage that loop_cm closes.
 - The OTA's layout, extraction and every row after extraction.
 - The benches cmrr, psrr, noise, slew and icmr.
+- The fast common-mode loop and the differential servo in the block, and loop_servo and cm_step in the ihp-sg13g2 configuration.
