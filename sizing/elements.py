@@ -1,5 +1,6 @@
 """Picks the bias element of every floating gate of the OTA from the unit-device tables, and budgets
-the DC loop that acts through the gates of M9/M10."""
+the loop that acts through the gates of M9/M10: the DC loop of ihp-sg13g2, the differential servo of
+sky130A."""
 import csv
 import functools
 import itertools
@@ -16,19 +17,13 @@ if str(ROOT) not in sys.path:
 from baytiler.block import instances_of, read_block  # noqa: E402
 from baytiler.description import read_description  # noqa: E402
 from baytiler.errors import BaytilerError  # noqa: E402
-from sizing.ota import Budget, SizingError, worst  # noqa: E402
+from sizing.budget import Budget, SizingError, thermal_voltage, worst  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 KINDS = ("p", "n")
 MISS_TIE = 0.1                  # shortfalls within this share of each other miss alike
 SHIFT = "gate shift by its own currents"
 HEADROOM = "replica headroom"
 HOLD = (SHIFT, HEADROOM)        # the budgets that hold a gate on its bias end
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
 # TABLES
@@ -236,11 +231,20 @@ class FloatingGate:
     bias: str                   # how its bias end is set: "vb1", "vdd-vsg" or "vgs"
     dc_loop: bool
     alone: bool = False         # an element array of its own, not one of a pair
+    servo: bool = False         # inside the differential servo, which takes up the gate's shift
     device: str = ""            # kit device of the QFG device
     kind: str = ""
     w: float = 0.0              # um, the QFG device's width on this gate
     l: float = 0.0
     c_fixed: float = 0.0        # F, the capacitors on the gate
+
+
+def kit_gates(plan, kit):
+    """The plan's floating gates for one kit: those of every kit, then the kit's own, which may replace
+    one of the same name."""
+    gates = dict(plan["elements"]["gates"])
+    gates.update(plan["elements"]["kits"][kit].get("gates", {}))
+    return gates
 
 
 def read_gates(kit, plan, block_path=ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml", cells=ROOT / "cells"):
@@ -251,8 +255,9 @@ def read_gates(kit, plan, block_path=ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml
     except BaytilerError as error:
         raise SizingError(str(error)) from error
     gates = []
-    for name, spec in plan["elements"]["gates"].items():
-        gate = FloatingGate(name, spec["role"], spec["bias"], spec.get("dc_loop", False), "alone" in spec)
+    for name, spec in kit_gates(plan, kit).items():
+        gate = FloatingGate(name, spec["role"], spec["bias"], spec.get("dc_loop", False), "alone" in spec,
+                            spec.get("servo", False))
         for instance in instances:
             description = descriptions[instance.cell]
             counts = description.unit_counts()
@@ -317,7 +322,8 @@ class Figures:
     i_offset: float
     v_gate: float
     vdd: float
-    crossover: dict = field(default_factory=dict)      # mode -> Hz, DC-loop gates only
+    crossover: dict = field(default_factory=dict)      # mode -> Hz, DC-loop and servo gates only
+    margin: float = 0.0                                 # deg, the servo's phase margin at its crossover
 
     @property
     def tau(self):
@@ -341,7 +347,7 @@ class Figures:
 class Elements:
     """The element of every floating gate on one kit, against the limits of the plan's [elements]."""
 
-    def __init__(self, sizer, i3, plan, elements, mirrors, gates_table, gates=None, dc_loop=None):
+    def __init__(self, sizer, i3, plan, elements, mirrors, gates_table, gates=None, dc_loop=None, servo=None):
         self.sizer = sizer
         self.i3 = i3
         self.kit = sizer.kit
@@ -353,6 +359,7 @@ class Elements:
         self.gates = gates if gates is not None else read_gates(self.kit, plan)
         self.input_a, self.stages = read_chain(self.kit_plan)
         self.dc_loop = dc_loop
+        self.servo = servo
 
     # OPERATING POINT OF A GATE
     def role_current(self, gate):
@@ -428,6 +435,9 @@ class Elements:
         figures = Figures(vb, i_pr, g, c_t, i_gate, offset, v_gate, vdd)
         if gate.dc_loop and self.dc_loop is not None:
             figures.crossover = self.dc_loop.crossover(corner, g, c_t)
+        if gate.servo and self.servo is not None:
+            figures.crossover = {"servo": self.servo.crossover(corner, g, c_t)}
+            figures.margin = self.servo.margin(corner, figures.crossover["servo"])
         return figures
 
     # BUDGETS
@@ -435,9 +445,12 @@ class Elements:
         """Each bound at its worst corner."""
         limits = self.limits
         cold = {c: f.tau for c, f in by_corner.items() if self.sizer.corners[c][2] == -40}
+        # A gate inside the servo is held where the servo puts it, so its shift is bounded by the
+        # servo's range, not by the bound of the gates outside it.
+        shift_key = "servo_shift_max_mv" if gate.servo and self.servo is not None else "shift_max_mv"
         out = [worst("C_T/G at -40 C", cold, limits["cold_tau_max_s"], "max", "s", "cold_tau_max_s"),
                worst(SHIFT, {c: f.shift_mv for c, f in by_corner.items()},
-                     limits["shift_max_mv"], "max", "mV", "shift_max_mv"),
+                     limits[shift_key], "max", "mV", shift_key),
                Budget("high-pass corner at ff_hot", by_corner["ff_hot"].corner_hz, limits["hot_corner_max_hz"], "max",
                       "ff_hot", "Hz", "hot_corner_max_hz"),
                worst(HEADROOM, {c: f.headroom(candidate.kind) for c, f in by_corner.items()},
@@ -447,13 +460,18 @@ class Elements:
                 out.append(worst(f"DC loop crossover, {mode} mode",
                                  {c: f.crossover[mode] for c, f in by_corner.items()},
                                  limits["dc_loop_crossover_max_hz"], "max", "Hz", "dc_loop_crossover_max_hz"))
+        if gate.servo and self.servo is not None:
+            out.append(worst("servo crossover", {c: f.crossover["servo"] for c, f in by_corner.items()},
+                             limits["servo_crossover_max_hz"], "max", "Hz", "servo_crossover_max_hz"))
+            out.append(worst("servo phase margin", {c: f.margin for c, f in by_corner.items()},
+                             limits["servo_margin_min_deg"], "min", "deg", "servo_margin_min_deg"))
         return out
 
     def candidates(self, gate):
         plan = self.kit_plan
         kinds = plan.get("kinds", {}).get(gate.name, list(KINDS))
-        for kind, l, n, k, q in itertools.product(kinds, plan["lengths"], self.limits["series"],
-                                                  self.limits["replicas"], self.limits["outputs"]):
+        lists = [plan.get(name, self.limits[name]) for name in ("series", "replicas", "outputs")]
+        for kind, l, n, k, q in itertools.product(kinds, plan["lengths"], *lists):
             yield Candidate(kind, l, n, k, q)
 
     def gate_length(self, gate, candidate):
@@ -516,15 +534,18 @@ def shortfall(budget):
 
 
 def compare_candidates(first, second):
-    """Where no candidate meets every budget: the lesser misses of the budgets that hold the gate
-    (its shift, and the room of its replica, without which the element's conductance is not the
-    table's), then the lesser misses of the others (compare_misses), then the lower high-pass corner
-    at tt. Holding comes first because a gate far off its bias end leaves the OTA without its
-    operating point, where a high corner or a fast DC loop costs gain at low frequencies."""
-    holds = [[b for b in candidate[2] if b.name in HOLD] for candidate in (first, second)]
-    order = compare_misses(*holds)
-    if order:
-        return order
+    """Where no candidate meets every budget: the lesser miss of the gate's shift, then the lesser miss
+    of its replica's room, then the lesser misses of the others (compare_misses), then the lower
+    high-pass corner at tt. Holding comes first because a gate far off its bias end leaves the OTA
+    without its operating point, where a high corner or a fast DC loop costs gain at low frequencies.
+    The shift comes before the room: a shift moves the gate where its own currents flow, while a
+    replica short of room weakens an element that may have nothing to hold against there (on sky130A
+    the QFG devices draw no gate current and the junctions leak almost nothing at -40 C)."""
+    for name in HOLD:
+        held = [[b for b in candidate[2] if b.name == name] for candidate in (first, second)]
+        order = compare_misses(*held)
+        if order:
+            return order
     rest = [[b for b in candidate[2] if b.name not in HOLD] for candidate in (first, second)]
     order = compare_misses(*rest)
     if order:
@@ -632,6 +653,89 @@ class DcLoop:
         return {mode: (t0 * pole if t0 > 1 else 0.0) for mode, t0 in self.gain(corner).items()}
 
 
+# THE DIFFERENTIAL SERVO OF SKY130A
+class Servo:
+    """The servo that holds the output difference through the gates of M9/M10, as drawn: the pair
+    servo_pair in weak inversion on the tail T of bias_n, its loads and their copies servo_p, the sinks
+    servo_n and the differential load servo_dm. Its gain at DC is the pair's transconductance, copied k
+    times into the node VB9P, over the node's conductance (the diode of servo_dm and the output
+    conductance of the copy and the sink), times the output stage's gain from M9's gate. The element
+    of FG9 and the gate's capacitance make its one slow pole, so the crossover is that gain times the
+    pole, and the margin is what the node's own pole leaves of 90 degrees."""
+
+    def __init__(self, sizer, cells=ROOT / "cells"):
+        self.sizer = sizer
+        try:
+            self.pair = read_description(cells / sizer.kit / "servo_pair.toml")
+            self.load = read_description(cells / sizer.kit / "servo_p.toml")
+            self.sink = read_description(cells / sizer.kit / "servo_n.toml")
+            self.diodes = read_description(cells / sizer.kit / "servo_dm.toml")
+            self.bias = read_description(cells / sizer.kit / "bias_n.toml")
+            self.out_p = read_description(cells / sizer.kit / "out_p.toml")
+            self.out_n = read_description(cells / sizer.kit / "out_n.toml")
+        except BaytilerError as error:
+            raise SizingError(str(error)) from error
+        if "T" not in self.bias.series:
+            raise SizingError(f"{sizer.kit} bias_n: no series tail T for the servo's pair")
+
+    def _op(self, description, letter, current, corner, vds):
+        process, _, temp = self.sizer.corners[corner]
+        w = description.unit_counts()[letter] * description.w / 1000
+        point = self.sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds,
+                                             current / w)
+        gm = point["gm_id"] * current
+        return gm, gm / point["gm_gds"], point["cgg_w"] * w
+
+    def currents(self):
+        """A, the current of one sensing half; the reference half's; k; and the current into VM."""
+        # T is a chain of bias units in series on the bias diode, which copies about one unit's
+        # current over their count.
+        tail = self.sizer.i_bias_unit / self.bias.unit_counts()["T"]
+        pair = self.pair.unit_counts()
+        half = tail * pair["A"] / sum(pair.values())
+        reference = tail * pair["C"] / sum(pair.values())
+        load = self.load.unit_counts()
+        return half, reference, load["E"] / load["A"], load["M"] * reference / load["R"]
+
+    def node(self, corner):
+        """The node VB9P: its conductance and its capacitance."""
+        half, reference, k, into_vm = self.currents()
+        gm_d, gds_d, c_d = self._op(self.diodes, "P", into_vm / 2, corner, 0.2)
+        _, g_copy, c_copy = self._op(self.load, "E", k * half, corner, 0.4)
+        sinks = self.sink.unit_counts()
+        _, g_sink, c_sink = self._op(self.sink, "P", reference * sinks["P"] / sinks["R"], corner, 0.1)
+        return gm_d + gds_d + g_copy + g_sink, c_d
+
+    def gain(self, corner, cascoded=False):
+        """Loop gain at DC from the output difference to itself, on today's output stage, or on the
+        sizing code's cascoded stage, whose output resistance it multiplies by the cascodes' factor."""
+        half, _, k, _ = self.currents()
+        gm_s, _, _ = self._op(self.pair, "A", half, corner, 0.2)
+        g_node, _ = self.node(corner)
+        i_out = self.sizer.i_out
+        gm9, gds9, _ = self._op(self.out_p, "A", i_out, corner, 0.4)
+        counts = self.out_n.unit_counts()
+        g_out_n = sum(self._op(self.out_n, letter, i_out * counts[letter] / (counts["A"] + counts["C"]),
+                               corner, 0.4)[1] for letter in ("A", "C"))
+        a_out = gm9 / (g_out_n + gds9)
+        roles = getattr(self.sizer, "roles", {})
+        if cascoded:
+            if "mc7" not in roles and "mc9" not in roles:
+                raise SizingError(f"{self.sizer.kit}: the servo's cascoded gain needs the sized cascodes")
+            plain = sum(self.sizer.op(roles[name], i_out, corner)["gds"] for name in ("m7", "m9"))
+            a_out *= plain / self.sizer.output_stage(roles, corner)["g_out"]
+        return gm_s * k / g_node * a_out
+
+    def crossover(self, corner, g, c_t, cascoded=False):
+        """Hz; zero where the loop gain never reaches one."""
+        gain = self.gain(corner, cascoded)
+        return gain * g / (2 * math.pi * c_t) if gain > 1 else 0.0
+
+    def margin(self, corner, crossover):
+        g_node, c_node = self.node(corner)
+        return 90 - math.degrees(math.atan(crossover / (g_node / (2 * math.pi * c_node))))
+
+
 # SIZING AND REPORT
 @dataclass
 class Pick:
@@ -716,6 +820,23 @@ def report(elements, picks):
                          f"{'met' if b.passed else 'NOT MET'} |")
         if p.reason:
             lines += ["", f"The corner at tt stays above {elements.limits['thesis_corner_hz']:g} Hz: {p.reason}."]
+    if elements.servo is not None:
+        servo = elements.servo
+        pick = next(p for p in picks if p.gate.servo)
+        half, reference, k, into_vm = servo.currents()
+        lines += ["", f"The servo's pair runs {_sci(half)} A a half and {_sci(reference)} A in its reference half, "
+                  f"copies k = {k:g} into each node and feeds {_sci(into_vm)} A into VM.", "",
+                  "| servo | " + " | ".join(sizer.corners) + " |", "|---|" + "---|" * len(sizer.corners)]
+        cascoded = "mc7" in getattr(sizer, "roles", {}) or "mc9" in getattr(sizer, "roles", {})
+        rows = [("gain at DC, today's stage (dB)", lambda c: f"{20 * math.log10(servo.gain(c)):.1f}"),
+                ("crossover, today's stage (Hz)", lambda c: _sci(pick.by_corner[c].crossover["servo"])),
+                ("phase margin, today's stage (deg)", lambda c: f"{pick.by_corner[c].margin:.1f}")]
+        if cascoded:
+            rows += [("gain at DC, cascoded stage (dB)", lambda c: f"{20 * math.log10(servo.gain(c, True)):.1f}"),
+                     ("crossover, cascoded stage (Hz)",
+                      lambda c: _sci(servo.crossover(c, pick.by_corner[c].g, pick.by_corner[c].c_t, True)))]
+        for name, cell in rows:
+            lines.append(f"| {name} | " + " | ".join(cell(c) for c in sizer.corners) + " |")
     if elements.dc_loop is not None:
         gains = {corner: elements.dc_loop.gain(corner) for corner in sizer.corners}
         lines += ["", "| DC loop gain at DC (dB) | " + " | ".join(sizer.corners) + " |",

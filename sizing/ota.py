@@ -16,23 +16,16 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from table import read_table  # noqa: E402
+from sizing.budget import Budget, SizingError, thermal_voltage, worst  # noqa: E402
+from sizing import elements as bias_elements  # noqa: E402
 
 UT_27 = 0.02585
-K_OVER_Q = 8.617333262e-5      # V/K
-
-
-def thermal_voltage(temp_c):
-    return K_OVER_Q * (temp_c + 273.15)
 
 
 def saturation(point, temp_c):
     """|VDS| at which a device at this point leaves triode: 4 UT in weak inversion, about 2/(gm/ID) above
     it, whichever is larger."""
     return max(4 * thermal_voltage(temp_c), 2 / point["gm_id"])
-
-
-class SizingError(Exception):
-    pass
 
 
 # TABLES
@@ -112,38 +105,6 @@ def load_tables(path):
         return Tables(read_table(path))
     except (OSError, ValueError, KeyError) as error:
         raise SizingError(f"{path}: {error}") from error
-
-
-# BUDGETS
-@dataclass
-class Budget:
-    name: str
-    value: float
-    limit: float
-    sense: str                  # "max" or "min"
-    where: str                  # the corner or point that decides it
-    unit: str = ""
-    key: str = ""               # its entry in the plan's limits
-
-    @property
-    def margin(self):
-        return self.limit - self.value if self.sense == "max" else self.value - self.limit
-
-    @property
-    def passed(self):
-        return self.margin >= 0
-
-
-def worst(name, values, limit, sense, unit="", key=""):
-    """The budget at its worst corner; values maps a corner to its figure."""
-    if not values:
-        raise SizingError(f"{name}: no corner to judge")
-    for corner, value in values.items():
-        if value is None or (isinstance(value, float) and math.isnan(value)):
-            raise SizingError(f"{name}: no figure at {corner}")
-    pick = max if sense == "max" else min
-    corner = pick(values, key=lambda c: values[c])
-    return Budget(name, values[corner], limit, sense, corner, unit, key)
 
 
 TOPOLOGY_KEYS = ("load", "cascode_n", "cascode_p")
@@ -664,7 +625,6 @@ def report(kit, share, roles, budgets, tried, figures, m1_tried, sizer=None):
 
 
 def main(argv=None):
-    from sizing import elements as bias_elements
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plan", default=HERE / "plan.toml", type=pathlib.Path)
@@ -689,8 +649,14 @@ def main(argv=None):
             tables = load_tables(args.tables / f"{kit}.csv")
             sizer = Sizer(kit, plan, tables, pseudo_res)
             share, roles, budgets, tried = sizer.run()
+            # sky130A holds the output difference with a servo through FG9/FG10, ihp-sg13g2 still with the
+            # DC loop of the first schematic.
+            if plan["elements"]["kits"][kit].get("servo"):
+                loops = {"servo": bias_elements.Servo(sizer)}
+            else:
+                loops = {"dc_loop": bias_elements.DcLoop(sizer)}
             elements = bias_elements.Elements(sizer, share * sizer.i1, plan, element_table, mirror_table, gate_table,
-                                              dc_loop=bias_elements.DcLoop(sizer))
+                                              **loops)
             picks = bias_elements.size_elements(elements)
             at_1khz = gain_at_1khz(sizer, roles, share * sizer.i1, picks)
             budgets.append(at_1khz[0])
@@ -711,8 +677,5 @@ def main(argv=None):
     return 1 if failed else 0
 
 
-# Run as a script, the module is imported once more under its package name, so that the element
-# sizing and this driver share one SizingError.
 if __name__ == "__main__":
-    from sizing import ota
-    sys.exit(ota.main())
+    sys.exit(main())
