@@ -33,7 +33,7 @@ KITS = {
         "section": "{}",
         "spiceinit": PDK_ROOT / "sky130A/libs.tech/ngspice/spinit",
         "env": {},
-        "devices": {"n": ("nfet_01v8_lvt", (0.5, 1, 2, 4)), "p": ("pfet_01v8_lvt", (0.35, 0.5, 1, 2))},
+        "devices": {"n": ("nfet_01v8_lvt", (0.5, 1, 2, 4)), "p": ("pfet_01v8_lvt", (0.35, 0.5, 1, 2, 4))},
         "current": "id",
         "slopes": "model",
         "overlaps": ("cgso", "cgdo", "cgbo"),

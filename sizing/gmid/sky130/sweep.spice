@@ -24,6 +24,7 @@ xp035 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w={wu}
 xp050 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w={wu}
 xp100 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w={wu}
 xp200 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w={wu}
+xp400 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=4 w={wu}
 
 * OPERATING-POINT VALUES
 * BSIM4 leaves the overlap capacitances out of cgg, so cgso, cgdo and cgbo
@@ -37,6 +38,7 @@ xp200 dp gp vdd vdd sky130_fd_pr__pfet_01v8_lvt l=2 w={wu}
 .save @m.xp050.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xp050.msky130_fd_pr__pfet_01v8_lvt[cgbo]
 .save @m.xp100.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xp100.msky130_fd_pr__pfet_01v8_lvt[cgbo]
 .save @m.xp200.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xp200.msky130_fd_pr__pfet_01v8_lvt[cgbo]
+.save @m.xp400.msky130_fd_pr__pfet_01v8_lvt[id] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[cgso] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[cgdo] @m.xp400.msky130_fd_pr__pfet_01v8_lvt[cgbo]
 
 .control
 set num_threads=1
