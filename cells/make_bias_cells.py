@@ -128,9 +128,16 @@ def chain_cells(kit, sizes, replicas):
     return texts
 
 
-def gates_of(plan):
+def kit_gates(plan, kit):
+    """The plan's floating gates for one kit: those of every kit, then the kit's own."""
+    gates = dict(plan["elements"]["gates"])
+    gates.update(plan["elements"]["kits"][kit].get("gates", {}))
+    return gates
+
+
+def gates_of(gates):
     """(gate, alone) for every array: the pairs once, a gate drawn alone once for each of its nets."""
-    for gate, spec in plan["elements"]["gates"].items():
+    for gate, spec in gates.items():
         for name in spec.get("alone", []):
             yield gate, name
         if "alone" not in spec:
@@ -141,9 +148,10 @@ def write(kit, plan, sizes_folder, out):
     with open(sizes_folder / f"{kit}.toml", "rb") as handle:
         sizes = tomllib.load(handle)
     texts = {}
-    for gate, spec in plan["elements"]["gates"].items():
-        texts[f"pr_{spec['role']}"] = element_cell(kit, gate, sizes["element"][gate], "alone" in spec)
-    replicas = [(name or gate, sizes["element"][gate]) for gate, name in gates_of(plan)]
+    gates = kit_gates(plan, kit)
+    for gate, spec in gates.items():
+        texts[spec.get("cell", f"pr_{spec['role']}")] = element_cell(kit, gate, sizes["element"][gate], "alone" in spec)
+    replicas = [(name or gate, sizes["element"][gate]) for gate, name in gates_of(gates)]
     texts.update(chain_cells(kit, sizes, replicas))
     (out / kit).mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():

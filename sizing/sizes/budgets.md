@@ -40,7 +40,7 @@ I3/I1 = 0.45
 | DC output offset at 3 sigma | 0.006257 V | max 0.2 | 0.194 | ss_cold | met |
 | MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.2249 Hz | max 1 | 0.775 | ff, r = 5.36e+11 ohm | met |
-| gain at 1 kHz with the elements, least corner | 52.01 dB | min 58 | -5.99 | ff_hot | NOT MET |
+| gain at 1 kHz with the elements, least corner | 52.02 dB | min 58 | -5.98 | ff_hot | NOT MET |
 
 | figure | value | where |
 |---|---|---|
@@ -100,33 +100,33 @@ Gain at 1 kHz with the elements' high-pass corners:
 
 | corner | gain (dB) | first-stage ratio | corners of FG1, FG3, FG7, FG9 (Hz) |
 |---|---|---|---|
-| tt | 57.5 | 0.641 | 0.645, 1.36, 0.924, 0.486 |
-| ss_cold | 57.0 | 0.665 | 0.493, 1.31, 0.698, 0.47 |
-| ss_hot | 55.2 | 0.625 | 1.49, 4.62, 3.56, 1.67 |
-| ff_hot | 52.0 | 0.468 | 67, 75, 98, 27.1 |
-| ff_cold | 59.5 | 0.663 | 0.647, 1.59, 0.918, 0.563 |
-| sf_cold | 55.9 | 0.646 | 0.569, 1.49, 0.805, 0.533 |
-| fs_cold | 58.5 | 0.650 | 0.625, 1.46, 0.885, 0.519 |
+| tt | 57.4 | 0.639 | 0.645, 78.7, 0.606, 3.54 |
+| ss_cold | 56.8 | 0.662 | 0.493, 98.9, 0.44, 4.31 |
+| ss_hot | 55.1 | 0.624 | 1.49, 62.6, 3.05, 2.23 |
+| ff_hot | 52.0 | 0.468 | 67, 65.9, 99.5, 2.37 |
+| ff_cold | 59.3 | 0.660 | 0.647, 98.2, 0.532, 4.57 |
+| sf_cold | 55.6 | 0.643 | 0.569, 108, 0.493, 4.85 |
+| fs_cold | 58.3 | 0.647 | 0.625, 90.8, 0.534, 4.05 |
 
 ### QFG bias elements
 
-Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in series into B; stage B pMOS, diode of 8, 8 in series into C; stage C nMOS, diode of 8, 2 in series into D; stage D pMOS, diode of 2; units 10 um long.
+Reference chain: 0.75 uA into the first stage; stage A nMOS, diode of 16, 8 in series into B; stage B pMOS, diode of 8, 8 in series into C; stage C nMOS, diode of 8; units 10 um long.
 
 | gate | QFG device | element | I_PR at tt (A) | C_T at tt (fF) | least C_T for shift and ff_hot corner (fF) | high-pass corner at tt (Hz) | candidates judged | not in the tables |
 |---|---|---|---|---|---|---|---|---|
-| FG1 | nfet_01v8_lvt 48/1 | pMOS, L = 10 um, N = 4, k = 8, output of 4 | 3.56e-12 | 1324 | 0 | 0.645 | 96 | 0 |
-| FG3 | pfet_01v8_lvt 32/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.56e-12 | 287 | 0 | 1.36 | 48 | 0 |
-| FG7 | nfet_01v8_lvt 16/2 | pMOS, L = 10 um, N = 8, k = 8, output of 4 | 3.56e-12 | 464 | 0 | 0.924 | 96 | 0 |
-| FG9 | pfet_01v8_lvt 64/1 | pMOS, L = 20 um, N = 8, k = 8, output of 4 | 3.55e-12 | 798 | 0 | 0.486 | 48 | 0 |
+| FG1 | nfet_01v8_lvt 48/1 | pMOS, L = 10 um, N = 4, k = 8, output of 4 | 3.56e-12 | 1324 | 0 | 0.645 | 336 | 0 |
+| FG3 | pfet_01v8_lvt 32/1 | nMOS, L = 10 um, N = 2, k = 48, output of 2 | 3.63e-10 | 287 | 170 | 78.7 | 168 | 0 |
+| FG7 | nfet_01v8_lvt 12/2 | pMOS, L = 20 um, N = 4, k = 8, output of 16 | 9.08e-13 | 425 | 0 | 0.606 | 336 | 0 |
+| FG9 | pfet_01v8_lvt 64/1 | nMOS, L = 10 um, N = 2, k = 32, output of 16 | 5.18e-11 | 1398 | 170 | 3.54 | 168 | 0 |
+| FG11 | nfet_01v8_lvt 8/2 | pMOS, L = 10 um, N = 8, k = 8, output of 4 | 3.56e-12 | 585 | 0 | 0.733 | 168 | 0 |
 
-The least conductance of these elements is 2.06e-12 S (FG7 at ss_cold). Every bench of the OTA keeps gmin at or below 2.06e-14 S, a hundred times less.
+The least conductance of these elements is 1.19e-12 S (FG7 at ss_cold). Every bench of the OTA keeps gmin at or below 1.19e-14 S, a hundred times less.
 
 | chain, current a diode unit (A) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
 | stage A | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 | 4.69e-08 |
 | stage B | 7.03e-10 | 7.11e-10 | 6.87e-10 | 7.01e-10 | 7.23e-10 | 7.2e-10 | 7.14e-10 |
 | stage C | 1.29e-11 | 1.27e-11 | 1.19e-11 | 1.35e-11 | 1.41e-11 | 1.37e-11 | 1.33e-11 |
-| stage D | 3.48e-12 | 3.21e-12 | 3.48e-12 | 4.04e-12 | 3.63e-12 | 3.52e-12 | 3.33e-12 |
 
 #### FG1: pMOS, L = 10 um, N = 4, k = 8, output of 4
 
@@ -147,71 +147,97 @@ The least conductance of these elements is 2.06e-12 S (FG7 at ss_cold). Every be
 | high-pass corner at ff_hot | 67.05 Hz | max 100 | 33 | ff_hot | met |
 | replica headroom | 0.2008 V | min 0.08 | 0.121 | sf_cold | met |
 
-#### FG3: pMOS, L = 20 um, N = 8, k = 8, output of 4
+#### FG3: nMOS, L = 10 um, N = 2, k = 48, output of 2
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.397 | 3.56e-12 | 2.44e-12 | 287 | 0.117 | 0.000 | 1.36 | 0.325 |
-| ss_cold | 0.127 | 3.15e-12 | 2.31e-12 | 280 | 0.121 | 0.000 | 1.31 | -0.220 |
-| ss_hot | 0.372 | 4.23e-12 | 8.44e-12 | 291 | 0.0345 | 0.000 | 4.62 | 0.329 |
-| ff_hot | 0.645 | 4.83e-12 | 1.38e-10 | 294 | 0.00212 | 0.000 | 75 | 0.644 |
-| ff_cold | 0.396 | 3.63e-12 | 2.82e-12 | 283 | 0.1 | 0.000 | 1.59 | 0.245 |
-| sf_cold | 0.070 | 3.46e-12 | 2.6e-12 | 277 | 0.107 | 0.000 | 1.49 | -0.338 |
-| fs_cold | 0.379 | 3.35e-12 | 2.62e-12 | 286 | 0.109 | 0.000 | 1.46 | 0.294 |
+| tt | 0.397 | 3.63e-10 | 1.42e-10 | 287 | 0.00202 | 0.012 | 78.7 | 0.138 |
+| ss_cold | 0.127 | 3.72e-10 | 1.74e-10 | 280 | 0.00161 | 0.000 | 98.9 | 0.301 |
+| ss_hot | 0.372 | 3.45e-10 | 1.14e-10 | 291 | 0.00254 | 6.516 | 62.6 | 0.179 |
+| ff_hot | 0.645 | 3.73e-10 | 1.22e-10 | 294 | 0.00241 | 6.132 | 65.9 | -0.005 |
+| ff_cold | 0.396 | 3.84e-10 | 1.74e-10 | 283 | 0.00162 | 0.000 | 98.2 | 0.117 |
+| sf_cold | 0.070 | 3.88e-10 | 1.88e-10 | 277 | 0.00148 | 0.000 | 108 | 0.431 |
+| fs_cold | 0.379 | 3.66e-10 | 1.63e-10 | 286 | 0.00175 | 0.000 | 90.8 | -0.002 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.1211 s | max 1 | 0.879 | ss_cold | met |
-| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
-| high-pass corner at ff_hot | 75.01 Hz | max 100 | 25 | ff_hot | met |
-| replica headroom | -0.3379 V | min 0.08 | -0.418 | sf_cold | NOT MET |
+| C_T/G at -40 C | 0.001752 s | max 1 | 0.998 | fs_cold | met |
+| gate shift by its own currents | 6.516 mV | max 7 | 0.484 | ss_hot | met |
+| high-pass corner at ff_hot | 65.92 Hz | max 100 | 34.1 | ff_hot | met |
+| replica headroom | -0.005423 V | min 0.08 | -0.0854 | ff_hot | NOT MET |
 
-The corner at tt stays above 1 Hz: no candidate has a lower corner at tt.
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: replica headroom (83 of 83), gate shift by its own currents (82 of 83).
 
-#### FG7: pMOS, L = 10 um, N = 8, k = 8, output of 4
+#### FG7: pMOS, L = 20 um, N = 4, k = 8, output of 16
 
 | corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.561 | 3.56e-12 | 2.7e-12 | 464 | 0.172 | 0.000 | 0.924 | 0.516 |
-| ss_cold | 0.627 | 3.24e-12 | 2.06e-12 | 470 | 0.228 | 0.000 | 0.698 | 0.312 |
-| ss_hot | 0.556 | 4.23e-12 | 1.03e-11 | 462 | 0.0447 | 0.000 | 3.56 | 0.533 |
-| ff_hot | 0.503 | 4.83e-12 | 2.84e-10 | 461 | 0.00162 | 0.000 | 98 | 0.502 |
-| ff_cold | 0.576 | 3.65e-12 | 2.71e-12 | 470 | 0.173 | 0.000 | 0.918 | 0.451 |
-| sf_cold | 0.569 | 3.5e-12 | 2.38e-12 | 470 | 0.198 | 0.000 | 0.805 | 0.189 |
-| fs_cold | 0.634 | 3.35e-12 | 2.61e-12 | 470 | 0.18 | 0.000 | 0.885 | 0.576 |
+| tt | 0.582 | 9.08e-13 | 1.62e-12 | 425 | 0.262 | 0.000 | 0.606 | 0.551 |
+| ss_cold | 0.644 | 8.07e-13 | 1.19e-12 | 429 | 0.362 | 0.000 | 0.44 | 0.338 |
+| ss_hot | 0.580 | 2.99e-12 | 8.11e-12 | 423 | 0.0522 | 0.000 | 3.05 | 0.548 |
+| ff_hot | 0.526 | 3.24e-12 | 2.64e-10 | 423 | 0.0016 | 0.000 | 99.5 | 0.526 |
+| ff_cold | 0.593 | 9.11e-13 | 1.43e-12 | 429 | 0.299 | 0.000 | 0.532 | 0.483 |
+| sf_cold | 0.587 | 8.81e-13 | 1.33e-12 | 429 | 0.323 | 0.000 | 0.493 | 0.220 |
+| fs_cold | 0.650 | 8.37e-13 | 1.44e-12 | 429 | 0.298 | 0.000 | 0.534 | 0.604 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.2279 s | max 1 | 0.772 | ss_cold | met |
+| C_T/G at -40 C | 0.3619 s | max 1 | 0.638 | ss_cold | met |
 | gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
-| high-pass corner at ff_hot | 98 Hz | max 100 | 2 | ff_hot | met |
-| replica headroom | 0.1894 V | min 0.08 | 0.109 | sf_cold | met |
+| high-pass corner at ff_hot | 99.47 Hz | max 100 | 0.535 | ff_hot | met |
+| replica headroom | 0.2199 V | min 0.08 | 0.14 | sf_cold | met |
 
-#### FG9: pMOS, L = 20 um, N = 8, k = 8, output of 4
+#### FG9: nMOS, L = 10 um, N = 2, k = 32, output of 16
 
-| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) | DC loop crossover, common / differential (Hz) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.350 | 3.55e-12 | 2.44e-12 | 798 | 0.328 | 0.000 | 0.486 | 0.278 | 322 / 322 |
-| ss_cold | 0.087 | 3.15e-12 | 2.31e-12 | 782 | 0.338 | 0.000 | 0.47 | -0.259 | 332 / 332 |
-| ss_hot | 0.321 | 4.21e-12 | 8.43e-12 | 806 | 0.0956 | 0.000 | 1.67 | 0.278 | 966 / 966 |
-| ff_hot | 0.592 | 4.83e-12 | 1.38e-10 | 813 | 0.00587 | 0.000 | 27.1 | 0.592 | 1.18e+04 / 1.18e+04 |
-| ff_cold | 0.355 | 3.61e-12 | 2.8e-12 | 792 | 0.283 | 0.000 | 0.563 | 0.204 | 419 / 419 |
-| sf_cold | 0.031 | 3.46e-12 | 2.6e-12 | 775 | 0.298 | 0.000 | 0.533 | -0.376 | 384 / 384 |
-| fs_cold | 0.336 | 3.33e-12 | 2.61e-12 | 801 | 0.307 | 0.000 | 0.519 | 0.252 | 329 / 329 |
+| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.350 | 5.18e-11 | 3.11e-11 | 1398 | 0.045 | 0.054 | 3.54 | 0.243 |
+| ss_cold | 0.087 | 5.22e-11 | 3.74e-11 | 1382 | 0.0369 | 0.000 | 4.31 | 0.388 |
+| ss_hot | 0.321 | 4.89e-11 | 1.97e-11 | 1406 | 0.0713 | 37.802 | 2.23 | 0.308 |
+| ff_hot | 0.592 | 5.2e-11 | 2.1e-11 | 1413 | 0.0672 | 35.489 | 2.37 | 0.123 |
+| ff_cold | 0.355 | 5.75e-11 | 4e-11 | 1392 | 0.0348 | 0.000 | 4.57 | 0.203 |
+| sf_cold | 0.031 | 5.64e-11 | 4.19e-11 | 1375 | 0.0328 | 0.000 | 4.85 | 0.517 |
+| fs_cold | 0.336 | 5.23e-11 | 3.57e-11 | 1401 | 0.0393 | 0.000 | 4.05 | 0.086 |
 
 | budget | value | limit | margin | where | |
 |---|---|---|---|---|---|
-| C_T/G at -40 C | 0.3385 s | max 1 | 0.662 | ss_cold | met |
-| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
-| high-pass corner at ff_hot | 27.1 Hz | max 100 | 72.9 | ff_hot | met |
-| replica headroom | -0.3763 V | min 0.08 | -0.456 | sf_cold | NOT MET |
-| DC loop crossover, common mode | 1.179e+04 Hz | max 30 | -1.18e+04 | ff_hot | NOT MET |
-| DC loop crossover, differential mode | 1.179e+04 Hz | max 30 | -1.18e+04 | ff_hot | NOT MET |
+| C_T/G at -40 C | 0.03927 s | max 1 | 0.961 | fs_cold | met |
+| gate shift by its own currents | 37.8 mV | max 50 | 12.2 | ss_hot | met |
+| high-pass corner at ff_hot | 2.367 Hz | max 100 | 97.6 | ff_hot | met |
+| replica headroom | 0.08593 V | min 0.08 | 0.00593 | fs_cold | met |
+| servo crossover | 107.4 Hz | max 200 | 92.6 | sf_cold | met |
+| servo phase margin | 90 deg | min 60 | 30 | sf_cold | met |
 
-| DC loop gain at DC (dB) | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
+The corner at tt stays above 1 Hz: every candidate with a lower corner misses: gate shift by its own currents (30 of 31), replica headroom (23 of 31).
+
+#### FG11: pMOS, L = 10 um, N = 8, k = 8, output of 4
+
+| corner | VB (V) | I_PR (A) | G (S) | C_T (fF) | C_T/G (s) | shift (mV) | corner (Hz) | headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.615 | 3.56e-12 | 2.7e-12 | 585 | 0.217 | 0.000 | 0.733 | 0.570 |
+| ss_cold | 0.674 | 3.24e-12 | 2.06e-12 | 587 | 0.285 | 0.000 | 0.558 | 0.359 |
+| ss_hot | 0.618 | 4.23e-12 | 1.03e-11 | 584 | 0.0566 | 0.000 | 2.81 | 0.595 |
+| ff_hot | 0.562 | 4.83e-12 | 2.84e-10 | 584 | 0.00206 | 0.000 | 77.4 | 0.562 |
+| ff_cold | 0.622 | 3.65e-12 | 2.71e-12 | 587 | 0.217 | 0.000 | 0.733 | 0.496 |
+| sf_cold | 0.615 | 3.52e-12 | 2.39e-12 | 587 | 0.246 | 0.000 | 0.648 | 0.235 |
+| fs_cold | 0.680 | 3.35e-12 | 2.61e-12 | 587 | 0.225 | 0.000 | 0.708 | 0.623 |
+
+| budget | value | limit | margin | where | |
+|---|---|---|---|---|---|
+| C_T/G at -40 C | 0.285 s | max 1 | 0.715 | ss_cold | met |
+| gate shift by its own currents | 0 mV | max 7 | 7 | ss_hot | met |
+| high-pass corner at ff_hot | 77.37 Hz | max 100 | 22.6 | ff_hot | met |
+| replica headroom | 0.2352 V | min 0.08 | 0.155 | sf_cold | met |
+
+The servo's pair runs 4.69e-08 A a half and 9.38e-08 A in its reference half, copies k = 2 into each node and feeds 3.75e-07 A into VM.
+
+| servo | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| common mode | 56.4 | 57.0 | 55.3 | 52.8 | 57.4 | 57.2 | 56.0 |
-| differential mode | 56.4 | 57.0 | 55.3 | 52.8 | 57.4 | 57.2 | 56.0 |
+| gain at DC, today's stage (dB) | 25.6 | 27.1 | 24.8 | 24.4 | 26.7 | 26.9 | 26.8 |
+| crossover, today's stage (Hz) | 67.7 | 97.2 | 38.8 | 39.4 | 98.9 | 107 | 88.3 |
+| phase margin, today's stage (deg) | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
+| gain at DC, cascoded stage (dB) | 41.8 | 41.9 | 39.4 | 41.1 | 44.0 | 41.7 | 43.3 |
+| crossover, cascoded stage (Hz) | 434 | 539 | 209 | 268 | 725 | 589 | 596 |
 
 ## ihp-sg13g2
 
