@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from .description import DUMMY
+from .errors import BaytilerError
 from .geometry import Box, bounding, cut_positions, snap
 
 
@@ -50,6 +51,30 @@ class Array:
     def track_pitch(self):
         return self.rule("track_width") + self.rule("track_space")
 
+    def run_width(self, count):
+        """The width of a run of units, which only MOS stacks make longer than one."""
+        return self.unit_width()
+
+    def run_positions(self, runs):
+        """The x of each run's left edge, row by row, as {column: x}: runs stand the array's gap apart,
+        so that a row of single units lies on the pitch."""
+        gap = self.pitch_x() - self.unit_width()
+        positions = []
+        for row in runs:
+            x, found = 0, {}
+            for column, count in row:
+                found[column] = x
+                x += self.run_width(count) + gap
+            positions.append(found)
+        return positions
+
+    def check_drawn_centre(self, runs):
+        """A subclass whose runs can be longer than one unit refuses a pattern off centre as drawn."""
+
+    def run_groups(self, k, column, count):
+        """The nets of a run's terminals with the channel each goes to."""
+        return self.terminal_groups(self.desc.unit_terminals(self.rows[k][column], k, column))
+
     def balanced_order(self):
         """Bulk first, then for a pair the first device's own nets, the shared nets and the second's own
         nets mirrored, so that each device's nets have neighbours of the same kind."""
@@ -75,15 +100,16 @@ class Array:
     def build(self):
         r = self.rule
         rows = self.rows
-        pitch_x = self.pitch_x()
         pitch = self.track_pitch()
         half_track = r("track_width") // 2
+        runs = self.desc.runs()
+        self.run_x = self.run_positions(runs)
+        self.check_drawn_centre(runs)
 
-        groups = [[self.terminal_groups(self.desc.unit_terminals(letter, k, column)) for column, letter in enumerate(row)]
-                  for k, row in enumerate(rows)]
-        up_nets = [self.ordered({net for unit in groups[k] for net, group in unit if group == "up"}, k)
+        groups = [[self.run_groups(k, column, count) for column, count in runs[k]] for k in range(len(rows))]
+        up_nets = [self.ordered({net for run in groups[k] for net, group in run if group == "up"}, k)
                    for k in range(len(rows))]
-        down_nets = [self.ordered({net for unit in groups[k] for net, group in unit if group == "down"}, k)
+        down_nets = [self.ordered({net for run in groups[k] for net, group in run if group == "down"}, k)
                      for k in range(len(rows))]
 
         # rows and channels, bottom up; channel k lies below row k
@@ -110,19 +136,14 @@ class Array:
                 y = self.place_row(y + self.margin_below(), row_y)
                 row_y.append(y)
                 y += self.row_height()
-        # units and their stubs
-        # draw_unit gets only the letter, so a unit of a series device takes its nets from the next site
-        # of its letter. That holds because the loop below draws each site once, in this order.
-        sites = {}
-        for k, row in enumerate(rows):
-            for column, letter in enumerate(row):
-                sites.setdefault(letter, []).append((k, column))
-        self.next_site = {letter: iter(places) for letter, places in sites.items()}
+        # units and their stubs, a run of units at a time
         vias = {}                                     # (channel, net, group) -> left ends the track must reach
         for k, row in enumerate(rows):
-            for column, letter in enumerate(row):
-                record, terminals = self.draw_unit(letter, column * pitch_x, row_y[k])
-                self.drawing.units.append((letter, k, column, record))
+            for column, count in runs[k]:
+                letter = row[column]
+                records, terminals = self.draw_unit(letter, self.run_x[k][column], row_y[k], k, column, count)
+                for i, record in enumerate(records):
+                    self.drawing.units.append((letter, k, column + i, record))
                 for t in terminals:
                     channel = k if t.group == "down" else k + 1
                     track_y = tracks[(channel, t.net, t.group)]
@@ -137,9 +158,12 @@ class Array:
                     vias.setdefault((channel, t.net, t.group), []).append(t.x - self.track_reach(t.layer))
                     self.drawing.stubs[letter] = self.drawing.stubs.get(letter, 0) + box.height
 
-        array_right = (len(rows[0]) - 1) * pitch_x + self.unit_width()
+        array_right = max(self.run_x[k][column] + self.run_width(count)
+                          for k in range(len(rows)) for column, count in runs[k])
         ringed = self.desc.guard_ring != "none"
-        strap_nets = [net for net in self.track_order if net != self.desc.bulk or not ringed]
+        # a net inside a stack has no track and so no strap
+        used = {net for _, net, _ in vias} | set(self.nets)
+        strap_nets = [net for net in self.track_order if net in used and (net != self.desc.bulk or not ringed)]
         first_strap = array_right + r("unit_gap") + pitch
         strap_x = {net: first_strap + i * pitch for i, net in enumerate(strap_nets)}
 
@@ -238,7 +262,8 @@ class Array:
 
 
 class MosArray(Array):
-    """MOS units: one finger each, source and drain stubs down, gate stub up."""
+    """MOS units: one finger each, source and drain stubs down, gate stub up. The units of a series
+    device that stand side by side in a row are drawn as one stack, gates on one diffusion."""
 
     # UNIT
     def terminal_groups(self, terminals):
@@ -287,37 +312,111 @@ class MosArray(Array):
             last = cuts[-1] + level.size
         return last
 
-    def draw_unit(self, letter, x, y):
+    # STACK
+    def gate_pitch(self):
+        """From one gate of a stack to the next: the gate and the least diffusion between two gates."""
+        return self.desc.l + self.rule("gate_space")
+
+    def run_width(self, count):
+        return self.unit_width() + (count - 1) * self.gate_pitch()
+
+    def contact_pitch(self):
+        """The least distance between the centres of two gate contacts side by side: their cuts, the
+        landing pads below met1, and the met1 stubs with the vias where the stubs reach their track."""
+        levels = self.kit.contacts
+        need = [level.size + level.space for level in levels]
+        for i, level in enumerate(levels[:-1]):
+            pad = max(level.size, levels[i + 1].size) + 2 * level.enclosure
+            need.append(pad + level.landing_space)
+        need.append(self.kit.stub_widths["met1"] + self.rule("met1_space"))
+        via = self.kit.vias_between("met1", self.kit.track_layer)[0]
+        need.append(via.size + self.rule("via1_space"))
+        return max(need)
+
+    def contacted_gates(self, count):
+        """The gates of a stack that get a contact of their own: every gate where the contacts fit side by
+        side, or else every second, third ... gate from the left; the poly bar joins the others."""
+        step = -(-self.contact_pitch() // self.gate_pitch())
+        return list(range(0, count, step))
+
+    def run_groups(self, k, column, count):
+        if count == 1:
+            return super().run_groups(k, column, count)
+        letter = self.rows[k][column]
+        first = self.desc.unit_terminals(letter, k, column)
+        last = self.desc.unit_terminals(letter, k, column + count - 1)
+        return [(first.d, "down"), (last.s, "down"), (first.g, "up")]
+
+    def check_drawn_centre(self, runs):
+        """Refuses a pattern whose devices are centred by their sites but not as drawn, where stacks
+        make a row shorter than the pitch of its sites. Gate centres are counted in half nm."""
+        centres = {}
+        for k, row in enumerate(self.rows):
+            for column, count in runs[k]:
+                for i in range(count):
+                    if row[column] != DUMMY:
+                        left = self.run_x[k][column] + self.rule("sd_length") + i * self.gate_pitch()
+                        centres.setdefault(row[column], []).append(2 * left + self.desc.l)
+        every = [x for xs in centres.values() for x in xs]
+        for letter in sorted(centres):
+            xs = centres[letter]
+            # sum(xs) / len(xs) against sum(every) / len(every), in whole numbers
+            offset = sum(xs) * len(every) - sum(every) * len(xs)
+            if offset:
+                off_nm = abs(offset) / (2 * len(xs) * len(every))
+                raise BaytilerError(self.desc.source, "pattern",
+                                    f"device {letter} is centred by its sites but not as drawn: its stacks put its "
+                                    f"gates {off_nm:g} nm from the centre of the array; mirror each row of stacks "
+                                    f"or turn the second row through half a turn")
+
+    def draw_unit(self, letter, x, y, row, column, count=1):
+        """A run of count units from (x, y): one diffusion, the gates side by side with no contact between
+        them, a poly bar over their contacts, and source and drain contacts at the two ends. A run of one
+        has its source on the left; in a stack each unit has its drain on the left, as the chain goes."""
         r = self.rule
         add = self.drawing.add
         w, l, sd = self.desc.w, self.desc.l, r("sd_length")
         first, last = self.kit.contacts[0], self.kit.contacts[-1]
+        width = self.run_width(count)
+        if count > 1 and self.own_wells():
+            raise ValueError("a stack needs a shared well")
 
-        add("diff", Box(x, y, x + self.unit_width(), y + w))
+        add("diff", Box(x, y, x + width, y + w))
 
-        # gate and its contact above the diffusion
-        gate_left = x + sd
+        # gates and their contacts above the diffusion, on one poly bar
+        gate_lefts = [x + sd + i * self.gate_pitch() for i in range(count)]
         pad_width = max(l, first.size + 2 * r("poly_contact_enclosure"))
-        pad_left = gate_left + snap((l - pad_width) // 2, self.grid)
+        pad_offset = snap((l - pad_width) // 2, self.grid)
         contact_bottom = y + w + r("poly_contact_to_diff")
-        add("poly", Box(gate_left, y - r("poly_endcap"), gate_left + l, contact_bottom))
-        add("poly", Box(pad_left, contact_bottom - r("poly_contact_enclosure"), pad_left + pad_width, y + self.gate_top()))
-        gate_x = pad_left + snap((pad_width - first.size) // 2, self.grid) + first.size // 2
+        for gate_left in gate_lefts:
+            add("poly", Box(gate_left, y - r("poly_endcap"), gate_left + l, contact_bottom))
+        add("poly", Box(gate_lefts[0] + pad_offset, contact_bottom - r("poly_contact_enclosure"),
+                        gate_lefts[-1] + pad_offset + pad_width, y + self.gate_top()))
         gate_y = contact_bottom + first.size // 2
-        cuts = self.contact_stack(gate_x, gate_y)
+        gate_xs, marked = [], []
+        for i in self.contacted_gates(count):
+            gate_x = gate_lefts[i] + pad_offset + snap((pad_width - first.size) // 2, self.grid) + first.size // 2
+            cuts = self.contact_stack(gate_x, gate_y)
+            gate_xs.append(gate_x)
+            marked.append(cuts[0])
         if self.kit.poly_contact_marker:
-            add(self.kit.poly_contact_marker, cuts[0].grown(r("marker_contact_enclosure")))
+            add(self.kit.poly_contact_marker, bounding(marked).grown(r("marker_contact_enclosure")))
 
-        # source and drain columns
+        # source and drain columns at the two ends
         column_offset = sd // 2
-        source_x, drain_x = x + column_offset, x + self.unit_width() - column_offset
-        for column_x in (source_x, drain_x):
+        left_x, right_x = x + column_offset, x + width - column_offset
+        for column_x in (left_x, right_x):
             stub_top = self.contact_column(column_x, y, y + w) + last.enclosure
 
+        units = [self.desc.unit_terminals(letter, row, column + i) for i in range(count)]
+        drain, gate, source, bulk = units[0].nets()
+        if count == 1:
+            left, right = source, drain
+        else:
+            left, right = drain, units[-1].s
+        terminals = [Terminal(left, left_x, stub_top, "down", "met1"),
+                     Terminal(right, right_x, stub_top, "down", "met1")]
         # a well of its own, with its tap on the left
-        drain, gate, source, bulk = self.desc.unit_terminals(letter, *next(self.next_site[letter])).nets()
-        terminals = [Terminal(source, source_x, stub_top, "down", "met1"),
-                     Terminal(drain, drain_x, stub_top, "down", "met1")]
         if self.own_wells():
             diff = Box(x, y, x + self.unit_width(), y + w)
             tap = Box(x - self.well_tap_offset(), y, x - r("well_tap_gap"), y + w)
@@ -331,8 +430,9 @@ class MosArray(Array):
             self.unit_layers(diff)
             add(self.desc.device.well, tap.union(diff).grown(r("well_enclosure")))
 
-        terminals.append(Terminal(gate, gate_x, cuts[-1].bottom - last.enclosure, "up", "met1"))
-        return Box(gate_left, y, gate_left + l, y + w), terminals
+        stub_bottom = cuts[-1].bottom - last.enclosure
+        terminals += [Terminal(gate, gate_x, stub_bottom, "up", "met1") for gate_x in gate_xs]
+        return [Box(gate_left, y, gate_left + l, y + w) for gate_left in gate_lefts], terminals
 
     def unit_layers(self, diffs):
         """Implant and threshold layers over a box of diffusion."""
@@ -392,7 +492,7 @@ class CapArray(Array):
         pad = max(pad, math.isqrt(max(self.kit.least_area.values())) + 1)
         return r("dielectric_clearance") - r("plate_enclosure") + pad // 2
 
-    def draw_unit(self, letter, x, y):
+    def draw_unit(self, letter, x, y, row=None, column=None, count=1):
         r = self.rule
         device = self.desc.device
         t = self.desc.terminals(letter)
@@ -413,7 +513,7 @@ class CapArray(Array):
         reach = self.kit.stub_widths[device.top_metal]
         terminals = [Terminal(t.bottom, x + quarter, y + reach, "down", device.plate),
                      Terminal(t.top, plate.right - quarter, top.bottom + reach, "down", device.top_metal)]
-        return dielectric, terminals
+        return [dielectric], terminals
 
     def pitch_x(self):
         return self.unit_width() + self.rule("plate_space")

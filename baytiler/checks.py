@@ -24,7 +24,9 @@ def mos_unit(box, gate_net, sd_nets):
 def mos_units(gates):
     """A Unit for each gate, given as (box, gate net, diffusion nets, those of them with no label).
     Gates on one net that are joined through diffusion nets with no label are the units of one
-    device in series, named by the gate net and the labelled nets of the chain."""
+    device in series, named by the gate net and the labelled nets of the chain. The unlabelled net
+    may be wired on tracks between two runs of the chain, or be the uncontacted diffusion between
+    two gates of a stack; a stack of dummies, from the bulk to the bulk, is a dummy."""
     parent = list(range(len(gates)))
 
     def root(i):

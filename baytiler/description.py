@@ -100,9 +100,62 @@ class Description:
             return []
         return [f"{letter}_{k}" for k in range(1, self.unit_counts()[letter])]
 
+    def runs(self):
+        """For each row of the full pattern (bottom row first), its runs as (column, count) from the left.
+        Units of a series device that stand side by side in a row are consecutive in its chain and form
+        one run, a stack; every other unit is a run of one. A row of the dummy ring takes the runs of the
+        row of the pattern beside it, so that a dummy stands over each gate of a stack."""
+        key = (tuple(self.pattern), self.dummy_ring, self.series)
+        if getattr(self, "_runs", (None,))[0] == key:
+            return self._runs[1]
+        rows = self.full_pattern()
+        runs = []
+        for row in rows:
+            found = []
+            for column, letter in enumerate(row):
+                if found and letter in self.series and row[found[-1][0]] == letter:
+                    found[-1][1] += 1
+                else:
+                    found.append([column, 1])
+            runs.append([tuple(run) for run in found])
+        ring, height = self.dummy_ring, len(self.pattern)
+        for k in range(ring):
+            runs[k] = runs[ring]
+            runs[ring + height + k] = runs[ring + height - 1]
+        self._runs = (key, runs)
+        return runs
+
+    def stack_of(self, row, column):
+        """The run (first column, count) that holds the unit at row and column of the full pattern."""
+        for start, count in self.runs()[row]:
+            if start <= column < start + count:
+                return start, count
+        raise IndexError(f"no unit at row {row}, column {column}")
+
+    def dummy_inner_nets(self):
+        """The nets inside the dummy stacks of the ring, one between two neighbouring dummies."""
+        nets = []
+        for row, runs in enumerate(self.runs()):
+            if self.dummy_ring <= row < self.dummy_ring + len(self.pattern):
+                continue
+            nets += [self.dummy_net(row, column) for start, count in runs for column in range(start, start + count - 1)]
+        return nets
+
+    @staticmethod
+    def dummy_net(row, column):
+        """The diffusion between the dummy at row and column and the one to its right, in a stack."""
+        return f"{DUMMY}_R{row}C{column}"
+
     def unit_terminals(self, letter, row, column):
         """The nets of the unit at row and column of the full pattern (bottom row first, with the ring)."""
         terminals = self.terminals(letter)
+        if letter == DUMMY:
+            start, count = self.stack_of(row, column)
+            if count == 1:
+                return terminals
+            d = self.bulk if column == start else self.dummy_net(row, column - 1)
+            s = self.bulk if column == start + count - 1 else self.dummy_net(row, column)
+            return Terminals(d, self.bulk, s, self.bulk)
         if letter not in self.series:
             return terminals
         site = (len(self.pattern) - 1 - (row - self.dummy_ring), column - self.dummy_ring)
@@ -275,7 +328,8 @@ def _check_series(source, letter, value, device, wells):
 
 
 def _check_inner_nets(source, description):
-    """The nets inside a series device must not be nets that the description names."""
+    """The nets inside a series device and inside the dummy stacks of the ring must not be nets that the
+    description names."""
     named = {description.bulk}
     for terminals in description.devices.values():
         named.update(terminals.nets())
@@ -284,6 +338,10 @@ def _check_inner_nets(source, description):
         if taken:
             _fail(source, f"devices.{letter}.series", f"its inner net {taken[0]} is already a net of the "
                                                       f"description; rename that net")
+    taken = [net for net in description.dummy_inner_nets() if net in named]
+    if taken:
+        _fail(source, "dummy_ring", f"the inner net {taken[0]} of a dummy stack is already a net of the "
+                                    f"description; rename that net")
 
 
 def _check_values(source, description, values, counts):

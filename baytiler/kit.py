@@ -18,6 +18,7 @@ class ContactLevel:
     space: int
     landing: str
     enclosure: int
+    landing_space: int
 
 
 @dataclass(frozen=True)

@@ -14,16 +14,24 @@ def write_spice(description, drawing, path):
     unit = kit.spice_length_unit
     lines = [f"* {description.name}: written by baytiler from {description.source}, not from the drawn shapes",
              f".subckt {description.name} {' '.join(ports)}"]
-    junctions = ""
-    if device.kind in ("nmos", "pmos"):
-        # Each unit has a source and a drain diffusion of its own, as Magic extracts them. Without
-        # them the models take a fixed junction, which is far from ours at a floating gate.
-        sd = kit.rule("sd_length") / 1000
-        area, perimeter = w * sd, 2 * (w + sd)
-        a, p = f"{area:.6g}{kit.spice_area_unit}", f"{perimeter:.6g}{unit}"
-        junctions = f" ad={a} as={a} pd={p} ps={p}"
+    mos = device.kind in ("nmos", "pmos")
+    if mos:
+        # Each unit has a source and a drain diffusion, as Magic extracts them. Without them the
+        # models take a fixed junction, which is far from ours at a floating gate. The end of a run
+        # is a contacted diffusion of its own. Inside a stack the diffusion between two gates has no
+        # contact, and each of the two units takes half its area and half its perimeter.
+        sd, inner = kit.rule("sd_length") / 1000, kit.rule("gate_space") / 1000
+        own = (f"{w * sd:.6g}{kit.spice_area_unit}", f"{2 * (w + sd):.6g}{unit}")
+        shared = (f"{w * inner / 2:.6g}{kit.spice_area_unit}", f"{w + inner:.6g}{unit}")
     for letter, row, column, _ in drawing.units:
         t = description.unit_terminals(letter, row, column)
+        junctions = ""
+        if mos:
+            start, count = description.stack_of(row, column)
+            # in a stack each unit has its drain on the left; a run of one is its own at both ends
+            drain = own if column == start else shared
+            source = own if column == start + count - 1 else shared
+            junctions = f" ad={drain[0]} as={source[0]} pd={drain[1]} ps={source[1]}"
         lines.append(f"{unit_name(letter, row, column)} {' '.join(t.nets())} "
                      f"{device.model} w={w:g}{unit} l={l:g}{unit}{junctions}")
     lines.append(f".ends {description.name}")

@@ -12,15 +12,17 @@ from baytiler.geometry import Box  # noqa: E402
 
 
 class Shifted:
-    """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes."""
+    """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes; a unit in a
+    stack moves with its stack."""
 
     def __init__(self, description, index, dx):
         super().__init__(description)
-        self.index, self.dx, self.calls = index, dx, 0
+        self.index, self.dx, self.units = index, dx, 0
 
-    def draw_unit(self, letter, x, y):
-        self.calls += 1
-        return super().draw_unit(letter, x + (self.dx if self.calls - 1 == self.index else 0), y)
+    def draw_unit(self, letter, x, y, row, column, count=1):
+        first, self.units = self.units, self.units + count
+        moved = first <= self.index < self.units
+        return super().draw_unit(letter, x + (self.dx if moved else 0), y, row, column, count)
 
 
 class ShiftedUnit(Shifted, MosArray):
