@@ -3,10 +3,16 @@
 the sizes that sizing/ota.py wrote (sizing/sizes/<kit>.toml), for every kit or the kits named."""
 import argparse
 import pathlib
+import sys
 import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+
+from baytiler.array import draw  # noqa: E402
+from baytiler.description import parse_description  # noqa: E402
+
 KITS = {"sky130A": {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt"},
         "ihp-sg13g2": {"p": "sg13_lv_pmos", "n": "sg13_lv_nmos"}}
 
@@ -18,17 +24,74 @@ def spread(counts):
     return [letter for _, letter in sorted(places)]
 
 
-def centred(counts):
-    """Rows in which every device is centred. Even counts go as pairs of units turned through half a
-    turn about the array's centre; one odd count takes the middle of a row of odd length. Two rows at
-    most, so that every diffusion lies near the guard ring (LU.b on ihp-sg13g2 asks 20 um)."""
+def half_row(counts, series):
+    """Half a row's letters: a series device as one stack of its half, every other device as single
+    units of its half. The single units of each device are spread evenly along the half, and so are the
+    stacks among themselves."""
+    singles = {letter: n // 2 for letter, n in counts.items() if letter not in series and n // 2}
+    stacks = [letter for letter in counts if letter in series and counts[letter] // 2]
+    places = [((k + 0.5) / n, letter) for letter, n in singles.items() for k in range(n)]
+    places += [((k + 0.5) / len(stacks), letter) for k, letter in enumerate(stacks)]
+    row = []
+    for _, letter in sorted(places):
+        row += [letter] * (counts[letter] // 2 if letter in series else 1)
+    return row
+
+
+def odd_device(counts):
     odd = [letter for letter, n in counts.items() if n % 2]
     if len(odd) > 1:
         raise SystemExit(f"devices {', '.join(odd)} all have odd counts; one array centres one at most")
-    half = spread({letter: n // 2 for letter, n in counts.items() if n // 2})
-    if odd:
-        return ["".join(half + odd + half[::-1])]
-    return ["".join(half), "".join(half[::-1])]
+    return odd[0] if odd else None
+
+
+def stacks(pattern, series):
+    """The lengths of the stacks of each series device in a pattern, longest first."""
+    found = {}
+    for row in pattern:
+        k = 0
+        while k < len(row):
+            n = len(row[k:]) - len(row[k:].lstrip(row[k]))
+            if row[k] in series:
+                found.setdefault(row[k], []).append(n)
+            k += n
+    return {letter: sorted(lengths, reverse=True) for letter, lengths in found.items()}
+
+
+def candidates(counts, series):
+    """Patterns in which every device is centred, on its sites and as drawn, and the units of each series
+    device stand side by side in stacks. One row mirrored about its middle: the odd device, or else the
+    largest series device whose count no other series device shares, as one stack, in the middle, and
+    every other device split into two mirrored halves. Where every count is even, also two rows, the
+    second the first turned through half a turn, each series device a stack of half its units in each
+    row. Two rows at most, so that every diffusion lies near the guard ring (LU.b on ihp-sg13g2 asks
+    20 um). A pattern in which two series devices of one count, such as the pair of an element, stand
+    in stacks of other lengths is left out, so that such devices are drawn alike."""
+    odd = odd_device(counts)
+    shared = {n for n in (counts[letter] for letter in series) if [counts[x] for x in series].count(n) > 1}
+    unique = [letter for letter in sorted(series) if counts[letter] not in shared]
+    centre = odd or max(unique, key=lambda letter: counts[letter], default=None)
+    middle = [centre] * (1 if odd and centre not in series else counts[centre]) if centre else []
+    rest = dict(counts)
+    if centre:
+        rest[centre] -= len(middle)
+    half = half_row(rest, series)
+    found = [["".join(half + middle + half[::-1])]]
+    if not odd:
+        half = half_row(counts, series)
+        found.insert(0, ["".join(half), "".join(half[::-1])])
+    alike = []
+    for pattern in found:
+        lengths = stacks(pattern, series)
+        if all(lengths[a] == lengths[b] for a in series for b in series if counts[a] == counts[b]):
+            alike.append(pattern)
+    return alike
+
+
+def drawn_area(text):
+    """The area of a description's drawing, in nm2."""
+    boundary = draw(parse_description(tomllib.loads(text), "candidate", "candidate")).boxes("boundary")[0]
+    return boundary.width * boundary.height
 
 
 # DESCRIPTIONS
@@ -38,20 +101,30 @@ def device_lines(letter, d, g, s, series=False):
 
 
 def description(kit, kind, w, l, devices, comment):
+    """The description text, with the pattern of least drawn area among the candidates."""
     counts = {letter: n for letter, (n, *_) in devices.items()}
+    series = {letter for letter, (*_, in_series) in devices.items() if in_series}
     if kind == "n":
         bulk, ring = "VSS", "ptap"
     else:
         bulk = "VDD" if any(s == "VDD" for _, _, _, s, _ in devices.values()) else "VB"
         ring = "ntap"
-    lines = [f"# {line}" if line else "#" for line in comment]
-    lines += ["# Written by cells/make_bias_cells.py from sizing/sizes; do not edit.",
-              f'kit = "{kit}"', f'device = "{KITS[kit][kind]}"', "matched = false",
-              "pattern = [" + ", ".join(f'"{row}"' for row in centred(counts)) + "]",
-              "dummy_ring = 1", f'guard_ring = "{ring}"', f'bulk = "{bulk}"', "", "[unit]", f"w = {w:g}", f"l = {l:g}"]
-    for letter, (_, d, g, s, series) in devices.items():
-        lines += device_lines(letter, d, g, s, series)
-    return "\n".join(lines) + "\n"
+    comment = comment + ["Units in series side by side are drawn as one stack. Of one mirrored row and two rows turned",
+                         "through half a turn, the generator keeps the pattern of the smaller drawing."]
+
+    def text(pattern):
+        lines = [f"# {line}" if line else "#" for line in comment]
+        lines += ["# Written by cells/make_bias_cells.py from sizing/sizes; do not edit.",
+                  f'kit = "{kit}"', f'device = "{KITS[kit][kind]}"', "matched = false",
+                  "pattern = [" + ", ".join(f'"{row}"' for row in pattern) + "]",
+                  "dummy_ring = 1", f'guard_ring = "{ring}"', f'bulk = "{bulk}"', "", "[unit]", f"w = {w:g}",
+                  f"l = {l:g}"]
+        for letter, (_, d, g, s, in_series) in devices.items():
+            lines += device_lines(letter, d, g, s, in_series)
+        return "\n".join(lines) + "\n"
+
+    texts = [text(pattern) for pattern in candidates(counts, series)]
+    return min(texts, key=drawn_area)
 
 
 def element_cell(kit, gate, element, alone):

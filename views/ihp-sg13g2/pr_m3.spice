@@ -10,18 +10,18 @@ XDUMMY_R0C6 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u 
 XDUMMY_R0C7 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R1C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XR_R1C1 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R1C2 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XB_R1C3 B_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XA_R1C4 A_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R1C5 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C2 B_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R1C3 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R1C4 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R1C5 A_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XR_R1C6 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R1C7 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R2C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XR_R2C1 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R2C2 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XA_R2C3 FGA VG A_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XB_R2C4 FGB VG B_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R2C5 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XA_R2C2 FGA VG A_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R2C3 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R2C4 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R2C5 FGB VG B_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XR_R2C6 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R2C7 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R3C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u

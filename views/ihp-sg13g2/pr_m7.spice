@@ -6,14 +6,14 @@ XDUMMY_R0C2 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u 
 XDUMMY_R0C3 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R0C4 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R1C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R1C1 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XB_R1C2 B_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R1C1 B_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R1C2 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XA_R1C3 A_1 VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R1C4 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R2C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XA_R2C1 FGA VG A_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XB_R2C2 FGB VG B_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XR_R2C3 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XR_R2C2 VG VG VB VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
+XB_R2C3 FGB VG B_1 VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R2C4 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R3C0 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
 XDUMMY_R3C1 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=10u ad=0.12p as=0.12p pd=1.4u ps=1.4u
