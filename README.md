@@ -2,7 +2,7 @@
 
 baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
 
-The units of a device are in parallel, unless its table in a MOS description carries `series = true`. Its units are then chained drain to source in the order of the pattern as written, row by row from the first and each row left to right, with the first unit's drain on `d`, the last unit's source on `s` and every gate on `g`. The nets between them are named after the device (A_1, A_2 and so on for device A). They are inner nets of the subcircuit and get no pin and no label, so our centroid check counts the units on one gate net that are joined through unlabelled diffusion nets as one device.
+The units of a device are in parallel, unless its table in a MOS description carries `series = true`. Its units are then chained drain to source in the order of the pattern as written, row by row from the first and each row left to right, with the first unit's drain on `d`, the last unit's source on `s` and every gate on `g`. The nets between them are named after the device (A_1, A_2 and so on for device A). They are inner nets of the subcircuit and get no pin and no label, so our centroid check counts the units on one gate net that are joined through unlabelled diffusion nets as one device. Units of a series device that stand side by side in a row are drawn as one stack: one diffusion, the gates at the least gate pitch of the kit table (`gate_space`), no contact between two gates and source and drain contacts at the stack's two ends only. The nets inside a stack get no track, stub or strap; the nets between two stacks of one chain (in two rows, or two runs of a row) are routed on tracks with no label. The dummies of the ring above and below a stack are stacked the same way, with their inner diffusions unconnected, and the netlist names those nets D_R<row>C<column>. The netlister still writes every unit as its own instance, with the diffusion between two gates of a stack shared half and half. A pattern whose devices are centred by their sites but not as drawn, because its stacks make rows shorter, is refused.
 
 Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on both kits. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing code asks, unit size and unit count):
 
@@ -14,12 +14,13 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 | mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred |
 | load_pair | M5/M6, the diode-connected pMOS loads of the first stage (sizes differ per kit) |
 | pseudo_res | the cutoff-pMOS pseudo-resistor pair with its gate on a pin, its well on the bias end; a library primitive, which the OTA no longer uses (its floating gates sit on the QFG bias elements) |
+| stack_50 | 50 pMOS units of the bias elements' size in series as one stack, with a replica of two diodes beside it; a library cell that no block uses, kept to show a stack of that length through DRC, LVS and extraction |
 | cap_input | C_G and C_F1/C_F2 in one common MIM array |
 | cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and C_G9/C_G10 in a second common MIM array |
 
 The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (the bulk-driven pair, its mirrors and its active load, which hold the outputs at DC). The cells of revision R2's output stage are drawn on both kits and not yet in the block: casc_n and casc_p (the cascode pairs above M7/M8 and below M9/M10) and diode_vc7 and diode_vc9 (the diodes that set their gates).
 
-The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, and the OTA holds every floating gate with them.
+The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, with the units of each series device in stacks, and the OTA holds every floating gate with them.
 
 The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. An instance may carry `kits = [...]`, and is then built only for those kits, so that the description can wire a cell whose ports differ between the kits (an element of the nMOS kind has a VSS port); its name may then stand once for each kit. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the wells of the error pair of its DC loop, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
 
