@@ -14,6 +14,8 @@ class Drawing:
     pins: list = field(default_factory=list)        # (layer, Box, net)
     units: list = field(default_factory=list)       # (letter, row, column, gate Box)
     stubs: dict = field(default_factory=dict)       # letter -> summed stub length
+    tracks: dict = field(default_factory=dict)      # net -> the tracks drawn for it
+    straps: list = field(default_factory=list)      # the nets that have a strap, left to right
 
     def add(self, layer, box):
         self.shapes.append((layer, box))
@@ -183,6 +185,7 @@ class Array:
                 continue
             self.drawing.add("met2", Box(min(xs), track_y - half_track, ends[net] + self.track_reach("met1"),
                                          track_y + half_track))
+            self.drawing.tracks[net] = self.drawing.tracks.get(net, 0) + 1
             self.drop(ends[net], track_y, "met1")
         for net in strap_nets:
             ys = [track_y for (k, n, kind), track_y in tracks.items() if n == net and vias.get((k, n, kind))]
@@ -197,6 +200,7 @@ class Array:
                 length = grown
             box = Box(strap_x[net] - stub // 2, bottom, strap_x[net] + stub // 2, bottom + length)
             self.drawing.add("met1", box)
+            self.drawing.straps.append(net)
             # the inner nets of a series device get no label, so that extraction leaves them unnamed
             if net in self.nets:
                 self.drawing.pins.append(("met1", box, net))
