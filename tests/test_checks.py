@@ -69,8 +69,9 @@ def test_ratio_and_per_device_wells_pass_every_check(layouts, case):
 
 
 # SERIES
-# The units of a chain are one device, joined through their unlabelled diffusion nets.
-@pytest.mark.parametrize("case, devices", [("series_clean", 3), ("chain_clean", 2)])
+# The units of a chain are one device, joined through their unlabelled diffusion nets, routed on
+# tracks or the uncontacted diffusion between two gates of a stack.
+@pytest.mark.parametrize("case, devices", [("series_clean", 3), ("chain_clean", 2), ("stack_clean", 2)])
 def test_chained_units_count_as_one_device(layouts, case, devices):
     status, output = check(layouts / f"{case}.gds")
     assert status == 0, output
@@ -84,6 +85,13 @@ def test_chain_unit_off_centre_fails(layouts, case):
     status, output = check(layouts / f"{case}.gds", "centroid")
     assert status == 1, output
     assert "worst device IREF:OUTA/VSS is 26.67 nm" in output and "3 devices" in output
+
+
+def test_stack_off_centre_fails(layouts):
+    # A's lower stack, two units of its four, moved 80 nm moves A 40 nm and the eight active units 20 nm
+    status, output = check(layouts / "stack_shifted.gds", "centroid")
+    assert status == 1, output
+    assert "is 20.00 nm from the array centroid" in output and "2 devices" in output
 
 
 # EDGE DUMMIES

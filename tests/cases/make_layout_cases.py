@@ -124,6 +124,11 @@ def main(out):
     chain = read_description(HERE / "series_chain.toml")
     write(MosArray(chain).build(), chain, out, "chain_clean")
 
+    # two chains of four units, each a stack of two in each row, clean and with A's lower stack 80 nm off
+    stacks = read_description(HERE / "stack_rows.toml")
+    write(MosArray(stacks).build(), stacks, out, "stack_clean")
+    write(ShiftedUnit(stacks, unit_index(stacks, "A"), 80).build(), stacks, out, "stack_shifted")
+
     # metal only, no MOS layers
     only_metal = MosArray(pair).build()
     only_metal.shapes = [(layer, box) for layer, box in only_metal.shapes if layer in ("met1", "met2")]
