@@ -109,7 +109,7 @@ Revision R1 holds every floating gate by an element of N units in series from it
 | element, mirror stage and QFG gate current, unit devices at the tt, ss and ff sections at -40, 27 and 85 C and at sf and fs at -40 C | `python3 sizing/bias_element/run.py` (about 9 minutes on five workers) | `sizing/bias_element/{elements,mirrors,gates}.csv`, described in `sizing/bias_element/results.md` |
 | gmbs of the DC loop's bulk-driven unit at every corner | `python3 sizing/dc_loop/run.py` (14 runs, about 15 s) | `sizing/dc_loop/eta.csv` |
 | kind, unit length, N, k and chain output of every floating gate, with every budget at every corner | `python3 sizing/ota.py` (through `sizing/elements.py`) | `sizing/sizes/<kit>.toml`, section QFG bias elements of `sizing/sizes/budgets.md` |
-| the cells of the elements and the chain | `python3 cells/make_bias_cells.py` | `cells/<kit>/pr_m1`, `pr_m3`, `pr_m7`, `pr_m9`, `pr_ref_n`, `pr_ref_p` |
+| the cells of the elements and the chain, each series device in stacks | `python3 cells/make_bias_cells.py` | `cells/<kit>/pr_m1`, `pr_m3`, `pr_m7`, `pr_m9`, `pr_ref_n`, `pr_ref_p` |
 
 The cells pr_m1, pr_m3 and pr_m7 hold the pairs of gates FG1/FG2, FG3/FG4 and FG7/FG8 with one replica each. M9 and M10 sit on bias ends of their own (VB9P, VB9N), so pr_m9 holds one gate and its replica, and the OTA places it twice. pr_ref_n and pr_ref_p are the two halves of the chain. A cell of the nMOS kind has a VSS port for its body, so where the kinds differ between the kits the block description gives the instance once for each kit.
 
@@ -139,7 +139,7 @@ The cells pr_m1, pr_m3 and pr_m7 hold the pairs of gates FG1/FG2, FG3/FG4 and FG
 - Where none meets every budget, it first compares the budgets that hold the gate, its shift and its replica's room, then the others, each time worst miss first. Shortfalls within 10 % of each other count as alike, and the next worst decides. Of candidates that miss alike, the lowest corner at tt wins. Holding comes first because a gate far off its bias end leaves the OTA without its operating point, where a high corner or a fast DC loop costs gain at low frequencies. Without the 10 % the picks followed differences of a few mV in the replica's room at sf_cold, which every pMOS candidate lacks alike.
 - The two currents of the shift are added as magnitudes, which is the worst case whatever their signs.
 - A candidate that the tables cannot judge at some corner is counted and printed, not chosen.
-- Outputs stop at 4 units in series and stage outputs at 8. Each unit in series adds a routing track to the chain's array, and with 16 units the sky130A arrays grew so tall that Magic's LU.2 and LU.3 (diffusion within 15 um of the tap ring) failed on pr_ref_n and pr_ref_p.
+- Outputs stop at 4 units in series and stage outputs at 8. When these bounds were set each unit in series added a routing track to the chain's array, and with 16 units the sky130A arrays grew so tall that Magic's LU.2 and LU.3 (diffusion within 15 um of the tap ring) failed on pr_ref_n and pr_ref_p. The units in series now stand in stacks, whose inner nets take no track (README.md, paragraph on `series`); longer outputs have not been tried since.
 - The report ends with the least conductance of the picked elements at any corner, which the benches' gmin must stay a hundred times below (`tests/test_benches.py` holds it).
 
 ### Picks

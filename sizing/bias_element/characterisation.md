@@ -218,7 +218,34 @@ ihp-sg13g2 (runs `chain/ihp-sg13g2_<corner>`):
 - The 0.3 V hold hides one miss of the design. On sky130A the sizing code puts the replica gate of FG9 0.259 V below VSS at ss_cold and 0.376 V below it at sf_cold (negative headroom in `budgets.md`), where no sink can hold it. There S9 and S10 would not carry the current in the table above.
 - On ihp-sg13g2 the diode of stage C (node CD) sits 0 to 120 mV above VSS (10 mV at tt, 0.4 mV at ff_hot), because the nMOS unit leaks about 1e-11 A at VGS = 0. The outputs then copy mostly leakage, and I_PR at ff_hot is 28 times that at tt. `mirrors.csv` holds the same leakage, so the ratios do not show it.
 
+## Area as drawn
+
+Since commit 9bf279f the units of each series device stand side by side in stacks (one diffusion, no contact between two gates, contacts at the two ends; README.md, paragraph on `series`), and `cells/make_bias_cells.py` keeps the smaller drawing of one mirrored row and two rows turned through half a turn. The areas are the bounding boxes of `build/<kit>/<cell>.gds` from `make cells`, read with KLayout by a one-off script that is not committed: before, at commit 074d34a, each unit its own transistor; after, at commit 4e34673. The after figures equal signoff's `<cell>.area_um2` in the runs `signoff run signoff/qfg_ota_sky130.toml --only drc,lvs,pex,rebuilt` and the same for `signoff/qfg_ota_ihp.toml` on that commit. pr_m9 counts twice, as the OTA places it.
+
+| kit | cell | before (um) | before (um2) | after (um) | after (um2) |
+|---|---|---|---|---|---|
+| sky130A | pr_m1 | 120.920 x 21.680 | 2,622 | 116.540 x 19.280 | 2,247 |
+| sky130A | pr_m3 | 310.520 x 26.480 | 8,223 | 297.380 x 19.280 | 5,733 |
+| sky130A | pr_m7 | 170.520 x 26.480 | 4,515 | 157.380 x 19.280 | 3,034 |
+| sky130A | pr_m9 (twice) | 220.920 x 21.080 | 2 x 4,657 | 214.350 x 17.480 | 2 x 3,747 |
+| sky130A | pr_ref_n | 335.010 x 38.370 | 12,854 | 317.490 x 28.770 | 9,134 |
+| sky130A | pr_ref_p | 120.920 x 21.080 | 2,549 | 114.350 x 17.480 | 1,999 |
+| sky130A | total | | 40,077 | | 29,641 |
+| ihp-sg13g2 | pr_m1 | 226.255 x 20.740 | 4,693 | 207.175 x 13.900 | 2,880 |
+| ihp-sg13g2 | pr_m3 | 96.765 x 19.680 | 1,904 | 96.765 x 19.680 | 1,904 |
+| ihp-sg13g2 | pr_m7 | 63.165 x 19.680 | 1,243 | 63.165 x 19.680 | 1,243 |
+| ihp-sg13g2 | pr_m9 (twice) | 112.025 x 13.310 | 2 x 1,491 | 112.025 x 13.310 | 2 x 1,491 |
+| ihp-sg13g2 | pr_ref_n | 202.125 x 25.380 | 5,130 | 193.485 x 20.820 | 4,028 |
+| ihp-sg13g2 | pr_ref_p | 111.975 x 24.830 | 2,780 | 109.815 x 23.690 | 2,602 |
+| ihp-sg13g2 | total | | 18,732 | | 15,639 |
+
+- The saving is in height: the nets inside a stack take no track, so the channels hold fewer tracks. The width changes little, because a unit of 10 or 20 um in a stack saves only 0.99 um on sky130A (1.02 um on ihp-sg13g2), the contacts and gap of a single unit less the diffusion between two gates.
+- On ihp-sg13g2 pr_m3, pr_m7 and pr_m9 keep their size: their elements have two units in series, and a stack of two cannot be centred beside its pair (pr_m3, pr_m7) or with the replica of one unit in the middle (pr_m9). Their units stand apart, with the net between the two units of an element on a track. pr_m3 keeps its 10 um units (tests/test_sizes_drawn.py).
+- The totals before (40,077 and 18,732 um2) are not those that `signoff/pending` gave for the element area (34,414 and 29,223 um2), which were of the cells before commit 1bf5e58 picked them again.
+
 ## Not run
+
+- The tables above on the stacked drawing. They come from the cells of commit 66d41f6, each unit its own transistor with a contacted diffusion on each side (w x 0.4 um). In a stack the diffusion between two gates is w x 0.21 um on sky130A and w x 0.18 um on ihp-sg13g2, uncontacted and shared half and half, so the junctions of the units in series are smaller than in these runs; `characterise.py` has not been run on the stacked cells.
 
 - The sf and fs sections of the elements, the sections' own supplies, and the element fed by the chain at each corner (every sweep holds the replica at i_pr_tt_a).
 - Device B, mismatch samples, and the QFG device's own gate current on the floating gate.
