@@ -18,12 +18,6 @@ KITS = {"sky130A": {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt"},
 
 
 # PATTERN
-def spread(counts):
-    """A sequence that holds each letter counts[letter] times, each letter spread evenly along it."""
-    places = [((k + 0.5) / n, letter) for letter, n in counts.items() for k in range(n)]
-    return [letter for _, letter in sorted(places)]
-
-
 def half_row(counts, series):
     """Half a row's letters: a series device as one stack of its half, every other device as single
     units of its half. The single units of each device are spread evenly along the half, and so are the
@@ -85,6 +79,8 @@ def candidates(counts, series):
         lengths = stacks(pattern, series)
         if all(lengths[a] == lengths[b] for a in series for b in series if counts[a] == counts[b]):
             alike.append(pattern)
+    # The two rows always draw them alike, and one row is the only candidate only where an odd device
+    # takes the middle, which leaves every series device two equal halves: some candidate is kept.
     return alike
 
 
