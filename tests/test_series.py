@@ -110,6 +110,15 @@ def test_centroid_merge_in_any_order():
         assert [named[k] for k in range(len(GATES))] == NAMES, order
 
 
+def test_dummy_stack_is_a_dummy_in_any_order():
+    # three dummies on one diffusion from VB to VB, their inner diffusions unconnected, beside an active unit
+    gates = [(box(0), "VB", ("$5", "VB"), {"$5"}), (box(1), "VB", ("$5", "$6"), {"$5", "$6"}),
+             (box(2), "VB", ("$6", "VB"), {"$6"}), (box(3), "G", ("D", "VB"), set())]
+    for order in permutations(range(len(gates))):
+        found = {unit.gate.left // 1000: (unit.device, unit.dummy) for unit in mos_units([gates[k] for k in order])}
+        assert [found[k] for k in range(4)] == [("VB:VB", True)] * 3 + [("G:D/VB", False)], order
+
+
 def test_chain_needs_one_gate_net():
     gates = [(box(0), "G", ("$1", "D"), {"$1"}), (box(1), "H", ("$1", "S"), {"$1"})]
     assert [unit.device for unit in mos_units(gates)] == ["G:$1/D", "H:$1/S"]
