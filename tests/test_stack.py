@@ -1,4 +1,3 @@
-"""Units in series side by side drawn as one stack: read back from the GDS, the netlist and the pins."""
 import json
 import os
 import pathlib

@@ -2,7 +2,7 @@
 
 baytiler draws matched analog structures for sky130A and ihp-sg13g2 from one kind of description. A description names the kit, the device, the unit size, the placement pattern, the dummy ring and the guard ring. The array compiler places the units and routes them, and the netlister writes the intended circuit from the description, never from the drawn shapes. The proving block is a 0.8 V fully differential two-stage OTA with quasi-floating-gate inputs.
 
-The units of a device are in parallel, unless its table in a MOS description carries `series = true`. Its units are then chained drain to source in the order of the pattern as written, row by row from the first and each row left to right, with the first unit's drain on `d`, the last unit's source on `s` and every gate on `g`. The nets between them are named after the device (A_1, A_2 and so on for device A). They are inner nets of the subcircuit and get no pin and no label, so our centroid check counts the units on one gate net that are joined through unlabelled diffusion nets as one device. Units of a series device that stand side by side in a row are drawn as one stack: one diffusion, the gates at the least gate pitch of the kit table (`gate_space`), no contact between two gates and source and drain contacts at the stack's two ends only. The nets inside a stack get no track, stub or strap; the nets between two stacks of one chain (in two rows, or two runs of a row) are routed on tracks with no label. The dummies of the ring above and below a stack are stacked the same way, with their inner diffusions unconnected, and the netlist names those nets D_R<row>C<column>. The netlister still writes every unit as its own instance, with the diffusion between two gates of a stack shared half and half. A pattern whose devices are centred by their sites but not as drawn, because its stacks make rows shorter, is refused.
+The units of a device are in parallel, unless its table in a MOS description carries `series = true`. Its units are then chained drain to source in the order of the pattern as written, row by row from the first and each row left to right, with the first unit's drain on `d`, the last unit's source on `s` and every gate on `g`. The nets between them are named after the device (A_1, A_2 and so on for device A). They are inner nets of the subcircuit and get no pin and no label, so our centroid check counts the units on one gate net that are joined through unlabelled diffusion nets as one device. Units of a series device that stand side by side in a row are drawn as one stack: one diffusion, the gates at the least gate pitch of the kit table (`gate_space`), no contact between two gates and source and drain contacts at the stack's two ends only. The nets inside a stack get no track, stub or strap. The nets between two stacks of one chain (in two rows, or two runs of a row) are routed on tracks with no label. The dummies of the ring above and below a stack are stacked the same way, with their inner diffusions unconnected, and the netlist names those nets D_R<row>C<column>. The netlister still writes every unit as its own instance, with the diffusion between two gates of a stack shared half and half. A pattern whose devices are centred by their sites but not as drawn, because its stacks make rows shorter, is refused.
 
 Today the library draws nMOS and pMOS arrays on both kits, in a shared well or with a well per device, with ratios and diode-connected devices, and MIM capacitor arrays on both kits. The cells so far, each described once per kit under `cells/<kit>/` (the two descriptions of a cell differ in kit, device and, where the sizing code asks, unit size and unit count):
 

@@ -220,7 +220,7 @@ ihp-sg13g2 (runs `chain/ihp-sg13g2_<corner>`):
 
 ## Area as drawn
 
-Since commit 9bf279f the units of each series device stand side by side in stacks (one diffusion, no contact between two gates, contacts at the two ends; README.md, paragraph on `series`), and `cells/make_bias_cells.py` keeps the smaller drawing of one mirrored row and two rows turned through half a turn. The areas are the bounding boxes of `build/<kit>/<cell>.gds` from `make cells`, read with KLayout by a one-off script that is not committed: before, at commit 074d34a, each unit its own transistor; after, at commit 4e34673. The after figures equal signoff's `<cell>.area_um2` in the runs `signoff run signoff/qfg_ota_sky130.toml --only drc,lvs,pex,rebuilt` and the same for `signoff/qfg_ota_ihp.toml` on that commit. pr_m9 counts twice, as the OTA places it.
+Since commit 9bf279f the units of each series device stand side by side in stacks, with one diffusion, no contact between two gates and contacts at the two ends only (README.md, paragraph on `series`). `cells/make_bias_cells.py` keeps the smaller drawing of one mirrored row and two rows turned through half a turn. We read the areas as the bounding boxes of `build/<kit>/<cell>.gds` from `make cells` with KLayout, by a one-off script that is not committed. The figures before are those of commit 074d34a, where each unit is its own transistor, and the figures after are those of commit 4e34673. The after figures equal signoff's `<cell>.area_um2` in the runs `signoff run signoff/qfg_ota_sky130.toml --only drc,lvs,pex,rebuilt` and the same for `signoff/qfg_ota_ihp.toml` on that commit. pr_m9 counts twice, as the OTA places it.
 
 | kit | cell | before (um) | before (um2) | after (um) | after (um2) |
 |---|---|---|---|---|---|
@@ -239,14 +239,13 @@ Since commit 9bf279f the units of each series device stand side by side in stack
 | ihp-sg13g2 | pr_ref_p | 111.975 x 24.830 | 2,780 | 109.815 x 23.690 | 2,602 |
 | ihp-sg13g2 | total | | 18,732 | | 15,639 |
 
-- The saving is in height: the nets inside a stack take no track, so the channels hold fewer tracks. The width changes little, because a unit of 10 or 20 um in a stack saves only 0.99 um on sky130A (1.02 um on ihp-sg13g2), the contacts and gap of a single unit less the diffusion between two gates.
-- On ihp-sg13g2 pr_m3, pr_m7 and pr_m9 keep their size: their elements have two units in series, and a stack of two cannot be centred beside its pair (pr_m3, pr_m7) or with the replica of one unit in the middle (pr_m9). Their units stand apart, with the net between the two units of an element on a track. pr_m3 keeps its 10 um units (tests/test_sizes_drawn.py).
+- The saving is in height. The nets inside a stack take no track, so the channels hold fewer tracks. The width changes little, because a unit of 10 or 20 um in a stack saves only 0.99 um on sky130A (1.02 um on ihp-sg13g2), which is the contacts and gap of a single unit less the diffusion between two gates.
+- On ihp-sg13g2 pr_m3, pr_m7 and pr_m9 keep their size. Their elements have two units in series, and a stack of two cannot be centred beside its pair (pr_m3, pr_m7) or with the replica of one unit in the middle (pr_m9). Their units stand apart, with the net between the two units of an element on a track. pr_m3 keeps its 10 um units (tests/test_sizes_drawn.py).
 - The totals before (40,077 and 18,732 um2) are not those that `signoff/pending` gave for the element area (34,414 and 29,223 um2), which were of the cells before commit 1bf5e58 picked them again.
 
 ## Not run
 
-- The tables above on the stacked drawing. They come from the cells of commit 66d41f6, each unit its own transistor with a contacted diffusion on each side (w x 0.4 um). In a stack the diffusion between two gates is w x 0.21 um on sky130A and w x 0.18 um on ihp-sg13g2, uncontacted and shared half and half, so the junctions of the units in series are smaller than in these runs; `characterise.py` has not been run on the stacked cells.
-
+- The tables above on the stacked drawing. They come from the cells of commit 66d41f6, each unit its own transistor with a contacted diffusion on each side (w x 0.4 um). In a stack the diffusion between two gates is w x 0.21 um on sky130A and w x 0.18 um on ihp-sg13g2, uncontacted and shared half and half, so the junctions of the units in series are smaller than in these runs. `characterise.py` has not been run on the stacked cells.
 - The sf and fs sections of the elements, the sections' own supplies, and the element fed by the chain at each corner (every sweep holds the replica at i_pr_tt_a).
 - Device B, mismatch samples, and the QFG device's own gate current on the floating gate.
 - The schematic views of the cells.
