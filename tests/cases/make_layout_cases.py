@@ -12,15 +12,17 @@ from baytiler.geometry import Box  # noqa: E402
 
 
 class Shifted:
-    """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes."""
+    """Draws one unit (counted bottom row first) dx nm off its place, with all its shapes; a unit in a
+    stack moves with its stack."""
 
     def __init__(self, description, index, dx):
         super().__init__(description)
-        self.index, self.dx, self.calls = index, dx, 0
+        self.index, self.dx, self.units = index, dx, 0
 
-    def draw_unit(self, letter, x, y):
-        self.calls += 1
-        return super().draw_unit(letter, x + (self.dx if self.calls - 1 == self.index else 0), y)
+    def draw_unit(self, letter, x, y, row, column, count=1):
+        first, self.units = self.units, self.units + count
+        moved = first <= self.index < self.units
+        return super().draw_unit(letter, x + (self.dx if moved else 0), y, row, column, count)
 
 
 class ShiftedUnit(Shifted, MosArray):
@@ -121,6 +123,11 @@ def main(out):
     write(ShiftedUnit(series, unit_index(series, "A", 0), 80).build(), series, out, "series_last_shifted")
     chain = read_description(HERE / "series_chain.toml")
     write(MosArray(chain).build(), chain, out, "chain_clean")
+
+    # two chains of four units, each a stack of two in each row, clean and with A's lower stack 80 nm off
+    stacks = read_description(HERE / "stack_rows.toml")
+    write(MosArray(stacks).build(), stacks, out, "stack_clean")
+    write(ShiftedUnit(stacks, unit_index(stacks, "A"), 80).build(), stacks, out, "stack_shifted")
 
     # metal only, no MOS layers
     only_metal = MosArray(pair).build()

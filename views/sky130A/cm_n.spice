@@ -1,5 +1,5 @@
 * cm_n: written by baytiler from cm_n.toml, not from the drawn shapes
-.subckt cm_n XA XB VB9P VB9N XR XRP VSS
+.subckt cm_n XA XB VCMC XR XRP VSS
 XDUMMY_R0C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R0C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R0C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
@@ -74,80 +74,84 @@ XDUMMY_R0C70 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 p
 XDUMMY_R0C71 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R0C72 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R0C73 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C74 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R0C75 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R1C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C1 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C2 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C1 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C2 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C3 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XA_R1C4 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XB_R1C5 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C6 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C7 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C6 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C7 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C8 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XG_R1C9 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C10 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C11 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C10 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C11 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C12 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XA_R1C13 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XB_R1C14 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C15 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C16 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C15 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C16 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C17 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XG_R1C18 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C19 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C20 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C19 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C20 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C21 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XA_R1C22 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XB_R1C23 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C24 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C25 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C24 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C25 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C26 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XG_R1C27 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C28 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C29 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C28 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C29 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C30 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XA_R1C31 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XB_R1C32 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C33 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C34 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C33 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C34 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XF_R1C35 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XG_R1C36 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XG_R1C37 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C38 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C39 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C40 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XB_R1C41 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XA_R1C42 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C43 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C44 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C45 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XG_R1C46 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C47 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C48 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C49 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XB_R1C50 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XA_R1C51 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C52 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C53 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C54 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XG_R1C55 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C56 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C57 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C58 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XB_R1C59 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XA_R1C60 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C61 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C62 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C63 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XG_R1C64 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C65 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C66 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C67 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XB_R1C68 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XA_R1C69 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XF_R1C70 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XE_R1C71 VB9N XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XC_R1C72 VB9P XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
-XDUMMY_R1C73 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XH_R1C37 VCMC VCMC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XH_R1C38 VCMC VCMC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XG_R1C39 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C40 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C41 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C42 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C43 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C44 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C45 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C46 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C47 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XG_R1C48 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C49 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C50 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C51 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C52 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C53 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C54 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C55 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C56 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XG_R1C57 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C58 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C59 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C60 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C61 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C62 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C63 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C64 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C65 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XG_R1C66 XRP XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C67 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C68 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C69 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XB_R1C70 XB XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XA_R1C71 XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XF_R1C72 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XE_R1C73 VCMC XB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XC_R1C74 VCMC XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R1C75 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R2C0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R2C1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R2C2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
@@ -222,4 +226,6 @@ XDUMMY_R2C70 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 p
 XDUMMY_R2C71 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R2C72 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 XDUMMY_R2C73 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R2C74 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
+XDUMMY_R2C75 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.6 as=1.6 pd=8.8 ps=8.8
 .ends cm_n
