@@ -100,7 +100,8 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
     assert figures["offset_mv"] == pytest.approx((shiftp - shiftn) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp", "cm_step.sp"])
+@pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp", "loop_servo_fb.sp",
+                                  "cm_step.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
@@ -179,31 +180,29 @@ def meets(name, value):
 
 
 def test_loop_servo_reads_the_stand_in_servo_as_by_hand(tmp_path):
-    # gsv rsv = 1000 (60 dB at 1 uHz, below the coupling corner), so T = 100/(1 + jf/1 Hz) above
-    # it: |T| = 1 at sqrt(100^2 - 1) = 99.995 Hz, where the servo's pole turns the phase by
-    # -atan(99.995) = -89.427 degrees. The division's lag (1 + jf/0.159 Hz)/(1 + jf/0.0159 Hz)
-    # adds atan(628.3) - atan(6283) = -0.082 degrees there, so the margin is 90.49 degrees.
-    figures, log = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=1m")
+    # With the inputs on VCM the stand-in's main loop is open, so T = gsv rsv/(1 + jf/1 Hz) from DC:
+    # 100 (40 dB) for gsv = 0.1 mS, |T| = 1 at sqrt(100^2 - 1) = 99.995 Hz, and the margin is
+    # 180 - atan(99.995) = 90.57 degrees, less atan(99.995/79.6 MHz) for ro and the 2 pF load.
+    figures, log = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=0.1m")
     assert not ngspice_error(log)
-    assert figures["servo_dc_db"] == pytest.approx(60.0, abs=0.02)
+    assert figures["servo_dc_db"] == pytest.approx(40.0, abs=0.02)
     assert figures["servo_ugf_hz"] == pytest.approx(99.995, rel=0.01)
-    assert figures["servo_pm_deg"] == pytest.approx(90.49, abs=0.5)
+    assert figures["servo_pm_deg"] == pytest.approx(90.57, abs=0.5)
 
 
 @pytest.mark.parametrize("params, figure, lo, hi, passes", [
-    ("gsv=1.99m", "servo_ugf_hz", 198.5, 199.5, True),
-    ("gsv=2.01m", "servo_ugf_hz", 200.5, 201.5, False),
-    ("gsv=1.155m ro=3.06g", "servo_pm_deg", 60.3, 60.8, True),
-    ("gsv=1.167m ro=3.19g", "servo_pm_deg", 59.2, 59.7, False),
+    ("gsv=0.199m", "servo_ugf_hz", 198.5, 199.5, True),
+    ("gsv=0.201m", "servo_ugf_hz", 200.5, 201.5, False),
+    ("gsv=0.1m ro=530meg", "servo_pm_deg", 60.4, 60.9, True),
+    ("gsv=0.1m ro=570meg", "servo_pm_deg", 59.0, 59.5, False),
 ])
 def test_loop_servo_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
-    # Crossover: T = K/(1 + jf/1 Hz) with K = gsv 1 Mohm/10, so |T| = 1 at sqrt(K^2 - 1) Hz,
-    # 198.997 Hz for K = 199 and 200.998 Hz for K = 201.
-    # Margin: ro and the 3 pF on each output (the load and the input's 1 pF) give a pole that
-    # the main loop pushes out by 1 + A0, to 10/(2 pi ro 3 pF) = 173.4 Hz for 3.06 Gohm and
-    # 166.3 Hz for 3.19 Gohm. K = 115.5 and 116.7 put the crossover at 100 Hz, where the margin
-    # is 180 - 89.43 - 0.08 - atan(100/173.4) = 60.52 and 180 - 89.43 - 0.08 - atan(100/166.3) =
-    # 59.47 degrees.
+    # Crossover: T = K/(1 + jf/1 Hz) with K = gsv 1 Mohm, so |T| = 1 at sqrt(K^2 - 1) Hz, 198.997 Hz
+    # for K = 199 and 200.998 Hz for K = 201.
+    # Margin: ro and the 2 pF load give a pole fp = 1/(2 pi ro 2 pF), 150.2 Hz for 530 Mohm and
+    # 139.6 Hz for 570 Mohm. With K = 100 the crossover f solves f^2 (1 + f^2/fp^2) = K^2 (the
+    # servo's pole at 1 Hz lies far below it), 86.6 and 85.3 Hz, where the margin is
+    # 180 - atan(f) - atan(f/fp), 60.68 and 59.24 degrees.
     figures, log = run_deck(tmp_path, "loop_servo.sp", f"{SERVO} {params}")
     assert not ngspice_error(log)
     assert lo <= figures[figure] <= hi
@@ -211,22 +210,70 @@ def test_loop_servo_just_past_each_limit(tmp_path, params, figure, lo, hi, passe
 
 
 def test_loop_servo_positive_feedback_prints_negative_figures(tmp_path):
-    # gsv of the wrong sign: T(0) = -1000, whose phase runs from 180 to 90.49 degrees at the
-    # crossover, so the margin is 180 - 90.49 = 89.51 degrees, printed as -89.51, which fails
-    # its row, and the gain is printed as -60 dB.
-    figures, _ = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=-1m")
-    assert figures["servo_dc_db"] == pytest.approx(-60.0, abs=0.02)
-    assert figures["servo_pm_deg"] == pytest.approx(-89.51, abs=0.5)
+    # gsv of the wrong sign: T(0) = -100, whose phase runs from 180 to 90.57 degrees at the
+    # crossover, so the margin is 89.43 degrees, printed as -89.43, and the gain as -40 dB.
+    figures, _ = run_deck(tmp_path, "loop_servo.sp", SERVO + " gsv=-0.1m")
+    assert figures["servo_dc_db"] == pytest.approx(-40.0, abs=0.02)
+    assert figures["servo_pm_deg"] == pytest.approx(-89.43, abs=0.5)
     assert not meets("servo_pm", figures["servo_pm_deg"])
 
 
 @pytest.mark.parametrize("gsv, crossing", [("0.9u", False), ("1.1u", True)])
 def test_loop_servo_just_below_and_above_unity(tmp_path, gsv, crossing):
-    # gsv rsv of 0.9 is the servo's largest gain, at DC, so |T| never reaches 0 dB: no crossover,
-    # no margin, and ngspice says why, so the run is void. 1.1 crosses near the coupling corner.
+    # gsv rsv of 0.9 never reaches 0 dB: no crossover, no margin, and ngspice says why, so the
+    # run is void. 1.1 crosses near 0.46 Hz.
     figures, log = run_deck(tmp_path, "loop_servo.sp", f"{SERVO} gsv={gsv}")
     assert ("servo_ugf_hz" in figures) == crossing
     assert ("servo_pm_deg" in figures) == crossing
+    assert ngspice_error(log) != crossing
+
+
+def test_loop_servo_fb_reads_the_stand_in_servo_as_by_hand(tmp_path):
+    # gsv rsv = 1000 (60 dB at 1 uHz, below the coupling corner), so T = 100/(1 + jf/1 Hz) above
+    # it: |T| = 1 at sqrt(100^2 - 1) = 99.995 Hz, where the servo's pole turns the phase by
+    # -atan(99.995) = -89.427 degrees. The division's lag (1 + jf/0.159 Hz)/(1 + jf/0.0159 Hz)
+    # adds atan(628.3) - atan(6283) = -0.082 degrees there, so the margin is 90.49 degrees.
+    figures, log = run_deck(tmp_path, "loop_servo_fb.sp", SERVO + " gsv=1m")
+    assert not ngspice_error(log)
+    assert figures["servo_fb_dc_db"] == pytest.approx(60.0, abs=0.02)
+    assert figures["servo_fb_ugf_hz"] == pytest.approx(99.995, rel=0.01)
+    assert figures["servo_fb_pm_deg"] == pytest.approx(90.49, abs=0.5)
+
+
+@pytest.mark.parametrize("params, figure, lo, hi, passes", [
+    ("gsv=1.155m ro=3.06g", "servo_fb_pm_deg", 60.3, 60.8, True),
+    ("gsv=1.167m ro=3.19g", "servo_fb_pm_deg", 59.2, 59.7, False),
+])
+def test_loop_servo_fb_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
+    # The margin against a limit of 60 degrees: ro and the 3 pF on each output (the load and the input's 1 pF) give a pole that
+    # the main loop pushes out by 1 + A0, to 10/(2 pi ro 3 pF) = 173.4 Hz for 3.06 Gohm and
+    # 166.3 Hz for 3.19 Gohm. K = 115.5 and 116.7 put the crossover at 100 Hz, where the margin
+    # is 180 - 89.43 - 0.08 - atan(100/173.4) = 60.52 and 180 - 89.43 - 0.08 - atan(100/166.3) =
+    # 59.47 degrees.
+    figures, log = run_deck(tmp_path, "loop_servo_fb.sp", f"{SERVO} {params}")
+    assert not ngspice_error(log)
+    assert lo <= figures[figure] <= hi
+    assert (figures[figure] >= 60) == passes
+    assert meets("servo_fb_pm", figures[figure])
+
+
+def test_loop_servo_fb_positive_feedback_prints_negative_figures(tmp_path):
+    # gsv of the wrong sign: T(0) = -1000, whose phase runs from 180 to 90.49 degrees at the
+    # crossover, so the margin is 180 - 90.49 = 89.51 degrees, printed as -89.51, which fails
+    # its row, and the gain is printed as -60 dB.
+    figures, _ = run_deck(tmp_path, "loop_servo_fb.sp", SERVO + " gsv=-1m")
+    assert figures["servo_fb_dc_db"] == pytest.approx(-60.0, abs=0.02)
+    assert figures["servo_fb_pm_deg"] == pytest.approx(-89.51, abs=0.5)
+    assert not meets("servo_fb_pm", figures["servo_fb_pm_deg"])
+
+
+@pytest.mark.parametrize("gsv, crossing", [("0.9u", False), ("1.1u", True)])
+def test_loop_servo_fb_just_below_and_above_unity(tmp_path, gsv, crossing):
+    # gsv rsv of 0.9 is the servo's largest gain, at DC, so |T| never reaches 0 dB: no crossover,
+    # no margin, and ngspice says why, so the run is void. 1.1 crosses near the coupling corner.
+    figures, log = run_deck(tmp_path, "loop_servo_fb.sp", f"{SERVO} gsv={gsv}")
+    assert ("servo_fb_ugf_hz" in figures) == crossing
+    assert ("servo_fb_pm_deg" in figures) == crossing
     assert ngspice_error(log) != crossing
 
 
