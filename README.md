@@ -10,21 +10,21 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 |---|---|
 | input_pair | M1/M2, nMOS, common centroid in ABBA over BAAB rows |
 | cross_pair | M3/M4, the cross-coupled pMOS load, each gate its own pin |
-| bulk_pair | the bulk-driven pMOS error pair of the common-mode loop, a well per device |
-| mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred |
+| bulk_pair | a bulk-driven pMOS pair with a well per device; a library primitive, which the OTA does not use (its common-mode loop senses with cm_pair) |
+| mirror_n, mirror_p | bias mirrors, a diode and outputs of 1 and 4 units, centred; library primitives, which the OTA does not use |
 | load_pair | M5/M6, the diode-connected pMOS loads of the first stage (sizes differ per kit) |
 | pseudo_res | the cutoff-pMOS pseudo-resistor pair with its gate on a pin, its well on the bias end; a library primitive, which the OTA no longer uses (its floating gates sit on the QFG bias elements) |
 | stack_50 | 50 pMOS units of the bias elements' size in series as one stack, with a replica of two diodes beside it; a library cell that no block uses, kept to show a stack of that length through DRC, LVS and extraction |
 | cap_input | C_G and C_F1/C_F2 in one common MIM array |
-| cap_output | C_C, C_G5/C_G6, C_F3/C_F4 and C_G9/C_G10 in a second common MIM array |
+| cap_output | C_C, C_G5/C_G6, C_F3/C_F4, C_G9/C_G10 and, on sky130A, C_X in a second common MIM array |
 
-The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (the bulk-driven pair, its mirrors and its active load, which hold the outputs at DC). The cells of revision R2's output stage are drawn on both kits and not yet in the block: casc_n and casc_p (the cascode pairs above M7/M8 and below M9/M10) and diode_vc7 and diode_vc9 (the diodes that set their gates).
+The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (a bulk-driven pair, its mirrors and its load). On ihp-sg13g2 these last three hold the outputs at DC in both modes through FG9/FG10. On sky130A they are the fast common-mode loop of revision R5, which drives FG11, the gate of MC7/MC8 in out_n, through C_X, and the differential servo holds the output difference through FG9/FG10: servo_pair (the sensing pair in weak inversion), servo_p (its loads and their copies), servo_n (the sinks) and servo_dm (the servo's differential load). The cells of revision R2's output stage are drawn on both kits and not yet in the block: casc_n and casc_p (the cascode pairs above M7/M8 and below M9/M10) and diode_vc7 and diode_vc9 (the diodes that set their gates).
 
-The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, with the units of each series device in stacks, and the OTA holds every floating gate with them.
+The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, and on sky130A pr_mc for FG11, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, with the units of each series device in stacks, and the OTA holds every floating gate with them.
 
-The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. An instance may carry `kits = [...]`, and is then built only for those kits, so that the description can wire a cell whose ports differ between the kits (an element of the nMOS kind has a VSS port); its name may then stand once for each kit. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the wells of the error pair of its DC loop, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
+The OTA itself is a block, `blocks/qfg_ota/qfg_ota.toml`: instances of these cells and their nets, one description for both kits. An instance may carry `kits = [...]`, and is then built only for those kits, so that the description can wire a cell whose ports differ between the kits (an element of the nMOS kind has a VSS port); its name may then stand once for each kit. `python3 -m baytiler block blocks/qfg_ota/qfg_ota.toml --kit sky130A` writes its subcircuit with those of its cells, and `--kit ihp-sg13g2` the same on the other kit. Its pins are INP, INN, OUTP, OUTN, SNP and SNN (the inputs of the loops that hold the outputs at DC, which the user joins to OUTP and OUTN outside the block), VCM, IBIAS, VDD and VSS. It has a schematic view on each kit and benches under `benches/qfg_ota/`, and no layout yet ("The QFG OTA at transistor level", one report a kit).
 
-The sizing code (`python3 sizing/ota.py`, "Sizing of the QFG OTA") sizes the gain topology of revision R2, chosen on trial schematics: a cascode on each side of the output stage, larger coupling capacitors onto the output gates and a first-stage load that tracks the cross-coupled pair. The drawn block is still the first cut's; the sizes that it does not follow yet stand as listed misses in `tests/test_sizes_drawn.py`.
+The sizing code (`python3 sizing/ota.py`, "Sizing of the QFG OTA") sizes the gain topology of revision R2, chosen on trial schematics: a cascode on each side of the output stage, larger coupling capacitors onto the output gates and a first-stage load that tracks the cross-coupled pair. The drawn output stage is still the first cut's, with R2's C_G9/C_G10 on sky130A; the sizes that it does not follow yet stand as listed misses in `tests/test_sizes_drawn.py`. On sky130A the code also sizes the servo's gain and crossover through the element of FG9, for today's output stage and for the cascoded one.
 
 Everything of the specification that is not built yet stands in `signoff/pending`, each with its reason.
 
