@@ -38,7 +38,7 @@ I3/I1 = 0.45
 | nMOS sink of the VC9 diode | 0.03277 V | min 0.1 | -0.0672 | sf_cold | NOT MET |
 | input offset sigma estimate | 1.5 mV | max 3 | 1.5 | tt | met |
 | DC output offset at 3 sigma | 0.006257 V | max 0.2 | 0.194 | ss_cold | met |
-| MIM area | 2.046e+04 um2 | max 7600 | -1.29e+04 | drawn | NOT MET |
+| MIM area | 2.616e+04 um2 | max 7600 | -1.86e+04 | drawn | NOT MET |
 | QFG high-pass corner at 27 C | 0.2249 Hz | max 1 | 0.775 | ff, r = 5.36e+11 ohm | met |
 | gain at 1 kHz with the elements, least corner | 52.02 dB | min 58 | -5.98 | ff_hot | NOT MET |
 
