@@ -26,7 +26,10 @@ def stand_in():
 def make(kit, plan, stand_in):
     sizer = ota.Sizer(kit, plan, ota.load_tables(TABLES / f"{kit}.csv"), ota.read_pseudo_res(PSEUDO_RES))
     share, *_ = sizer.run()
-    return bias.Elements(sizer, share * sizer.i1, plan, *stand_in, dc_loop=bias.DcLoop(sizer))
+    # sky130A holds its outputs with the servo, ihp-sg13g2 with the DC loop
+    loop = {"servo": bias.Servo(sizer)} if plan["elements"]["kits"][kit].get("servo") else \
+        {"dc_loop": bias.DcLoop(sizer)}
+    return bias.Elements(sizer, share * sizer.i1, plan, *stand_in, **loop)
 
 
 def figures(**changed):
@@ -66,27 +69,37 @@ def test_chain_is_the_product_of_its_ratios(plan, stand_in):
         assert units[stage["name"]] == pytest.approx(expected), stage["name"]
         if after:
             expected /= stage["series"]
-    assert len(units) == len(chain["stages"]) == 4
+    assert len(units) == len(chain["stages"]) == 3
 
 
 def test_floating_gates_read_from_the_block(plan, stand_in):
     gates = {g.name: g for g in make("sky130A", plan, stand_in).gates}
-    assert gates["FG1"].c_fixed == pytest.approx(1100e-15)     # C_G and C_F1 of cap_input
-    assert gates["FG9"].c_fixed == pytest.approx(600e-15)      # C_G9 of cap_output
+    # approx's own absolute tolerance of 1e-12 would take any capacitance here, so the bound is relative
+    assert gates["FG1"].c_fixed == pytest.approx(1100e-15, rel=1e-9)     # C_G and C_F1 of cap_input
+    assert gates["FG9"].c_fixed == pytest.approx(1200e-15, rel=1e-9)     # C_G9 of cap_output
+    assert gates["FG11"].c_fixed == pytest.approx(500e-15, rel=1e-9)     # C_X of cap_output
+    assert (gates["FG11"].device, gates["FG11"].w, gates["FG11"].l) == ("nfet_01v8_lvt", 8, 2)   # MC7 and MC8
     assert (gates["FG1"].device, gates["FG1"].w, gates["FG1"].l) == ("nfet_01v8_lvt", 48, 1)
 
 
 # JUST PAST EACH BOUND
+COMMON_KEYS = {"cold_tau_max_s", "hot_corner_max_hz", "headroom_min_v"}
+LOOP_KEYS = {"sky130A": {"servo_shift_max_mv", "servo_crossover_max_hz", "servo_margin_min_deg"},
+             "ihp-sg13g2": {"shift_max_mv", "dc_loop_crossover_max_hz"}}
+
+
 @pytest.mark.parametrize("kit", ["sky130A", "ihp-sg13g2"])
 def test_each_bound_fails_just_past_it_and_passes_just_inside(kit, plan, stand_in):
+    # the gate inside the kit's loop: FG9 under the servo on sky130A, under the DC loop on ihp-sg13g2
     elements = make(kit, plan, stand_in)
-    gate = next(g for g in elements.gates if g.dc_loop)
-    candidate = next(elements.candidates(gate))
+    gate = next(g for g in elements.gates if g.dc_loop or g.servo)
+    assert gate.name == "FG9" and (gate.servo, gate.dc_loop) == ((True, False) if kit == "sky130A" else (False, True))
     units = {c: elements.stage_units(c) for c in elements.sizer.corners}
-    by_corner = elements.evaluate(gate, candidate, units)
+    candidate, by_corner = next((c, found) for c in elements.candidates(gate)
+                                if (found := elements.evaluate(gate, c, units)) is not None)
     budgets = elements.budgets(gate, candidate, by_corner)
-    assert {b.key for b in budgets} == {"cold_tau_max_s", "shift_max_mv", "hot_corner_max_hz", "headroom_min_v",
-                                        "dc_loop_crossover_max_hz"}
+    assert {b.key for b in budgets} == COMMON_KEYS | LOOP_KEYS[kit]
+    assert len(budgets) == len({b.name for b in budgets})
     for budget in budgets:
         scale = max(abs(budget.value), 1e-6)
         for past, passes in ((1e-6 * scale, False), (-1e-6 * scale, True)):
@@ -94,7 +107,7 @@ def test_each_bound_fails_just_past_it_and_passes_just_inside(kit, plan, stand_i
             step = budget.margin + past
             changed["elements"]["limits"][budget.key] += -step if budget.sense == "max" else step
             again = bias.Elements(elements.sizer, elements.i3, changed, *stand_in, gates=elements.gates,
-                                  dc_loop=elements.dc_loop)
+                                  dc_loop=elements.dc_loop, servo=elements.servo)
             found = [b for b in again.budgets(gate, candidate, by_corner) if b.name == budget.name][0]
             assert found.passed is passes, (budget.name, past, found)
 
@@ -102,7 +115,7 @@ def test_each_bound_fails_just_past_it_and_passes_just_inside(kit, plan, stand_i
 # WORST CORNER, BOTH ORDERS
 def judge(plan, stand_in, by_corner):
     elements = make("sky130A", plan, stand_in)
-    gate = next(g for g in elements.gates if not g.dc_loop)
+    gate = next(g for g in elements.gates if g.name == "FG1")
     return {b.name: b for b in elements.budgets(gate, bias.Candidate("p", 20, 1, 1, 1), by_corner)}
 
 
@@ -268,7 +281,7 @@ def test_gate_current_outside_its_table_fails(stand_in):
 
 # THE DC LOOP
 def test_dc_loop_crossover_is_its_gain_times_the_pole(plan, stand_in):
-    loop = make("sky130A", plan, stand_in).dc_loop
+    loop = make("ihp-sg13g2", plan, stand_in).dc_loop
     gain = loop.gain("tt")
     crossover = loop.crossover("tt", 1e-12, 1e-12)
     for mode in ("common", "differential"):
@@ -284,13 +297,24 @@ def test_committed_unit_tables_are_the_stand_ins_generator_output(tmp_path):
 
 
 def test_candidates_the_tables_cannot_judge_are_counted(plan, stand_in):
-    # The stand-in's nMOS bias ends stop at 0.6 V, and VB3 reaches 0.64 V at ff_hot on sky130A
-    elements = make("sky130A", plan, stand_in)
+    # The stand-in's nMOS bias ends stop at 0.6 V, and VB3 reaches 0.64 V at ff_hot on sky130A. The plan
+    # allows FG3 the nMOS kind alone there, so both kinds are let in here.
+    changed = copy.deepcopy(plan)
+    del changed["elements"]["kits"]["sky130A"]["kinds"]["FG3"]
+    elements = make("sky130A", changed, stand_in)
     gate = next(g for g in elements.gates if g.name == "FG3")
     assert elements.gate_point(gate, "ff_hot")[0] > 0.6
     _, tried, untabled = elements.pick(gate)
     nmos = sum(1 for c in elements.candidates(gate) if c.kind == "n")
-    assert untabled == nmos and len(tried) + untabled == len(list(elements.candidates(gate)))
+    assert 0 < untabled == nmos and len(tried) + untabled == len(list(elements.candidates(gate)))
+
+
+def test_a_gate_that_no_candidate_can_be_judged_on_fails(plan, stand_in):
+    # with the plan's nMOS kind alone, FG3 has no candidate that the stand-in holds at ff_hot
+    elements = make("sky130A", plan, stand_in)
+    gate = next(g for g in elements.gates if g.name == "FG3")
+    with pytest.raises(ota.SizingError, match="FG3: the unit-device tables hold no candidate at every corner"):
+        elements.pick(gate)
 
 
 def test_least_c_t_against_a_hand_figure(plan):

@@ -26,7 +26,7 @@ def elements():
     lines = ["# written by tests/cases/bias_element/make_tables.py, a stand-in and no simulation",
              "kit,kind,device,w_um,l_um,process,temp_c,vb_v,i_unit_a,n_series,v_gate_v,g_s,i_offset_a,converged"]
     for kit, (pmos, nmos) in KITS.items():
-        for kind, device, ends in (("p", pmos, [0.5]), ("n", nmos, [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6])):
+        for kind, device, ends in (("p", pmos, [0.5]), ("n", nmos, [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6])):
             for l in (10, 20):
                 for process, temp in SECTIONS:
                     i0 = leak(process, temp, l)
