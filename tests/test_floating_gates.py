@@ -8,6 +8,8 @@ import pytest
 from conftest import CASES, ROOT
 from sizing.floating_gates import run as floating
 
+# The hand-written logs under LOGS carry fg11 and vg11 since the element of FG11 joined the sky130A block
+# (revision R5). That is the only change to them.
 LOGS = CASES / "floating_gates"
 SCRIPT = ROOT / "sizing" / "floating_gates" / "run.py"
 
@@ -32,7 +34,27 @@ def test_kinds_come_from_the_cell_views(kit):
     with open(ROOT / "sizing" / "sizes" / f"{kit}.toml", "rb") as handle:
         picks = tomllib.load(handle)["element"]
     gate_of = {"Xpr1": "FG1", "Xpr3": "FG3", "Xpr7": "FG7", "Xpr9p": "FG9", "Xpr9n": "FG9"}
+    if kit == "sky130A":
+        gate_of["Xprc"] = "FG11"
     assert {e.instance: e.kind for e in floating.elements(kit)} == {i: picks[g]["kind"] for i, g in gate_of.items()}
+
+
+def test_sky130A_elements_are_the_plans_gates(plan, found):
+    # FG11 on VB7, FG3/FG4 and FG9/FG10 of the nMOS kind, as sizing/plan.toml gives them
+    from sizing.elements import kit_gates
+    by_instance = {e.instance: e for e in found}
+    held = {gate for e in found for gate in e.gates}
+    assert set(kit_gates(plan, "sky130A")) <= held
+    assert held == {"FG1", "FG2", "FG3", "FG4", "FG7", "FG8", "FG9", "FG10", "FG11"}
+    assert (by_instance["Xprc"].gates, by_instance["Xprc"].vb) == (("FG11",), "VB7")
+    kinds = plan["elements"]["kits"]["sky130A"]["kinds"]
+    for instance, gate in (("Xpr3", "FG3"), ("Xpr9p", "FG9"), ("Xpr9n", "FG9"), ("Xprc", "FG11")):
+        assert [by_instance[instance].kind] == kinds[gate], instance
+    assert kinds["FG3"] == kinds["FG9"] == ["n"]
+
+
+def test_ihp_elements_hold_no_fg11():
+    assert [e.instance for e in floating.elements("ihp-sg13g2")] == ["Xpr1", "Xpr3", "Xpr7", "Xpr9p", "Xpr9n"]
 
 
 def test_an_nmos_view_reads_as_the_nmos_kind():
@@ -97,8 +119,12 @@ def test_transient_fallback_is_marked(found):
 
 def test_good_table(found):
     text = floating.report("sky130A", "gmin=1e-14 abstol=1e-15", [corner("tt", found)], found)
-    assert "| tt | direct | +1.2 | -0.3 | -0.3 | -0.3 | +0.3 | +0.2 | +0.4 | -0.1 |" in text
-    assert "| tt | direct | 0.600 | 0.350 | 0.550 | 0.300 | 0.300 | 0.600 | 0.580 | 0.500 | 0.250 | 0.250 |" in text
+    assert "| tt | direct | +1.2 | -0.3 | -0.3 | -0.3 | +0.3 | +0.2 | +0.4 | -0.1 | +0.1 |" in text
+    # rooms: VG for Xpr1, Xpr7 and Xprc, VDD - VG for Xpr3, Xpr9p and Xpr9n (their kinds as drawn)
+    assert "| tt | direct | 0.600 | 0.350 | 0.550 | 0.300 | 0.300 | 0.600 | 0.220 | 0.500 | 0.550 | 0.550 | 0.510 |" \
+        in text
+    assert "VG - VSS for the pMOS kind (Xpr1, Xpr7, Xprc) and VDD - VG for the nMOS kind (Xpr3, Xpr9p, Xpr9n)" in text
+    assert "| M9 and M10 (uA) | M7, M8, MC7 and MC8 (uA) |" in text
     assert "| tt | direct | 0.386 | 0.384 | 22.00 | 21.00 | 0.15 | 2.5 |" in text
     assert "Every gate is within 10 mV." in text
 
@@ -138,8 +164,10 @@ def test_unknown_kit_exits_2():
     assert result.returncode == 2 and "KIT one of sky130A, ihp-sg13g2" in result.stderr
 
 
-def test_room_of_the_nmos_kind_is_vdd_less_vg(found):
-    # VG3 is 0.58 V in the canned log, on a supply of 0.8 V
-    as_nmos = [dataclasses.replace(e, kind="n") if e.instance == "Xpr3" else e for e in found]
-    text = floating.report("sky130A", "gmin=1e-14 abstol=1e-15", [corner("tt", as_nmos)], as_nmos)
-    assert "| tt | direct | 0.600 | 0.350 | 0.550 | 0.300 | 0.300 | 0.600 | 0.220 | 0.500 | 0.250 | 0.250 |" in text
+@pytest.mark.parametrize("kind, room", [("p", "0.580"), ("n", "0.220")])
+def test_room_follows_the_kind(found, kind, room):
+    # VG3 is 0.58 V in the canned log, on a supply of 0.8 V: VG for the pMOS kind, VDD - VG for the nMOS kind
+    as_kind = [dataclasses.replace(e, kind=kind) if e.instance == "Xpr3" else e for e in found]
+    text = floating.report("sky130A", "gmin=1e-14 abstol=1e-15", [corner("tt", as_kind)], as_kind)
+    assert f"| tt | direct | 0.600 | 0.350 | 0.550 | 0.300 | 0.300 | 0.600 | {room} | 0.500 | 0.550 | 0.550 | 0.510 |" \
+        in text

@@ -24,7 +24,17 @@ KITS = {
     "ihp-sg13g2": ("signoff/qfg_ota_ihp.toml", "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
 }
 
-ELEMENTS = ("Xpr1", "Xpr3", "Xpr7", "Xpr9p", "Xpr9n")
+# The element instances of each kit's block. On sky130A Xprc holds FG11, the
+# shared gate of MC7/MC8, on VB7 (revision R5).
+ELEMENTS = {
+    "sky130A": ("Xpr1", "Xpr3", "Xpr7", "Xpr9p", "Xpr9n", "Xprc"),
+    "ihp-sg13g2": ("Xpr1", "Xpr3", "Xpr7", "Xpr9p", "Xpr9n"),
+}
+# The devices behind the supply pins of out_p and out_n
+OUTPUT_DEVICES = {
+    "sky130A": ("M9 and M10", "M7, M8, MC7 and MC8"),
+    "ihp-sg13g2": ("M9 and M10", "M7 and M8"),
+}
 LIMIT_MV = 10.0
 RUNS_AT_ONCE = 4
 
@@ -129,7 +139,7 @@ def elements(kit):
     if "qfg_ota" not in subcircuit:
         raise MeasureError(f"{view}: no subcircuit qfg_ota")
     found = []
-    for instance in ELEMENTS:
+    for instance in ELEMENTS[kit]:
         words = subcircuit["qfg_ota"][1].get(instance)
         if not words or words[-1] not in subcircuit:
             raise MeasureError(f"{view}: no element {instance} in qfg_ota")
@@ -373,7 +383,8 @@ def report(kit, options, corners, found):
                 else [f"{c.currents['i_gate1'] * 1e12:.3g}", f"{(0.0 - c.currents['i_gate9']) * 1e12:.3g}"])
         rows.append([c.name, c.path, f"{c.values['outp']:.3f}", f"{c.values['outn']:.3f}",
                      f"{c.values['i_outp_vdd'] * 1e6:.2f}", f"{(0.0 - c.values['i_outn_vss']) * 1e6:.2f}"] + gate)
-    lines += table(["corner", "operating point", "OUTP (V)", "OUTN (V)", "M9 and M10 (uA)", "M7 and M8 (uA)",
+    upper, lower = OUTPUT_DEVICES[kit]
+    lines += table(["corner", "operating point", "OUTP (V)", "OUTN (V)", f"{upper} (uA)", f"{lower} (uA)",
                     "into M1's gates (pA)", "out of M9's gates (pA)"], rows)
     path = next(c.path for c in corners if c.name == where)
     lines += ["", f"The largest offset is {value:+.1f} mV, at {label} at {where} ({path}).",
