@@ -654,6 +654,16 @@ class DcLoop:
 
 
 # THE DIFFERENTIAL SERVO OF SKY130A
+def cascode_factor(sizer, corner):
+    """How many times the sizing code's cascoded output stage raises the output's resistance over its
+    plain M7 and M9 (review V2)."""
+    roles = getattr(sizer, "roles", {})
+    if "mc7" not in roles and "mc9" not in roles:
+        raise SizingError(f"{sizer.kit}: the cascoded stage needs the sized cascodes")
+    plain = sum(sizer.op(roles[name], sizer.i_out, corner)["gds"] for name in ("m7", "m9"))
+    return plain / sizer.output_stage(roles, corner)["g_out"]
+
+
 class Servo:
     """The servo that holds the output difference through the gates of M9/M10, as drawn: the pair
     servo_pair in weak inversion on the tail T of bias_n, its loads and their copies servo_p, the sinks
@@ -706,25 +716,64 @@ class Servo:
         _, g_sink, c_sink = self._op(self.sink, "P", reference * sinks["P"] / sinks["R"], corner, 0.1)
         return gm_d + gds_d + g_copy + g_sink, c_d
 
+    def output(self, corner):
+        """Today's output stage as drawn: M9 (out_p A), and M7 and MC7 (out_n A and C) sharing the
+        output current in their unit counts; each as (gm, gds, Cgg), and the output's conductance."""
+        i_out = self.sizer.i_out
+        counts = self.out_n.unit_counts()
+        m9 = self._op(self.out_p, "A", i_out, corner, 0.4)
+        m7, mc = (self._op(self.out_n, letter, i_out * counts[letter] / (counts["A"] + counts["C"]), corner, 0.4)
+                  for letter in ("A", "C"))
+        return {"m9": m9, "m7": m7, "mc": mc, "g_out": m7[1] + mc[1] + m9[1]}
+
     def gain(self, corner, cascoded=False):
         """Loop gain at DC from the output difference to itself, on today's output stage, or on the
         sizing code's cascoded stage, whose output resistance it multiplies by the cascodes' factor."""
         half, _, k, _ = self.currents()
         gm_s, _, _ = self._op(self.pair, "A", half, corner, 0.2)
         g_node, _ = self.node(corner)
-        i_out = self.sizer.i_out
-        gm9, gds9, _ = self._op(self.out_p, "A", i_out, corner, 0.4)
-        counts = self.out_n.unit_counts()
-        g_out_n = sum(self._op(self.out_n, letter, i_out * counts[letter] / (counts["A"] + counts["C"]),
-                               corner, 0.4)[1] for letter in ("A", "C"))
-        a_out = gm9 / (g_out_n + gds9)
-        roles = getattr(self.sizer, "roles", {})
+        output = self.output(corner)
+        a_out = output["m9"][0] / output["g_out"]
         if cascoded:
-            if "mc7" not in roles and "mc9" not in roles:
-                raise SizingError(f"{self.sizer.kit}: the servo's cascoded gain needs the sized cascodes")
-            plain = sum(self.sizer.op(roles[name], i_out, corner)["gds"] for name in ("m7", "m9"))
-            a_out *= plain / self.sizer.output_stage(roles, corner)["g_out"]
+            a_out *= cascode_factor(self.sizer, corner)
         return gm_s * k / g_node * a_out
+
+    def sink_ratio(self):
+        """The sinks' current in servo_n over the reference half's: G of servo_p into the diode R of
+        servo_n, copied by P (and N)."""
+        load, sinks = self.load.unit_counts(), self.sink.unit_counts()
+        return load["G"] / load["R"] * sinks["P"] / sinks["R"]
+
+    def common_node(self, corner):
+        """VB9P's conductance to a common move of both nodes: the copy E and the sink P, and half of the
+        feed M of VM. The diodes of servo_dm carry M's current whatever the common mode, so they do not
+        load it."""
+        half, reference, k, into_vm = self.currents()
+        _, g_copy, _ = self._op(self.load, "E", k * half, corner, 0.4)
+        _, g_sink, _ = self._op(self.sink, "P", reference * self.sink_ratio(), corner, 0.1)
+        _, g_feed, _ = self._op(self.load, "M", into_vm, corner, 0.2)
+        return g_copy + g_sink + g_feed / 2
+
+    def common_gain(self, corner, cascoded=False):
+        """Loop gain at DC of the outputs' common mode through the servo, positive for negative feedback.
+        On a fixed tail a common move v of SNP and SNN against VCM changes each unit of the pair by
+        gm (own - mean) v, with own 1 for the sensing halves A and B and 0 for the reference half C.
+        VB9P takes k times A's change, less the sinks' copy of C's change, plus the half of the feed of
+        VM that reaches it. The tail's own conductance is left out."""
+        half, _, k, _ = self.currents()
+        pair = self.pair.unit_counts()
+        total = sum(pair.values())
+        mean = (pair["A"] + pair["B"]) / total
+        gm_s, _, _ = self._op(self.pair, "A", half, corner, 0.2)
+        unit = gm_s / pair["A"]
+        load = self.load.unit_counts()
+        feed = load["M"] / load["R"]
+        into = unit * (k * pair["A"] * (1 - mean) + (self.sink_ratio() - feed / 2) * pair["C"] * mean)
+        output = self.output(corner)
+        a_out = output["m9"][0] / output["g_out"]
+        if cascoded:
+            a_out *= cascode_factor(self.sizer, corner)
+        return into / self.common_node(corner) * a_out
 
     def crossover(self, corner, g, c_t, cascoded=False):
         """Hz; zero where the loop gain never reaches one."""

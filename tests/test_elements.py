@@ -367,3 +367,142 @@ def test_ranking_where_no_candidate_meets_every_budget(rule, swap):
     winner, loser = RANKED[rule]
     pair = (loser, winner) if swap else (winner, loser)
     assert min(pair, key=functools.cmp_to_key(bias.compare_candidates)) is winner
+
+
+# THE SERVO
+def servo_figures(crossover=50.0, margin=80.0, **changed):
+    found = figures(**changed)
+    found.crossover, found.margin = {"servo": crossover}, margin
+    return found
+
+
+def judge_servo(plan, stand_in, by_corner):
+    elements = make("sky130A", plan, stand_in)
+    gate = next(g for g in elements.gates if g.servo)
+    return {b.name: b for b in elements.budgets(gate, bias.Candidate("n", 10, 2, 1, 2), by_corner)}
+
+
+# each bound's worst corner, ss_hot, past its limit: crossover 200 Hz, margin 60 deg, shift 50 mV
+@pytest.mark.parametrize("first", ["ss_hot", "tt"])
+@pytest.mark.parametrize("name, bad, good, value", [
+    ("servo crossover", {"crossover": 201.0}, {"crossover": 150.0}, 201.0),
+    ("servo phase margin", {"margin": 59.0}, {"margin": 75.0}, 59.0),
+    (bias.SHIFT, {"i_gate": -5.1e-13}, {"i_gate": 1e-13}, 51.0)])
+def test_servo_budgets_take_the_worst_corner_in_either_order(plan, stand_in, first, name, bad, good, value):
+    order = {"ss_hot": servo_figures(**bad), "tt": servo_figures(**good)}
+    if first == "tt":
+        order = {"tt": order["tt"], "ss_hot": order["ss_hot"]}
+    by_corner = dict(order, **{c: servo_figures() for c in corners() if c not in order})
+    assert list(by_corner)[:2] == [first, "tt" if first == "ss_hot" else "ss_hot"]
+    budget = judge_servo(plan, stand_in, by_corner)[name]
+    assert budget.where == "ss_hot" and budget.value == pytest.approx(value) and not budget.passed
+
+
+def test_a_gate_inside_the_servo_takes_the_servos_shift_bound(plan, stand_in):
+    # 10 mV of shift passes the servo's 50 mV on FG9 and fails the 7 mV of a gate outside it (FG1)
+    by_corner = {c: servo_figures(i_gate=1e-13) for c in corners()}
+    inside = judge_servo(plan, stand_in, by_corner)[bias.SHIFT]
+    outside = judge(plan, stand_in, by_corner)[bias.SHIFT]
+    assert (inside.key, inside.passed) == ("servo_shift_max_mv", True)
+    assert (outside.key, outside.passed) == ("shift_max_mv", False)
+    assert inside.value == outside.value == pytest.approx(10.0)
+
+
+@pytest.fixture(scope="module")
+def sky130_sizer(plan):
+    sizer = ota.Sizer("sky130A", plan, ota.load_tables(TABLES / "sky130A.csv"), ota.read_pseudo_res(PSEUDO_RES))
+    sizer.run()
+    return sizer
+
+
+def at(sizer, device, l, vds, current, w, corner="tt"):
+    """gm, gds and Cgg of a device of width w (um) at the corner, from the gm/ID table."""
+    process, _, temp = sizer.corners[corner]
+    found = sizer.tables.at_density(device, l, process, temp, vds, current / w)
+    gm = found["gm_id"] * current
+    return gm, gm / found["gm_gds"], found["cgg_w"] * w
+
+
+def hand_servo(sizer):
+    """The servo's figures at tt by hand from the drawn counts: the tail T is four bias units in series
+    on the 0.75 uA diode, so about 0.19 uA; servo_pair has 16 units of 10/2, A four and C eight."""
+    tail = 0.75e-6 / 4
+    half, reference = tail * 4 / 16, tail * 8 / 16
+    gm_a, _, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.2, half, 4 * 10.0)
+    # VB9P: E (four units of 8/4 against A's two) copies twice A's current; a diode of servo_dm (four units
+    # of 16/4) carries half of M's four times the reference; P of servo_n (twelve of 8/2) sinks three times it
+    gm_d, gds_d, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference / 2, 4 * 16.0)
+    _, g_e, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.4, 2 * half, 4 * 8.0)
+    _, g_p, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.1, 3 * reference, 12 * 8.0)
+    _, g_m, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference, 16 * 8.0)
+    # out_p A: sixteen units of 4/1 at 12 uA; out_n A (six units of 2/2) at 9 uA and C (two) at 3 uA
+    gm9, gds9, _ = at(sizer, "pfet_01v8_lvt", 1.0, 0.4, 12e-6, 64.0)
+    _, gds7, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.4, 9e-6, 12.0)
+    _, gds_c, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.4, 3e-6, 4.0)
+    a_out = gm9 / (gds9 + gds7 + gds_c)
+    differential = 2 * gm_a / (gm_d + gds_d + g_e + g_p) * a_out
+    # a common move: A and B each change by gm_a/2, C by -gm_a; VB9P takes 2 gm_a/2 from E, 3 gm_a from the
+    # sink and -2 gm_a from the feed of VM, 2 gm_a in all, on E, P and half of M
+    common = 2 * gm_a / (g_e + g_p + g_m / 2) * a_out
+    return differential, common
+
+
+def test_servo_gain_matches_a_hand_calculation(sky130_sizer):
+    differential, common = hand_servo(sky130_sizer)
+    servo = bias.Servo(sky130_sizer)
+    assert servo.gain("tt") == pytest.approx(differential, rel=1e-6)
+    assert servo.common_gain("tt") == pytest.approx(common, rel=1e-6)
+    # the common mode's node is not loaded by the diodes of servo_dm, so its gain is far higher
+    assert servo.common_gain("tt") > 10 * servo.gain("tt")
+
+
+def test_servo_crossover_is_its_gain_times_the_pole(sky130_sizer):
+    servo = bias.Servo(sky130_sizer)
+    assert servo.crossover("tt", 1e-12, 1e-12) == pytest.approx(servo.gain("tt") / (2 * math.pi))
+    assert servo.crossover("tt", 1e-12, 1e-12, cascoded=True) == \
+        pytest.approx(servo.gain("tt", True) / (2 * math.pi))
+    assert servo.gain("tt", True) > servo.gain("tt")
+
+
+def copied_cells(tmp_path, change=None):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells" / "sky130A", cells / "sky130A")
+    if change:
+        change(cells / "sky130A")
+    return cells
+
+
+def test_servo_without_a_cell_fails(sky130_sizer, tmp_path):
+    cells = copied_cells(tmp_path, lambda folder: (folder / "servo_p.toml").unlink())
+    with pytest.raises(ota.SizingError, match="servo_p"):
+        bias.Servo(sky130_sizer, cells=cells)
+
+
+def test_servo_on_a_bias_n_without_its_series_tail_fails(sky130_sizer, tmp_path):
+    def plain_tail(folder):
+        path = folder / "bias_n.toml"
+        text = path.read_text()
+        assert text.count("series = true") == 1
+        path.write_text(text.replace("series = true\n", ""))
+    with pytest.raises(ota.SizingError, match="bias_n: no series tail T"):
+        bias.Servo(sky130_sizer, cells=copied_cells(tmp_path, plain_tail))
+
+
+@pytest.mark.parametrize("drop, message", [
+    (lambda row: ",pfet_01v8_lvt,4," in row, "no table for pfet_01v8_lvt L = 4.0 um at tt, 27 C"),
+    (lambda row: ",nfet_01v8_lvt,2," in row and ",tt,27,0.2," in row, "no table for nfet_01v8_lvt L = 2.0 um at tt"),
+])
+def test_servo_without_its_table_points_fails(plan, tmp_path, drop, message):
+    lines = (TABLES / "sky130A.csv").read_text().splitlines()
+    path = tmp_path / "sky130A.csv"
+    path.write_text("\n".join(line for line in lines if not drop(line)) + "\n")
+    assert len(path.read_text().splitlines()) < len(lines)
+    sizer = ota.Sizer("sky130A", plan, ota.load_tables(path), ota.read_pseudo_res(PSEUDO_RES))
+    with pytest.raises(ota.SizingError, match=message):
+        bias.Servo(sizer).gain("tt")
+
+
+def test_servo_on_the_cascoded_stage_needs_the_cascodes(plan):
+    sizer = ota.Sizer("sky130A", plan, ota.load_tables(TABLES / "sky130A.csv"), ota.read_pseudo_res(PSEUDO_RES))
+    with pytest.raises(ota.SizingError, match="needs the sized cascodes"):
+        bias.Servo(sizer).gain("tt", cascoded=True)
