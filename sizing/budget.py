@@ -9,6 +9,12 @@ def thermal_voltage(temp_c):
     return K_OVER_Q * (temp_c + 273.15)
 
 
+def saturation(point, temp_c):
+    """|VDS| at which a device at this point leaves triode: 4 UT in weak inversion, about 2/(gm/ID) above
+    it, whichever is larger."""
+    return max(4 * thermal_voltage(temp_c), 2 / point["gm_id"])
+
+
 class SizingError(Exception):
     pass
 

@@ -16,16 +16,11 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from table import read_table  # noqa: E402
-from sizing.budget import Budget, SizingError, thermal_voltage, worst  # noqa: E402
+from sizing.budget import Budget, SizingError, saturation, worst  # noqa: E402
 from sizing import elements as bias_elements  # noqa: E402
+from sizing import loops as output_loops  # noqa: E402
 
 UT_27 = 0.02585
-
-
-def saturation(point, temp_c):
-    """|VDS| at which a device at this point leaves triode: 4 UT in weak inversion, about 2/(gm/ID) above
-    it, whichever is larger."""
-    return max(4 * thermal_voltage(temp_c), 2 / point["gm_id"])
 
 
 # TABLES
@@ -664,6 +659,11 @@ def main(argv=None):
             text.append(report(kit, share, roles, budgets, tried, sizer.figures(roles, share * sizer.i1),
                                sizer.m1_tried, sizer) + "\n" + "\n".join(at_1khz[1]) + "\n\n" +
                         bias_elements.report(elements, picks))
+            if "servo" in loops:
+                control = output_loops.Loops(sizer, roles, share * sizer.i1, loops["servo"], picks)
+                control_budgets = control.budgets()
+                text[-1] += "\n" + control.report(control_budgets)
+                failed |= not all(b.passed for b in control_budgets)
             failed |= not all(b.passed for b in budgets)
             failed |= not all(b.passed for p in picks for b in p.budgets)
     except (SizingError, OSError, tomllib.TOMLDecodeError) as error:

@@ -239,6 +239,95 @@ The servo's pair runs 4.69e-08 A a half and 9.38e-08 A in its reference half, co
 | gain at DC, cascoded stage (dB) | 41.8 | 41.9 | 39.4 | 41.1 | 44.0 | 41.7 | 43.3 |
 | crossover, cascoded stage (Hz) | 434 | 539 | 209 | 268 | 725 | 589 | 596 |
 
+### The output's DC control (revision R5)
+
+The fast common-mode loop's pair runs 187.5 nA a unit, with C_X = 500 fF onto FG11. Its gain is the pair's transconductance on its wells (gmbs from sizing/dc_loop/eta.csv) into VCMC, C_X over FG11's capacitance, and MC's gm over the outputs' conductance, and it holds above FG11's element corner only. The crossover puts one pole at the outputs with 2 pF and C_C.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| fast common-mode loop's gain, today's stage (dB) | 4.1 | 5.3 | 4.1 | 0.4 | 4.2 | 5.8 | 3.2 |
+| fast common-mode loop's crossover, today's stage (Hz) | 4.25e+05 | 5.52e+05 | 3.96e+05 | 2.65e+05 | 4.88e+05 | 6.11e+05 | 4.18e+05 |
+| fast common-mode loop's gain, cascoded stage (dB) | 20.2 | 20.2 | 18.7 | 17.1 | 21.5 | 20.6 | 19.8 |
+| fast common-mode loop's crossover, cascoded stage (Hz) | 4.25e+05 | 5.52e+05 | 3.96e+05 | 2.65e+05 | 4.88e+05 | 6.11e+05 | 4.18e+05 |
+| servo's common-mode gain at DC, today's stage (dB) | 47.2 | 49.3 | 45.6 | 45.0 | 48.8 | 49.1 | 48.9 |
+| servo's common-mode gain at DC, cascoded stage (dB) | 63.3 | 64.2 | 60.2 | 61.6 | 66.1 | 63.9 | 65.5 |
+| servo's common-mode crossover with FG9's pole, today's stage (Hz) | 809 | 1.26e+03 | 425 | 420 | 1.26e+03 | 1.38e+03 | 1.13e+03 |
+| first stage's common-mode path at 1 kHz, real part, tail at 0.1 V, today's stage | -3.069 | -2.221 | -4.325 | -3.373 | -2.112 | -2.046 | -2.148 |
+| first stage's common-mode path at 1 kHz, real part, tail at 0.2 V, today's stage | -0.562 | -0.532 | -0.602 | -0.504 | -0.544 | -0.516 | -0.531 |
+| first stage's common-mode path at 1 kHz, real part, tail at 0.1 V, cascoded stage | -14.563 | -8.487 | -17.708 | -17.823 | -10.927 | -7.727 | -10.366 |
+
+The common-mode path is the return ratio of the outputs' common mode fed back to the inputs with SNP and SNN held, negative where it has the positive-feedback sign. Today's stage is out_n, out_p and the drawn C_G5 and C_G9; the cascoded stage is the sizing code's with the plan's. The tail is B of bias_n at its drain-source, the plan's vtail_min_v and the tables' next step. M1's body effect is left out.
+
+Offset of the servo, sigma referred to its input (mV), A_VT from the plan:
+
+| term | tt | ss_cold | ss_hot | ff_hot | ff_cold | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| pair A and B | 0.90 | 0.90 | 0.90 | 0.90 | 0.90 | 0.90 | 0.90 |
+| loads and copies (servo_p A/E, B/F) | 1.20 | 1.09 | 1.31 | 1.28 | 1.08 | 1.10 | 1.07 |
+| sinks P and N (servo_n) | 1.68 | 1.65 | 1.69 | 1.70 | 1.65 | 1.66 | 1.65 |
+| diodes P and N (servo_dm) | 0.98 | 0.89 | 1.07 | 1.04 | 0.88 | 0.89 | 0.88 |
+| output stage (M9, M7, MC7 against M10, M8, MC8) over the servo's gain | 3.04 | 2.69 | 3.28 | 3.36 | 2.76 | 2.68 | 2.78 |
+| all | 3.91 | 3.57 | 4.16 | 4.21 | 3.62 | 3.57 | 3.63 |
+
+Headroom of the servo's and the fast loop's branches, |VDS| less its saturation (V):
+
+| branch | ss_cold | sf_cold | fs_cold |
+|---|---|---|---|
+| servo pair's tail T (bias_n) | -0.008 - 0.100 = -0.108 | 0.048 - 0.099 = -0.051 | -0.016 - 0.098 = -0.114 |
+| servo pair's half A, drain on XP | 0.214 - 0.080 = +0.133 | 0.103 - 0.080 = +0.022 | 0.462 - 0.080 = +0.381 |
+| servo pair's reference C, drain on XR | 0.214 - 0.080 = +0.133 | 0.103 - 0.080 = +0.022 | 0.462 - 0.080 = +0.381 |
+| servo copy E into VB9P (servo_p) | 0.673 - 0.093 = +0.580 | 0.729 - 0.093 = +0.636 | 0.424 - 0.094 = +0.329 |
+| servo sink P at VB9P (servo_n) | 0.087 - 0.080 = +0.007 | 0.031 - 0.080 = -0.049 | 0.336 - 0.080 = +0.256 |
+| servo copy G into XRN (servo_p) | 0.349 - 0.093 = +0.256 | 0.405 - 0.093 = +0.312 | 0.341 - 0.094 = +0.246 |
+| servo feed M of VM (servo_p) | 0.118 - 0.093 = +0.025 | 0.119 - 0.093 = +0.027 | 0.110 - 0.095 = +0.015 |
+| fast loop's tail C (bias_p) | 0.110 - 0.135 = -0.025 | 0.070 - 0.130 = -0.060 | 0.286 - 0.135 = +0.151 |
+| cm_pair's half A, drain on XA | 0.171 - 0.153 = +0.019 | 0.271 - 0.145 = +0.127 | -0.014 - 0.180 = -0.194 |
+| cm_pair's reference C, drain on XR | 0.171 - 0.153 = +0.019 | 0.271 - 0.145 = +0.127 | -0.014 - 0.180 = -0.194 |
+| cm_n copies C and E at VCMC | 0.553 - 0.080 = +0.472 | 0.492 - 0.080 = +0.412 | 0.562 - 0.080 = +0.482 |
+| rep_m9 copy A into VCMC | 0.207 - 0.109 = +0.099 | 0.268 - 0.106 = +0.162 | 0.198 - 0.116 = +0.081 |
+| bias_p feed F of VCMC | 0.207 - 0.124 = +0.084 | 0.268 - 0.119 = +0.149 | 0.198 - 0.137 = +0.061 |
+| cm_n copy G into XRP | 0.127 - 0.080 = +0.047 | 0.070 - 0.080 = -0.010 | 0.379 - 0.080 = +0.298 |
+
+Area of the servo's cells, the fast loop's and the elements' (um2). Gate area is units times W L from the descriptions; drawn area is the outline in the cell's pin view.
+
+| group | cell | instances | gate area | drawn area |
+|---|---|---|---|---|
+| servo | servo_pair | 1 | 320 | 2372 |
+| servo | servo_p | 1 | 1152 | 5548 |
+| servo | servo_n | 1 | 448 | 2724 |
+| servo | servo_dm | 1 | 512 | 2888 |
+| fast loop | cm_pair | 1 | 40 | 1540 |
+| fast loop | cm_n | 1 | 296 | 4646 |
+| fast loop | rep_m9 | 1 | 40 | 628 |
+| elements | pr_m1 | 1 | 67 | 2247 |
+| elements | pr_m3 | 1 | 218 | 6531 |
+| elements | pr_m7 | 1 | 134 | 4175 |
+| elements | pr_m9 | 2 | 143 | 4060 |
+| elements | pr_mc | 1 | 67 | 1999 |
+| elements | pr_ref_n | 1 | 235 | 8395 |
+| elements | pr_ref_p | 1 | 210 | 6738 |
+| servo | all, as placed | | 2432 | 13532 |
+| fast loop | all, as placed | | 376 | 6813 |
+| elements | all, as placed | | 1218 | 38204 |
+
+| budget | value | limit | margin | where | |
+|---|---|---|---|---|---|
+| servo pair's tail T (bias_n) over its saturation | -0.114 V | min 0 | -0.114 | fs_cold | NOT MET |
+| servo pair's half A, drain on XP over its saturation | 0.02234 V | min 0 | 0.0223 | sf_cold | met |
+| servo pair's reference C, drain on XR over its saturation | 0.02234 V | min 0 | 0.0223 | sf_cold | met |
+| servo copy E into VB9P (servo_p) over its saturation | 0.3295 V | min 0 | 0.329 | fs_cold | met |
+| servo sink P at VB9P (servo_n) over its saturation | -0.04917 V | min 0 | -0.0492 | sf_cold | NOT MET |
+| servo copy G into XRN (servo_p) over its saturation | 0.2464 V | min 0 | 0.246 | fs_cold | met |
+| servo feed M of VM (servo_p) over its saturation | 0.01502 V | min 0 | 0.015 | fs_cold | met |
+| fast loop's tail C (bias_p) over its saturation | -0.06005 V | min 0 | -0.06 | sf_cold | NOT MET |
+| cm_pair's half A, drain on XA over its saturation | -0.1939 V | min 0 | -0.194 | fs_cold | NOT MET |
+| cm_pair's reference C, drain on XR over its saturation | -0.1939 V | min 0 | -0.194 | fs_cold | NOT MET |
+| cm_n copies C and E at VCMC over its saturation | 0.4118 V | min 0 | 0.412 | sf_cold | met |
+| rep_m9 copy A into VCMC over its saturation | 0.08131 V | min 0 | 0.0813 | fs_cold | met |
+| bias_p feed F of VCMC over its saturation | 0.06051 V | min 0 | 0.0605 | fs_cold | met |
+| cm_n copy G into XRP over its saturation | -0.01006 V | min 0 | -0.0101 | sf_cold | NOT MET |
+| servo offset sigma estimate, input-referred | 3.912 mV | max 3 | -0.912 | tt | NOT MET |
+
 ## ihp-sg13g2
 
 I3/I1 = 0.45
