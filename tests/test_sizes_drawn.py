@@ -93,11 +93,13 @@ def test_bias_cells_are_what_the_generator_writes(typed, committed):
 
 # The plan's capacitors are those drawn in the block, within 1 % (the ihp-sg13g2 unit is 50.1 fF). A
 # kit's own capacitors stand in for the plan's. C_G5/C_G6 and C_G9/C_G10 of revision R2 (900 and
-# 1200 fF on both kits) are not drawn yet: the block is built for them in the next step, and until
-# then those four cases are listed misses (signoff/pending, baytiler:test:sizes_drawn).
+# 1200 fF on both kits) are not drawn yet, except C_G9/C_G10 on sky130A, which the servo of revision R5
+# drew at 1200 fF. The block is built for the rest in the next step, and until then those three cases
+# are listed misses (signoff/pending, baytiler:test:sizes_drawn).
 BETWEEN = {"c_g": ("FG1", "INP"), "c_f1": ("FG1", "VO2"), "c_f3": ("FG3", "VO2"), "c_g5": ("FG7", "VO1"),
            "c_g9": ("FG9", "VO1"), "c_c": ("VO1", "OUTP")}
 NOT_DRAWN = pytest.mark.xfail(strict=True, reason="revision R2's coupling capacitors are not drawn yet")
+NOT_DRAWN_YET = {("sky130A", "c_g5"), ("ihp-sg13g2", "c_g5"), ("ihp-sg13g2", "c_g9")}
 
 
 def drawn_capacitors(kit):
@@ -123,7 +125,7 @@ def test_plan_names_every_drawn_capacitor():
 
 
 @pytest.mark.parametrize("kit, name", [
-    pytest.param(kit, name, marks=NOT_DRAWN if name in ("c_g5", "c_g9") else ())
+    pytest.param(kit, name, marks=NOT_DRAWN if (kit, name) in NOT_DRAWN_YET else ())
     for kit in ("sky130A", "ihp-sg13g2") for name in BETWEEN])
 def test_plan_capacitors_are_the_drawn_ones(kit, name):
     with open(PLAN, "rb") as handle:
