@@ -78,14 +78,14 @@ From `python3 sizing/ota.py` (`sizing/sizes/budgets.md`), at the corner that dec
 | nMOS sink of the VC9 diode | at least 0.1 V | **0.033 V** | sf_cold | 0.162 V | ss_cold |
 | input offset sigma estimate (B4) | at most 3 mV | 1.50 mV | tt | 1.31 mV | tt |
 | DC output offset at 3 sigma (O1) | at most 0.2 V | 6.3 mV | ss_cold | 4.7 mV | ff_hot |
-| MIM area (B5) | at most 7,600 um2 | **20,459 um2** | drawn | **28,219 um2** | drawn |
+| MIM area (B5) | at most 7,600 um2 | **26,155 um2** | drawn | **28,219 um2** | drawn |
 | QFG corner at 27 C | below 1 Hz | 0.22 Hz | ff | 0.075 Hz | ff |
 
 - The B1 headroom is checked at ss_cold, sf_cold and fs_cold. The skewed sections are named the other way round on the two kits (sky130A `sf` is a slow pMOS, ihp-sg13g2 `mos_sf` a fast one), so fs_cold is the slow-pMOS corner on ihp-sg13g2.
 - The gain limit is 58 dB at every corner, the row's 55 dB and 3 dB for the layout and the DC loop (revision R2). On sky130A it misses at ff_hot, where M5 leaves saturation (-69 mV); at L = 0.5 um no current density of this kit's pMOS keeps both M5's saturation at ff_hot and B1 at sf_cold, which misses by 5 mV. The headroom of the cascodes' diodes misses at the cold corners (VC7's feed at fs_cold, VC9's sink at sf_cold), where the pMOS needs 0.6 V and more (F7). On ihp-sg13g2 every headroom budget is met and the gain reads 64.0 dB at its least corner without the elements, but at 1 kHz with the elements' corners it falls to 49.2 dB: the elements of FG3, FG7 and FG9 there have corners of 0.8 to 3.5 kHz (F5).
 - Against loop_dm on the trial schematics at tt on sky130A the code's gain agrees within 0.1 dB for the cascoded stage with the diode load, and reads 1.8 dB low for the chosen topology, whose tail mirror copies 11.2 uA for 12 in the trial; at ff_hot M5 and M3 are out of saturation and the code does not follow them (`doc/ota_schematic.md`, The sizing code against the trials).
 - The DC output offset assumes the diode return of M7/M8. Case S1 of the second review found that this return fights the CMFB on sky130A, and the servo that replaces it will set its own DC gain.
-- The area is the two drawn arrays (`doc/capacitors.md`); revision R2's larger C_G5/C_G9 add 48 units on each kit, which the drawn arrays do not hold yet.
+- The area is the two drawn arrays (`doc/capacitors.md`). Revision R2's larger C_G5/C_G9 add 48 units on each kit, which the drawn arrays do not hold yet, except C_G9/C_G10 on sky130A. There revision R5 drew them at 1200 fF and added C_X (500 fF), which took the area from 20,459 to 26,155 um2.
 
 Other figures of the same run:
 
@@ -187,6 +187,87 @@ The loop gain at DC is the pair's gmbs into the node VB9P, the node's resistance
 | ff_hot | 36.1 | 34.5 |
 
 The gain agrees within 0.5 dB at tt and ss_hot, so a factor of 2 in it would show. With today's pole on FG9 (1.42e-14 S on 0.80 pF, the hand estimate of `doc/ota_schematic.md`) the code gives a crossover of 0.29 Hz at tt against 0.485 Hz from loop_cm, 0.6 times, as the one-pole hand estimate there (0.74 times); the rest of the loop's phase and poles is not in the code. At ff_hot the schematic's operating point is not the sizing code's (M5 leaks there, `doc/ota_schematic.md`), which we take to be the cause of the 1.6 dB; that was not checked.
+
+## The output's DC control of revision R5 (sky130A)
+
+On sky130A the outputs are held at DC by two loops (`blocks/qfg_ota/qfg_ota.toml`). A slow differential servo acts through the elements of FG9/FG10, and a fast common-mode loop acts through C_X onto FG11, the shared gate of MC7/MC8. `sizing/elements.py` gives the servo's differential gain and crossover, which judge the element of FG9. `sizing/loops.py` gives the other figures below at every corner, in the section "The output's DC control" of `sizing/sizes/budgets.md` (`python3 sizing/ota.py`). Today's stage is the drawn out_n and out_p. The cascoded stage takes the same figures with the output resistance raised by the sizing code's cascodes (review V2).
+
+| figure | how the code reads it |
+|---|---|
+| servo, differential gain at DC | gm of a sensing half, copied twice into VB9P, over VB9P's conductance (a diode of servo_dm, the copy E and the sink P), times gm9 over the outputs' conductance |
+| servo, common-mode gain at DC | on a fixed tail the halves move by gm/2 and the reference half by -gm, so VB9P takes 2 gm from E, the sinks and the feed of VM, over E, P and half of M (the diodes of servo_dm carry M's current whatever the common mode) |
+| fast loop, gain | 16 gmbs of a cm_pair unit (`sizing/dc_loop/eta.csv`) into VCMC's diode H and the copies on it, times C_X/(C_X + Cgg of MC7 and MC8), times gm of MC over the outputs' conductance |
+| fast loop, crossover | that gain times one pole at the outputs, with 2 pF and C_C |
+| first stage's common-mode path | the outputs fed back to the inputs, C_G/C_T onto FG1/FG2, gm1/(1 + 2 gm1/g_tail) for each half, VO1's load gm5 + alpha3 gm3 and its conductances, C_F1 back onto FG1, the output drive through C_G5 and C_G9 into g_out and 3.6 pF, at 1 kHz with the elements' corners |
+| headroom | each branch's \|VDS\| from the devices' VGS at their nominal currents, less its saturation (`saturation` in `sizing/budget.py`), at ss_cold, sf_cold and fs_cold |
+| servo offset | A_VT of the plan for the pair, each side's load and copy, sink and diode of servo_dm, referred to the input by 2 gm of a half, and the output stage's current errors over g_out and the servo's gain |
+| area | units times W L from the descriptions, and the outline of each cell's pin view |
+
+The drawn area is the boundary box of the drawing. For the fourteen cells of the table in `budgets.md` we built the GDS again (`python3 -m baytiler build`) and read its box with KLayout's Python module, and each agreed with its pin view to the last digit.
+
+### Against the schematic
+
+The schematic's figures are those of trial runs with ngspice on the committed sky130A view at each corner, which this step was handed and did not repeat: the servo's own loop with the inputs on VCM, the output common mode at the operating point in unity gain, the offset over 40 mismatch samples at tt, and the first stage's common-mode path (outputs fed back to the inputs, SNP and SNN held) on the schematic before revision R5. The operating points quoted below are ours, from a copy of the op deck of `sizing/floating_gates/run.py` that prints each device's gm, gds and gmbs (run by hand at tt, ss_cold, sf_cold, fs_cold and ff_hot, not committed).
+
+| corner | servo gain, code (dB) | schematic (dB) | code over schematic | crossover, code (Hz) | schematic (Hz) | code over schematic |
+|---|---|---|---|---|---|---|
+| tt | 25.6 | 28.8 | 0.69 | 67.7 | 72 | 0.94 |
+| ss_cold | 27.1 | 25.2 | 1.24 | 97.2 | 39 | 2.49 |
+| ss_hot | 24.8 | 27.9 | 0.70 | 38.8 | 82 | 0.47 |
+| ff_hot | 24.4 | 29.7 | 0.54 | 39.4 | 153 | 0.26 |
+| ff_cold | 26.7 | 30.2 | 0.67 | 98.9 | 124 | 0.80 |
+| sf_cold | 26.9 | 20.7 | 2.04 | 107 | 22 | 4.86 |
+| fs_cold | 26.8 | 28.7 | 0.80 | 88.3 | 77 | 1.15 |
+
+- At tt the code's gain is 3.2 dB low. With the operating point's own values the same formula gives 28.9 dB, so the formula holds. The code reads the sink P at 0.1 V (0.26 uS against 0.08 uS at its 0.316 V), the diodes of servo_dm at 187.5 nA (152 nA in the circuit, where the tail T gives 0.172 uA and the feed M has 0.137 V), and the output stage's conductance at 6.0 uS against 4.9 uS.
+- At the cold corners the circuit leaves the code's operating point. At ss_cold and fs_cold the servo's tail has no room (ST at 0.024 V), so T carries about half its current and the pair's gm falls with it. At sf_cold VB9P sits at 0.041 V and the sink P is in triode. The code's headroom budgets below find both.
+- The crossover's pole is the element of FG9 from the element table. The code does not follow the schematic's crossover at the hot corners and at ss_cold and sf_cold. We have not resolved whether the element's conductance in the OTA or the loop's other poles cause it.
+
+The first stage's common-mode path at 1 kHz, real part (negative: the positive-feedback sign):
+
+| corner | code, tail at 0.1 V | code, tail at 0.2 V | schematic before R5 | tail's drain in the op run (V) |
+|---|---|---|---|---|
+| tt | -3.07 | -0.56 | -0.55 | 0.168 |
+| ss_cold | -2.22 | -0.53 | -0.97 | 0.122 |
+| sf_cold | -2.05 | -0.52 | -1.51 | 0.098 |
+| ff_hot | -3.37 | -0.50 | -0.28 | 0.198 |
+
+- The path follows the tail's conductance, which the tables give at 24 uS at 0.1 V and 4.1 uS at 0.2 V for B of bias_n at tt. The plan puts the tail at vtail_min_v (0.1 V), where the code reads -3.07 at tt, 5.6 times the schematic's. The drawn replica of VB1 stands on tail_res and puts the tail at 0.168 V at tt, where the op run reads 4.4 uS. At 0.2 V the code reads -0.56, within 2 % of -0.55.
+- With the op run's small-signal values at tt (M1's body effect included) the formula gives -0.66, 19 % over the schematic. The stage before R5 (M7 of 16/2 um at 12 uA, C_G9 of 600 fF) drives the outputs 1.5 % more than today's, by the same values scaled by hand to its sizes, so the comparison holds to that.
+- The corners follow the tail's drain voltage. At sf_cold the tail sits at 0.098 V and the code at 0.1 V reads -2.05 against -1.51 (36 % over). M1's body effect, which the tables do not carry, takes about 15 % off the path at tt.
+- On the cascoded stage the path reads -7.7 to -17.8 with the tail at 0.1 V. The plan bounds neither.
+
+The servo's offset at tt is 3.91 mV by the code against 2.4 mV sigma from the 40 samples, 63 % over. The output stage's term (3.04 mV) divides by the code's servo gain, 0.69 times the circuit's. With the op run's small-signal values at tt the same terms add to 3.29 mV, still 37 % over. We have not checked the plan's A_VT (the architecture's) against the kit's mismatch models, and 40 samples leave the sigma itself about 11 % uncertain.
+
+The output common mode sits 4.8 mV above VCM at tt. The code gives no figure for it. In the op run at tt the pair's sensing units carry 11.5 nA and its reference units 9.97 nA, which at the pair's gm/ID of 30 /V is 4.7 mV between their gates. The common mode is therefore where the servo's reference half balances its copies (the feed M of VM at 0.137 V copies short of four), and the servo's common-mode gain (47 dB at tt) holds it there.
+
+The nodes of the headroom figures against the op runs (V):
+
+| corner | ST, code / op | VB9P | VM | SC | XA | VCMC | XRP |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -0.008 / 0.024 | 0.087 / 0.080 | 0.642 / 0.631 | 0.650 / 0.626 | 0.479 / 0.446 | 0.553 / 0.486 | 0.127 / 0.134 |
+| sf_cold | 0.048 / 0.050 | 0.031 / 0.041 | 0.641 / 0.669 | 0.690 / 0.647 | 0.418 / 0.382 | 0.492 / 0.421 | 0.070 / 0.100 |
+| fs_cold | -0.016 / 0.023 | 0.336 / 0.303 | 0.650 / 0.624 | 0.474 / 0.514 | 0.488 / 0.465 | 0.562 / 0.521 | 0.379 / 0.340 |
+
+- The code puts every node within 71 mV of the op run. Where it reads ST below VSS, the circuit's tail collapses to about 0.02 V and the pair runs on half its current.
+- VCMC reads high at the cold corners. The fast loop holds no DC (C_X), so H takes whatever the pair's copies leave of bias_p's 1.5 uA: 0.40 uA at ss_cold, 0.28 uA at sf_cold and 0.86 uA at fs_cold in the op runs. The code's fast loop gain, which reads H at 1.5 uA, is then low at those corners.
+
+The fast loop's gain is 0.4 to 5.8 dB on today's stage and 17.1 to 21.5 dB on the cascoded one, with one-pole crossovers of 265 to 611 kHz. No bench has read it yet. The servo's common-mode loop (45 to 49 dB on today's stage) crosses near 0.4 to 1.4 kHz through FG9's element pole, far above the servo's differential crossover.
+
+### Budgets of the two loops
+
+| budget | limit | sky130A | where |
+|---|---|---|---|
+| servo pair's tail T over its saturation | at least 0 | **-0.114 V** | fs_cold |
+| servo sink P at VB9P over its saturation | at least 0 | **-0.049 V** | sf_cold |
+| fast loop's tail C (bias_p) over its saturation | at least 0 | **-0.060 V** | sf_cold |
+| cm_pair's half A, drain, over its saturation | at least 0 | **-0.194 V** | fs_cold |
+| cm_pair's reference C, drain, over its saturation | at least 0 | **-0.194 V** | fs_cold |
+| cm_n copy G into XRP over its saturation | at least 0 | **-0.010 V** | sf_cold |
+| the eight other branches | at least 0 | 0.015 V and more | |
+| servo offset sigma estimate, input-referred | at most 3 mV | **3.91 mV** | tt |
+
+The floating gates on the committed view (`python3 sizing/floating_gates/run.py sky130A`, `sizing/floating_gates/results.md`) sit within 0.1 mV of their bias ends at every corner, FG11 on VB7 included, except FG3/FG4 (-6.2 mV at ss_hot, -5.7 mV at ff_hot) and FG9/FG10 (-27 mV at ss_hot, -21 mV at ff_hot). The sizing code's shifts there are 6.5 and 6.1 mV for FG3 and 37.8 and 35.5 mV for FG9, which the servo takes up within its 50 mV. The run's own limit of 10 mV holds for every gate but FG9/FG10.
 
 ## The floating gate against a second simulation
 
