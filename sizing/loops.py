@@ -99,9 +99,8 @@ class FastLoop:
         missing = [c for c in sizer.corners if c not in self.gmbs]
         if missing:
             raise SizingError(f"{eta}: no gmbs of the pair's unit for {sizer.kit} at {', '.join(missing)}")
-        found = read_cells(sizer.kit, ("cm_pair", "cm_n", "rep_m9", "bias_p", "out_n"), cells)
-        self.pair, self.mirror, self.load = found["cm_pair"], found["cm_n"], found["rep_m9"]
-        self.bias, self.out_n = found["bias_p"], found["out_n"]
+        found = read_cells(sizer.kit, ("cm_pair", "cm_n", "rep_m9", "bias_p"), cells)
+        self.pair, self.mirror, self.load, self.bias = (found[name] for name in ("cm_pair", "cm_n", "rep_m9", "bias_p"))
         self.c_x = capacitor(drawn_capacitors(sizer.kit, block, cells), "FG11", "VCMC")
         mirror = self.mirror.unit_counts()
         if mirror["C"] * mirror["B"] != mirror["E"] * mirror["A"]:

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "sizing" / "gmid"
 
 DEVICES = {
-    "sky130A": {"nfet_01v8_lvt": (0.5, 1, 2, 4), "pfet_01v8_lvt": (0.35, 0.5, 1, 2)},
+    "sky130A": {"nfet_01v8_lvt": (0.5, 1, 2, 4), "pfet_01v8_lvt": (0.35, 0.5, 1, 2, 4)},
     "ihp-sg13g2": {"sg13_lv_nmos": (0.5, 1, 2, 4), "sg13_lv_pmos": (0.5, 1, 2)},
 }
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
