@@ -267,6 +267,8 @@ The fast loop's gain is 0.4 to 5.8 dB on today's stage and 17.1 to 21.5 dB on th
 | the eight other branches | at least 0 | 0.015 V and more | |
 | servo offset sigma estimate, input-referred | at most 3 mV | **3.91 mV** | tt |
 
+The element code still reads the bias end of FG7 and FG11 at the role's whole 12 uA on the devices of that gate alone (M7's 12 um, MC7's and MC8's 8 um), which carry 9 uA and 6 uA in out_n. It puts VB7 at 0.582 V for FG7 and 0.615 V for FG11 at tt, against 0.545 V in the op run, so the replica's room of these pMOS elements reads high by that much. It is left for the next step, because a change moves the picks and the drawn elements.
+
 The floating gates on the committed view (`python3 sizing/floating_gates/run.py sky130A`, `sizing/floating_gates/results.md`) sit within 0.1 mV of their bias ends at every corner, FG11 on VB7 included, except FG3/FG4 (-6.2 mV at ss_hot, -5.7 mV at ff_hot) and FG9/FG10 (-27 mV at ss_hot, -21 mV at ff_hot). The sizing code's shifts there are 6.5 and 6.1 mV for FG3 and 37.8 and 35.5 mV for FG9, which the servo takes up within its 50 mV. The run's own limit of 10 mV holds for every gate but FG9/FG10.
 
 ## The floating gate against a second simulation
