@@ -425,16 +425,16 @@ def at(sizer, device, l, vds, current, w, corner="tt"):
 
 def hand_servo(sizer):
     """The servo's figures at tt by hand from the drawn counts: the tail T is four bias units in series
-    on the 0.75 uA diode, so about 0.19 uA; servo_pair has 16 units of 10/2, A four and C eight."""
+    on the 0.75 uA diode, so about 0.19 uA; servo_pair has 40 units of 4/2, A ten and C twenty."""
     tail = 0.75e-6 / 4
-    half, reference = tail * 4 / 16, tail * 8 / 16
-    gm_a, _, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.2, half, 4 * 10.0)
-    # VB9P: E (four units of 8/4 against A's two) copies twice A's current; a diode of servo_dm (four units
-    # of 16/4) carries half of M's four times the reference; P of servo_n (twelve of 8/2) sinks three times it
-    gm_d, gds_d, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference / 2, 4 * 16.0)
-    _, g_e, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.4, 2 * half, 4 * 8.0)
-    _, g_p, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.1, 3 * reference, 12 * 8.0)
-    _, g_m, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference, 16 * 8.0)
+    half, reference = tail * 10 / 40, tail * 20 / 40
+    gm_a, _, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.2, half, 10 * 4.0)
+    # VB9P: E (eight units of 4/4 against A's four) copies twice A's current; a diode of servo_dm (16
+    # units of 4/4) carries half of M's four times the reference; P of servo_n (24 of 4/2) sinks three times it
+    gm_d, gds_d, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference / 2, 16 * 4.0)
+    _, g_e, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.4, 2 * half, 8 * 4.0)
+    _, g_p, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.1, 3 * reference, 24 * 4.0)
+    _, g_m, _ = at(sizer, "pfet_01v8_lvt", 4.0, 0.2, 4 * reference, 32 * 4.0)
     # out_p A: sixteen units of 4/1 at 12 uA; out_n A (six units of 2/2) at 9 uA and C (two) at 3 uA
     gm9, gds9, _ = at(sizer, "pfet_01v8_lvt", 1.0, 0.4, 12e-6, 64.0)
     _, gds7, _ = at(sizer, "nfet_01v8_lvt", 2.0, 0.4, 9e-6, 12.0)

@@ -292,10 +292,10 @@ Area of the servo's cells, the fast loop's and the elements' (um2). Gate area is
 
 | group | cell | instances | gate area | drawn area |
 |---|---|---|---|---|
-| servo | servo_pair | 1 | 320 | 2372 |
-| servo | servo_p | 1 | 1152 | 5548 |
-| servo | servo_n | 1 | 448 | 2724 |
-| servo | servo_dm | 1 | 512 | 2888 |
+| servo | servo_pair | 1 | 320 | 2800 |
+| servo | servo_p | 1 | 1152 | 10783 |
+| servo | servo_n | 1 | 448 | 3268 |
+| servo | servo_dm | 1 | 512 | 3186 |
 | fast loop | cm_pair | 1 | 40 | 1540 |
 | fast loop | cm_n | 1 | 296 | 4646 |
 | fast loop | rep_m9 | 1 | 40 | 628 |
@@ -306,7 +306,7 @@ Area of the servo's cells, the fast loop's and the elements' (um2). Gate area is
 | elements | pr_mc | 1 | 67 | 1999 |
 | elements | pr_ref_n | 1 | 235 | 8395 |
 | elements | pr_ref_p | 1 | 210 | 6738 |
-| servo | all, as placed | | 2432 | 13532 |
+| servo | all, as placed | | 2432 | 20036 |
 | fast loop | all, as placed | | 376 | 6813 |
 | elements | all, as placed | | 1218 | 38204 |
 
