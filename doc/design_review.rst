@@ -204,13 +204,13 @@ Found while building the primitives
    * - F8
      - At -40 C ngspice finds no operating point of the OTA on sky130A. The pseudo-resistors are near 1e16 to 1e18 ohm (6e-19 S at ss, -40 C), gmin and source stepping fail, and the transient fallback leaves the floating gates off their replicas (FG1 near 0.5 V against VB1 at 0.67 V at ss_cold). At ss_cold the operating point converges with gmin of 1e-16 S and above and not with 3e-17 S and below, nor from a start on the solution of the same circuit with 1e16 ohm resistors in place of the pseudo-resistors, with gmin at 1e-18 S. The node is not only hard to solve: r C_T near 1.8e6 s means the floating gates of the drawn circuit would take weeks to reach their replicas after power-up at ss_cold.
      - high
-     - Not chosen yet. The pseudo-resistors need a conductance at -40 C that is bounded from below, for example a gate bias that follows a replica carrying a small reference current, while r at 85 C keeps the QFG corner low (S3). A gmin above the pseudo-resistor's conductance is not used, because the benches keep gmin well below it.
-     - not yet, the next pass of the OTA; the solver trials were run by hand on the ss_cold deck of ``signoff sim ... op --corner ss_cold --schematic`` and are not a bench
+     - Revision R1 (below) holds every floating gate with an element on a replica, and R5 gives FG3/FG4 and FG9/FG10 on sky130A elements of the nMOS kind, whose replicas have room at ss_cold and sf_cold. A gmin above an element's conductance is not used, because the benches keep gmin a hundred times below the least of them.
+     - the op bench at every corner on both kits (``signoff run``); on sky130A every floating gate within 0.1 mV of its bias end at the -40 C corners (``sizing/floating_gates/results.md``). Not met: with gmin at 1e-18 S the op at ss_cold and sf_cold needs the transient fallback, which the floating inner diffusions of the ring's dummy stacks cause (``signoff/pending``, sky130A:review:F8)
    * - F9
      - The output difference at DC is set by the block's own DC loop, not by the input pair: every gate of the OTA is quasi-floating, so at DC no path runs from the floating gates to the outputs. The loop senses the outputs on the wells of the bulk-driven cm_pair, whose gate-referred mismatch is divided by the body factor, and its mirrors (cm_n, the VB9 replicas, M9/M10) add theirs. On the sky130A schematic at tt, 40 samples give an output difference of 38.9 mV sigma (offset bench) and an output common mode from -233 to +108 mV about VCM.
      - high
-     - In part. The loop has an active load, which takes the first cut's 38.9 mV sigma to 30.3 mV and its output common mode from -233 to +108 mV down to -72 to +39 mV. The rest is the mismatch of the pair and the mirrors: a trial with cm_pair, cm_n and rep_m9 4 to 32 times larger gives 5.4 mV, so the next pass sizes the loop for matching in the sizing code.
-     - the offset bench (``signoff run``, row offset_sigma), failing at 30.3 mV; trials in ``doc/ota_schematic.md`` (The DC loop)
+     - On sky130A by revision R5 (below): the output difference is held by a servo that senses with a gate-driven pair in weak inversion, whose mismatch enters one to one. The active load of the second pass took 38.9 mV to 30.3 mV, and the third pass's elements to 27.9 mV. On ihp-sg13g2 the DC loop of the third pass stays, with its offset.
+     - the offset bench (``signoff run``, row offset_sigma): 2.91 mV sigma over 40 samples at tt on sky130A (R5); 11.8 mV on ihp-sg13g2, in ``signoff/pending``
 
 Revisions after the first schematic
 -----------------------------------
@@ -241,3 +241,8 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - high
      - Chosen by runs on trial schematics, each sized by the sizing code: a cascode on each side of the output stage, whose gate sits on a diode of the cascode's kind fed by one unit of bias_p (nMOS side) or bias_n (pMOS side) at k times the cascode's current over W/L, so that the device under it keeps the difference of two gate-source voltages, which follows the corner; C_G5/C_G6 of 900 fF and C_G9/C_G10 of 1200 fF; a first-stage load that tracks M3 (M5 of M3's unit, length and current density, 0.5 um and gm/ID 18 on sky130A, 1 um on ihp-sg13g2); and on sky130A M9 of 480/1 um, the first gm/ID step whose gate node keeps the DC loop's sink 0.1 V at sf_cold. The sizing code now models the cascodes (output conductance, headroom of every device under a cascode, the diodes' feeds and sinks, the output's range about VCM), the tracking load, the first stage with each device at its own drain-source and no floor current under M5, M5's saturation, the gain at 1 kHz with each gate's element corner, a unity-gain frequency, and the DC loop's gain raised by the cascodes (V2).
      - Trials through temporary configurations (``doc/ota_schematic.md``, The gain topology of revision R2), loop_dm with FG9/FG10 held to take the DC loop out: at the committed sizes sky130A 59.3, 58.1, 48.8, 59.2 and 55.2 dB at tt, ss_hot, ff_hot, ss_cold and sf_cold; ihp-sg13g2 61.4, 59.9, 56.0, 64.6 and 63.1 dB. Not met: 55 dB at ff_hot on sky130A after four attempts (41.0, 21.6, 42.8 and 48.7 dB at the least corner, 48.8 dB at the committed sizes), because a diode of this kit's pMOS keeps either B1 at sf_cold or saturation at ff_hot and not both; 58 dB at ff_hot on ihp-sg13g2 (56.0 dB, FG3's element corner near 1.4 kHz there, F5); the phase margin (14 to 37 degrees on sky130A and 16 to 24 on ihp-sg13g2 over the corners of the trials at the committed sizes; a 14 kohm resistor in series with C_C gives 52.6 degrees at tt in a trial); and the DC loop, whose gain rose from 40.8 to 55.8 dB on sky130A and to 64.4 dB on ihp-sg13g2, so that with its elements in place it crosses at 10.5 kHz at ff_hot on sky130A with pm_cm of -9.8 degrees, and takes the ihp-sg13g2 gain at 1 kHz to -3.7 dB (V2, the DC loop's step). The sizing code against loop_dm at tt and ff_hot on the chosen sky130A trial: 57.5 and 52.1 dB against 59.3 and 48.8 dB, fs_loop 0.641 and 0.469 against 0.692 and 0.481. Tests in ``tests/test_sizing.py``; the drawn block is the next step, so four capacitor cases, three first-stage cell cases and the ihp-sg13g2 element of FG3 in ``tests/test_sizes_drawn.py`` stand as listed misses.
+   * - R5
+     - The DC loop of the third pass acts on the outputs through the elements of FG9/FG10 in both modes. It crosses near its gain times its slowest pole, 109 Hz at tt and 2.45 kHz at ff_hot on sky130A, where it takes the gain at 1 kHz from 28.3 to 23.6 dB; its bulk-driven pair leaves 27.9 mV of offset sigma; at ss_cold and sf_cold the elements of FG3/FG4 and FG9/FG10 have no replica room and gmin holds their gates (F8); and a slow loop cannot outweigh the first stage's positive common-mode path (W2).
+     - high
+     - Built on sky130A on the first cut's output stage. A fast common-mode loop: cm_pair, cm_n and rep_m9 onto the diode node VCMC, and C_X (500 fF) onto FG11, the gate of MC7/MC8 beside M7/M8, whose element pr_mc holds FG11 on VB7 so that the loop has no DC gain and no element in its path (W2). A slow differential servo: a gate-driven nMOS pair in weak inversion with a reference half on VCM (R3), its loads copied twice into the active-load nodes VB9P/VB9N, and two pMOS diodes from those nodes to a floating middle node (servo_dm), which set its gain near 30 dB in difference over the corners and leave its common-mode gain near 47 dB, so that it also holds the common mode at DC (W3). FG9/FG10 and FG3/FG4 take elements of the nMOS kind with replica room at every corner (V4, W4), and FG9's junction leakage at 85 C is taken up by the servo. C_G9/C_G10 take R2's 1.2 pF. A fast loop coupled at DC was tried and dropped: it fought the servo's reference and cut MC7/MC8 off at ss_cold. Units in series are drawn as stacks (the element cells from 40,077 to 29,641 um2). The sizing code's ranking of candidates now takes a gate's shift before its replica's room: the pick with the lesser worst miss held FG3 12.9 mV off at ss_hot and took fs_loop to 0.74 there. W1 and W5 concern ihp-sg13g2 and are not built here.
+     - ``signoff run signoff/qfg_ota_sky130.toml`` on commit 8ca4995 (``doc/ota_schematic.md``, The output's DC control of revision R5): loop_servo crosses at 21.5 to 145 Hz with 86 degrees or more at every corner; loop_dm within 0.2 dB of the same view with FG9/FG10 held; offset 2.91 mV sigma at tt over 40 samples (27.9 before); every floating gate on its bias end within 0.1 mV but FG3 (6.2 mV) and FG9 (27 mV) at ss_hot; no transient fallback. Not met: cm_error at ss_cold and sf_cold (-14.2 and -18.8 mV; the servo's sinks at VB9P without room, F7); pm_cm as loop_cm reads it at the four -40 C corners, where the first stage's common-mode path is a positive-feedback loop of -0.74 to -1.57 at 1 kHz and turns the sign of the return ratio (88.9 degrees or more with the inputs on VCM); servo_fb_pm at ff_hot (17.1 degrees), where FG1's corner of 67 Hz sits near the servo's crossover in the unity-gain OTA; the op at gmin 1e-18 S at ss_cold and sf_cold, which the floating diffusions of the dummy stacks hold up (F8 in ``signoff/pending``). The sizing code's servo figures, fast loop, first-stage path, headroom and offset estimate are in ``doc/sizing.md``; tests in ``tests/test_elements.py``, ``tests/test_loops.py``, ``tests/test_benches.py`` and ``tests/test_stack.py``

@@ -2,7 +2,7 @@
 
 The OTA is described once in `blocks/qfg_ota/qfg_ota.toml` as instances of our primitive cells and their nets, and `python3 -m baytiler block` writes its subcircuit with the subcircuits of its cells (`views/<kit>/qfg_ota.spice`, held equal to the rebuilt one). Every unit is its own instance of a kit device, no instance carries `m=`, and nothing inside the block is ideal. IBIAS (3 uA) and the 2 pF loads are the benches' own. The block is netlisted on both kits; this page holds the sky130A figures, and the ihp-sg13g2 ones stand in their own page.
 
-This is the third pass of the schematic. The first cut held the outputs at DC with a proportional loop, and its loop gain of 2.9 dB at tt left the outputs 102 mV above VCM at ff_hot. The second pass gave the loop an active load (The DC loop, below). The third holds every floating gate with a QFG bias element (revision R1) in place of the pseudo-resistor with its gate on VDD, which conducted near 6e-19 S at ss_cold and left the OTA without an operating point at every -40 C corner (F8). Sections that say "first cut" or "second pass" hold runs of those passes, kept because the design has not changed where they look.
+This is the fourth pass of the schematic. The first cut held the outputs at DC with a proportional loop, and its loop gain of 2.9 dB at tt left the outputs 102 mV above VCM at ff_hot. The second pass gave the loop an active load (The DC loop, below). The third held every floating gate with a QFG bias element (revision R1) in place of the pseudo-resistor with its gate on VDD, which conducted near 6e-19 S at ss_cold and left the OTA without an operating point at every -40 C corner (F8). The fourth splits the output's DC control into a fast common-mode loop and a slow differential servo (revision R5, The output's DC control of revision R5, below). Sections that say "first cut", "second pass" or "third pass" hold runs of those passes, kept because the design has not changed where they look or as the record of what the change answered.
 
 ## Topology
 
@@ -12,15 +12,15 @@ This is the third pass of the schematic. The first cut held the outputs at DC wi
 | input | input_pair, cap_input, pr_m1 | M1/M2 with C_G from the inputs and C_F1/C_F2 from the opposite outputs; the floating gates held on VB1 |
 | VB1 replica | rep_m1, tail_res | a copy of M1 at its current density, diode-connected, on a long triode nMOS that stands in for the tail's drain-source voltage (S4) |
 | first-stage load | load_pair, cross_pair, pr_m3, rep_m3 | M5/M6 diodes and the cross-coupled M3/M4, whose gates are coupled through C_F3/C_F4 and held on the VB3 replica |
-| output | out_n, out_p, cap_output, pr_m7, pr_m9 (twice), diode_n | M7/M8 and M9/M10, all four gates quasi-floating: coupled from VO1/VO2 through C_G5/C_G6 and C_G9/C_G10, held at DC on VB7 and on the DC loop's nodes VB9P and VB9N |
-| QFG bias elements | pr_m1, pr_m3, pr_m7, pr_m9, pr_ref_n, pr_ref_p | each floating gate held on its bias end by N units in series, whose gates sit on a replica of k diode units at a reference current I_PR from a chain of mirrors of IBIAS (`doc/sizing.md`, QFG bias elements) |
-| DC loop of the outputs | cm_pair, cm_n, rep_m9 | a bulk-driven pMOS pair with halves whose wells are SNP, SNN (joined to OUTP, OUTN) and VCM; each output half's current, copied twice, pulls its node VB9P or VB9N down against twice half the reference half's current, copied through the diode of rep_m9: an active load, whose nodes set M9/M10 together (common mode) and apart (differential DC) |
+| output | out_n, out_p, cap_output, pr_m7, pr_m9 (twice), diode_n | M7/M8 and M9/M10, all four gates quasi-floating: coupled from VO1/VO2 through C_G5/C_G6 and C_G9/C_G10 (1.2 pF), held at DC on VB7 and on the servo's nodes VB9P and VB9N; MC7/MC8 beside M7/M8 in out_n |
+| QFG bias elements | pr_m1, pr_m3, pr_m7, pr_m9, pr_mc, pr_ref_n, pr_ref_p | each floating gate held on its bias end by N units in series, whose gates sit on a replica of k diode units at a reference current I_PR from a chain of mirrors of IBIAS (`doc/sizing.md`, QFG bias elements) |
+| fast common-mode loop | cm_pair, cm_n, rep_m9, cap_output (C_X), pr_mc | a bulk-driven pMOS pair with halves whose wells are SNP, SNN (joined to OUTP, OUTN) and VCM, its mirrors onto the diode node VCMC, and C_X onto FG11, the gate of MC7/MC8 |
+| differential servo | servo_pair, servo_p, servo_n, servo_dm | a gate-driven pair in weak inversion on SNP, SNN and VCM, its copies into the active-load nodes VB9P/VB9N, loaded in difference by the diodes of servo_dm |
 
 - M9/M10 do not take their gates from VO1/VO2. A gate on VO1 would copy M5 (L = 0.35 um, for B1) at another length, and F1 showed that the ratio moves 45 % across corners. Their gates are coupled from VO1/VO2 instead, so the stage stays class AB above the QFG corner.
-- The one pair that senses the outputs serves both loops that case S1 asked for. Its halves act on M9 and M10 separately, so a differential error moves them apart and a common-mode error moves them together. No diode return sets the outputs' common mode against the loop. The correction reaches the gates through the elements of FG9 and FG10, so it acts below their corner.
-- The wells hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through an element (S2). The wells of the output halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm can break the loop there.
-- The first stage carries no common-mode current, so the ratio of O5 does not move with the loop.
-- C_G9/C_G10 (600 fF) take the place of the sense capacitors in cap_output, which the well sensing does not need. The block holds 152 units of 50 fF.
+- The wells of cm_pair hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through an element (S2). The wells of the output halves and the gates of the servo's sensing halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm and loop_servo can break the loops there.
+- The first stage carries no common-mode current, so the ratio of O5 does not move with the loops.
+- cap_output holds C_G9/C_G10 at 1.2 pF and C_X at 500 fF; with cap_input the block holds 186 units of 50 fF.
 
 ### The QFG bias elements in the OTA
 
@@ -37,15 +37,100 @@ Every element on this kit is the pMOS kind, the sizing code's pick within the ki
 - The sizing code first took the nMOS kind for FG3/FG4, whose replica has room at the cold corners. In the OTA its drain junction leaks into the substrate at 85 C and held FG3 20 mV below VB3 at ss_hot, where loop_dm's fs_loop rose from 0.59 to 0.90 (`sizing/floating_gates/run.py` and `signoff run ... --only spec` on that view, not committed). The pMOS kind's junctions leak into its own well on VB3, so the plan now allows FG3 the pMOS kind alone (review R1b).
 - The chain takes 0.75 uA from one unit of bias_p (R, alone in the middle row of a three-row array, the only place where one unit is centred). Stage D of the plan feeds no replica on this kit, so `cells/make_bias_cells.py` leaves it out.
 
+## The output's DC control of revision R5
+
+The third pass held the outputs at DC with one bulk-driven loop through the elements of FG9/FG10, in both modes. It crossed near 109 Hz at tt and 2.45 kHz at ff_hot, took gain at 1 kHz and left 27.9 mV of offset sigma. This pass splits the job in two, as revision R5 asks.
+
+| loop | cells | path | what holds it at DC |
+|---|---|---|---|
+| fast common-mode loop | cm_pair, cm_n, rep_m9, bias_p (F), cap_output (C_X), out_n (MC7/MC8), pr_mc | the bulk-driven pair on SNP/SNN against VCM, its mirrors into the diode node VCMC, C_X (500 fF) onto FG11, the gate of MC7/MC8 beside M7/M8 | nothing: FG11 sits on VB7 through its own element, so at DC MC7/MC8 copy the VB7 diode (3 uA a side beside M7's 9 uA) and the loop acts above the element's corner |
+| slow differential servo | servo_pair, servo_p, servo_n, servo_dm, bias_n (T), pr_m9 | a gate-driven nMOS pair in weak inversion (A on SNP, B on SNN, C twice their size on VCM, 47 nA a half), its loads copied twice into the active-load nodes VB9P/VB9N, sinks fed from the reference half, two pMOS diodes from VB9P/VB9N to a common node VM, and the elements of FG9/FG10 (nMOS kind) onto M9/M10 | the servo itself: A against B holds the output difference, A and B against C the common mode |
+
+- The diodes of servo_dm load the difference of VB9P and VB9N and leave their common mode free (VM follows it). Their conductance follows the pair's transconductance over the corners, both in weak inversion, so the servo's gain stays near 30 dB at every corner but sf_cold. The active load alone gave 75 dB at tt in the first trial, which no element corner under 200 Hz can carry.
+- The pair senses with its gates, so its mismatch enters one to one (R3). Its loads in servo_p are long units (4/4 um) in moderate inversion, and the diodes of servo_dm are 64 um2 each, because their mismatch current refers to the input through the servo's gain (review W3).
+- The servo's reference half on VCM also gives it a common-mode gain near 47 dB at DC, with the negative-feedback sign, so the servo sets the outputs' common mode at DC and the fast loop handles the steps. A fast loop coupled at DC fought the servo's reference: on a trial with MC7/MC8 on VCMC directly, at ss_cold MC7/MC8 were cut off and the output common mode sat 36.6 mV below VCM.
+- FG9/FG10 take elements of the nMOS kind (V4, W4): two units of 0.42/10 um in series on 32 replica units, fed 52 pA at tt from 16 pMOS units in series on the chain's stage B. Their drain junction leaks into the substrate at 85 C, and FG9 sits 27 mV below VB9P at ss_hot and 21 mV at ff_hot; the servo moves VB9P to take that up.
+- FG3/FG4 take the nMOS kind too (two units in series, 48 replicas, fed by two pMOS units from stage B), whose replica has room where VB3 falls near 0.06 V at sf_cold. At ss_hot FG3 sits 6.2 mV below VB3, and fs_loop stays 0.66 there. A weaker pick of the same kind (shift 12.9 mV in the sizing code) took fs_loop to 0.74 at ss_hot on a trial, over the plan's 0.7, which is why the sizing code now ranks a gate's shift before its replica's room.
+- C_G9/C_G10 take revision R2's 1.2 pF. With 600 fF the servo's pole at ff_hot sat too high for the crossover bound, and the larger capacitors also raise the coupling onto M9/M10.
+- idd at tt is 49.3 uA against 48.7 uA in the third pass. The servo and the diode of VCMC add about 3 uA, and the old loop's copies into VB9P/VB9N now feed VCMC; MC7/MC8 take 3 uA of M7's 12 uA at the VB7 copy.
+
+### Trials
+
+The trials ran on netlists typed from copies of the committed view with the new parts added as kit devices (a script in /tmp, not committed), with the configuration's models, solver settings and the benches' decks, by ngspice at each corner. Each line is one change of the circuit.
+
+| trial | change | what it showed |
+|---|---|---|
+| t1 | the old loop's nodes joined into VCMC onto MC7/MC8; servo with an active load and elements of the nMOS kind (16 units in series, I_PR from stage D) | servo gain 75 dB at tt, crossover 189 Hz at tt and 5 kHz at ff_hot; stage D's pMOS units leak more than their current at ff and 85 C |
+| t2 | I_PR from 16 pMOS units in series on stage B, an nMOS pseudo-resistor between VB9P and VB9N | the element of 32 units leaks so much at 85 C that FG9 leaves VB9P by 0.35 V at ff_hot, and the servo's node runs to VDD |
+| t3, t4 | elements of two units; fast loop coupled through C_X | crossover 820 Hz at tt with the inputs on VCM; the nMOS pseudo-resistor's replica has no room at ff_hot, where VB9P is high |
+| x, y | the two pMOS diodes of servo_dm in place of the pseudo-resistor, fed from the reference half | servo gain 30 to 35 dB at every corner but sf_cold, crossover under 200 Hz |
+| y2, y3 | servo_dm's diodes and the loads of servo_p larger | offset sigma over 40 samples at tt from 3.91 to 2.89 and 2.39 mV |
+| y6, y7 | FG3 on the nMOS kind, FG11 on its own element | FG3 within 1 mV of VB3 at ss_hot with four replicas, which cost 0.7 dB at tt through FG3's higher corner |
+| B | VCMC's diode at a third of the conductance and MC7/MC8 twice as large | the fast loop's plateau 20 dB at tt but 32 dB at ss_cold, where its own margin falls to 9 to 20 degrees with the inputs on VCM; not kept |
+
+### Figures at every corner
+
+From `signoff run signoff/qfg_ota_sky130.toml` on commit 8ca4995 (the schematic view, IBIAS 3 uA, 2 pF on each output), with three columns from copies of its decks run by hand on the same view: loop_dm with the elements of FG9/FG10 replaced by 1e15 ohm ("held"), loop_cm with the inputs on VCM, and the first stage's common-mode path W2 (a copy of loop_cm's probe in the feedback wires, with SNP and SNN held on the outputs' DC through 1 GH onto 1 F). No run of any bench needed ngspice's transient fallback.
+
+| corner | idd (uA) | outputs' common mode (mV) | gain_db | held | ugf (MHz) | pm (deg) | fs_loop | servo gain (dB) | servo ugf (Hz) | servo pm (deg) | servo_fb pm (deg) | pm_cm, fed back | pm_cm, on VCM | cm_error (mV) | W2 at 1 kHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 49.3 | +4.3 | 42.52 | 42.36 | 6.53 | 44.6 | 0.583 | 28.6 | 70.7 | 94.0 | 81.8 | 104.4 | 133.0 | -4.2 | -0.58 |
+| ss_cold | 38.4 | -10.2 | 44.15 | 44.04 | 6.47 | 39.7 | 0.620 | 25.1 | 38.5 | 95.1 | 76.4 | -85.6 | 103.9 | -14.2 | -0.99 |
+| ss_hot | 49.0 | +6.8 | 44.63 | 44.44 | 5.59 | 44.2 | 0.664 | 27.7 | 79.6 | 90.7 | 58.4 | 107.8 | 135.1 | -3.2 | -0.54 |
+| ff_hot | 55.7 | +15.6 | 30.10 | 29.92 | 4.28 | 68.4 | 0.201 | 29.2 | 145.1 | 86.3 | 17.1 | 149.9 | 89.0 | +7.1 | -0.30 |
+| ff_cold | 48.4 | +2.8 | 43.17 | 43.29 | 8.08 | 41.7 | 0.610 | 29.9 | 119.7 | 95.3 | 94.9 | -96.5 | 131.3 | -2.8 | -0.74 |
+| sf_cold | 32.3 | -17.7 | 39.89 | 39.80 | 5.89 | 40.3 | 0.494 | 20.6 | 21.5 | 97.2 | 68.2 | -72.5 | 99.3 | -18.8 | -1.57 |
+| fs_cold | 44.5 | 0.0 | 43.94 | 43.91 | 7.24 | 40.6 | 0.624 | 28.4 | 74.6 | 94.7 | 84.1 | -90.0 | 97.3 | -7.7 | -0.88 |
+
+- The servo no longer takes gain. loop_dm reads within 0.2 dB of the same view with FG9/FG10 held at every corner (-0.13 to +0.18 dB), where the third pass lost 1.2 dB at tt and 5.4 dB at ff_hot to its DC loop. The servo's own loop (loop_servo, inputs on VCM) crosses at 21.5 to 145 Hz with 86 degrees or more. The third pass's gain at 1 kHz was 40.7 dB at tt; this one reads 42.5 dB, from C_G9/C_G10 of 1.2 pF.
+- idd stays at or below 55.7 uA (ff_hot).
+- The offset over 40 fixed-seed samples at tt is 2.91 mV sigma (-5.3 to +6.1 mV), against 27.9 mV in the third pass, and the outputs' common mode over the same samples runs from -1.9 to +9.1 mV about VCM. The first stage's own offset at VO1/VO2 is 3.71 mV sigma (4.4 mV in the third pass). The sizing code's estimate reads 3.91 mV at tt, 34 % over, because it reads the servo's gain low (25.6 dB against 28.6 dB; `doc/sizing.md`, The output's DC control of revision R5).
+- mc_yield is 0 of 40 at ss_hot and at ss_cold. Every sample misses gain_dm (41.9 to 48.7 dB at ss_hot, 41.3 to 47.7 dB at ss_cold) and pm_dm (38.4 to 48.8 and 32.4 to 46.4 degrees), which the first cut's output stage sets. None misses ugf_dm, fs_loop (0.77 at most) or the swing (the outputs 0.358 to 0.393 V).
+- cm_step settles at every corner, with no output at a rail. The outputs' common mode 50 us after the step sits within 10 mV of VCM at five corners and at -14.2 and -18.8 mV at ss_cold and sf_cold. There the outputs' common mode at DC is where the servo's reference half balances its copies, and its sinks at VB9P sit at 0.04 to 0.09 V, short of saturation (VB9P is VDD less M9's VSG, F7). The same holds at the operating point (-10.2 and -17.7 mV), and at ff_hot the op reads +15.6 mV where the step reads +7.1 mV 50 us after it.
+
+### Crossovers against the sizing code
+
+The sizing code's crossovers (`sizing/sizes/budgets.md` from `python3 sizing/ota.py` on the same commit) against the benches. loop_cm's crossover is where |T| falls through 0 dB for the last time, with the inputs fed back (the bench) and on VCM (a copy of its deck run by hand).
+
+| corner | servo, code (Hz) | loop_servo (Hz) | fast loop, code (kHz) | loop_cm, fed back (kHz) | loop_cm, on VCM (kHz) | servo's common mode, code (Hz) |
+|---|---|---|---|---|---|---|
+| tt | 67.7 | 70.7 | 425 | 140 | 98.1 | 809 |
+| ss_cold | 97.2 | 38.5 | 552 | 323 | 316 | 1260 |
+| ss_hot | 38.8 | 79.6 | 396 | 124 | 91.4 | 425 |
+| ff_hot | 39.4 | 145 | 265 | 35.6 | 1.82 | 420 |
+| ff_cold | 98.9 | 120 | 488 | 184 | 128 | 1260 |
+| sf_cold | 107 | 21.5 | 611 | 353 | 355 | 1380 |
+| fs_cold | 88.3 | 74.6 | 418 | 76.7 | 1.70 | 1130 |
+
+- The servo's crossover agrees within 5 % at tt, so a factor of 2 there would show. It runs 2 to 5 times off at ss_hot, ff_hot, ss_cold and sf_cold: the code reads the servo's gain 3 to 5 dB low at the warm corners (it reads the sink at 0.1 V and the diodes of servo_dm at their nominal current) and high at ss_cold and sf_cold, where the pair's tail and the sinks at VB9P have no room, and at the hot corners FG9 sits 21 to 27 mV under VB9P, where its element conducts more than the table's figure at rest (`doc/sizing.md`, The output's DC control of revision R5).
+- The code's one-pole crossover of the fast loop reads 1.7 to 4.3 times loop_cm's with the inputs on VCM at tt, ss_hot and the cold corners. At ff_hot and fs_cold the fast loop stays under 0 dB in the bench, so the last crossing on VCM is that of the servo's common-mode path near 1.7 kHz, which the code puts at 420 and 1130 Hz.
+- With the inputs fed back, loop_cm crosses where the first stage's common-mode path has turned the return ratio's sign at the -40 C corners; those crossings are not the fast loop's.
+
+### The first stage's common-mode path
+
+W2 of the design review foresaw it: with the outputs fed back to the inputs, a common-mode rise at the outputs lifts FG1/FG2 through C_G, the tail's output conductance passes more current, VO1/VO2 fall, and M7 and M9 push the outputs further up. The column W2 above is that loop's gain with SNP and SNN held, whose negative real part is the positive-feedback sign. It reaches -0.99 at ss_cold and -1.57 at sf_cold at 1 kHz, and -1.4 and -2.1 at 10 Hz. The third pass's view reads the same at sf_cold (-1.51), so the path belongs to the first stage, not to the new loops.
+
+- Where the path passes one, the return ratio that loop_cm reads at SNP/SNN turns its sign across the path's band, and its margin reads negative at ss_cold, ff_cold, sf_cold and fs_cold. With the inputs on VCM the same loops read 88.9 degrees or more at every corner. The third pass's loop_cm could not see the path, because its DC loop crossed below it.
+- The fast loop reads only -3 to +5 dB over its band on this schematic (loop_cm with the inputs on VCM, at 10 kHz; its diode node VCMC carries 1.5 uA and sets a low gain), so it does not outweigh the path at the cold corners. A trial with VCMC's diode at a third of its conductance and MC7/MC8 twice as large read 20 dB at tt, but 32 dB at ss_cold, where its own margin fell to 9 to 20 degrees with the inputs on VCM. It was not kept.
+- The path follows the tail's output conductance. A trial with bias_n's unit at 8/4 um (the tail saturated at the cold corners) took W2 at sf_cold from -1.59 to -0.91 and left it at -0.35 at tt; 4/4 um gave -1.40. Neither was kept, because bias_n would grow eight and four times. The sizing code reads the path at every corner (`doc/sizing.md`) and the plan has no bound for it yet.
+
+### What this pass does not reach
+
+- pm_cm as loop_cm reads it, at the four -40 C corners, because of the first stage's common-mode path (above).
+- cm_error at ss_cold and sf_cold (-14.2 and -18.8 mV), because the servo's sinks at VB9P have no room there on the first cut's output stage. The sizing code puts VB9P at 0.126 V or more at sf_cold with revision R2's M9 of 480/1 um.
+- servo_fb_pm at ff_hot (17.1 degrees against 45). In the unity-gain OTA the differential loop holds the outputs above the high-pass corner of FG1 (67 Hz at ff_hot, where the pMOS element of FG1 leaks), so near the servo's crossover there the servo sees a second pole. Its own margin (loop_servo) is 86 degrees there.
+- gain_dm, pm_dm and mc_yield, which the first cut's output stage sets (revision R2 is the next step).
 ## Solver settings
 
-Every bench takes gmin and abstol from the configuration's `[spice] options` (gmin 1e-16 S, abstol 1e-15 A), stated there once, and no deck sets its own. The sizing code's least element conductance on this kit is 2.06e-12 S (FG7 at ss_cold, `sizing/sizes/budgets.md`), so a gmin at or below 2e-14 S would stand a hundred times under it, and `tests/test_benches.py` holds that bound. That figure assumes a replica with room. Where the replica of FG3 or FG9 has none (ss_cold, sf_cold) the element conducts far less: `loop_cm` at ss_cold reads a crossover of 0.13 Hz with gmin 1e-14 S, 6.2 mHz with 1e-16, 2.6 mHz with 1e-17 and 2.0 mHz with 1e-18, which puts the element of FG9 near 1.4e-16 S (copies of the run decks, by hand). gmin is therefore 1e-16 S. At 1e-17 S the op bench needs ngspice's transient fallback at sf_cold, and at 1e-16 S every bench reaches its point by gmin stepping or directly. The gates of FG3 and FG9 are then held partly by gmin at ss_cold and sf_cold, and their settling time after power-up, C_T/G near 5,600 s for FG9, is F8's remainder.
+Every bench takes gmin and abstol from the configuration's `[spice] options` (gmin 1e-16 S, abstol 1e-15 A), stated there once, and no deck sets its own. The sizing code's least element conductance on this kit is 1.19e-12 S (FG7 at ss_cold, `sizing/sizes/budgets.md`), so a gmin at or below 1.2e-14 S stands a hundred times under it, and `tests/test_benches.py` holds that bound. In the third pass the elements of FG3 and FG9 had no replica room at ss_cold and sf_cold and conducted near 1.4e-16 S, so gmin held those gates in part. Their elements are now of the nMOS kind, with room at every corner.
+
+The op bench's circuit with gmin at 1e-18 S (copies of its deck run by hand) lands every floating gate and bias end within 0.003 mV of the run at 1e-16 S at tt, ss_hot, ff_hot, ff_cold and fs_cold. At ss_cold and sf_cold gmin and source stepping fail at 1e-18 S, and the transient fallback ends on another state. The cause is the ring's dummy stacks, whose inner diffusions float between two gates held off (74 nets named D_R<row>C<column>): with 1e13 ohm from each to its bulk, every corner lands within 0.003 mV at 1e-18 S with no fallback. gmin stays at 1e-16 S until the drawing ties those diffusions (F8 in `signoff/pending`).
 
 No deck carries a `.nodeset` any more. The old ones placed the floating gates for ngspice, and the elements now give every gate a DC path of its own.
 
-## Figures on the schematic
+## Figures on the schematic (third pass)
 
-From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the schematic view (every bench at every corner of the locked limits, IBIAS 3 uA, 2 pF on each output). No run of any bench needed ngspice's transient fallback.
+From `signoff run signoff/qfg_ota_sky130.toml --only spec` on the third pass's schematic view (every bench at every corner of the locked limits, IBIAS 3 uA, 2 pF on each output). No run of any bench needed ngspice's transient fallback.
 
 | corner | idd (uA) | OUTP (V) | output common mode against VCM (mV) | gain_db | ugf (MHz) | pm (deg) | fs_loop | DC loop, cm_dc_db | DC loop crossover | cm_pm_deg |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -294,26 +379,30 @@ The bench's logic is tested on a stand-in with a common-mode loop of 20 dB and a
 
 ## The differential servo and the common-mode step
 
-The DC loop is being split into two loops. A fast common-mode loop will act on both sides alike, and a slow differential servo will act on the two sides in opposite senses through FG9/FG10, whose bias elements give it a pole near 1 Hz. Both sense the outputs through SNP and SNN, so a bench can break either loop at those pins. Two benches read them on sky130A. The locked limits hold no row for either loop, so the three rows below are our own, written beside the locked rows in the sky130A configuration. The ihp-sg13g2 configuration does not run these benches yet.
+A fast common-mode loop acts on both sides alike, and a slow differential servo acts on the two sides in opposite senses through FG9/FG10, whose bias elements give it its slow pole. Both sense the outputs through SNP and SNN, so a bench can break either loop at those pins. Three benches read them on sky130A. The locked limits hold no row for either loop, so the four rows below are our own, written beside the locked rows in the sky130A configuration. The ihp-sg13g2 configuration does not run these benches yet.
 
 | bench | wiring and stimulus | figures |
 |---|---|---|
-| loop_servo | unity-gain feedback, the balanced probe of loop_cm in the SNP and SNN wires injected in antiphase, swept from 1 uHz at 50 points a decade | servo_dc_db (at 1 uHz), servo_ugf_hz (the last fall through 0 dB), servo_pm_deg |
+| loop_servo | the inputs on VCM, the balanced probe of loop_cm in the SNP and SNN wires injected in antiphase, swept from 1 uHz at 50 points a decade | servo_dc_db (at 1 uHz), servo_ugf_hz (the last fall through 0 dB), servo_pm_deg |
+| loop_servo_fb | the same probe with the OTA in unity-gain feedback | servo_fb_dc_db, servo_fb_ugf_hz, servo_fb_pm_deg |
 | cm_step | unity-gain feedback as in loop_dm, VCM stepped from VDD/2 - 50 mV to VDD/2 in 1 ns at 1 us, 50 us of transient after the step from the operating point | cm_error_mv, cm_settle_us (10 mV band), outp_end_v, outn_end_v, cm_drift_mv (over the last 5 us) |
 
 | row | figure | limit |
 |---|---|---|
 | servo_ugf | loop_servo.servo_ugf_hz | at most 200 Hz |
 | servo_pm | loop_servo.servo_pm_deg | at least 60 deg |
+| servo_fb_pm | loop_servo_fb.servo_fb_pm_deg | at least 45 deg |
 | cm_error | cm_step.cm_error_mv | -10 to +10 mV |
 
-- loop_servo opens the servo's loop and leaves the common-mode loop and the feedback wires closed. Above the coupling corner of the inputs the OTA's own differential loop is closed as well and divides the servo's loop gain, as it does for a user of the OTA in unity gain. servo_dc_db and servo_pm_deg are printed negative when the loop has the positive-feedback sign at 1 uHz, and a loop that never crosses 0 dB voids the run.
+- loop_servo opens the servo's loop with the OTA's own differential loop open (the inputs on VCM), as loop_dm's probe in the feedback wires leaves the servo closed round the output stage. Its crossover therefore sets what the servo takes from the gain that loop_dm reads at 1 kHz, and the 200 Hz of servo_ugf keeps that under 0.2 dB.
+- loop_servo_fb reads the same loop with the feedback wires closed. Above the coupling corner of the inputs the OTA's own differential loop then divides the servo's loop gain, as it does for a user of the OTA in unity gain, and puts a second low pole into the servo's loop. Its margin tells whether the two loops ring together.
+- Both print servo_dc_db (or servo_fb_dc_db) and the margin negative when the loop has the positive-feedback sign at 1 uHz, and a loop that never crosses 0 dB voids the run.
 - cm_step steps VCM and not a current into the outputs. The loop must then move the outputs by 50 mV whatever their output resistance, and the run ends at the VCM of the other benches.
 - A cm_step run is void when an output ends within 0.1 V of either rail, when the common mode moves by more than 1 mV over the last 5 us, or when it never leaves the band after the step, so that the settling measure finds nothing.
 
-### On the committed schematic
+### On the third pass's schematic
 
-From `signoff sim signoff/qfg_ota_sky130.toml loop_servo cm_step --corner tt,ss_cold,ss_hot,ff_hot,ff_cold,sf_cold,fs_cold --schematic`, one run of each bench at each corner of the locked limits. The committed DC loop is still the one that acts through FG9/FG10 in both modes, so these are its figures and not those of the two new loops. The common mode's move is its value at the end of the transient less its value at the operating point, both read from the run's log. OUTP and OUTN end within 0.01 mV of each other at every corner.
+From `signoff sim signoff/qfg_ota_sky130.toml loop_servo cm_step --corner tt,ss_cold,ss_hot,ff_hot,ff_cold,sf_cold,fs_cold --schematic`, one run of each bench at each corner of the locked limits, on the third pass, whose DC loop acted through FG9/FG10 in both modes. loop_servo was then the deck that is now loop_servo_fb (feedback wires closed). The figures of this pass are in The output's DC control of revision R5. The common mode's move is its value at the end of the transient less its value at the operating point, both read from the run's log. OUTP and OUTN end within 0.01 mV of each other at every corner.
 
 | corner | servo_dc_db | servo_ugf_hz | servo_pm_deg | cm_error_mv | cm_settle_us | OUTP at the end (V) | move of the common mode (mV) | cm_drift_mv |
 |---|---|---|---|---|---|---|---|---|
@@ -371,12 +460,11 @@ Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, f
 ## Not built or not run
 
 - The C_F fault as a `[[fault]]` entry. No locked row fails when C_F1/C_F2 are doubled (see The first stage's positive feedback), so the fault stands in `signoff/pending` with its figures.
-- The topology of revision R2 in the block (cascodes, their diodes and feeds, C_G5/C_G9 of 900 and 1200 fF, the tracking load, M9 of 480/1 um on sky130A) and its compensation. The cascode pairs casc_n and casc_p and the diodes diode_vc7 and diode_vc9 are drawn on both kits at the committed sizes, with DRC, LVS, pex and rebuilt passing (`signoff run ... --only drawn,rebuilt` on both configurations) and our centroid, ring and wide-metal checks; the sky130A casc_p first had four rows and broke Magic's LU.3, and has two. The committed view is still the first cut's, so every figure above the section The gain topology of revision R2 is the first cut's.
+- The topology of revision R2 in the block (cascodes, their diodes and feeds, C_G5/C_G6 of 900 fF, the tracking load, M9 of 480/1 um on sky130A) and its compensation. C_G9/C_G10 of 1.2 pF are drawn for the servo. The cascode pairs casc_n and casc_p and the diodes diode_vc7 and diode_vc9 are drawn on both kits at the committed sizes, with DRC, LVS, pex and rebuilt passing (`signoff run ... --only drawn,rebuilt` on both configurations) and our centroid, ring and wide-metal checks; the sky130A casc_p first had four rows and broke Magic's LU.3, and has two. The output stage of the committed view is still the first cut's.
 - The sizing code's first stage in the bias network's real currents (the tail mirror copies 11.2 uA for 12 at tt in the chosen trial), and below VDS = 0.1 V, where M5 and M3 sit at ff_hot.
-- The sizing code does not size the DC loop (cm_pair, cm_n, rep_m9) or count its gain and mismatch; its cells follow the first cut's ratios by hand.
-- A DC loop that crosses below 30 Hz. Through the elements it crosses at 109 Hz at tt and 2.45 kHz at ff_hot, where it costs 4.7 dB of gain at 1 kHz against the second pass.
-- A replica with room for FG3/FG4 and FG9/FG10 at ss_cold and sf_cold (F7), and so the settling of those gates after power-up, which the startup bench will read.
-- The sizing code's crossover of the DC loop counts the path through FG9 alone, not the common-mode path through the first stage that loop_cm closes.
+- A fast common-mode loop that outweighs the first stage's common-mode path at the -40 C corners, and a first stage whose common-mode path stays under one there (The output's DC control of revision R5).
+- Ties for the inner diffusions of the ring's dummy stacks, without which the op finds no DC point at ss_cold and sf_cold with gmin at 1e-18 S (Solver settings).
+- The startup bench, which will read the settling of the servo and of the fast loop's coupling after power-up.
 - The OTA's layout, extraction and every row after extraction.
 - The benches cmrr, psrr, noise, slew and icmr.
-- The fast common-mode loop and the differential servo in the block, and loop_servo and cm_step in the ihp-sg13g2 configuration.
+- The fast common-mode loop and the differential servo on ihp-sg13g2, and loop_servo, loop_servo_fb and cm_step in its configuration.
