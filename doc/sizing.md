@@ -237,7 +237,7 @@ The first stage's common-mode path at 1 kHz, real part (negative: the positive-f
 - The corners follow the tail's drain voltage. At sf_cold the tail sits at 0.098 V and the code at 0.1 V reads -2.05 against -1.51 (36 % over). M1's body effect, which the tables do not carry, takes about 15 % off the path at tt.
 - On the cascoded stage the path reads -7.7 to -17.8 with the tail at 0.1 V. The plan bounds neither.
 
-The servo's offset at tt is 3.91 mV by the code against 2.4 mV sigma from the 40 samples, 63 % over. The output stage's term (3.04 mV) divides by the code's servo gain, 0.69 times the circuit's. With the op run's small-signal values at tt the same terms add to 3.29 mV, still 37 % over. We have not checked the plan's A_VT (the architecture's) against the kit's mismatch models, and 40 samples leave the sigma itself about 11 % uncertain.
+The servo's offset at tt is 3.91 mV by the code against 2.91 mV sigma from the 40 samples of the sign-off run on commit 8ca4995, 34 % over (2.4 mV in a trial before it). The output stage's term (3.04 mV) divides by the code's servo gain, 0.69 times the circuit's. With the op run's small-signal values at tt the same terms add to 3.29 mV, still 37 % over. We have not checked the plan's A_VT (the architecture's) against the kit's mismatch models, and 40 samples leave the sigma itself about 11 % uncertain.
 
 The output common mode sits 4.8 mV above VCM at tt. The code gives no figure for it. In the op run at tt the pair's sensing units carry 11.5 nA and its reference units 9.97 nA, which at the pair's gm/ID of 30 /V is 4.7 mV between their gates. The common mode is therefore where the servo's reference half balances its copies (the feed M of VM at 0.137 V copies short of four), and the servo's common-mode gain (47 dB at tt) holds it there.
 
