@@ -582,6 +582,16 @@ def tt_reason(best, tried, bound):
     return f"every candidate with a lower corner misses: {named}"
 
 
+def device_op(sizer, description, letter, current, corner, vds):
+    """gm, gds and gate capacitance of one device of a described cell at a current and |VDS|, from the
+    gm/ID tables at the corner."""
+    process, _, temp = sizer.corners[corner]
+    w = description.unit_counts()[letter] * description.w / 1000
+    point = sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds, current / w)
+    gm = point["gm_id"] * current
+    return gm, gm / point["gm_gds"], point["cgg_w"] * w
+
+
 # THE DC LOOP OF TODAY'S BLOCK
 class DcLoop:
     """The DC loop that holds the outputs through the gates of M9/M10, as drawn: the bulk-driven pair
@@ -611,12 +621,7 @@ class DcLoop:
         self.tail = sizer.kit_plan.get("dc_loop_tail_ua", 3.0) * 1e-6
 
     def _op(self, description, letter, current, corner, vds):
-        process, _, temp = self.sizer.corners[corner]
-        w = description.unit_counts()[letter] * description.w / 1000
-        point = self.sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds,
-                                             current / w)
-        gm = point["gm_id"] * current
-        return gm, gm / point["gm_gds"], point
+        return device_op(self.sizer, description, letter, current, corner, vds)
 
     def gain(self, corner):
         """Loop gain at DC in each mode, from one output to itself."""
@@ -689,12 +694,7 @@ class Servo:
             raise SizingError(f"{sizer.kit} bias_n: no series tail T for the servo's pair")
 
     def _op(self, description, letter, current, corner, vds):
-        process, _, temp = self.sizer.corners[corner]
-        w = description.unit_counts()[letter] * description.w / 1000
-        point = self.sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds,
-                                             current / w)
-        gm = point["gm_id"] * current
-        return gm, gm / point["gm_gds"], point["cgg_w"] * w
+        return device_op(self.sizer, description, letter, current, corner, vds)
 
     def currents(self):
         """A, the current of one sensing half; the reference half's; k; and the current into VM."""
