@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from baytiler.array import draw  # noqa: E402
 from baytiler.description import parse_description  # noqa: E402
+from sizing.elements import kit_gates  # noqa: E402
 
 KITS = {"sky130A": {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt"},
         "ihp-sg13g2": {"p": "sg13_lv_pmos", "n": "sg13_lv_nmos"}}
@@ -195,13 +196,6 @@ def chain_cells(kit, sizes, replicas):
         comment += [f"  {line}" for line in outputs[kind]]
         texts[name] = description(kit, kind, chain["w"], chain["l"], devices, comment)
     return texts
-
-
-def kit_gates(plan, kit):
-    """The plan's floating gates for one kit: those of every kit, then the kit's own."""
-    gates = dict(plan["elements"]["gates"])
-    gates.update(plan["elements"]["kits"][kit].get("gates", {}))
-    return gates
 
 
 def gates_of(gates):

@@ -584,12 +584,33 @@ def tt_reason(best, tried, bound):
 
 def device_op(sizer, description, letter, current, corner, vds):
     """gm, gds and gate capacitance of one device of a described cell at a current and |VDS|, from the
-    gm/ID tables at the corner."""
+    gm/ID tables at the corner, at a VDS that the tables hold (no step is made up between two)."""
     process, _, temp = sizer.corners[corner]
     w = description.unit_counts()[letter] * description.w / 1000
     point = sizer.tables.at_density(description.device.name, description.l / 1000, process, temp, vds, current / w)
     gm = point["gm_id"] * current
     return gm, gm / point["gm_gds"], point["cgg_w"] * w
+
+
+def read_cells(kit, names, cells=ROOT / "cells"):
+    """The descriptions of the named cells of one kit."""
+    try:
+        return {name: read_description(cells / kit / f"{name}.toml") for name in names}
+    except BaytilerError as error:
+        raise SizingError(str(error)) from error
+
+
+def read_eta(eta, kit, corners, columns):
+    """Each column of sizing/dc_loop/eta.csv for one kit, by corner; every corner must be there."""
+    found = {column: {} for column in columns}
+    for number, row in _rows(eta, ("kit", "corner") + tuple(columns)):
+        if row["kit"] == kit:
+            for column in columns:
+                found[column][row["corner"]] = _number(eta, number, row, column)
+    missing = [c for c in corners if c not in found[columns[0]]]
+    if missing:
+        raise SizingError(f"{eta}: no row for {kit} at {', '.join(missing)}")
+    return found
 
 
 # THE DC LOOP OF TODAY'S BLOCK
@@ -603,21 +624,9 @@ class DcLoop:
 
     def __init__(self, sizer, cells=ROOT / "cells", eta=HERE / "dc_loop" / "eta.csv"):
         self.sizer = sizer
-        self.gmbs = {}
-        for number, row in _rows(eta, ("kit", "corner", "gmbs_s")):
-            if row["kit"] == sizer.kit:
-                self.gmbs[row["corner"]] = _number(eta, number, row, "gmbs_s")
-        missing = [c for c in sizer.corners if c not in self.gmbs]
-        if missing:
-            raise SizingError(f"{eta}: no gmbs of the pair's unit for {sizer.kit} at {', '.join(missing)}")
-        try:
-            self.pair = read_description(cells / sizer.kit / "cm_pair.toml")
-            self.mirror = read_description(cells / sizer.kit / "cm_n.toml")
-            self.load = read_description(cells / sizer.kit / "rep_m9.toml")
-            self.out_p = read_description(cells / sizer.kit / "out_p.toml")
-            self.out_n = read_description(cells / sizer.kit / "out_n.toml")
-        except BaytilerError as error:
-            raise SizingError(str(error)) from error
+        self.gmbs = read_eta(eta, sizer.kit, sizer.corners, ("gmbs_s",))["gmbs_s"]
+        found = read_cells(sizer.kit, ("cm_pair", "cm_n", "rep_m9", "out_p", "out_n"), cells)
+        self.pair, self.mirror, self.load, self.out_p, self.out_n = found.values()
         self.tail = sizer.kit_plan.get("dc_loop_tail_ua", 3.0) * 1e-6
 
     def _op(self, description, letter, current, corner, vds):
@@ -680,16 +689,9 @@ class Servo:
 
     def __init__(self, sizer, cells=ROOT / "cells"):
         self.sizer = sizer
-        try:
-            self.pair = read_description(cells / sizer.kit / "servo_pair.toml")
-            self.load = read_description(cells / sizer.kit / "servo_p.toml")
-            self.sink = read_description(cells / sizer.kit / "servo_n.toml")
-            self.diodes = read_description(cells / sizer.kit / "servo_dm.toml")
-            self.bias = read_description(cells / sizer.kit / "bias_n.toml")
-            self.out_p = read_description(cells / sizer.kit / "out_p.toml")
-            self.out_n = read_description(cells / sizer.kit / "out_n.toml")
-        except BaytilerError as error:
-            raise SizingError(str(error)) from error
+        found = read_cells(sizer.kit, ("servo_pair", "servo_p", "servo_n", "servo_dm", "bias_n", "out_p", "out_n"),
+                           cells)
+        self.pair, self.load, self.sink, self.diodes, self.bias, self.out_p, self.out_n = found.values()
         if "T" not in self.bias.series:
             raise SizingError(f"{sizer.kit} bias_n: no series tail T for the servo's pair")
 
@@ -732,11 +734,14 @@ class Servo:
         half, _, k, _ = self.currents()
         gm_s, _, _ = self._op(self.pair, "A", half, corner, 0.2)
         g_node, _ = self.node(corner)
+        return gm_s * k / g_node * self.output_gain(corner, cascoded)
+
+    def output_gain(self, corner, cascoded=False):
+        """The output's gain from M9's gate, on today's stage or on the sizing code's cascoded one,
+        whose output resistance the cascodes' factor multiplies."""
         output = self.output(corner)
         a_out = output["m9"][0] / output["g_out"]
-        if cascoded:
-            a_out *= cascode_factor(self.sizer, corner)
-        return gm_s * k / g_node * a_out
+        return a_out * cascode_factor(self.sizer, corner) if cascoded else a_out
 
     def sink_ratio(self):
         """The sinks' current in servo_n over the reference half's: G of servo_p into the diode R of
@@ -769,11 +774,7 @@ class Servo:
         load = self.load.unit_counts()
         feed = load["M"] / load["R"]
         into = unit * (k * pair["A"] * (1 - mean) + (self.sink_ratio() - feed / 2) * pair["C"] * mean)
-        output = self.output(corner)
-        a_out = output["m9"][0] / output["g_out"]
-        if cascoded:
-            a_out *= cascode_factor(self.sizer, corner)
-        return into / self.common_node(corner) * a_out
+        return into / self.common_node(corner) * self.output_gain(corner, cascoded)
 
     def crossover(self, corner, g, c_t, cascoded=False):
         """Hz; zero where the loop gain never reaches one."""

@@ -10,10 +10,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from baytiler.block import instances_of, read_block  # noqa: E402
-from baytiler.description import read_description  # noqa: E402
 from baytiler.errors import BaytilerError  # noqa: E402
 from sizing.budget import Budget, SizingError, saturation, worst  # noqa: E402
-from sizing.elements import _number, _rows, cascode_factor  # noqa: E402
+from sizing.elements import cascode_factor, read_cells, read_eta  # noqa: E402
 
 BLOCK = ROOT / "blocks" / "qfg_ota" / "qfg_ota.toml"
 CELLS = ROOT / "cells"
@@ -31,13 +30,6 @@ ELEMENT_CELLS = ("pr_m1", "pr_m3", "pr_m7", "pr_m9", "pr_mc", "pr_ref_n", "pr_re
 
 
 # DRAWN CELLS
-def read_cells(kit, names, cells=CELLS):
-    try:
-        return {name: read_description(cells / kit / f"{name}.toml") for name in names}
-    except BaytilerError as error:
-        raise SizingError(str(error)) from error
-
-
 def drawn_capacitors(kit, block=BLOCK, cells=CELLS):
     """F between each pair of nets, summed over the block's MIM arrays."""
     try:
@@ -64,7 +56,8 @@ def capacitor(capacitors, a, b):
 
 
 def point(sizer, description, letter, current, corner, vds):
-    """One device of a drawn cell, all its units in parallel, at the corner: VGS, gm, gds, Cgg, gm/ID."""
+    """One device of a drawn cell, all its units in parallel, at the corner: VGS, gm, gds, Cgg, gm/ID,
+    interpolated between the tables' VDS steps."""
     process, _, temp = sizer.corners[corner]
     w = description.unit_counts()[letter] * description.w / 1000
     found = sizer.tables.at_vds(description.device.name, description.l / 1000, process, temp, vds, current / w)
@@ -91,14 +84,8 @@ class FastLoop:
     def __init__(self, sizer, servo, cells=CELLS, eta=ETA, block=BLOCK):
         self.sizer = sizer
         self.servo = servo
-        self.gmbs, self.v_source = {}, {}
-        for number, row in _rows(eta, ("kit", "corner", "gmbs_s", "v_source_v")):
-            if row["kit"] == sizer.kit:
-                self.gmbs[row["corner"]] = _number(eta, number, row, "gmbs_s")
-                self.v_source[row["corner"]] = _number(eta, number, row, "v_source_v")
-        missing = [c for c in sizer.corners if c not in self.gmbs]
-        if missing:
-            raise SizingError(f"{eta}: no gmbs of the pair's unit for {sizer.kit} at {', '.join(missing)}")
+        found = read_eta(eta, sizer.kit, sizer.corners, ("gmbs_s", "v_source_v"))
+        self.gmbs, self.v_source = found["gmbs_s"], found["v_source_v"]
         found = read_cells(sizer.kit, ("cm_pair", "cm_n", "rep_m9", "bias_p"), cells)
         self.pair, self.mirror, self.load, self.bias = (found[name] for name in ("cm_pair", "cm_n", "rep_m9", "bias_p"))
         self.c_x = capacitor(drawn_capacitors(sizer.kit, block, cells), "FG11", "VCMC")
