@@ -245,7 +245,8 @@ def test_loop_servo_fb_reads_the_stand_in_servo_as_by_hand(tmp_path):
     ("gsv=1.167m ro=3.19g", "servo_fb_pm_deg", 59.2, 59.7, False),
 ])
 def test_loop_servo_fb_just_past_each_limit(tmp_path, params, figure, lo, hi, passes):
-    # The margin against a limit of 60 degrees: ro and the 3 pF on each output (the load and the input's 1 pF) give a pole that
+    # The margin against 60 degrees, the bound of the servo's own margin (servo_pm); servo_fb_pm's
+    # row asks 45, which both cases meet (the cases at 45 follow). ro and the 3 pF on each output (the load and the input's 1 pF) give a pole that
     # the main loop pushes out by 1 + A0, to 10/(2 pi ro 3 pF) = 173.4 Hz for 3.06 Gohm and
     # 166.3 Hz for 3.19 Gohm. K = 115.5 and 116.7 put the crossover at 100 Hz, where the margin
     # is 180 - 89.43 - 0.08 - atan(100/173.4) = 60.52 and 180 - 89.43 - 0.08 - atan(100/166.3) =
@@ -255,6 +256,23 @@ def test_loop_servo_fb_just_past_each_limit(tmp_path, params, figure, lo, hi, pa
     assert lo <= figures[figure] <= hi
     assert (figures[figure] >= 60) == passes
     assert meets("servo_fb_pm", figures[figure])
+
+
+@pytest.mark.parametrize("params, lo, hi, passes", [
+    ("gsv=1.4142m ro=5.305g", 45.3, 45.8, True),
+    ("gsv=1.4396m ro=5.494g", 44.3, 44.8, False),
+])
+def test_loop_servo_fb_just_past_its_row(tmp_path, params, lo, hi, passes):
+    # servo_fb_pm's row asks 45 degrees. As above, ro and 3 pF give a pole pushed out by 1 + A0, to
+    # 10/(2 pi ro 3 pF) = 100.0 Hz for 5.305 Gohm and 96.57 Hz for 5.494 Gohm (tan 46 degrees =
+    # 1.0355). K = 100 sqrt(1 + (100/fp)^2) = 141.42 and 143.96 puts the crossover at 100 Hz, where
+    # the margin is 180 - 89.43 - 0.08 - 45.00 = 45.49 and 180 - 89.43 - 0.08 - 46.00 = 44.49
+    # degrees; ngspice reads 0.1 degrees more in both.
+    figures, log = run_deck(tmp_path, "loop_servo_fb.sp", f"{SERVO} {params}")
+    assert not ngspice_error(log)
+    assert figures["servo_fb_ugf_hz"] == pytest.approx(100, rel=0.01)
+    assert lo <= figures["servo_fb_pm_deg"] <= hi
+    assert meets("servo_fb_pm", figures["servo_fb_pm_deg"]) == passes
 
 
 def test_loop_servo_fb_positive_feedback_prints_negative_figures(tmp_path):
