@@ -246,3 +246,8 @@ The revisions of the architecture that the first schematic forced ("Revisions af
      - high
      - Built on sky130A on the first cut's output stage. A fast common-mode loop: cm_pair, cm_n and rep_m9 onto the diode node VCMC, and C_X (500 fF) onto FG11, the gate of MC7/MC8 beside M7/M8, whose element pr_mc holds FG11 on VB7 so that the loop has no DC gain and no element in its path (W2). A slow differential servo: a gate-driven nMOS pair in weak inversion with a reference half on VCM (R3), its loads copied twice into the active-load nodes VB9P/VB9N, and two pMOS diodes from those nodes to a floating middle node (servo_dm), which set its gain near 30 dB in difference over the corners and leave its common-mode gain near 47 dB, so that it also holds the common mode at DC (W3). FG9/FG10 and FG3/FG4 take elements of the nMOS kind with replica room at every corner (V4, W4), and FG9's junction leakage at 85 C is taken up by the servo. C_G9/C_G10 take R2's 1.2 pF. A fast loop coupled at DC was tried and dropped: it fought the servo's reference and cut MC7/MC8 off at ss_cold. Units in series are drawn as stacks (the element cells from 40,077 to 29,641 um2). The sizing code's ranking of candidates now takes a gate's shift before its replica's room: the pick with the lesser worst miss held FG3 12.9 mV off at ss_hot and took fs_loop to 0.74 there. W1 and W5 concern ihp-sg13g2 and are not built here.
      - ``signoff run signoff/qfg_ota_sky130.toml`` on commit 8ca4995 (``doc/ota_schematic.md``, The output's DC control of revision R5): loop_servo crosses at 21.5 to 145 Hz with 86 degrees or more at every corner; loop_dm within 0.2 dB of the same view with FG9/FG10 held; offset 2.91 mV sigma at tt over 40 samples (27.9 before); every floating gate on its bias end within 0.1 mV but FG3 (6.2 mV) and FG9 (27 mV) at ss_hot; no transient fallback. Not met: cm_error at ss_cold and sf_cold (-14.2 and -18.8 mV; the servo's sinks at VB9P without room, F7); pm_cm as loop_cm reads it at the four -40 C corners, where the first stage's common-mode path is a positive-feedback loop of -0.74 to -1.57 at 1 kHz and turns the sign of the return ratio (88.9 degrees or more with the inputs on VCM); servo_fb_pm at ff_hot (17.1 degrees), where FG1's corner of 67 Hz sits near the servo's crossover in the unity-gain OTA; the op at gmin 1e-18 S at ss_cold and sf_cold, which the floating diffusions of the dummy stacks hold up (F8 in ``signoff/pending``). The sizing code's servo figures, fast loop, first-stage path, headroom and offset estimate are in ``doc/sizing.md``; tests in ``tests/test_elements.py``, ``tests/test_loops.py``, ``tests/test_benches.py`` and ``tests/test_stack.py``. CI (``.ci/run`` on a clean clone of commit 8edb81c, HOME empty): exit 0 in 2,021 s, both configurations SIGNOFF OPEN with every open item in ``signoff/pending``
+   * - P1
+     - After power-up from 0 V the floating gates sit far from their bias ends, and the OTA stays at VSS or cycles for seconds.
+     - high
+     - A power-on reset ties them, and speeds up FG9/FG10, for a fraction of a second.
+     - the startup row (``doc/ota_schematic.md``, Power-up)

@@ -19,9 +19,11 @@ BENCHES = ROOT / "benches" / "qfg_ota"
 GOOD = "gm=1m r=10meg c=16p"
 
 
-def run_deck(tmp_path, deck, params, vdd="0.76", fsk="0", fsk3="0"):
+def run_deck(tmp_path, deck, params, vdd="0.76", fsk="0", fsk3="0", t_ramp="10u", init=None):
     out = tmp_path / "run"
-    env = dict(os.environ, FSK=fsk, FSK3=fsk3)
+    env = dict(os.environ, FSK=fsk, FSK3=fsk3, T_RAMP=t_ramp)
+    if init:
+        env["SPICE_USERINIT_DIR"] = str(CASES / "benches" / init)
     subprocess.run([str(RUN), str(BENCHES / deck), vdd, params, str(out)], check=False, env=env)
     log = (out / "run.log").read_text()
     figures = {m.group(1): float(m.group(2))
@@ -101,13 +103,13 @@ def test_offset_is_the_output_difference_with_its_sign(tmp_path, shiftp, shiftn)
 
 
 @pytest.mark.parametrize("deck", ["offset.sp", "loop_dm.sp", "loop_cm.sp", "loop_servo.sp", "loop_servo_fb.sp",
-                                  "cm_step.sp"])
+                                  "cm_step.sp", "startup.sp"])
 def test_deck_without_the_ota_prints_no_figure(tmp_path, deck):
     # The stand-in's subcircuit name is wrong, so qfg_ota is missing.
     out = tmp_path / "run"
     out.mkdir()
     text = (BENCHES / deck).read_text().split("\n", 1)
-    (out / "run.sp").write_text(text[0] + "\n.param vdd=0.76\n" + text[1])
+    (out / "run.sp").write_text(text[0] + "\n.param vdd=0.76 t_ramp=10u\n" + text[1])
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert "rror" in log
@@ -379,6 +381,100 @@ def test_cm_step_measure_that_finds_nothing_fails_the_run(tmp_path):
     assert "settle_at" in log and ngspice_error(log)
     assert "cm_settle_us" not in figures
 
+
+# STARTUP
+# With kupp = kupn = k the stand-in's outputs approach their DC values (0.38 V at 0.76 V) as
+# k VDD exp(-t/tup) once the supplies are up, so they enter the 10 mV band for good at
+# tup ln(76 k). The common-mode loop is off, so nothing else moves them.
+UP = "gm=1m r=10meg c=16p kupp=1 kupn=1"
+NOT_BACK = "an output ends more than 0.01 V off its DC value"
+
+
+@pytest.mark.parametrize("init", [None, "hsa"])
+def test_startup_reads_the_stand_in_as_by_hand(tmp_path, init):
+    # tup = 0.2309 s: 0.2309 s x ln(76) = 999.96 ms, with ngspice's own behaviour and with
+    # ngbehavior=hsa, which the sign-off sets for sky130A (tests/cases/benches/hsa).
+    figures, log = run_deck(tmp_path, "startup.sp", UP + " tup=0.2309", init=init)
+    assert not ngspice_error(log)
+    assert figures["outp_dc_v"] == pytest.approx(0.38, abs=1e-6)
+    assert figures["outn_dc_v"] == pytest.approx(0.38, abs=1e-6)
+    assert figures["settle_ms"] == pytest.approx(0.2309 * math.log(76) * 1e3, abs=0.5)
+
+
+def test_startup_after_a_slow_ramp_counts_from_its_start(tmp_path):
+    # A ramp of 1 ms leaves VDD - u behind the 10 us ramp by about half the ramp, 0.5 ms.
+    figures, log = run_deck(tmp_path, "startup.sp", UP + " tup=0.2309", t_ramp="1m")
+    assert not ngspice_error(log)
+    assert figures["settle_ms"] == pytest.approx(0.2309 * math.log(76) * 1e3 + 0.5, abs=0.5)
+
+
+@pytest.mark.parametrize("tup, settle_ms, passes", [("0.2332", 1009.9, False), ("0.2286", 990.0, True)])
+def test_startup_just_past_its_row(tmp_path, tup, settle_ms, passes):
+    figures, log = run_deck(tmp_path, "startup.sp", f"{UP} tup={tup}")
+    assert not ngspice_error(log)
+    assert figures["settle_ms"] == pytest.approx(settle_ms, abs=0.5)
+    assert meets("startup", figures["settle_ms"]) == passes
+
+
+@pytest.mark.parametrize("slow", ["kupp=1 kupn=0.5", "kupp=0.5 kupn=1"])
+def test_startup_waits_for_the_slower_output(tmp_path, slow):
+    # The stand-in's main loop takes part of the difference between the two outputs' lags, so the
+    # figure lies between those of k = 0.75 and k = 1 (933.8 and 1000.0 ms) and is the same in
+    # either order.
+    figures, log = run_deck(tmp_path, "startup.sp", f"gm=1m r=10meg c=16p {slow} tup=0.2309")
+    assert not ngspice_error(log)
+    assert figures["settle_ms"] == pytest.approx(933.8, abs=0.5)
+
+
+@pytest.mark.parametrize("tup, back", [("0.344", True), ("0.3487", False)])
+def test_startup_output_off_its_dc_value_at_the_end_fails_the_run(tmp_path, tup, back):
+    # The run ends at 1.5 s: tup ln(76) is 1489.8 ms for 0.344 s and 1510.1 ms for 0.3487 s.
+    figures, log = run_deck(tmp_path, "startup.sp", f"{UP} tup={tup}")
+    assert (NOT_BACK in log) != back
+    assert ("settle_ms" in figures) == back
+    assert ngspice_error(log) != back
+
+
+@pytest.mark.parametrize("start, started", [("0.9m", True), ("1.1m", False), ("{vdd}", False)])
+def test_startup_from_a_supply_already_up_fails_the_run(tmp_path, start, started):
+    # Copies of the deck whose VDD starts 0.9 mV and 1.1 mV up, against 1 mV, and at its final
+    # value, as a run from the operating point would.
+    text = (BENCHES / "startup.sp").read_text()
+    ramp = "pwl(0 0 {t_ramp} {vdd})"
+    assert ramp in text
+    deck = tmp_path / "startup_up.sp"
+    deck.write_text(text.replace(ramp, f"pwl(0 {start} {{t_ramp}} {{vdd}})"))
+    figures, log = run_deck(tmp_path, deck, UP + " tup=0.2309")
+    assert ("the run did not start from 0 V" in log) != started
+    assert ngspice_error(log) != started
+
+
+@pytest.mark.parametrize("shift, started", [("shiftp=0.9m", True), ("shiftp=1.1m", False),
+                                            ("shiftn=0.9m", True), ("shiftn=1.1m", False)])
+def test_startup_with_an_output_off_0v_at_the_start_fails_the_run(tmp_path, shift, started):
+    # At t = 0 VDD and u are 0, so each output starts at its shift alone.
+    figures, log = run_deck(tmp_path, "startup.sp", f"{UP} tup=0.2309 {shift}")
+    assert ("the run did not start from 0 V" in log) != started
+    assert ngspice_error(log) != started
+
+
+def test_startup_without_its_ramp_prints_no_figure(tmp_path):
+    # The row gives t_ramp; a run without it is void.
+    figures, log = run_deck(tmp_path, "startup.sp", UP + " tup=0.2309")
+    deck = tmp_path / "run" / "run.sp"
+    deck.write_text(deck.read_text().replace(" t_ramp=10u", ""))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert "t_ramp" in log and "rror" in log
+    assert not re.search(r"^settle_ms = ", log, re.M)
+
+
+def test_startup_that_never_comes_up_fails_the_run(tmp_path):
+    # tup = 10 s: the outputs are still 0.65 V under their DC values at the end.
+    figures, log = run_deck(tmp_path, "startup.sp", f"{UP} tup=10")
+    assert NOT_BACK in log and ngspice_error(log)
+    assert "settle_ms" not in figures
+    assert figures["outp_end_v"] == pytest.approx(0.38 - 0.76 * math.exp(-0.15), abs=2e-3)
 
 # SOLVER SETTINGS
 # gmin is stated once for each kit, in its configuration, a hundred times below the least

@@ -25,6 +25,10 @@
 * In the unity-gain wiring of loop_dm (OUTP on INN, OUTN on INP) the loop
 * gain is A(s) over that second pole, with the negative-feedback sign, or
 * with the positive one when sign is -1.
+* After power-up OUTP approaches its DC value as exp(-t/tup) from kupp
+* times VDD below it, and OUTN from kupn times VDD (none unless given): u
+* follows VDD through 1 Mohm and tup/1 Mohm, and each output's shift loses
+* its k times VDD - u.
 * Two all-pass sections follow the gain node through a buffer, each of
 * 1 ohm and tap farad: flat in magnitude, each turns the phase by -180
 * degrees about 1/(2 pi tap). Left at 1e-15, they act far above the sweep.
@@ -35,7 +39,7 @@
 * VO1 (FG2 on VO2) with fsk x 1 Mohm; FG3/FG4 do the same with fsk3. The
 * first stage's positive-feedback ratio fs_loop is (fsk + fsk3) x 1e6, 0
 * unless the parameters are given.
-.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n gsv=0 rsv=1meg csv=1n tap=1e-15
+.subckt stand_in INP INN OUTP OUTN SNP SNN VCM IBIAS VDD VSS gm=1m r=1meg c=1n sign=1 ro=1k shiftp=0 shiftn=0 gcm=0 rcm=1meg ccm=1n gsv=0 rsv=1meg csv=1n tap=1e-15 kupp=0 kupn=0 tup=1e-9
 ca INP a 1p
 ra a VSS 1e12
 cb INN b 1p
@@ -44,8 +48,13 @@ gd VSS n a b {gm*sign}
 rn n VSS {r}
 cn n VSS {c}
 ehalf half VSS VDD VSS 0.5
-vsp half sp dc {-shiftp}
-vsn half sn dc {-shiftn}
+* The lag goes through lag = VDD - u, because a node named VDD in a poly list is read as
+* the parameter vdd.
+elag lag VSS VDD u 1
+esp sp VSS poly(2) half VSS lag VSS {shiftp} 1 {0-kupp}
+esn sn VSS poly(2) half VSS lag VSS {shiftn} 1 {0-kupn}
+rup VDD u 1meg
+cup u VSS {tup*1e-6}
 ecp xp sp poly(2) m VSS d VSS 0 -1 -0.5
 ecn xn sn poly(2) m VSS d VSS 0 -1 0.5
 ebuf nb VSS n VSS 1

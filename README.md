@@ -18,7 +18,7 @@ Today the library draws nMOS and pMOS arrays on both kits, in a shared well or w
 | cap_input | C_G and C_F1/C_F2 in one common MIM array |
 | cap_output | C_C, C_G5/C_G6, C_F3/C_F4, C_G9/C_G10 and, on sky130A, C_X in a second common MIM array |
 
-The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (a bulk-driven pair, its mirrors and its load). On ihp-sg13g2 these last three hold the outputs at DC in both modes through FG9/FG10. On sky130A they are the fast common-mode loop of revision R5, which drives FG11, the gate of MC7/MC8 in out_n, through C_X, and the differential servo holds the output difference through FG9/FG10: servo_pair (the sensing pair in weak inversion), servo_p (its loads and their copies), servo_n (the sinks) and servo_dm (the servo's differential load). The cells of revision R2's output stage are drawn on both kits and not yet in the block: casc_n and casc_p (the cascode pairs above M7/M8 and below M9/M10) and diode_vc7 and diode_vc9 (the diodes that set their gates).
+The OTA's own cells are drawn on both kits: bias_n and bias_p (every current a copy of IBIAS), rep_m1, tail_res, rep_m3 and diode_n (the replicas that hold the floating gates), out_n and out_p (M7/M8 and M9/M10), and cm_pair, cm_n and rep_m9 (a bulk-driven pair, its mirrors and its load). On ihp-sg13g2 these last three hold the outputs at DC in both modes through FG9/FG10. On sky130A they are the fast common-mode loop of revision R5, which drives FG11, the gate of MC7/MC8 in out_n, through C_X, and the differential servo holds the output difference through FG9/FG10: servo_pair (the sensing pair in weak inversion), servo_p (its loads and their copies), servo_n (the sinks) and servo_dm (the servo's differential load). On sky130A a power-on reset holds the floating gates at their bias ends for a tenth of a second or more after power-up: cap_por (the timing capacitor), por_p and por_n (its inverter, the current that drains the capacitor, and the copies that speed up the elements of FG9/FG10 meanwhile), and the switches rst_p1 (pMOS, one a gate). The cells of revision R2's output stage are drawn on both kits and not yet in the block: casc_n and casc_p (the cascode pairs above M7/M8 and below M9/M10) and diode_vc7 and diode_vc9 (the diodes that set their gates).
 
 The QFG bias elements of revision R1 are drawn on both kits, each a pair of elements (or one, for M9 and M10) of units in series on the gate of a replica: pr_m1, pr_m3, pr_m7 and pr_m9, and on sky130A pr_mc for FG11, with their reference chain pr_ref_n and pr_ref_p. `cells/make_bias_cells.py` types their descriptions out from the sizing code's picks, with the units of each series device in stacks, and the OTA holds every floating gate with them.
 

@@ -16,6 +16,7 @@ This is the fourth pass of the schematic. The first cut held the outputs at DC w
 | QFG bias elements | pr_m1, pr_m3, pr_m7, pr_m9, pr_mc, pr_ref_n, pr_ref_p | each floating gate held on its bias end by N units in series, whose gates sit on a replica of k diode units at a reference current I_PR from a chain of mirrors of IBIAS (`doc/sizing.md`, QFG bias elements) |
 | fast common-mode loop | cm_pair, cm_n, rep_m9, cap_output (C_X), pr_mc | a bulk-driven pMOS pair with halves whose wells are SNP, SNN (joined to OUTP, OUTN) and VCM, its mirrors onto the diode node VCMC, and C_X onto FG11, the gate of MC7/MC8 |
 | differential servo | servo_pair, servo_p, servo_n, servo_dm | a gate-driven pair in weak inversion on SNP, SNN and VCM, its copies into the active-load nodes VB9P/VB9N, loaded in difference by the diodes of servo_dm |
+| power-on reset | cap_por, por_p, por_n, rst_p1 (five times) | a node D lifted with VDD by 1 pF and drained from the reference chain, an inverter into RSTB, switches that tie FG1/FG2, FG7/FG8 and FG11 to their bias ends while RSTB is low, and copies of stage B into the replicas of FG9/FG10 meanwhile |
 
 - M9/M10 do not take their gates from VO1/VO2. A gate on VO1 would copy M5 (L = 0.35 um, for B1) at another length, and F1 showed that the ratio moves 45 % across corners. Their gates are coupled from VO1/VO2 instead, so the stage stays class AB above the QFG corner.
 - The wells of cm_pair hang on the outputs and on VCM, which are driven nodes, so their junction current flows into those nodes and not through an element (S2). The wells of the output halves and the gates of the servo's sensing halves are the pins SNP and SNN, joined to OUTP and OUTN outside the block, so that loop_cm and loop_servo can break the loops there.
@@ -120,6 +121,41 @@ W2 of the design review foresaw it: with the outputs fed back to the inputs, a c
 - cm_error at ss_cold and sf_cold (-14.2 and -18.8 mV), because the servo's sinks at VB9P have no room there on the first cut's output stage. The sizing code puts VB9P at 0.126 V or more at sf_cold with revision R2's M9 of 480/1 um.
 - servo_fb_pm at ff_hot (17.1 degrees against 45). In the unity-gain OTA the differential loop holds the outputs above the high-pass corner of FG1 (67 Hz at ff_hot, where the pMOS element of FG1 leaks), so near the servo's crossover there the servo sees a second pole. Its own margin (loop_servo) is 86 degrees there.
 - gain_dm, pm_dm and mc_yield, which the first cut's output stage sets (revision R2 is the next step).
+## Power-up
+
+At power-up every floating gate starts where its coupling capacitors leave it, far from the bias end of its element (FG1 near 0.07 V against VB1 at 0.65 V at tt, FG9 near 0.7 V against VB9P). An element returns its gate quickly from one side only. From the other side its stack carries its saturated current, about G UT, so FG1 climbs at about 0.1 V/s at tt. Without help the OTA keeps its outputs at VSS for most of a second and then cycles between the rails (`signoff sim signoff/qfg_ota_sky130.toml startup --corner tt --schematic` on the view without the reset: both outputs at 41 mV after 1.5 s). A power-on reset therefore holds the floating gates while the bias and the servo come up.
+
+| part | cell | what it does |
+|---|---|---|
+| timer | cap_por, por_n (K) | 1 pF from VDD to the node D lifts D with VDD; K, eight units in series on the chain's stage C diode (PRC), drains it at about 1.7 pA |
+| inverter | por_p (P, four units in series), por_n (N) | RSTB, low while D is above its threshold |
+| ties | rst_p1 (FG1 and FG2 on VB1, FG7, FG8 and FG11 on VB7) | pMOS switches of one unit of 0.42/10 um with their gates on RSTB and their wells on the bias end, so that at DC their junctions see no voltage |
+| faster FG9/FG10 | por_p (S, T, W, V), por_n (Z, U) | during the reset half a unit of the chain's stage B (about 0.35 nA) into VG9 and VG10, the replicas of the elements of FG9 and FG10, so that those elements conduct about seven times their own; afterwards Z and U sink it to VSS |
+
+- FG3/FG4 are not tied. Their elements are the strongest of the block (a corner near 80 Hz), and FG3 reaches VB3 within about 50 ms of power-up on its own. A tie of the nMOS kind, the only kind with room under VB3 at the cold corners, leaks into the substrate at 85 C, and with such a tie in the block `sizing/floating_gates/run.py` read FG3 9.9 mV below VB3 at ss_hot and ff_hot (6.2 and 5.7 mV without it) and loop_dm read fs_loop 0.715 at ss_hot against 0.664, over the plan's 0.7.
+- FG9/FG10 are not tied. The servo acts on M9/M10 through them, and a stiff tie puts its slow pole in the kilohertz, where the servo oscillated in a trial with ideal 10 Mohm ties. A faster element keeps the servo working during the reset. At thirty times VB9P rang at ss_hot in a trial, and the OTA fell back when the reset ended; at seven times it does not.
+- D falls at a few mV per millisecond, the inverter has one stage and its pMOS is weak, so RSTB rises over milliseconds. The charge that the switches' gates couple onto the floating gates is then taken up while the switches still conduct.
+- After the reset the switches stand at VSG = VB - VDD (-0.09 V at ss_cold, -0.23 V at ff_hot for FG1), and W and V at VSG = VG9 - VDD (-0.16 V at ff_hot). The copies into Y9/Y10 add 0.7 nA to idd.
+- The reset is not started again by a dip of VDD or an overload of the outputs while the OTA runs. D sits at VSS then, and a dip only couples it below VSS and back.
+
+The startup bench (`benches/qfg_ota/startup.sp`, our own row startup of at most 1000 ms) ramps VDD, VCM and IBIAS from 0 V in unity-gain feedback with 2 pF on each output, and reads the time after which both outputs stay within 10 mV of their DC values up to 1.5 s. From `signoff run signoff/qfg_ota_sky130.toml` on the schematic view:
+
+| corner | 10 us ramp (ms) | 1 ms ramp (ms) |
+|---|---|---|
+| tt | 59.5 | 59.6 |
+| ss_cold | 97.0 | 97.8 |
+| ss_hot | 64.9 | 65.5 |
+| ff_hot | 173.2 | 173.9 |
+| ff_cold | 53.1 | 53.8 |
+| sf_cold | 114.2 | 114.9 |
+| fs_cold | 64.5 | 65.3 |
+
+- The OTA settles within 174 ms at every corner, against the row's 1000 ms. At ff_hot the outputs leave the band for a moment when the reset ends, near 170 ms; elsewhere they are at their DC values before it ends.
+- The bench runs 1.5 s, not fifty of the slowest floating-gate time constants that the plan names, because the reset puts every gate on its bias end. A copy of the deck run by hand over 10.5 s at tt on the same view, with the sign-off's solver settings, reads 59.5 ms, with both outputs 0.4 uV from their DC values at 10.5 s.
+- With the reset in the block every other row reads as before within 0.05 dB, 0.02 MHz, 0.7 degrees and 0.1 mV, with the same seeds for the offset (2.91 mV sigma at tt), but for the servo (same run): its crossover at ff_hot is 141.1 Hz against 145.1 Hz, and servo_fb_pm reads 51.5 degrees at ss_hot against 58.4 and 16.9 at ff_hot against 17.1. The switches' leakage at VSG = VB1 - VDD raises FG1's high-pass corner at the hot corners, which servo_fb_pm feels. idd is 55.75 uA at ff_hot.
+- `sizing/floating_gates/run.py` on the view with the reset: every floating gate within 0.1 mV of its bias end at every corner but FG3/FG4 (6.2 mV at ss_hot, 5.7 mV at ff_hot) and FG9/FG10 (27 and 22 mV), as without it but FG9 at ff_hot (21 mV).
+- The bench has not yet been run on the block with every cell's extracted view.
+
 ## Solver settings
 
 Every bench takes gmin and abstol from the configuration's `[spice] options` (gmin 1e-16 S, abstol 1e-15 A), stated there once, and no deck sets its own. The sizing code's least element conductance on this kit is 1.19e-12 S (FG7 at ss_cold, `sizing/sizes/budgets.md`), so a gmin at or below 1.2e-14 S stands a hundred times under it, and `tests/test_benches.py` holds that bound. In the third pass the elements of FG3 and FG9 had no replica room at ss_cold and sf_cold and conducted near 1.4e-16 S, so gmin held those gates in part. Their elements are now of the nMOS kind, with room at every corner.
@@ -464,7 +500,8 @@ Every sample at both corners misses gain_dm and pm_dm, and none misses ugf_dm, f
 - The sizing code's first stage in the bias network's real currents (the tail mirror copies 11.2 uA for 12 at tt in the chosen trial), and below VDS = 0.1 V, where M5 and M3 sit at ff_hot.
 - A fast common-mode loop that outweighs the first stage's common-mode path at the -40 C corners, and a first stage whose common-mode path stays under one there (The output's DC control of revision R5).
 - Ties for the inner diffusions of the ring's dummy stacks, without which the op finds no DC point at ss_cold and sf_cold with gmin at 1e-18 S (Solver settings).
-- The startup bench, which will read the settling of the servo and of the fast loop's coupling after power-up.
+- The power-on reset and the startup bench on ihp-sg13g2.
+- A reset after a dip of VDD or an overload of the outputs while the OTA runs.
 - The OTA's layout, extraction and every row after extraction.
 - The benches cmrr, psrr, noise, slew and icmr.
 - The fast common-mode loop and the differential servo on ihp-sg13g2, and loop_servo, loop_servo_fb and cm_step in its configuration.

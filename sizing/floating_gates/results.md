@@ -22,9 +22,9 @@ Each floating gate against the bias end of its element (mV):
 | tt | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 | +0.0 | -0.1 | -0.1 | +0.0 |
 | ss_cold | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 |
 | ss_hot | gmin stepping | +0.0 | +0.0 | -6.2 | -6.2 | +0.0 | +0.0 | -27 | -27 | +0.0 |
-| ff_hot | gmin stepping | +0.0 | +0.0 | -5.7 | -5.7 | +0.0 | +0.0 | -21 | -21 | +0.0 |
-| ff_cold | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 | -0.0 | -0.0 | -0.0 | +0.0 |
-| sf_cold | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 |
+| ff_hot | gmin stepping | +0.0 | +0.0 | -5.7 | -5.7 | +0.0 | +0.0 | -22 | -22 | +0.0 |
+| ff_cold | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 | +0.0 |
+| sf_cold | gmin stepping | +0.0 | +0.0 | -0.0 | -0.0 | -0.0 | +0.0 | -0.0 | -0.0 | +0.0 |
 | fs_cold | gmin stepping | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | -0.0 | -0.0 | +0.0 |
 
 Bias ends and each element's room (V). Room is VG - VSS for the pMOS kind (Xpr1, Xpr7, Xprc) and VDD - VG for the nMOS kind (Xpr3, Xpr9p, Xpr9n).
@@ -43,15 +43,15 @@ Outputs, output stage current and gate currents. The gate currents come from a s
 
 | corner | operating point | OUTP (V) | OUTN (V) | M9 and M10 (uA) | M7, M8, MC7 and MC8 (uA) | into M1's gates (pA) | out of M9's gates (pA) |
 |---|---|---|---|---|---|---|---|
-| tt | gmin stepping | 0.405 | 0.405 | 20.87 | 20.87 | 0 | 0 |
+| tt | gmin stepping | 0.404 | 0.404 | 20.87 | 20.87 | 0 | 0 |
 | ss_cold | gmin stepping | 0.370 | 0.370 | 15.01 | 15.01 | 0 | 0 |
 | ss_hot | gmin stepping | 0.387 | 0.387 | 20.59 | 20.59 | 0 | 0 |
-| ff_hot | gmin stepping | 0.436 | 0.436 | 24.36 | 24.36 | 0 | 0 |
+| ff_hot | gmin stepping | 0.436 | 0.436 | 24.35 | 24.35 | 0 | 0 |
 | ff_cold | gmin stepping | 0.423 | 0.423 | 20.51 | 20.51 | 0 | 0 |
 | sf_cold | gmin stepping | 0.362 | 0.362 | 11.21 | 11.21 | 0 | 0 |
 | fs_cold | gmin stepping | 0.380 | 0.380 | 18.20 | 18.20 | 0 | 0 |
 
-The largest offset is -26.8 mV, at FG9 - VB9P at ss_hot (gmin stepping).
+The largest offset is -26.7 mV, at FG9 - VB9P at ss_hot (gmin stepping).
 Not every gate is within 10 mV.
 
 ## ihp-sg13g2
