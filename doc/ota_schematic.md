@@ -85,7 +85,8 @@ From `signoff run signoff/qfg_ota_sky130.toml` on commit 8ca4995 (the schematic 
 
 - The servo no longer takes gain. loop_dm reads within 0.2 dB of the same view with FG9/FG10 held at every corner (-0.13 to +0.18 dB), where the third pass lost 1.2 dB at tt and 5.4 dB at ff_hot to its DC loop. The servo's own loop (loop_servo, inputs on VCM) crosses at 21.5 to 145 Hz with 86 degrees or more. The third pass's gain at 1 kHz was 40.7 dB at tt; this one reads 42.5 dB, from C_G9/C_G10 of 1.2 pF.
 - idd stays at or below 55.7 uA (ff_hot).
-- The offset over 40 fixed-seed samples at tt is 2.91 mV sigma (-5.3 to +6.1 mV), against 27.9 mV in the third pass, and the outputs' common mode over the same samples runs from -1.9 to +9.1 mV about VCM. The first stage's own offset at VO1/VO2 is 3.71 mV sigma (4.4 mV in the third pass). The sizing code's estimate reads 3.91 mV at tt, 34 % over, because it reads the servo's gain low (25.6 dB against 28.6 dB; `doc/sizing.md`, The output's DC control of revision R5).
+- ugf_dm is met on this schematic view at every corner but ff_hot. With the drawn cells' extracted views in the block it fails at tt and at most corners. A copy of loop_dm run by hand on that netlist at tt (the sign-off's netlists, rc on the MOS cells and c on the arrays, with the power-on reset) reads 38.3 dB at 1 kHz and finds no 0 dB crossing below 1 GHz, which is not yet explained. The other corners are not run here.
+- The offset over 40 fixed-seed samples at tt is 2.91 mV sigma (-5.3 to +6.1 mV), against 27.9 mV in the third pass. The row binds across corners, and the same seeds give 4.14 mV at ss_cold, over the row's 4 mV, and 2.69 to 3.30 mV at ss_hot, ff_hot, ff_cold and fs_cold. At sf_cold every sample reaches its operating point only through ngspice's transient fallback, so no figure stands there (`signoff sim ... offset --schematic --samples 40` on the view with the power-on reset, `signoff/pending`). At tt the outputs' common mode over the same samples runs from -1.9 to +9.1 mV about VCM. The first stage's own offset at VO1/VO2 is 3.71 mV sigma (4.4 mV in the third pass). The sizing code's estimate reads 3.91 mV at tt, 34 % over, because it reads the servo's gain low (25.6 dB against 28.6 dB; `doc/sizing.md`, The output's DC control of revision R5).
 - mc_yield is 0 of 40 at ss_hot and at ss_cold. Every sample misses gain_dm (41.9 to 48.7 dB at ss_hot, 41.3 to 47.7 dB at ss_cold) and pm_dm (38.4 to 48.8 and 32.4 to 46.4 degrees), which the first cut's output stage sets. None misses ugf_dm, fs_loop (0.77 at most) or the swing (the outputs 0.358 to 0.393 V).
 - cm_step settles at every corner, with no output at a rail. The outputs' common mode 50 us after the step sits within 10 mV of VCM at five corners and at -14.2 and -18.8 mV at ss_cold and sf_cold. There the outputs' common mode at DC is where the servo's reference half balances its copies, and its sinks at VB9P sit at 0.04 to 0.09 V, short of saturation (VB9P is VDD less M9's VSG, F7). The same holds at the operating point (-10.2 and -17.7 mV), and at ff_hot the op reads +15.6 mV where the step reads +7.1 mV 50 us after it.
 
